@@ -1,0 +1,46 @@
+# ==============================================================================
+# Makefile              puflin build, simulation and sign-off
+# ==============================================================================
+
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CONFIG  := signoff/puflin.toml
+BENCHES := headroom linearity step function glitch
+
+.PHONY: all stimulus sim test pytest signoff clean
+
+all: decoder stimulus
+
+include mk/decoder.mk
+
+# ------------------------------------------------------------------------------
+# Generated sources
+# ------------------------------------------------------------------------------
+
+spice/unit_array.spice: spice/make_unit_array.tcl
+	tclsh $< > $@
+
+stimulus:
+	python3 -m tools.stimulus --all benches/
+	python3 -m tools.sweep stimulus benches/stimulus_linearity.spice
+
+# ------------------------------------------------------------------------------
+# Simulation and checks
+# ------------------------------------------------------------------------------
+
+sim: all
+	@for bench in $(BENCHES); do \
+	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: all pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,40 @@
+puflin linearity : static code sweep of the core, both ranges
+
+.include ../spice/cell_array.spice
+.include ../spice/puflin_core.spice
+.include stimulus_linearity.spice
+
+.param vddd = 1.2
+
+* supplies and reference, as seen from the pins
+vdda_src vdda_ext 0 {vdd}
+rvdda    vdda_ext vdda 1
+vddd_src vddd_ext 0 {vddd}
+rvddd    vddd_ext vddd 1
+iref_src iref 0 25u
+riref    iref 0 10meg
+ciref    iref 0 2p
+
+* clock held low, so the driver latches are transparent
+vclk_src clk_src 0 0
+rclk_src clk_src clk 200
+
+* core and threshold net
+xdut vdda vddd 0 iref out clk range_q
++ d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24 d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_b2 d_b1 d_b0 puflin_core
+cload out 0 5p
+
+.tran 1n {t_stop} 0 10n
+.option method=gear trtol=20
+
+.control
+set num_threads=1
+set numdgt=16
+set wr_singlescale
+set wr_vecnames
+save out
+run
+wrdata linearity.txt v(out)
+.endc
+
+.end

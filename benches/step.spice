@@ -1,0 +1,45 @@
+puflin step : code 0 to 255 at 10 MHz, settling and power
+
+.include ../spice/cell_array.spice
+.include ../spice/puflin_core.spice
+.include ../spice/puflin.spice
+.include stimulus_step.spice
+
+.param vddd = 1.2
+
+* supplies and reference, as seen from the pins
+vdda_src vdda_ext 0 {vdd}
+rvdda    vdda_ext vdda 1
+vddd_src vddd_ext 0 {vddd}
+rvddd    vddd_ext vddd 1
+iref_src iref 0 25u
+riref    iref 0 10meg
+ciref    iref 0 2p
+
+* whole circuit and threshold net
+xdut vdda vddd 0 iref out clk rst_n range
++ code7 code6 code5 code4 code3 code2 code1 code0 puflin
+cload out 0 5p
+
+.tran 1n {t_stop} 0 2n
+.option method=gear
+
+.control
+set num_threads=1
+set numdgt=16
+set wr_singlescale
+set wr_vecnames
+save out vdda_ext vddd_ext vdda_src#branch vddd_src#branch
+run
+wrdata step.txt v(out)
+
+* power over the clocked part of the run, step included
+let pa = -v(vdda_ext)*i(vdda_src)
+let pd = -v(vddd_ext)*i(vddd_src)
+meas tran pa_avg avg pa from=200n to=950n
+meas tran pd_avg avg pd from=200n to=950n
+let power_mw = (pa_avg + pd_avg)*1e3
+print power_mw
+.endc
+
+.end

@@ -1,0 +1,106 @@
+==========================
+puflin design review table
+==========================
+
+1 Findings
+==========
+
+The plan was reviewed before design work by readers who had no part in it.
+Each finding below is a failing case that they worked through, with its
+severity, the fix that the design carries, and the test or run that covers it.
+The last column says plainly where that test or run is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - R1
+     - vbp carries about 384 unit gates, so a low-to-high range change slews
+       for 80 to 160 ns and a code sampled 200 ns later reads 15 to 38 LSB
+       low. An unclocked range pin also moved out in mid-period.
+     - serious
+     - The range bit is registered with the code (``range_q``), latched on
+       the update edge like the switch inputs, and reaches the mirror through
+       a vdda buffer. The function bench holds code 0 for 20
+       periods after each range change.
+     - ``function`` bench, every corner, prints ``range_settle_high_to_low_ns``,
+       ``range_settle_low_to_high_ns`` and ``range_settle_ns`` from the dump
+       net. Built.
+   * - R2
+     - A unit-sized cascode needs 0.20 V, so at out = 0.5 V and 1.08 V the
+       stack asks for 0.60 V of 0.58 V and the saturation row fails.
+     - serious
+     - The cascode is its own device, 2.6/1 um per unit (five times the
+       unit's W/L), in the reference stacks and in every cell.
+     - ``headroom`` bench at 1.08 V and 0 C at every corner. It prints the
+       segment 31 stack voltages at out = 0.5 V (``vds_unit_v``,
+       ``vds_cascode_v``, ``vds_switch_v``). Built. The Vdsat of each device
+       is not printed yet.
+   * - R3
+     - A reduced-swing on level near 0.3 V lifts the switch common node
+       above the cascode source at ss_cold, so every cell leaves saturation.
+     - serious
+     - The switch is driven to vss to turn on. The reduced swing is on the
+       off side, where ``vsh`` from the bias generator sits one PMOS Vsg
+       below vdda.
+     - ``headroom`` bench prints ``vsh_v`` and ``com_msb_v`` at every corner.
+       The ss, 1.08 V, 85 C case is a crossing of ``make crossings``, not
+       built yet.
+   * - R4
+     - The 2 kOhm load is inside the IP, so subtracting a nominal load from
+       the forced current leaves errors of 1.5 to 37 LSB.
+     - serious
+     - The headroom bench forces out on two cores in one deck, one at code 0
+       and one at code 255, and takes the array current as the difference.
+     - pytest case: both sweeps at code 0 read 0.00 +- 0.01 LSB. Built.
+   * - R5
+     - A binary-cell fault planted in the unit array is never simulated once
+       the extracted array replaces its schematic.
+     - serious
+     - Circuit faults go into blocks that stay schematic: the bias-generator
+       replica and the count of always-on reference stacks.
+     - ``[[fault]]`` entries in ``signoff/puflin.toml``. Not built yet; listed
+       in ``signoff/pending``.
+   * - R6
+     - With vdda at 1.32 V and vddd at 1.08 V, range switches driven from
+       vddd logic leak about 10 % of iref and fs_ratio falls to about 3.6.
+     - serious
+     - The range bit enters the vdda domain through two vdda inverters, and
+       the drivers swing from vss to vsh.
+     - ``make crossings`` with the split supplies. Not built yet; listed in
+       ``signoff/pending``.
+   * - R7
+     - A transient that starts from zero supplies pulls iref toward -250 V
+       and can end in a transient operating point with metastable latches.
+     - serious
+     - Transient benches start from a converged operating point with rst_n
+       and clk low. Their post scripts fail on ngspice's transient fallback.
+     - ``tools.oplog`` in the post script of every transient bench. Built.
+       The run with the step moved 1 us later (``stimulus_step_late.spice``)
+       and the power-up run are not made yet.
+   * - R8
+     - A reference step with a fitted delay and tau absorbs the glitch, so a
+       true 10.9 pV s read -2.4 pV s.
+     - serious for its figure
+     - The reference is the 0 to 255 step of the same run, scaled and aligned
+       on its own update edge, with nothing fitted.
+     - pytest cases for a known pulse, a doubled pulse, the reversed order
+       and a clean step. Built.
+   * - R9
+     - The low-range DNL budget compared one sigma with the worst of 30
+       samples, so the 0.25 LSB stretch row missed with about 25 % chance.
+     - minor
+     - Units are 2.2/4.2 um (9.24 um2).
+     - ``linearity`` bench over the 30 mismatch samples (rows
+       ``inl_mismatch_high`` and ``dnl_low_mismatch``). Built.
+   * - R10
+     - C_out left out the common nodes of the on cells, which follow out.
+     - minor
+     - C_out is budgeted at 1.5 pF, common nodes included.
+     - ``step`` bench at ss_cold. The hot wcs crossing and the ``.ac`` of out
+       with the load removed are not made yet.

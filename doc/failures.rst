@@ -1,0 +1,58 @@
+=====================
+puflin design failures
+=====================
+
+1 Notes
+=======
+
+Each failure met while the design was built is kept here with its cause and
+its fix.
+
+1.1 DC code sweep through the switch drivers
+--------------------------------------------
+
+A ``.dc`` sweep of the code, with B sources on the 34 driver inputs, needed
+dynamic gmin stepping at every code and took about 4.5 s a point, or 38
+minutes for the 512 points of both ranges. A one-cell deck showed the cause.
+When a switch pair flips, the first Newton step turns the cascode off, and the
+unit drain is then fed by a current source alone. No tolerance or ``itl2``
+setting avoided it, and only a 1 MOhm shunt on that node did, which would
+corrupt the measurement. The linearity bench now holds each code for 50 ns
+of a transient with clk low (``tools/sweep.py``), which is a settled static
+point of the circuit, and samples out 1 ns before the next code.
+
+1.2 Transient tolerance
+-----------------------
+
+``reltol=1e-4`` with gear integration took six times as many time points as
+the default ``reltol`` on the core, with the same settled levels. The benches
+keep the default ``reltol`` and gear integration. ``trtol=20`` helped the
+core alone, but on the whole circuit it ended the function and glitch runs
+with "timestep too small" on the clk node when all eight code inputs changed
+at once, so only the linearity bench, which has no decoder, keeps it.
+
+1.3 First switch driver
+-----------------------
+
+The first driver had 46 transistors (an OAI21 latch and NMOS followers from
+vsh), which made the drivers three quarters of the core's devices and its
+transients too slow for the simulation budget. It was replaced by a
+16-transistor clocked-inverter latch with a skewed output stage on vsh.
+
+1.4 Power measure
+-----------------
+
+A ``.meas ... param=`` line that combined two averages failed in ngspice
+(``insertnumber: fails``) when the run was started from the control
+section. The step bench now computes power with ``meas`` and ``let`` inside
+the control section.
+
+1.5 Range bit ahead of the update edge
+--------------------------------------
+
+The first function run read 42 LSB at the last level of the 400 mV range.
+The registered range bit went straight to the mirror, so the range change
+began at the rising clock edge, 50 ns before that level was sampled and
+before the switches moved. A latch that is open while clk is low
+(``spice/range_latch.spice``) now passes the range bit, so the mirror moves on
+the update edge together with the switches.

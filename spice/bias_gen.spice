@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------------
+* bias_gen.spice : wide-swing cascode bias and switch off level
+* ----------------------------------------------------------------------------
+* Both branches carry a copy of four array units, so vbc follows the range.
+
+.subckt bias_gen vdda vss vbp vbc vsh
+
+* copy of the unit current
+xcopy  nd  vbp vdda vdda sg13_lv_pmos w=2.2u l=4.2u m=4     $ four units, 3.1 uA on the high range
+xnd    nd  nd  vss  vss  sg13_lv_nmos w=1u l=2u
+xnbc   vbc nd  vss  vss  sg13_lv_nmos w=1u l=2u
+xnsh   vsh nd  vss  vss  sg13_lv_nmos w=1u l=2u
+
+* cascode gate
+* vbc sits one cascode Vsg plus Vdsat + 0.10 V of the unit below vdda.
+xbc    vbc vbc vdda vdda sg13_lv_pmos w=0.8u l=2u
+* switch off level, one Vsg below vdda, so the off switch just stays off
+xsh    vsh vsh vdda vdda sg13_lv_pmos w=4u l=0.5u
+
+* decoupling
+xcbc   vdda vbc cap_cmim w=20u l=20u
+xcsh   vsh  vss cap_cmim w=40u l=40u
+
+.ends bias_gen

@@ -1,0 +1,141 @@
+# ============================================================================
+# tests/test_function.py  static levels and range settling
+# ============================================================================
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tools import schedule
+from tools.cli import parse_figures
+from tools.function import measure
+from tools.table import ToolError
+
+ROOT       = Path(__file__).resolve().parents[1]
+PLAN       = schedule.get("function")
+FULL_SCALE = {schedule.HIGH: 0.4, schedule.LOW: 0.1}
+OUT_OFFSET = 2e-3
+DUMP_BASE  = 50e-3
+TAU        = 8e-9
+TIME       = np.arange(0.0, schedule.stop_time(PLAN) + 0.05e-9, 0.1e-9)
+
+
+def staircase(levels, tau):
+    """Each period's level reached with one pole from its update edge."""
+    volts = np.full_like(TIME, levels[0])
+    for period in range(1, len(levels)):
+        edge = schedule.update_time(period)
+        after = TIME > edge
+        volts[after] += (levels[period] - levels[period - 1]) * (
+            1 - np.exp(-(TIME[after] - edge) / tau))
+    return volts
+
+
+def bench(errors=None, dump_tau=TAU):
+    """v(out) and v(dump), with level errors {(code, range): LSB} on v(out)."""
+    errors = errors or {}
+    out, dump = [], []
+    for code, range_bit in PLAN:
+        lsb = FULL_SCALE[range_bit] / 255
+        out.append(OUT_OFFSET + (code + errors.get((code, range_bit), 0.0)) * lsb)
+        dump.append(DUMP_BASE + (255 - code) * lsb)
+    return TIME, staircase(out, TAU), staircase(dump, dump_tau)
+
+
+def expected_range_settle(change, tau):
+    # dump moves from the last level before the change to full scale of the new range
+    before = (255 - PLAN[change - 1][0]) * FULL_SCALE[PLAN[change - 1][1]] / 255
+    after = FULL_SCALE[PLAN[change][1]]
+    band = 0.5 * FULL_SCALE[PLAN[change][1]] / 255
+    return tau * math.log(abs(after - before) / band) * 1e9
+
+
+# ----------------------------------------------------------------------------
+# Static levels
+# ----------------------------------------------------------------------------
+
+def test_clean_levels():
+    figures = measure(*bench(), PLAN)
+    assert figures["worst_error_lsb"] < 0.005
+    assert figures["lsb_high_mv"] == pytest.approx(400 / 255, rel=1e-4)
+    assert figures["lsb_low_mv"] == pytest.approx(100 / 255, rel=1e-4)
+
+
+@pytest.mark.parametrize("code, range_bit, error", [
+    (64, schedule.LOW, 0.4),
+    (64, schedule.HIGH, 0.4),
+    (170, schedule.HIGH, -0.3),
+    (1, schedule.LOW, -0.3),
+])
+def test_one_wrong_level(code, range_bit, error):
+    figures = measure(*bench({(code, range_bit): error}), PLAN)
+    assert figures["worst_error_lsb"] == pytest.approx(abs(error), abs=0.005)
+    assert figures["worst_error_code"] == code
+    assert figures["worst_error_range"] == range_bit
+
+
+def test_doubled_level_error_reads_double():
+    single = measure(*bench({(128, schedule.LOW): 0.3}), PLAN)["worst_error_lsb"]
+    double = measure(*bench({(128, schedule.LOW): 0.6}), PLAN)["worst_error_lsb"]
+    assert double / single == pytest.approx(2.0, rel=0.02)
+
+
+def test_larger_error_wins():
+    errors = {(32, schedule.HIGH): 0.25, (170, schedule.LOW): -0.45}
+    figures = measure(*bench(errors), PLAN)
+    assert figures["worst_error_lsb"] == pytest.approx(0.45, abs=0.005)
+    assert (figures["worst_error_code"], figures["worst_error_range"]) == (170, schedule.LOW)
+
+
+# ----------------------------------------------------------------------------
+# Range settling
+# ----------------------------------------------------------------------------
+
+def test_range_settling():
+    high_to_low, low_to_high = schedule.range_changes(PLAN)
+    assert PLAN[high_to_low][1] == schedule.LOW and PLAN[low_to_high][1] == schedule.HIGH
+
+    figures = measure(*bench(), PLAN)
+    assert figures["range_settle_high_to_low_ns"] == pytest.approx(
+        expected_range_settle(high_to_low, TAU), rel=0.01)
+    assert figures["range_settle_low_to_high_ns"] == pytest.approx(
+        expected_range_settle(low_to_high, TAU), rel=0.01)
+    assert figures["range_settle_ns"] == max(figures["range_settle_high_to_low_ns"],
+                                             figures["range_settle_low_to_high_ns"])
+
+
+def test_slow_dump_does_not_settle():
+    with pytest.raises(ToolError, match="high to low range change.*not settled"):
+        measure(*bench(dump_tau=1e-6), PLAN)
+
+
+def test_short_table_fails():
+    time, out, dump = bench()
+    keep = time < 5e-6
+    with pytest.raises(ToolError, match="table ends"):
+        measure(time[keep], out[keep], dump[keep], PLAN)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def test_command(tmp_path):
+    path = tmp_path / "function.txt"
+    with open(path, "w") as handle:
+        handle.write("time v(out) v(dump)\n")
+        for row in zip(*bench({(64, schedule.LOW): 0.4})):
+            handle.write(" ".join(f"{value:.8e}" for value in row) + "\n")
+    result = subprocess.run([sys.executable, "-m", "tools.function", str(path)],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = parse_figures(result.stdout)
+    assert figures["worst_error_lsb"] == pytest.approx(0.4, abs=0.005)
+    assert figures["worst_error_code"] == 64
+    assert figures["worst_error_range"] == schedule.LOW
+    assert {"range_settle_low_to_high_ns", "range_settle_high_to_low_ns",
+            "range_settle_ns", "lsb_high_mv", "lsb_low_mv"} <= set(figures)

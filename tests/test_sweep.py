@@ -1,0 +1,102 @@
+# ============================================================================
+# tests/test_sweep.py     static code sweep and operating-point log
+# ============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tools import oplog, sweep
+from tools.table import ToolError
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0):
+    """Settled levels in every slot, with an optional {(range, code): LSB} error."""
+    error = error or {}
+    rows = []
+    for index, bit in enumerate(sweep.RANGES):
+        lsb = lsb_high if bit else lsb_low
+        for code in range(sweep.CODES):
+            start = sweep.slot_start(index, code) * 1e-9
+            level = (code + error.get((bit, code), 0.0)) * lsb
+            for offset in (0.6e-9, (sweep.CODE_NS - 0.2) * 1e-9):
+                rows.append((start + offset, level))
+    stop = sweep.stop_time() + tail_ns * 1e-9
+    rows.append((stop, rows[-1][1]))
+    with open(path, "w") as handle:
+        handle.write("time v(out)\n")
+        for time, level in rows:
+            handle.write(f"{time:.16e} {level:.16e}\n")
+    return path
+
+
+def test_stimulus_holds_every_code(tmp_path):
+    text = sweep.render()
+    assert text.count("pwl(") == 35
+    assert "v{range_q_src}" not in text
+    assert sweep.level("d_t16", 127) == 0 and sweep.level("d_t16", 128) == 1
+    assert [sweep.level(node, 5) for node in ("d_b2", "d_b1", "d_b0")] == [1, 0, 1]
+
+
+def test_step_error_reads_its_dnl(tmp_path):
+    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255, {(1, 100): 0.3})
+    figures = sweep.measure(path)
+    assert figures["dnl_high_lsb"] == pytest.approx(0.3, rel=0.02)
+    assert figures["dnl_high_code"] == 100
+    assert figures["dnl_low_lsb"] < 1e-6
+    assert figures["fs_ratio"] == pytest.approx(4.0, rel=1e-6)
+
+
+def test_low_range_error_lands_on_low(tmp_path):
+    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255, {(0, 40): -0.6})
+    figures = sweep.measure(path)
+    assert figures["inl_low_lsb"] == pytest.approx(0.6, rel=0.02)
+    assert figures["inl_low_code"] == 40
+    assert figures["inl_high_lsb"] < 1e-6
+
+
+def test_short_run_fails(tmp_path):
+    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255, tail_ns=-60)
+    with pytest.raises(ToolError):
+        sweep.measure(path)
+
+
+def test_garbled_run_fails_on_command_line(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("time v(out)\n0 0\n1e-9 x\n")
+    done = subprocess.run([sys.executable, "-m", "tools.sweep", "measure", str(path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "error" in done.stderr
+
+
+# ----------------------------------------------------------------------------
+# Operating point
+# ----------------------------------------------------------------------------
+
+def test_converged_log_passes(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Initial Transient Solution\nNo. of Data Rows : 120\n")
+    oplog.check(log)
+
+
+@pytest.mark.parametrize("line", ["Note: Transient op started", "Trying transient op"])
+def test_fallback_fails(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"{line}\nInitial Transient Solution\nNo. of Data Rows : 120\n")
+    with pytest.raises(ToolError):
+        oplog.check(log)
+
+
+def test_missing_or_empty_log_fails(tmp_path):
+    with pytest.raises(ToolError):
+        oplog.check(tmp_path / "absent.log")
+    empty = tmp_path / "run.log"
+    empty.write_text("")
+    with pytest.raises(ToolError):
+        oplog.check(empty)

@@ -1,0 +1,76 @@
+# puflin
+
+puflin is a dual-range 8-bit current-steering DAC on the IHP SG13G2 low-voltage devices. It sets the discriminator threshold and the test-charge step of a photon-counting X-ray readout chip. A reference mirror whose ratio switches 1:4 scales the unit current, so one array of 255 unit sources gives a 400 mV range for calibration scans and a 100 mV range near the noise floor. The output current flows into an on-chip 2 kOhm rppd resistor that drives the 5 pF threshold net. Every figure is untrimmed.
+
+## 1 Block diagram
+
+```
+ iref (25 uA drawn by the bench)               range_q (vdda buffer)
+        |                                            |
+  +-----v--------------------------------------------v--+  vbp   +------------------------------+
+  | ref_mirror  32 unit stacks always on,               |------->| cell_array                   |
+  |             96 more switched on for the 100 mV range|        |  unit_array: 255 unit PMOS   |
+  +-----------------------------------------------------+  vbc   |   sources and a spare        |
+  | bias_gen    cascode bias vbc, switch off level vsh  |------->|  34 steer_cell: cascode and  |
+  +-----------------------------------------------------+  vsh   |   switch pair, weights 8,4,2,1|
+                                                          |      +------+---------------+-------+
+ code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
+ clk, rst_n          (registered, rising edge)     (latch open while    |               |
+                                                    clk is low)   load: 2 kOhm rppd  2 kOhm rppd
+                                                                        |
+                                                              5 pF threshold net (outside)
+```
+
+The decoder registers the code and the range bit on the rising clock edge. The driver latches are transparent while the clock is low, so every switch moves on the falling edge, the update edge. Settling is counted from the update edge.
+
+## 2 Results
+
+The table below gives every row of the specification with its limit and its figure at each corner. Every figure comes from the schematic (transistor netlists of every block, the decoder synthesised onto the kit's standard cells), because the unit array is not drawn yet. The rows that the specification asks on the extracted array are therefore still open, and are listed in `signoff/pending` under `unit_array_layout`. The figures were made by `signoff run signoff/puflin.toml` on this machine (the run of section 2.1), and the mismatch rows take the worst of 30 fixed seeds at tt.
+
+RESULTS_TABLE
+
+### 2.1 Run
+
+RUN_NOTE
+
+## 3 Use
+
+Two commands cover normal work:
+
+| command | what it does |
+|---|---|
+| `make sim` | builds the decoder netlist and the stimulus files, then runs each bench once at tt |
+| `make test` | what CI runs: pytest on the measurement code, then `signoff run signoff/puflin.toml` |
+
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+
+Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `read_slang`), tclsh, and Python 3 with numpy and pytest. `.ci/run` installs the Debian and Python packages and checks for the rest.
+
+## 4 Benches
+
+Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The measurement code is the Python package in `tools/`, with its tests in `tests/`.
+
+The run times below were measured with `signoff sim signoff/puflin.toml BENCH --corner tt` on one thread.
+
+| bench | analysis | what it does | figures | run time at tt |
+|---|---|---|---|---|
+| linearity | .tran, static points | core only, clk low, each code held 50 ns on each range | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 3.0 min |
+| headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack voltages | 12 s |
+| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 46 s |
+| function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | FUNCTION_TIME |
+| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 1.6 min |
+
+The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes in `doc/failures.rst`). It misses the 2 minute budget of a linearity run by about one minute.
+
+## 5 Repository
+
+| folder | contents |
+|---|---|
+| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, switch_driver, load, puflin_core, puflin |
+| `rtl/` | the registered thermometer decoder in SystemVerilog |
+| `flow/` | Yosys script and netlist writer that turn the decoder into kit standard cells |
+| `benches/` | ngspice decks and their stimulus files (written by `tools.stimulus` and `tools.sweep`) |
+| `tools/` | measurement code run as each deck's post script |
+| `tests/` | pytest tests of `tools/`, inputs in `tests/cases/` |
+| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review table and design failure notes |
