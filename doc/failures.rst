@@ -26,10 +26,12 @@ point of the circuit, and samples out 1 ns before the next code.
 
 ``reltol=1e-4`` with gear integration took six times as many time points as
 the default ``reltol`` on the core, with the same settled levels. The benches
-keep the default ``reltol`` and gear integration. ``trtol=20`` helped the
-core alone, but on the whole circuit it ended the function and glitch runs
-with "timestep too small" on the clk node when all eight code inputs changed
-at once, so only the linearity bench, which has no decoder, keeps it.
+of the core alone (the linearity bench) keep the default ``reltol``, gear
+integration and ``trtol=20``. On the whole circuit, ``trtol=20`` ended the
+function and glitch runs with "timestep too small" on the clk node when all
+eight code inputs changed at once, and the default ``reltol`` did the same in
+the step run at ff_hot. The whole-circuit benches therefore run gear
+integration with ``reltol=1e-4``, as the kit's own notes advise.
 
 1.3 First switch driver
 -----------------------
