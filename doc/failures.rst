@@ -36,7 +36,7 @@ integration with ``reltol=1e-4``, as the kit's own notes advise.
 1.3 First switch driver
 -----------------------
 
-The first driver had 46 transistors (an OAI21 latch and NMOS followers from
+The first driver had 44 transistors (an OAI21 latch and NMOS followers from
 vsh), which made the drivers three quarters of the core's devices and its
 transients too slow for the simulation budget. It was replaced by a
 16-transistor clocked-inverter latch with a skewed output stage on vsh.
@@ -58,3 +58,17 @@ began at the rising clock edge, 50 ns before that level was sampled and
 before the switches moved. A latch that is open while clk is low
 (``spice/range_latch.spice``) now passes the range bit, so the mirror moves on
 the update edge together with the switches.
+
+1.6 Timestep too small on the clk node
+--------------------------------------
+
+With gear integration and ``reltol=1e-4`` the function run at ff_hot still
+stopped with "timestep too small" on the clk node when seven code inputs
+changed at once. ``cshunt=1e-17`` (0.01 fF from every node to ground, three
+orders below any wire load of the schematic) let it pass, which points at a
+node with no capacitance of its own. The whole-circuit benches keep
+``cshunt=1e-17``. The function run then takes 11.5 minutes at ff_hot, over
+the 10 minute budget of a transient. With the default ``reltol`` it took 6.6
+minutes and gave the same worst level error (0.335 against 0.333 LSB), but a
+high-to-low range settling time 200 ns shorter, so the tighter tolerance was
+kept for that figure.
