@@ -27,11 +27,48 @@ The decoder registers the code and the range bit on the rising clock edge. The d
 
 The table below gives every row of the specification with its limit and its figure at each corner. Every figure comes from the schematic (transistor netlists of every block, the decoder synthesised onto the kit's standard cells), because the unit array is not drawn yet. The rows that the specification asks on the extracted array are therefore still open, and are listed in `signoff/pending` under `unit_array_layout`. The figures were made by `signoff run signoff/puflin.toml` on this machine (the run of section 2.1), and the mismatch rows take the worst of 30 fixed seeds at tt.
 
-RESULTS_TABLE
+| row | limit | tt | ss_cold | ff_hot | status | from |
+|---|---|---|---|---|---|---|
+| function_tt | at most 1.5 LSB | 0.3054 |  |  | met | schematic |
+| function | at most 1.5 LSB | 0.3054 | 0.3109 | 0.3334 | met | schematic |
+| dnl_high | at most 0.5 LSB | 0.01222 | 0.006485 | 0.01642 | met | schematic |
+| dnl_low | at most 0.5 LSB | 0.03176 | 0.01861 | 0.04717 | met | schematic |
+| inl_high | at most 1.0 LSB | 0.02334 | 0.01156 | 0.03286 | met | schematic |
+| inl_low | at most 1.0 LSB | 0.0677 | 0.04457 | 0.09971 | met | schematic |
+| inl_mismatch_high | at most 1.5 LSB | 0.1623 (worst of 30 seeds) |  |  | met | schematic |
+| fs_ratio | 3.92 to 4.08 | 3.997 | 3.997 | 3.962 | met | schematic |
+| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008466 | 0.008228 | 0.01299 | met | schematic |
+| settling | at most 100 ns | 64.16 | 71.25 | 58.37 | met | schematic |
+| power | at most 0.6 mW | 0.2919 |  |  | met | schematic |
+| model_agreement | at most 0.25 LSB | not measured |  |  | pending | none yet |
+| decoder_bench | at most 0 | not measured |  |  | pending | none yet |
+| decoder_reset | at most 0 | not measured |  |  | pending | none yet |
+| flow_setup | at least 0 ns | not measured |  |  | pending | none yet |
+| flow_hold | at least 0 ns | not measured |  |  | pending | none yet |
+| flow_route | at most 0 | not measured |  |  | pending | none yet |
+| dnl_low_mismatch | at most 0.25 LSB | 0.1869 (worst of 30 seeds) |  |  | stretch, met | schematic |
+| glitch | at most 5 pV s | 1.998 | 1.781 | 1.937 | stretch, met | schematic |
+
+The pending rows have no bench yet (the model, the decoder's Icarus bench and its OpenROAD flow), and they stand in `signoff/pending` with the other parts not built. The stretch rows are printed and gate nothing.
+
+The benches also print figures that no row of the specification bounds. The table below gives those of the same run.
+
+| figure | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|
+| range change, high to low, to 0.5 LSB (ns) | 1100 | 1000 | 1400 | function |
+| range change, low to high, to 0.5 LSB (ns) | 1279 | 1250 | 1369 | function |
+| vsh at out = 0.5 V, 1.08 V, 0 C (V) | 0.625 | 0.580 | 0.672 | headroom |
+| MSB cell common node, same point (V) | 0.548 | 0.599 | 0.522 | headroom |
+| unit source Vds, same point (V) | 0.275 | 0.273 | 0.275 | headroom |
+| cascode Vds, same point (V) | 0.256 | 0.208 | 0.283 | headroom |
+| on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
+| 400 mV range full scale (V) | 0.399 | 0.437 | 0.361 | step |
+
+Range settling stays within the 1.5 us that the design allows for it, with 100 ns of margin at ff_hot. It is measured on the dump net, because out holds code 0 during the range change.
 
 ### 2.1 Run
 
-RUN_NOTE
+The figures come from `bash .ci/run` on a clean clone of commit 4b9fb27 with an empty HOME, with the locked limits beside it. That run ended in `SIGNOFF OPEN` (every failing item is on the pending list) after 25.5 minutes on 8 cores. Later commits changed only documentation.
 
 ## 3 Use
 
@@ -56,11 +93,11 @@ The run times below were measured with `signoff sim signoff/puflin.toml BENCH --
 |---|---|---|---|---|
 | linearity | .tran, static points | core only, clk low, each code held 50 ns on each range | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 3.0 min |
 | headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack voltages | 12 s |
-| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 46 s |
-| function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | FUNCTION_TIME |
-| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 1.6 min |
+| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.3 min |
+| function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 10.2 min |
+| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.6 min |
 
-The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes in `doc/failures.rst`). It misses the 2 minute budget of a linearity run by about one minute.
+The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes in `doc/failures.rst`). It misses the 2 minute budget of a linearity run by about one minute. The function bench misses the 10 minute budget of a whole-circuit transient, by 0.2 minutes at tt and by about 1.5 minutes at ff_hot, because it runs with the tighter transient tolerance of section 1.6 of the failure notes.
 
 ## 5 Repository
 
