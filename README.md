@@ -31,10 +31,10 @@ The table below gives every row of the specification with its limit and its figu
 |---|---|---|---|---|---|---|
 | function_tt | at most 1.5 LSB | 0.3054 |  |  | met | schematic |
 | function | at most 1.5 LSB | 0.3054 | 0.3109 | 0.3334 | met | schematic |
-| dnl_high | at most 0.5 LSB | 0.01222 | 0.006485 | 0.01642 | met | schematic |
-| dnl_low | at most 0.5 LSB | 0.03176 | 0.01861 | 0.04717 | met | schematic |
-| inl_high | at most 1.0 LSB | 0.02334 | 0.01156 | 0.03286 | met | schematic |
-| inl_low | at most 1.0 LSB | 0.0677 | 0.04457 | 0.09971 | met | schematic |
+| dnl_high | at most 0.5 LSB | 0.01222 | 0.006485 | 0.01642 | met on the schematic, extraction pending | schematic |
+| dnl_low | at most 0.5 LSB | 0.03176 | 0.01861 | 0.04717 | met on the schematic, extraction pending | schematic |
+| inl_high | at most 1.0 LSB | 0.02334 | 0.01156 | 0.03286 | met on the schematic, extraction pending | schematic |
+| inl_low | at most 1.0 LSB | 0.0677 | 0.04457 | 0.09971 | met on the schematic, extraction pending | schematic |
 | inl_mismatch_high | at most 1.5 LSB | 0.1623 (worst of 30 seeds) |  |  | met | schematic |
 | fs_ratio | 3.92 to 4.08 | 3.997 | 3.997 | 3.962 | met | schematic |
 | saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008466 | 0.008228 | 0.01299 | met | schematic |
@@ -47,7 +47,7 @@ The table below gives every row of the specification with its limit and its figu
 | flow_hold | at least 0 ns | not measured |  |  | pending | none yet |
 | flow_route | at most 0 | not measured |  |  | pending | none yet |
 | dnl_low_mismatch | at most 0.25 LSB | 0.1869 (worst of 30 seeds) |  |  | stretch, met | schematic |
-| glitch | at most 5 pV s | 1.998 | 1.781 | 1.937 | stretch, met | schematic |
+| glitch | at most 5 pV s | 1.998 | 1.781 | 1.937 | stretch, met on the schematic | schematic |
 
 The pending rows have no bench yet (the model, the decoder's Icarus bench and its OpenROAD flow), and they stand in `signoff/pending` with the other parts not built. The stretch rows are printed and gate nothing.
 
@@ -64,7 +64,7 @@ The benches also print figures that no row of the specification bounds. The tabl
 | on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
 | 400 mV range full scale (V) | 0.399 | 0.437 | 0.361 | step |
 
-Range settling stays within the 1.5 us that the design allows for it, with 100 ns of margin at ff_hot. It is measured on the dump net, because out holds code 0 during the range change.
+Range settling stays within the 1.5 us that the design allows for it, with 100 ns of margin at ff_hot. It is measured on the dump net, because out holds code 0 during the range change. The figure depends on the transient tolerance: with the default `reltol` the ff_hot high-to-low change read 1200 ns instead of 1400 ns.
 
 ### 2.1 Run
 
