@@ -8,7 +8,7 @@ export PDK_ROOT
 CONFIG  := signoff/puflin.toml
 BENCHES := headroom linearity step function glitch
 
-.PHONY: all stimulus sim test pytest signoff clean
+.PHONY: all stimulus sim step-late test pytest signoff clean
 
 all: decoder stimulus
 
@@ -33,6 +33,9 @@ sim: all
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+step-late: all
+	signoff sim $(CONFIG) step_late --corner tt,ss_cold,ff_hot
 
 pytest:
 	python3 -m pytest -q tests

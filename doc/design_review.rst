@@ -81,8 +81,10 @@ The last column says plainly where that test or run is not built yet.
      - Transient benches start from a converged operating point with rst_n
        and clk low. Their post scripts fail on ngspice's transient fallback.
      - ``tools.oplog`` in the post script of every transient bench. Built.
-       The run with the step moved 1 us later (``stimulus_step_late.spice``)
-       and the power-up run are not made yet.
+       ``make step-late`` runs the step 1 us later. It read settle_ns of
+       64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, against
+       64.160, 71.253 and 58.368 ns from the step bench. The power-up run is
+       not made yet.
    * - R8
      - A reference step with a fitted delay and tau absorbs the glitch, so a
        true 10.9 pV s read -2.4 pV s.

@@ -1,0 +1,38 @@
+puflin step_late : the step of the step bench, 1 us later
+
+.include ../spice/cell_array.spice
+.include ../spice/puflin_core.spice
+.include ../spice/puflin.spice
+.include stimulus_step_late.spice
+
+.param vddd = 1.2
+
+* supplies and reference, as seen from the pins
+vdda_src vdda_ext 0 {vdd}
+rvdda    vdda_ext vdda 1
+vddd_src vddd_ext 0 {vddd}
+rvddd    vddd_ext vddd 1
+iref_src iref 0 25u
+riref    iref 0 10meg
+ciref    iref 0 2p
+
+* whole circuit and threshold net
+xdut vdda vddd 0 iref out clk rst_n range
++ code7 code6 code5 code4 code3 code2 code1 code0 puflin
+cload out 0 5p
+
+.tran 1n {t_stop} 0 2n
+.option method=gear reltol=1e-4 cshunt=1e-17
+
+.control
+set num_threads=1
+set numdgt=16
+set wr_singlescale
+set wr_vecnames
+save out
+run
+wrdata step_late.txt v(out)
+
+.endc
+
+.end

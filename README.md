@@ -70,6 +70,8 @@ Range settling stays within the 1.5 us that the design allows for it, with 100 n
 
 The figures come from `bash .ci/run` on a clean clone of commit 4b9fb27 with an empty HOME, with the locked limits beside it. That run ended in `SIGNOFF OPEN` (every failing item is on the pending list) after 25.5 minutes on 8 cores. Later commits changed only documentation.
 
+The step was also run 1 us later (`make step-late`, run once outside CI). It settled in 64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, within 0.01 ns of the step bench, so the settling time does not depend on how long the circuit had run.
+
 ## 3 Use
 
 Two commands cover normal work:
@@ -96,6 +98,7 @@ The run times below were measured with `signoff sim signoff/puflin.toml BENCH --
 | step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.3 min |
 | function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 10.2 min |
 | glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.6 min |
+| step_late | .tran | the step bench with the step 1 us later, run by `make step-late` and read by no row | settle_ns | 4.5 min for its three corners at once |
 
 The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes in `doc/failures.rst`). It misses the 2 minute budget of a linearity run by about one minute. The function bench misses the 10 minute budget of a whole-circuit transient, by 0.2 minutes at tt and by about 1.5 minutes at ff_hot, because it runs with the tighter transient tolerance of section 1.6 of the failure notes.
 
