@@ -104,5 +104,7 @@ The last column says plainly where that test or run is not built yet.
      - C_out left out the common nodes of the on cells, which follow out.
      - minor
      - C_out is budgeted at 1.5 pF, common nodes included.
-     - ``step`` bench at ss_cold. The hot wcs crossing and the ``.ac`` of out
-       with the load removed are not made yet.
+     - ``step`` bench at ss_cold. ``make cout`` takes C_out from the pole of
+       the out impedance at code 255 with no threshold net. It read 0.35,
+       0.33 and 0.46 pF at tt, ss_cold and ff_hot. The hot wcs crossing is
+       not made yet.

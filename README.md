@@ -51,7 +51,7 @@ The table below gives every row of the specification with its limit and its figu
 
 The pending rows have no bench yet (the model, the decoder's Icarus bench and its OpenROAD flow), and they stand in `signoff/pending` with the other parts not built. The stretch rows are printed and gate nothing.
 
-The benches also print figures that no row of the specification bounds. The table below gives those of the same run.
+The benches also print figures that no row of the specification bounds. The table below gives those of the same run, except the capacitance on out, which `make cout` made once outside CI.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
@@ -63,6 +63,7 @@ The benches also print figures that no row of the specification bounds. The tabl
 | cascode Vds, same point (V) | 0.256 | 0.208 | 0.283 | headroom |
 | on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
 | 400 mV range full scale (V) | 0.399 | 0.437 | 0.361 | step |
+| capacitance of the IP on out at code 255 (pF), `make cout` | 0.346 | 0.334 | 0.459 | cout |
 
 Range settling stays within the 1.5 us that the design allows for it, with 100 ns of margin at ff_hot. It is measured on the dump net, because out holds code 0 during the range change. The figure depends on the transient tolerance: with the default `reltol` the ff_hot high-to-low change read 1200 ns instead of 1400 ns.
 
@@ -98,6 +99,7 @@ The run times below were measured with `signoff sim signoff/puflin.toml BENCH --
 | step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.3 min |
 | function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 10.2 min |
 | glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.6 min |
+| cout | .ac | core at code 255 with a test current into out and no threshold net, run by `make cout` and read by no row | cout_pf | 5 s for its three corners at once |
 | step_late | .tran | the step bench with the step 1 us later, run by `make step-late` and read by no row | settle_ns | 4.5 min for its three corners at once |
 
 The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes in `doc/failures.rst`). It misses the 2 minute budget of a linearity run by about one minute. The function bench misses the 10 minute budget of a whole-circuit transient, by 0.2 minutes at tt and by about 1.5 minutes at ff_hot, because it runs with the tighter transient tolerance of section 1.6 of the failure notes.
