@@ -41,6 +41,17 @@ vsh), which made the drivers three quarters of the core's devices and its
 transients too slow for the simulation budget. It was replaced by a
 16-transistor clocked-inverter latch with a skewed output stage on vsh.
 
+That output stage lifted 30 fF from 10 % to 90 % of vsh in 17.5 ns at ss,
+0 C and vsh = 0.55 V, because its PMOS pull-up saw a Vsg of only vsh. NMOS
+followers from vsh now make the rising edge, and the PMOS only finishes it.
+Both pull-ups are gated through a slow inverter pair, because a pull-up gated
+straight from the latch node started before the other output's pull-down and
+lifted the crossing to 0.3 of vsh. With 30 fF loads the crossing now sits at
+0.10 to 0.20 of vsh and 0.34 to 0.71 ns after the falling clock edge, from ff
+to ss. The 10 % to 90 % rise is still 3.7 ns at ss, where the follower runs
+out of gate drive near vsh and the PMOS ends the edge, but the switch is off
+long before that. The driver has 26 transistors.
+
 1.4 Power measure
 -----------------
 
