@@ -8,7 +8,7 @@ export PDK_ROOT
 CONFIG  := signoff/puflin.toml
 BENCHES := headroom linearity step function glitch
 
-.PHONY: all stimulus sim step-late cout test pytest signoff clean
+.PHONY: all stimulus sim step-late cout driver test pytest signoff clean
 
 all: decoder stimulus
 
@@ -36,6 +36,9 @@ sim: all
 
 step-late: all
 	signoff sim $(CONFIG) step_late --corner tt,ss_cold,ff_hot
+
+driver: all
+	signoff sim $(CONFIG) driver --corner tt,ss_cold,ff_hot
 
 cout: all
 	signoff sim $(CONFIG) cout --corner tt,ss_cold,ff_hot

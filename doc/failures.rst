@@ -37,19 +37,23 @@ integration with ``reltol=1e-4``, as the kit's own notes advise.
 -----------------------
 
 The first driver had 44 transistors (an OAI21 latch and NMOS followers from
-vsh), which made the drivers three quarters of the core's devices and its
+vsh), which made the drivers about 70 % of the core's devices and its
 transients too slow for the simulation budget. It was replaced by a
 16-transistor clocked-inverter latch with a skewed output stage on vsh.
 
-That output stage lifted 30 fF from 10 % to 90 % of vsh in 17.5 ns at ss,
-0 C and vsh = 0.55 V, because its PMOS pull-up saw a Vsg of only vsh. NMOS
+A one-driver transient of that output stage at ss, 1.08 V and 0 C, with vsh
+held at 0.55 V and 30 fF loads (a deck that was not kept), lifted the load
+from 10 % to 90 % of vsh in 17.5 ns, because its PMOS pull-up saw a Vsg of
+only vsh. NMOS
 followers from vsh now make the rising edge, and the PMOS only finishes it.
 Both pull-ups are gated through a slow inverter pair, because a pull-up gated
-straight from the latch node started before the other output's pull-down and
-lifted the crossing to 0.3 of vsh. With 30 fF loads the crossing now sits at
-0.10 to 0.20 of vsh and 0.34 to 0.71 ns after the falling clock edge, from ff
-to ss. The 10 % to 90 % rise is still 3.7 ns at ss, where the follower runs
-out of gate drive near vsh and the PMOS ends the edge, but the switch is off
+straight from the latch node started before the other output's pull-down and,
+in the same deck, lifted the crossing to 0.3 of vsh. ``make driver`` runs one driver with
+30 fF loads on the vsh of its own bias generator. At tt, ss_cold and ff_hot
+the gates now cross at 0.19, 0.19 and 0.20 of vsh, 0.47, 0.72 and 0.35 ns
+after the falling clock edge, and fall in 0.16, 0.21 and 0.14 ns. The 10 %
+to 90 % rise takes 0.70, 3.73 and 0.33 ns. At ss_cold the follower runs out
+of gate drive near vsh and the PMOS ends the edge, but the switch is off
 long before that. The driver has 26 transistors.
 
 1.4 Power measure

@@ -99,6 +99,7 @@ The run times below were measured with `signoff sim signoff/puflin.toml BENCH --
 | step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.3 min |
 | function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 10.2 min |
 | glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.6 min |
+| driver | .tran | one switch driver with 30 fF loads on the vsh of its own bias generator, run by `make driver` and read by no row | crossing_frac, crossing_ns, rise_ns, fall_ns | seconds |
 | cout | .ac | core at code 255 with a test current into out and no threshold net, run by `make cout` and read by no row | cout_pf | 5 s for its three corners at once |
 | step_late | .tran | the step bench with the step 1 us later, run by `make step-late` and read by no row | settle_ns | 4.5 min for its three corners at once |
 
