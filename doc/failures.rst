@@ -41,20 +41,21 @@ vsh), which made the drivers about 70 % of the core's devices and its
 transients too slow for the simulation budget. It was replaced by a
 16-transistor clocked-inverter latch with a skewed output stage on vsh.
 
-A one-driver transient of that output stage at ss, 1.08 V and 0 C, with vsh
-held at 0.55 V and 30 fF loads (a deck that was not kept), lifted the load
-from 10 % to 90 % of vsh in 17.5 ns, because its PMOS pull-up saw a Vsg of
-only vsh. NMOS
-followers from vsh now make the rising edge, and the PMOS only finishes it.
-Both pull-ups are gated through a slow inverter pair, because a pull-up gated
-straight from the latch node started before the other output's pull-down and,
-in the same deck, lifted the crossing to 0.3 of vsh. ``make driver`` runs one driver with
-30 fF loads on the vsh of its own bias generator. At tt, ss_cold and ff_hot
-the gates now cross at 0.19, 0.19 and 0.20 of vsh, 0.47, 0.72 and 0.35 ns
-after the falling clock edge, and fall in 0.16, 0.21 and 0.14 ns. The 10 %
-to 90 % rise takes 0.70, 3.73 and 0.33 ns. At ss_cold the follower runs out
-of gate drive near vsh and the PMOS ends the edge, but the switch is off
-long before that. The driver has 26 transistors.
+``make driver`` runs one driver with 30 fF loads on the vsh of its own bias
+generator. At tt, ss_cold and ff_hot the gates cross at 0.13, 0.00 and 0.27
+of vsh, 0.46, 0.92 and 0.31 ns after the falling clock edge, and the falling
+gate takes 0.14, 0.19 and 0.13 ns from 90 % to 10 %. The rising gate, which
+turns a switch off, takes 1.10, 11.2 and 0.42 ns from 10 % to 90 %, because
+its PMOS pull-up sees a Vsg of only vsh (0.58 V at ss_cold). This misses the
+1 ns edge of the plan at tt and ss_cold, and stays in ``signoff/pending``.
+The step still settles in 71 ns at ss_cold in the CI run of section 2.1 of
+the README.
+
+NMOS followers from vsh, gated through a slow inverter pair, brought the
+rise at ss_cold to 3.7 ns with the crossing at 0.19 of vsh (26 transistors).
+With them the function run of CI stopped with "timestep too small" on the
+clk node at tt and at ff_hot, so that version was taken back out until the
+cause is found.
 
 1.4 Power measure
 -----------------

@@ -51,7 +51,7 @@ The table below gives every row of the specification with its limit and its figu
 
 The pending rows have no bench yet (the model, the decoder's Icarus bench and its OpenROAD flow), and they stand in `signoff/pending` with the other parts not built. The stretch rows are printed and gate nothing.
 
-The benches also print figures that no row of the specification bounds. The table below gives those of the same run, except the capacitance on out, which `make cout` made once outside CI.
+The benches also print figures that no row of the specification bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
@@ -64,8 +64,10 @@ The benches also print figures that no row of the specification bounds. The tabl
 | on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
 | 400 mV range full scale (V) | 0.399 | 0.437 | 0.361 | step |
 | capacitance of the IP on out at code 255 (pF), `make cout` | 0.346 | 0.334 | 0.459 | cout |
+| switch gate crossing, fraction of vsh, `make driver` | 0.13 | 0.00 | 0.27 | driver |
+| switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.10 | 11.2 | 0.42 | driver |
 
-Range settling stays within the 1.5 us that the design allows for it, with 100 ns of margin at ff_hot. It is measured on the dump net, because out holds code 0 during the range change. The figure depends on the transient tolerance: with the default `reltol` the ff_hot high-to-low change read 1200 ns instead of 1400 ns.
+Range settling stays within the 1.5 us that the design allows for it, with 100 ns of margin at ff_hot. It is measured on the dump net, because out holds code 0 during the range change. The switch-off edge of the drivers misses the 1 ns of the plan at tt and ss_cold and is listed in `signoff/pending` (section 1.3 of the failure notes). The figure depends on the transient tolerance: with the default `reltol` the ff_hot high-to-low change read 1200 ns instead of 1400 ns.
 
 ### 2.1 Run
 
