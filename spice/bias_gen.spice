@@ -12,7 +12,8 @@ xnbc   vbc nd  vss  vss  sg13_lv_nmos w=1u l=2u
 xnsh   vsh nd  vss  vss  sg13_lv_nmos w=1u l=2u
 
 * cascode gate
-* vbc sits one cascode Vsg plus Vdsat + 0.10 V of the unit below vdda.
+* Sized so that the unit keeps 0.27 V of Vds under the cascode at every
+* corner (headroom bench, out at 0.5 V).
 xbc    vbc vbc vdda vdda sg13_lv_pmos w=0.8u l=2u
 * switch off level, one Vsg below vdda, so the off switch just stays off
 xsh    vsh vsh vdda vdda sg13_lv_pmos w=4u l=0.5u

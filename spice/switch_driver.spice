@@ -27,11 +27,12 @@ xfbn2  qn    q    fb_n vss  sg13_lv_nmos w=0.3u l=0.13u
 xfbn1  fb_n  clk  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 
 * output stage between vss and vsh
-* Pull-downs are about four times stronger than the pull-ups, so the switch
-* that turns on leads and both switches conduct at the crossing. The pull-up
-* wells sit on vsh so that no junction can forward-bias into an unpowered vddd.
+* The pull-ups see a Vsg of only vsh, so they are far weaker than the
+* pull-downs. The switch that turns on leads, and both conduct at the
+* crossing. The pull-up wells sit on vsh so that no junction can
+* forward-bias into an unpowered vddd.
 xgon   go    q    vss  vss  sg13_lv_nmos w=0.6u l=0.13u    $ switch on, fast
-xgop   go    q    vsh  vsh  sg13_lv_pmos w=0.6u l=0.13u    $ Vsg is only vsh, down to 0.55 V at ss
+xgop   go    q    vsh  vsh  sg13_lv_pmos w=0.6u l=0.13u    $ Vsg is only vsh, 0.58 V at ss_cold
 xgdn   gd    qn   vss  vss  sg13_lv_nmos w=0.6u l=0.13u
 xgdp   gd    qn   vsh  vsh  sg13_lv_pmos w=0.6u l=0.13u
 
