@@ -6,13 +6,7 @@ puflin cout : capacitance of the IP on out at code 255
 .param vddd = 1.2
 
 * supplies and reference
-vdda_src vdda_ext 0 {vdd}
-rvdda    vdda_ext vdda 1
-vddd_src vddd_ext 0 {vddd}
-rvddd    vddd_ext vddd 1
-iref_src iref 0 25u
-riref    iref 0 10meg
-ciref    iref 0 2p
+.include pins.spice
 
 * clock low, 400 mV range, code 255
 vclk clk 0 0

@@ -3,13 +3,7 @@ puflin driver : one switch driver on the vsh of the bias generator
 .param vddd = 1.2
 
 * supplies and reference
-vdda_src vdda_ext 0 {vdd}
-rvdda    vdda_ext vdda 1
-vddd_src vddd_ext 0 {vddd}
-rvddd    vddd_ext vddd 1
-iref_src iref 0 25u
-riref    iref 0 10meg
-ciref    iref 0 2p
+.include pins.spice
 
 * vsh from its own generator, 400 mV range
 vrng range_q 0 {vddd}

@@ -7,14 +7,8 @@ puflin glitch : mid-scale transition against the full-scale step
 
 .param vddd = 1.2
 
-* supplies and reference, as seen from the pins
-vdda_src vdda_ext 0 {vdd}
-rvdda    vdda_ext vdda 1
-vddd_src vddd_ext 0 {vddd}
-rvddd    vddd_ext vddd 1
-iref_src iref 0 25u
-riref    iref 0 10meg
-ciref    iref 0 2p
+* supplies and reference
+.include pins.spice
 
 * whole circuit and threshold net
 xdut vdda vddd 0 iref out clk rst_n range

@@ -6,14 +6,8 @@ puflin linearity : static code sweep of the core, both ranges
 
 .param vddd = 1.2
 
-* supplies and reference, as seen from the pins
-vdda_src vdda_ext 0 {vdd}
-rvdda    vdda_ext vdda 1
-vddd_src vddd_ext 0 {vddd}
-rvddd    vddd_ext vddd 1
-iref_src iref 0 25u
-riref    iref 0 10meg
-ciref    iref 0 2p
+* supplies and reference
+.include pins.spice
 
 * clock held low, so the driver latches are transparent
 vclk_src clk_src 0 0
