@@ -15,6 +15,8 @@ from tools.cli import parse_figures
 from tools.function import measure
 from tools.table import ToolError
 
+from waves import staircase
+
 ROOT       = Path(__file__).resolve().parents[1]
 PLAN       = schedule.get("function")
 FULL_SCALE = {schedule.HIGH: 0.4, schedule.LOW: 0.1}
@@ -22,17 +24,6 @@ OUT_OFFSET = 2e-3
 DUMP_BASE  = 50e-3
 TAU        = 8e-9
 TIME       = np.arange(0.0, schedule.stop_time(PLAN) + 0.05e-9, 0.1e-9)
-
-
-def staircase(levels, tau):
-    """Each period's level reached with one pole from its update edge."""
-    volts = np.full_like(TIME, levels[0])
-    for period in range(1, len(levels)):
-        edge = schedule.update_time(period)
-        after = TIME > edge
-        volts[after] += (levels[period] - levels[period - 1]) * (
-            1 - np.exp(-(TIME[after] - edge) / tau))
-    return volts
 
 
 def bench(errors=None, dump_tau=TAU):
@@ -43,7 +34,7 @@ def bench(errors=None, dump_tau=TAU):
         lsb = FULL_SCALE[range_bit] / 255
         out.append(OUT_OFFSET + (code + errors.get((code, range_bit), 0.0)) * lsb)
         dump.append(DUMP_BASE + (255 - code) * lsb)
-    return TIME, staircase(out, TAU), staircase(dump, dump_tau)
+    return TIME, staircase(TIME, out, TAU), staircase(TIME, dump, dump_tau)
 
 
 def expected_range_settle(change, tau):

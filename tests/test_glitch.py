@@ -15,6 +15,8 @@ from tools.cli import parse_figures
 from tools.glitch import measure
 from tools.table import ToolError
 
+from waves import staircase
+
 ROOT      = Path(__file__).resolve().parents[1]
 PLAN      = schedule.get("glitch")
 LSB       = 0.4 / 255
@@ -33,20 +35,10 @@ TIME = np.unique(np.round(np.concatenate((
     _random.uniform(0.0, schedule.stop_time(PLAN), 120000))) * 1e12)) * 1e-12
 
 
-def staircase(levels):
-    volts = np.full_like(TIME, levels[0])
-    for period in range(1, len(levels)):
-        edge = schedule.update_time(period)
-        after = TIME > edge
-        volts[after] += (levels[period] - levels[period - 1]) * (
-            1 - np.exp(-(TIME[after] - edge) / TAU))
-    return volts
-
-
 def clean(step_errors=None):
     """Output of the glitch schedule, with extra LSB on chosen codes."""
     step_errors = step_errors or {}
-    return staircase([1e-3 + (code + step_errors.get(code, 0.0)) * LSB for code, _ in PLAN])
+    return staircase(TIME, [1e-3 + (code + step_errors.get(code, 0.0)) * LSB for code, _ in PLAN], TAU)
 
 
 def pulse(edge, scale=1.0):

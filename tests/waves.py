@@ -1,0 +1,18 @@
+# ============================================================================
+# tests/waves.py          synthetic DAC waveforms for the tests
+# ============================================================================
+
+import numpy as np
+
+from tools import schedule
+
+
+def staircase(time, levels, tau):
+    """Each period's level reached with one pole from its update edge."""
+    volts = np.full_like(time, levels[0])
+    for period in range(1, len(levels)):
+        edge = schedule.update_time(period)
+        after = time > edge
+        volts[after] += (levels[period] - levels[period - 1]) * (
+            1 - np.exp(-(time[after] - edge) / tau))
+    return volts
