@@ -27,11 +27,11 @@ save out vdda_ext vddd_ext vdda_src#branch vddd_src#branch
 run
 wrdata step.txt v(out)
 
-* power over the clocked part of the run, step included
+* power from 200 ns to the end of the run, step included
 let pa = -v(vdda_ext)*i(vdda_src)
 let pd = -v(vddd_ext)*i(vddd_src)
-meas tran pa_avg avg pa from=200n to=950n
-meas tran pd_avg avg pd from=200n to=950n
+meas tran pa_avg avg pa from=200n
+meas tran pd_avg avg pd from=200n
 let power_mw = (pa_avg + pd_avg)*1e3
 print power_mw
 .endc
