@@ -71,7 +71,7 @@ Range settling stays within the 1.5 us that the design allows for it, with 100 n
 
 ### 2.1 Run
 
-The figures come from `bash .ci/run` on a clean clone of commit 4b9fb27 with an empty HOME, with the locked limits beside it. That run ended in `SIGNOFF OPEN` (every failing item is on the pending list) after 25.5 minutes on 8 cores. The same run on commit 6af7f29, which adds only the benches that no row reads and their make targets, gave the same figures to four digits and ended in `SIGNOFF OPEN` after 26.1 minutes.
+The figures come from `bash .ci/run` on a clean clone of commit 4b9fb27 with an empty HOME, with the locked limits beside it. That run ended in `SIGNOFF OPEN` (every failing item is on the pending list) after 25.5 minutes on 8 cores. The same run on commit ad564a7, which adds only the benches that no row reads, their make targets, a shared bench fixture and comment changes, gave the same figures to four digits and ended in `SIGNOFF OPEN` after 24.5 minutes.
 
 The step was also run 1 us later (`make step-late`, run once outside CI). It settled in 64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, within 0.01 ns of the step bench, so the settling time does not depend on how long the circuit had run.
 
