@@ -30,8 +30,11 @@ xrg11 vdda vbp ca_rg ref_units8
 xrg12 vdda vbp ca_rg ref_units8
 xcas_rg cd_rg vbc ca_rg vdda sg13_lv_pmos w=2.6u l=1u m=96
 * The range switch sits below the cascode, so its on-resistance is absorbed
-* there and never reaches the units' drains.
-xsw_rg  vbp range_sw cd_rg vdda sg13_lv_pmos w=1u l=0.13u m=96
+* there and never reaches the units' drains. It is long because the 96 off
+* switches pass their leakage into vbp, where the 32 stacks that set the unit
+* current supply it. At ff and 85 C that was 208 nA (0.8 % of iref) with
+* l = 0.13 um and is 17 nA (0.07 %) with l = 1 um.
+xsw_rg  vbp range_sw cd_rg vdda sg13_lv_pmos w=1u l=1u m=96
 
 * range buffer on vdda
 * range_q comes from vddd logic. Two vdda inverters give the switch gates a
@@ -39,7 +42,7 @@ xsw_rg  vbp range_sw cd_rg vdda sg13_lv_pmos w=1u l=0.13u m=96
 xbuf1n range_n range_q  vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ strong pull-down for a low vddd high
 xbuf1p range_n range_q  vdda vdda sg13_lv_pmos w=0.3u l=0.5u    $ weak, so a vddd high still wins
 xbuf2n range_sw range_n vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-xbuf2p range_sw range_n vdda vdda sg13_lv_pmos w=1u l=0.13u    $ drives 96 switch gates, about 0.2 pF
+xbuf2p range_sw range_n vdda vdda sg13_lv_pmos w=1u l=0.13u    $ drives the 96 switch gates
 
 .ends ref_mirror
 
