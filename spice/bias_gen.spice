@@ -19,7 +19,14 @@ xbc    vbc vbc vdda vdda sg13_lv_pmos w=0.8u l=2u
 xsh    vsh vsh vdda vdda sg13_lv_pmos w=4u l=0.5u
 
 * decoupling
+* Every code change draws the rising switch gates' charge from vsh. With
+* one 40 um plate the dip recovered over about 100 ns and coupled through the
+* off switches into out, up to 0.07 LSB of the 100 mV range after 50 ns.
+* Four plates cut that tail.
 xcbc   vdda vbc cap_cmim w=20u l=20u
-xcsh   vsh  vss cap_cmim w=40u l=40u
+xcsh1  vsh  vss cap_cmim w=40u l=40u
+xcsh2  vsh  vss cap_cmim w=40u l=40u
+xcsh3  vsh  vss cap_cmim w=40u l=40u
+xcsh4  vsh  vss cap_cmim w=40u l=40u
 
 .ends bias_gen
