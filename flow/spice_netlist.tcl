@@ -125,6 +125,24 @@ proc check_cell_views {cells subckts directions} {
 # Netlist clean-up and checks
 # ------------------------------------------------------------------------------
 
+# Estimated wire load of a decoder net in fF. clk is left out, because the
+# core's estimate covers its whole tree. Outputs run on to the switch drivers.
+set ::wire_base_ff      1.0
+set ::wire_per_load_ff  0.5
+set ::wire_output_ff    5.0
+
+proc wire_load_ff {net loads outputs} {
+    set count 0
+    if {[dict exists $loads $net]} {
+        set count [llength [dict get $loads $net]]
+    }
+    set load [expr {$::wire_base_ff + $::wire_per_load_ff * $count}]
+    if {$net in $outputs} {
+        set load [expr {$load + $::wire_output_ff}]
+    }
+    return [format %.1f $load]
+}
+
 # Reorders the subckt ports, keeps only X lines and fails on anything that
 # the benches could not simulate as written.
 proc finish_netlist {raw_path final_path top inputs outputs subckts directions devices} {
@@ -270,6 +288,17 @@ proc finish_netlist {raw_path final_path top inputs outputs subckts directions d
     append text "\n.subckt $top [join $ports]\n"
     foreach words $instances {
         append text "[join $words]\n"
+    }
+
+    # Wire-load estimates
+    # A net without wiring has only the tiny gate and junction charge of
+    # its pins, which drove ngspice to very small time steps on clock edges.
+    append text "\n"
+    foreach net [lsort -dictionary [dict keys $drivers]] {
+        if {$net eq "clk"} {
+            continue
+        }
+        append text "xwire_$net $net vss cparasitic c=[wire_load_ff $net $loads $outputs]f\n"
     }
     append text ".ends $top\n"
 
