@@ -4,9 +4,14 @@
 
 .subckt puflin_core vdda vddd vss iref out clk range_q d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24 d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_b2 d_b1 d_b0
 
+* range latch
+* The registered range bit changes on the rising edge. The latch moves the
+* mirror on the update edge, together with the switches, and not 50 ns
+* before the last level of the old range is used.
+xrlatch range_q clk range_l range_ln vddd vss clocked_latch
+
 * reference and bias
 * The bench draws iref out of the diode node, which is vbp.
-xrlatch range_q clk range_l vddd vss range_latch
 xref  vdda vss iref vbc range_l ref_mirror
 xbias vdda vss iref vbc vsh bias_gen
 

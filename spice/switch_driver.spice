@@ -6,6 +6,23 @@
 
 .subckt switch_driver d clk go gd vddd vsh vss
 
+xlatch d clk q qn vddd vss clocked_latch
+
+* output stage between vss and vsh
+* The pull-ups see a Vsg of only vsh, so they are far weaker than the
+* pull-downs. The switch that turns on leads, and both conduct at the
+* crossing. The pull-up wells sit on vsh so that no junction can
+* forward-bias into an unpowered vddd.
+xgon   go    q    vss  vss  sg13_lv_nmos w=0.6u l=0.13u    $ switch on, fast
+xgop   go    q    vsh  vsh  sg13_lv_pmos w=0.6u l=0.13u    $ Vsg is only vsh, 0.58 V at ss_cold
+xgdn   gd    qn   vss  vss  sg13_lv_nmos w=0.6u l=0.13u
+xgdp   gd    qn   vsh  vsh  sg13_lv_pmos w=0.6u l=0.13u
+
+.ends switch_driver
+
+* latch open while clk is low, also used for the range bit
+.subckt clocked_latch d clk q qn vddd vss
+
 * local clock inverse
 xckn   clkn clk  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 xckp   clkn clk  vddd vddd sg13_lv_pmos w=0.3u l=0.13u
@@ -26,14 +43,4 @@ xfbp2  qn    q    fb_p vddd sg13_lv_pmos w=0.3u l=0.13u
 xfbn2  qn    q    fb_n vss  sg13_lv_nmos w=0.3u l=0.13u
 xfbn1  fb_n  clk  vss  vss  sg13_lv_nmos w=0.3u l=0.13u
 
-* output stage between vss and vsh
-* The pull-ups see a Vsg of only vsh, so they are far weaker than the
-* pull-downs. The switch that turns on leads, and both conduct at the
-* crossing. The pull-up wells sit on vsh so that no junction can
-* forward-bias into an unpowered vddd.
-xgon   go    q    vss  vss  sg13_lv_nmos w=0.6u l=0.13u    $ switch on, fast
-xgop   go    q    vsh  vsh  sg13_lv_pmos w=0.6u l=0.13u    $ Vsg is only vsh, 0.58 V at ss_cold
-xgdn   gd    qn   vss  vss  sg13_lv_nmos w=0.6u l=0.13u
-xgdp   gd    qn   vsh  vsh  sg13_lv_pmos w=0.6u l=0.13u
-
-.ends switch_driver
+.ends clocked_latch
