@@ -16,7 +16,7 @@ xdut vdda vddd 0 iref out clk rst_n range
 cload out 0 5p
 
 .tran 1n {t_stop} 0 1n
-.option method=gear reltol=1e-4 cshunt=1e-17
+.option method=gear cshunt=1e-17 klu
 
 .control
 set num_threads=1
@@ -25,6 +25,7 @@ set wr_singlescale
 set wr_vecnames
 save out
 run
+rusage time
 wrdata glitch.txt v(out)
 .endc
 

@@ -19,7 +19,7 @@ xdut vdda vddd 0 iref out clk range_q
 cload out 0 5p
 
 .tran 1n {t_stop} 0 10n
-.option method=gear trtol=20
+.option method=gear trtol=20 klu
 
 .control
 set num_threads=1
@@ -28,6 +28,7 @@ set wr_singlescale
 set wr_vecnames
 save out
 run
+rusage time
 wrdata linearity.txt v(out)
 .endc
 
