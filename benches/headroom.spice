@@ -113,12 +113,20 @@ vsense   out_full force_full 0
 .meas dc vds_cascode_v  find par('v(xfull.xarray.src_t31)-v(xfull.xarray.xcell_t31.com)') at=0.5
 .meas dc vds_switch_v   find par('v(xfull.xarray.xcell_t31.com)-v(out_full)') at=0.5
 
+* saturation voltages beside them
+* The reference unit xon1.xu1 shares the array unit's gate and current, and
+* stays a schematic device when the array is extracted.
+.save all @n.xfull.xarray.xcell_t31.xcas.nsg13_lv_pmos[vdss] @n.xfull.xref.xon1.xu1.nsg13_lv_pmos[vdss]
+.meas dc vdsat_unit_v    find @n.xfull.xref.xon1.xu1.nsg13_lv_pmos[vdss] at=0.5
+.meas dc vdsat_cascode_v find @n.xfull.xarray.xcell_t31.xcas.nsg13_lv_pmos[vdss] at=0.5
+
 .control
 set num_threads=1
 set numdgt=16
 set wr_singlescale
 set wr_vecnames
 run
+rusage time
 wrdata headroom.txt i(vforce) i(vsense)
 .endc
 
