@@ -6,13 +6,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIG  := signoff/puflin.toml
+CONFIGS := signoff/unit_array.toml $(CONFIG)
 BENCHES := headroom linearity step function glitch
 
 .PHONY: all stimulus sim step-late cout driver test pytest signoff clean
 
-all: decoder stimulus
+all: decoder stimulus layout
 
 include mk/decoder.mk
+include mk/layout.mk
 
 # ------------------------------------------------------------------------------
 # Generated sources
@@ -46,8 +48,13 @@ cout: all
 pytest:
 	python3 -m pytest -q tests
 
+# Every configuration runs, and any that fails fails the target.
 signoff: all
-	signoff run $(CONFIG)
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || status=1; \
+	done; \
+	exit $$status
 
 test: all pytest signoff
 
