@@ -15,6 +15,7 @@ all: decoder stimulus layout
 
 include mk/decoder.mk
 include mk/layout.mk
+include mk/dcpoints.mk
 
 # ------------------------------------------------------------------------------
 # Generated sources
