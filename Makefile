@@ -14,6 +14,7 @@ BENCHES := headroom linearity step function glitch
 all: decoder stimulus layout
 
 include mk/decoder.mk
+include mk/outside.mk
 include mk/layout.mk
 include mk/dcpoints.mk
 

@@ -1,0 +1,62 @@
+# ==============================================================================
+# outside.mk            power-up and crossing runs outside CI
+# ==============================================================================
+
+OUTSIDE_JOBS     ?= 2
+POWER_UP_OUT     := build/power_up
+CROSSINGS_OUT    := build/crossings
+CROSSINGS_CONFIG := mk/crossings.toml
+CROSSING_BENCHES := headroom linearity step
+
+.PHONY: power-up crossings
+
+# ------------------------------------------------------------------------------
+# Power-up
+# ------------------------------------------------------------------------------
+
+benches/stimulus_power_up.spice: tools/power_up.py
+	python3 -m tools.power_up stimulus $@
+
+power-up: all benches/stimulus_power_up.spice
+	signoff sim $(CONFIG) power_up --corner tt,ss_cold,ff_hot -j $(OUTSIDE_JOBS) --out $(POWER_UP_OUT)
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+# Each crossing is one corner with its supplies and temperature:
+# configuration, corner, vdd, vddd, temp. The supplies and temperature are
+# always given, because the saturation row carries its own.
+
+crossing_ss_1v08_hot   := $(CONFIG)           ss_cold 1.08 1.08 85
+crossing_ff_1v08_hot   := $(CONFIG)           ff_hot  1.08 1.08 85
+crossing_ss_bcs        := $(CROSSINGS_CONFIG) ss_bcs  1.08 1.08 0
+crossing_ff_wcs        := $(CROSSINGS_CONFIG) ff_wcs  1.32 1.32 85
+crossing_vdda_high     := $(CONFIG)           tt      1.32 1.08 27
+crossing_vddd_high     := $(CONFIG)           tt      1.08 1.32 27
+
+CROSSINGS := ss_1v08_hot ff_1v08_hot ss_bcs ff_wcs vdda_high vddd_high
+
+# A missed row still leaves its values, so a failed run is only noted in its
+# log, and the table step refuses a run that left no value.
+define crossing_run
+$(CROSSINGS_OUT)/$(1)/$(2)/spec/values.csv: all
+	@rm -rf $(CROSSINGS_OUT)/$(1)/$(2) $(CROSSINGS_OUT)/$(1)/$(2).cpu
+	@mkdir -p $(CROSSINGS_OUT)/$(1)
+	/usr/bin/time -f '%U %S' -o $(CROSSINGS_OUT)/$(1)/$(2).cpu \
+	    signoff sim $(word 1,$(crossing_$(1))) $(2) --corner $(word 2,$(crossing_$(1))) \
+	    --at vdd=$(word 3,$(crossing_$(1))) --at vddd=$(word 4,$(crossing_$(1))) \
+	    --at temp=$(word 5,$(crossing_$(1))) --samples 0 -j 1 \
+	    --out $(CROSSINGS_OUT)/$(1)/$(2) > $(CROSSINGS_OUT)/$(1)/$(2).log 2>&1 \
+	    || echo "signoff sim exited with status $$$$?" >> $(CROSSINGS_OUT)/$(1)/$(2).log
+
+CROSSING_VALUES += $(CROSSINGS_OUT)/$(1)/$(2)/spec/values.csv
+endef
+
+$(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),\
+    $(eval $(call crossing_run,$(crossing),$(bench)))))
+
+crossings: $(CROSSING_VALUES)
+	python3 -m tools.crossings $(CROSSINGS_CONFIG) $(CROSSINGS_OUT) \
+	    --crossings $(CROSSINGS) --benches $(CROSSING_BENCHES) \
+	    --out $(CROSSINGS_OUT)/table.md
+	@cat $(CROSSINGS_OUT)/table.md

@@ -1,0 +1,246 @@
+# ============================================================================
+# tools/power_up.py       supply ramp schedule and its settled levels
+# ============================================================================
+
+import argparse
+from pathlib import Path
+
+from tools.cli import emit, run
+from tools.table import ToolError, read_table
+from tools.waveform import last_outside, table_end, window_mean
+
+# ----------------------------------------------------------------------------
+# Timing (s)
+# ----------------------------------------------------------------------------
+
+RAMP          = 5e-6
+PERIOD        = 100e-9
+EDGE          = 0.5e-9
+APPLY_LEAD    = 25e-9
+UPDATE_DELAY  = 50e-9
+RESET_RELEASE = RAMP + 75e-9
+FIRST_RISE    = RAMP + 100e-9
+FINAL_WINDOW  = 5e-9
+SETTLED_TAIL  = 50e-9
+
+SOURCE_OHMS    = 200
+PAIRS_PER_LINE = 4
+CODE_NODES     = [f"code{bit}" for bit in range(7, -1, -1)]
+
+HIGH = 1
+LOW  = 0
+
+# range, code and periods held
+# The range change is held 16 periods, because the mirror needs up to 1.5 us
+# to settle.
+STEPS = [
+    (HIGH, 0,   2),
+    (HIGH, 255, 4),
+    (HIGH, 128, 4),
+    (LOW,  0,   16),
+    (LOW,  255, 4),
+    (LOW,  128, 4),
+]
+RANGE_NAMES = {HIGH: "high", LOW: "low"}
+
+
+def first_periods():
+    """Period index, counted from the first rise after the ramp, of each step."""
+    periods, period = [], 0
+    for _, _, held in STEPS:
+        periods.append(period)
+        period += held
+    return periods, period
+
+
+def rise_time(period):
+    return FIRST_RISE + period * PERIOD
+
+
+def update_time(period):
+    return rise_time(period) + UPDATE_DELAY
+
+
+def stop_time():
+    return update_time(first_periods()[1])
+
+
+def windows():
+    """(name, range, code, update edge, end of hold) of each step."""
+    starts, last = first_periods()
+    ends = starts[1:] + [last]
+    return [(f"{RANGE_NAMES[range_bit]}_{code}", range_bit, code,
+             update_time(start), update_time(end))
+            for (range_bit, code, _), start, end in zip(STEPS, starts, ends)]
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def supply_fraction(time):
+    return min(1.0, time / RAMP)
+
+
+def level_text(time, value):
+    """High inputs follow vddd while it ramps."""
+    fraction = supply_fraction(time)
+    if value == 0 or fraction == 0:
+        return "0"
+    if fraction >= 1.0:
+        return "{vddd}"
+    return f"{{vddd*{fraction:.6f}}}"
+
+
+def clock_edges():
+    edges, period = [], -int(round((FIRST_RISE - PERIOD) / PERIOD))
+    while rise_time(period) < stop_time():
+        edges.append((rise_time(period), 1))
+        if update_time(period) < stop_time():
+            edges.append((update_time(period), 0))
+        period += 1
+    return edges
+
+
+def data_edges(levels):
+    starts, _ = first_periods()
+    edges = []
+    for step in range(1, len(STEPS)):
+        if levels[step] != levels[step - 1]:
+            edges.append((rise_time(starts[step]) - APPLY_LEAD, levels[step]))
+    return edges
+
+
+def node_waveforms():
+    waveforms = {
+        "clk":   (0, clock_edges()),
+        "rst_n": (0, [(RESET_RELEASE, 1)]),
+    }
+    ranges = [range_bit for range_bit, _, _ in STEPS]
+    waveforms["range"] = (ranges[0], data_edges(ranges))
+    for node in CODE_NODES:
+        bit = int(node.removeprefix("code"))
+        levels = [(code >> bit) & 1 for _, code, _ in STEPS]
+        waveforms[node] = (levels[0], data_edges(levels))
+    return waveforms
+
+
+def _nanoseconds(time):
+    if time == 0:
+        return "0"
+    return f"{time * 1e9:.4f}".rstrip("0").rstrip(".") + "n"
+
+
+def pwl_source(node, initial, edges):
+    """Edges are centred on their nominal time. A held high follows the ramp
+    because ngspice interpolates linearly between the points."""
+    points = [(0.0, initial)]
+    level = initial
+    for time, new in edges:
+        points.append((time - EDGE / 2, level))
+        points.append((time + EDGE / 2, new))
+        level = new
+    if points[-1][0] < RAMP:
+        points.append((RAMP, level))
+
+    # a high held across the end of the ramp gets a point there
+    for index in range(len(points) - 1, 0, -1):
+        (before, value), (after, next_value) = points[index - 1], points[index]
+        if value and next_value and before < RAMP < after:
+            points.insert(index, (RAMP, value))
+
+    pairs = [f"{_nanoseconds(time):>9} {level_text(time, value):<16}" for time, value in points]
+    lines = [f"v{node}_src {node}_src 0 pwl("]
+    for start in range(0, len(pairs), PAIRS_PER_LINE):
+        lines.append("+ " + "  ".join(pairs[start:start + PAIRS_PER_LINE]).rstrip())
+    lines.append("+ )")
+    lines.append(f"r{node}_src {node}_src {node} {SOURCE_OHMS}")
+    return lines
+
+
+def render():
+    file_name = "stimulus_power_up.spice"
+    lines = [
+        "* Generated by python3 -m tools.power_up stimulus. Do not edit, run the command again.",
+        "* " + "=" * 76,
+        f"* {file_name:<28}digital inputs, power-up schedule",
+        "* " + "=" * 76,
+        "",
+        f".param t_ramp = {RAMP:.9g}",
+        f".param t_stop = {stop_time():.9g}",
+    ]
+    groups = {"clock and reset": ["clk", "rst_n"], "range and code": ["range"] + CODE_NODES}
+    waveforms = node_waveforms()
+    for title, nodes in groups.items():
+        lines += ["", f"* {title}"]
+        for node in nodes:
+            lines += pwl_source(node, *waveforms[node])
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Measurement
+# ----------------------------------------------------------------------------
+
+def measure(time, volts, tolerance_lsb=0.5):
+    steps = windows()
+    end = table_end(time, steps[-1][4])
+    levels = {}
+    for name, _, _, _, stop in steps:
+        levels[name] = window_mean(time, volts, min(stop, end) - FINAL_WINDOW, min(stop, end))
+
+    lsb = {}
+    for range_bit, range_name in RANGE_NAMES.items():
+        lsb[range_bit] = abs(levels[f"{range_name}_255"] - levels[f"{range_name}_0"]) / 255
+        if lsb[range_bit] == 0:
+            raise ToolError(f"no full scale on the {range_name} range")
+
+    figures = {}
+    for name, range_bit, _, edge, stop in steps:
+        stop = min(stop, end)
+        last = last_outside(time, volts, edge, stop, levels[name], tolerance_lsb * lsb[range_bit])
+        if last is not None and last > stop - SETTLED_TAIL:
+            raise ToolError(f"{name}: out leaves the band less than "
+                            f"{SETTLED_TAIL * 1e9:.0f} ns before the end of its hold (not settled)")
+        figures[f"{name}_v"] = levels[name]
+        figures[f"{name}_ns"] = 0.0 if last is None else (last - edge) * 1e9
+    for range_bit, range_name in RANGE_NAMES.items():
+        figures[f"lsb_{range_name}_mv"] = lsb[range_bit] * 1e3
+    return figures
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m tools.power_up",
+        usage="python3 -m tools.power_up stimulus OUTFILE | measure FILE | edges",
+        description="Power-up bench: write its stimulus, print its update edges, or "
+                    "measure the level of each step and its time to within 0.5 LSB "
+                    "from a 2-column table (time, v(out)).")
+    parser.add_argument("action", choices=["stimulus", "measure", "edges"])
+    parser.add_argument("file", nargs="?")
+    parser.add_argument("--tol-lsb", type=float, default=0.5, help="band half-width (default 0.5)")
+    arguments = parser.parse_args(argv)
+    if arguments.action != "edges" and arguments.file is None:
+        parser.error(f"{arguments.action} needs a file")
+    if arguments.tol_lsb <= 0:
+        parser.error("--tol-lsb must be positive")
+
+    if arguments.action == "stimulus":
+        try:
+            Path(arguments.file).write_text(render())
+        except OSError as error:
+            raise ToolError(f"{arguments.file}: cannot write ({error})") from error
+    elif arguments.action == "edges":
+        for name, _, _, edge, stop in windows():
+            print(f"{name:<10} {edge * 1e9:>8.0f} {stop * 1e9:>8.0f}")
+    else:
+        table = read_table(arguments.file, columns=2)
+        emit(measure(table.column(0), table.column(1), arguments.tol_lsb))
+
+
+if __name__ == "__main__":
+    run(main)
