@@ -39,8 +39,9 @@ The last column says plainly where that test or run is not built yet.
        unit's W/L), in the reference stacks and in every cell.
      - ``headroom`` bench at 1.08 V and 0 C at every corner. It prints the
        segment 31 stack voltages at out = 0.5 V (``vds_unit_v``,
-       ``vds_cascode_v``, ``vds_switch_v``). Built. The Vdsat of each device
-       is not printed yet.
+       ``vds_cascode_v``, ``vds_switch_v``) and beside them the Vdsat of the
+       cascode and of a reference unit, which shares the array unit's gate
+       and current (``vdsat_cascode_v``, ``vdsat_unit_v``). Built.
    * - R3
      - A reduced-swing on level near 0.3 V lifts the switch common node
        above the cascode source at ss_cold, so every cell leaves saturation.
@@ -48,9 +49,9 @@ The last column says plainly where that test or run is not built yet.
      - The switch is driven to vss to turn on. The reduced swing is on the
        off side, where ``vsh`` from the bias generator sits one PMOS Vsg
        below vdda.
-     - ``headroom`` bench prints ``vsh_v`` and ``com_msb_v`` at every corner.
-       The ss, 1.08 V, 85 C case is a crossing of ``make crossings``, not
-       built yet.
+     - ``headroom`` bench prints ``vsh_v`` and ``com_msb_v`` at every corner,
+       and ``make crossings`` runs it at ss, 1.08 V, 85 C (README section
+       2.3). Built.
    * - R4
      - The 2 kOhm load is inside the IP, so subtracting a nominal load from
        the forced current leaves errors of 1.5 to 37 LSB.
@@ -64,16 +65,19 @@ The last column says plainly where that test or run is not built yet.
      - serious
      - Circuit faults go into blocks that stay schematic: the bias-generator
        replica and the count of always-on reference stacks.
-     - ``[[fault]]`` entries in ``signoff/puflin.toml``. Not built yet; listed
-       in ``signoff/pending``.
+     - ``[[fault]]`` entries in ``signoff/puflin.toml``, run by ``signoff
+       run`` with the array's layout key set. The bias-replica fault fails
+       the saturation row. The reference-stack fault needs the model's ratio
+       row and is listed in ``signoff/pending``.
    * - R6
      - With vdda at 1.32 V and vddd at 1.08 V, range switches driven from
        vddd logic leak about 10 % of iref and fs_ratio falls to about 3.6.
      - serious
      - The range bit enters the vdda domain through two vdda inverters, and
        the drivers swing from vss to vsh.
-     - ``make crossings`` with the split supplies. Not built yet; listed in
-       ``signoff/pending``.
+     - ``make crossings`` with vdda 1.32 V and vddd 1.08 V, and the reverse,
+       reading saturation, fs_ratio, INL, DNL and settling (README section
+       2.3). Built. The function figure is not run at the split supplies.
    * - R7
      - A transient that starts from zero supplies pulls iref toward -250 V
        and can end in a transient operating point with metastable latches.
@@ -83,8 +87,9 @@ The last column says plainly where that test or run is not built yet.
      - ``tools.oplog`` in the post script of every transient bench. Built.
        ``make step-late`` runs the step 1 us later. It read settle_ns of
        64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, against
-       64.160, 71.253 and 58.368 ns from the step bench. The power-up run is
-       not made yet.
+       64.160, 71.253 and 58.368 ns from the step bench on the first cut.
+       ``make power-up`` ramps both supplies and iref from 0 V (README section
+       2.4). Built.
    * - R8
      - A reference step with a fitted delay and tau absorbs the glitch, so a
        true 10.9 pV s read -2.4 pV s.
@@ -104,7 +109,8 @@ The last column says plainly where that test or run is not built yet.
      - C_out left out the common nodes of the on cells, which follow out.
      - minor
      - C_out is budgeted at 1.5 pF, common nodes included.
-     - ``step`` bench at ss_cold. ``make cout`` takes C_out from the pole of
-       the out impedance at code 255 with no threshold net. It read 0.35,
-       0.33 and 0.46 pF at tt, ss_cold and ff_hot. The hot wcs crossing is
-       not made yet.
+     - ``step`` bench at ss_cold, and at ss, 1.08 V, 85 C and ff MOS with
+       wcs passives in ``make crossings``. ``make cout`` takes C_out from the
+       pole of the out impedance at code 255 with no threshold net. It read
+       0.35, 0.34 and 0.47 pF at tt, ss_cold and ff_hot with the extracted
+       array. Built.

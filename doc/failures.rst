@@ -21,6 +21,45 @@ corrupt the measurement. The linearity bench now holds each code for 50 ns
 of a transient with clk low (``tools/sweep.py``), which is a settled static
 point of the circuit, and samples out 1 ns before the next code.
 
+``make dc-points`` compares those held levels with operating points of the
+same core (``benches/dc_points.spice``, one ``op`` for each code) at codes 0,
+1, 127, 128, 254 and 255 of both ranges. The table below is from that target
+at tt, with the extracted array and the vsh decoupling of note 1.9.
+
+.. list-table::
+   :header-rows: 1
+
+   * - range
+     - 0
+     - 1
+     - 127
+     - 128
+     - 254
+     - 255
+   * - 400 mV, held - DC (LSB)
+     - 0.000
+     - 0.010
+     - 0.012
+     - 0.012
+     - 0.011
+     - 0.012
+   * - 100 mV, held - DC (LSB)
+     - 0.001
+     - 0.013
+     - 0.023
+     - 0.026
+     - 0.024
+     - 0.024
+
+The aim was 0.01 LSB, which the held levels miss by up to 0.016 LSB, so the
+miss is listed in ``signoff/pending``. About 0.010 LSB of every difference is
+the lag of the 5 pF threshold net, whose time constant of 10.7 ns leaves
+exp(-49/10.7) of each 1 LSB step after 49 ns. The lag is nearly the same at
+every code, so it moves neither DNL nor INL. The rest, on the 100 mV range,
+is the tail of vsh (note 1.9). On a shortened sweep of 14 codes, with the
+first vsh decoupling, a hold of 250 ns came within 0.008 LSB, but it roughly
+doubles the run (note 1.11).
+
 1.2 Transient tolerance
 -----------------------
 
@@ -54,8 +93,11 @@ the README.
 NMOS followers from vsh, gated through a slow inverter pair, brought the
 rise at ss_cold to 3.7 ns with the crossing at 0.19 of vsh (26 transistors).
 With them the function run of CI stopped with "timestep too small" on the
-clk node at tt and at ff_hot, so that version was taken back out until the
-cause is found.
+clk node at tt and at ff_hot, so that version was taken back out.
+
+The 1 ns edge of the plan was withdrawn afterwards, because the settling and
+glitch rows that it served are met at every corner. The measured edges stay
+in the README.
 
 1.4 Power measure
 -----------------
@@ -72,8 +114,9 @@ The first function run read 42 LSB at the last level of the 400 mV range.
 The registered range bit went straight to the mirror, so the range change
 began at the rising clock edge, 50 ns before that level was sampled and
 before the switches moved. A latch that is open while clk is low
-(``spice/range_latch.spice``) now passes the range bit, so the mirror moves on
-the update edge together with the switches.
+now passes the range bit, so the mirror moves on the update edge together
+with the switches. It first was a copy of the driver's latch in a file of its
+own. Both now use ``clocked_latch`` in ``spice/switch_driver.spice``.
 
 1.6 Timestep too small on the clk node
 --------------------------------------
@@ -88,3 +131,106 @@ the 10 minute budget of a transient. With the default ``reltol`` it took 6.6
 minutes and gave the same worst level error (0.335 against 0.333 LSB), but a
 high-to-low range settling time 200 ns shorter, so the tighter tolerance was
 kept for that figure.
+
+1.7 Range-switch leakage
+------------------------
+
+fs_ratio read 3.962 at ff_hot, 1 % from its limit. An operating point of
+``ref_mirror`` with ``bias_gen`` on the 400 mV range showed why: the 96 off
+range switches (0.13 um long, gates at vdda) passed 208 nA into vbp at ff
+and 85 C, which is 0.83 % of iref taken from the 32 stacks that set the unit
+current. With the switches 1 um long the same point gives 17 nA (0.07 %), and
+2.3 nA at tt becomes 0.23 nA. The range switch carries a fifth of a unit's
+current only on the 100 mV range, and its drop is absorbed by the cascode, so
+the length costs nothing but gate area on the range buffer.
+
+1.8 Whole-circuit transients too slow for CI
+--------------------------------------------
+
+On a 2.0 GHz machine under the full load of CI the function run at ss_cold
+did not finish within signoff's 30 minutes, so CI failed on the speed of the
+machine. ngspice spends over 90 % of a transient in device evaluation, so the
+cost is the number of Newton iterations times the number of devices. The
+step bench at ss_cold gave these counts for 0.95 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - options
+     - time points
+     - iterations
+   * - gear, ``reltol=1e-4``, ``cshunt=1e-17`` (first cut)
+     - 1250
+     - 3887
+   * - the same with ``klu``
+     - 1252
+     - 3883
+   * - gear, default ``reltol``, ``cshunt=1e-17``, ``klu``
+     - 824
+     - 2367
+   * - the same with ``abstol=1e-10`` and ``vntol=1e-5``
+     - 837
+     - 2344
+   * - the same with ``trtol=20``
+     - 741
+     - 2164
+
+KLU cut the time of an iteration by about 20 %, and the default ``reltol``
+cut the iterations by 40 %, with settle_ns within 0.06 ns. Looser ``abstol``,
+``vntol``, ``trtol`` or ``reltol=2e-3`` gained at most another 10 %, so the
+whole-circuit benches now run gear with the default ``reltol``,
+``cshunt=1e-17`` and ``klu``. The decoder nets were given wire-load estimates
+at the same time (1 fF, 0.5 fF for each pin and 5 fF on the outputs, written
+by ``flow/spice_netlist.tcl``). They did not change the number of time
+points, and they keep the decoder's power honest.
+
+The function run at ss_cold then took 6591 time points in place of 11007, with
+the same worst level error (0.310 against 0.311 LSB). Its range-change figures
+moved from 1000 and 1250 ns to 950 and 1250 ns. Both are the time of a clock
+edge, because the clock feedthrough on dump is what last leaves the band, so
+the figure moves in steps of 50 ns when the tolerance changes.
+
+1.9 Tail of vsh after a code change
+-----------------------------------
+
+The held levels of the linearity bench lay up to 0.074 LSB above the DC
+operating points on the 100 mV range. Saving the bias nodes showed the
+cause. Every rising switch gate draws its charge from vsh, so vsh dipped by 2
+to 9 mV at each code change and recovered with a time constant of about 95 ns
+on the 400 mV range and 155 ns on the 100 mV range. While it recovers, the
+off switches couple its slope into out and dump. Four plates of 40 um in
+place of one cut the worst difference to 0.026 LSB (note 1.1).
+
+1.10 Dump spikes
+----------------
+
+dump has 2 kOhm and little capacitance, so it swings to -0.30 V and to
++0.43 V for less than 1 ns when many switch pairs change at once. A run of
+codes 0, 255, 0, 127, 128 and 127 at tt, saving the common node and the unit
+drain of five cells, showed that no device leaves its region. The cascode kept
+at least 0.37 V across it and the unit at least 0.30 V, against about 0.1 V and
+0.2 V needed, and the common nodes stayed between 0.42 and 0.53 V. rppd has no
+junction in the kit's model, so -0.3 V on dump forward-biases nothing. A MIM
+capacitor on dump of 1 pF moved settle_ns from 64.16 to 64.31 ns and the glitch
+area from 2.00 to 1.97 pV s, and one of 5 pF stopped a run with "timestep too
+small" on clk. dump therefore keeps only its wiring.
+
+1.11 Linearity run time
+-----------------------
+
+The linearity run was to take half its first time, and it does not. A run
+holds 512 codes, and each code costs about 20 time points and 80 Newton
+iterations, most of them at the two break points of the 0.5 ns input edges,
+where the latches switch. The attempts below were made at ss_cold.
+
+* KLU: 4 % faster, the same figures. Kept.
+* No maximum time step: slower. The run had used more time than the whole
+  run with a 10 ns step when it was stopped.
+* A 20 ns hold with no threshold net: 13 % fewer time points, but DNL of the
+  400 mV range rose from 0.006 to 0.032 LSB, so the levels were not settled.
+* Looser ``reltol``, ``abstol``, ``vntol`` or ``trtol`` on the step bench cut
+  the time points by at most 10 %.
+
+The bench therefore keeps its 50 ns hold and 10 ns step, and the miss is
+listed in ``signoff/pending``.
+
