@@ -6,6 +6,7 @@ import argparse
 from pathlib import Path
 
 from tools.cli import emit, run
+from tools.stimulus import nanoseconds
 from tools.table import ToolError, read_table
 from tools.waveform import last_outside, table_end, window_mean
 
@@ -125,12 +126,6 @@ def node_waveforms():
     return waveforms
 
 
-def _nanoseconds(time):
-    if time == 0:
-        return "0"
-    return f"{time * 1e9:.4f}".rstrip("0").rstrip(".") + "n"
-
-
 def pwl_source(node, initial, edges):
     """Edges are centred on their nominal time. A held high follows the ramp
     because ngspice interpolates linearly between the points."""
@@ -149,7 +144,7 @@ def pwl_source(node, initial, edges):
         if value and next_value and before < RAMP < after:
             points.insert(index, (RAMP, value))
 
-    pairs = [f"{_nanoseconds(time):>9} {level_text(time, value):<16}" for time, value in points]
+    pairs = [f"{nanoseconds(time):>9} {level_text(time, value):<16}" for time, value in points]
     lines = [f"v{node}_src {node}_src 0 pwl("]
     for start in range(0, len(pairs), PAIRS_PER_LINE):
         lines.append("+ " + "  ".join(pairs[start:start + PAIRS_PER_LINE]).rstrip())

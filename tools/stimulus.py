@@ -57,7 +57,7 @@ def node_waveforms(plan):
 # Deck text
 # ----------------------------------------------------------------------------
 
-def _nanoseconds(time):
+def nanoseconds(time):
     if time == 0:
         return "0"
     return f"{time * 1e9:.4f}".rstrip("0").rstrip(".") + "n"
@@ -72,7 +72,7 @@ def pwl_source(node, initial, edges):
         points.append((time + schedule.EDGE / 2, new))
         level = new
 
-    pairs = [f"{_nanoseconds(time):>9} {LEVELS[value]:<6}" for time, value in points]
+    pairs = [f"{nanoseconds(time):>9} {LEVELS[value]:<6}" for time, value in points]
     lines = [f"v{node}_src {node}_src 0 pwl("]
     for start in range(0, len(pairs), PAIRS_PER_LINE):
         lines.append("+ " + "  ".join(pairs[start:start + PAIRS_PER_LINE]).rstrip())
