@@ -34,6 +34,13 @@ max    = 1.0
 
 HEADER = "row,where,value,unit,netlist\n"
 
+LOGS = {
+    "headroom": "row saturation, met on the schematic: 0.0123 LSB (at most 0.25) at ss_cold\n",
+    "linearity": ("row inl, met on the schematic: 0.05 LSB (at most 1) at ss_cold\n"
+                  "row fs_ratio, missed on the schematic: 4.1 (at least 3.92, at most 4.08) "
+                  "at ss_cold\n"),
+}
+
 
 def project(tmp_path, linearity=None):
     (tmp_path / "limits.toml").write_text(LIMITS)
@@ -50,6 +57,7 @@ def project(tmp_path, linearity=None):
         (runs / bench / "spec").mkdir(parents=True)
         (runs / bench / "spec" / "values.csv").write_text(text)
         (runs / f"{bench}.cpu").write_text("45.2 0.8\n")
+        (runs / f"{bench}.log").write_text(LOGS[bench])
     return tmp_path
 
 
@@ -68,8 +76,9 @@ def test_known_runs(tmp_path):
     assert lines[0].startswith("| crossing | where | bench | figure | value |")
     assert len(lines) == 5
     assert "| ss_hot | ss_cold temp=85.0 vdd=1.08 vddd=1.08 | headroom | droop_lsb | 0.0123 " \
-           "| at most 0.25 | met | 0.8 |" in lines[2]
-    assert "| fs_ratio | 4.1 | 3.92 to 4.08 | missed |" in result.stdout
+           "| at most 0.25 | met on the schematic | 0.8 |" in lines[2]
+    assert "| fs_ratio | 4.1 | at least 3.92, at most 4.08 | missed on the schematic |" \
+           in result.stdout
     assert "inl_mismatch" not in result.stdout
 
 
@@ -97,3 +106,11 @@ def test_missing_cpu_fails(tmp_path):
     result = run_table(folder)
     assert result.returncode != 0
     assert "seconds" in result.stderr
+
+
+def test_missing_verdict_fails(tmp_path):
+    folder = project(tmp_path)
+    (folder / "runs" / "ss_hot" / "linearity.log").write_text(LOGS["linearity"].splitlines()[0] + "\n")
+    result = run_table(folder)
+    assert result.returncode != 0
+    assert "no verdict for fs_ratio" in result.stderr

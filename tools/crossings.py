@@ -5,6 +5,7 @@
 import argparse
 import csv
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -12,7 +13,8 @@ from tools.cli import run
 from tools.table import ToolError
 
 VALUE_COLUMNS = ["row", "where", "value"]
-TABLE_COLUMNS = ["crossing", "where", "bench", "figure", "value", "limit", "status", "CPU (min)"]
+TABLE_COLUMNS = ["crossing", "where", "bench", "figure", "value", "limit", "signoff sim", "CPU (min)"]
+ROW_LINE      = re.compile(r"^row (\w+), ([^:]+): \S+ [^(]*\(([^)]*)\)", re.MULTILINE)
 
 
 # ----------------------------------------------------------------------------
@@ -46,26 +48,6 @@ def bench_rows(specs, bench):
         if bench_name == bench and "samples" not in spec:
             rows[spec["name"]] = dict(spec, figure=figure)
     return rows
-
-
-def limit_text(spec):
-    if "min" in spec and "max" in spec:
-        text = f"{spec['min']:g} to {spec['max']:g}"
-    elif "max" in spec:
-        text = f"at most {spec['max']:g}"
-    else:
-        text = f"at least {spec['min']:g}"
-    if "corners" in spec:
-        text += f" ({', '.join(spec['corners'])} only)"
-    return text
-
-
-def status(spec, value):
-    if "corners" in spec:
-        return "not bound"
-    if value > spec.get("max", math.inf) or value < spec.get("min", -math.inf):
-        return "missed"
-    return "met"
 
 
 # ----------------------------------------------------------------------------
@@ -103,6 +85,19 @@ def read_values(path):
     return values
 
 
+def read_verdicts(path):
+    """{row: (limit, verdict)} as signoff sim printed them in its log."""
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except OSError as error:
+        raise ToolError(f"{path}: cannot read ({error})") from error
+    verdicts = {}
+    for match in ROW_LINE.finditer(text):
+        verdicts[match.group(1)] = (match.group(3), match.group(2))
+    return verdicts
+
+
 def read_cpu_minutes(path):
     """User and system seconds written by /usr/bin/time -f '%U %S'."""
     path = Path(path)
@@ -126,6 +121,7 @@ def collect(specs, folder, crossings, benches):
                 raise ToolError(f"no row of the configuration reads bench {bench}")
             run_folder = Path(folder) / crossing / bench
             values = read_values(run_folder / "spec" / "values.csv")
+            verdicts = read_verdicts(run_folder.with_suffix(".log"))
             minutes = read_cpu_minutes(run_folder.with_suffix(".cpu"))
 
             unknown = sorted(set(values) - set(expected))
@@ -138,8 +134,11 @@ def collect(specs, folder, crossings, benches):
 
             for name, spec in expected.items():
                 where, value = values[name]
+                if name not in verdicts:
+                    raise ToolError(f"{run_folder}.log: signoff sim printed no verdict for {name}")
+                limit, verdict = verdicts[name]
                 lines.append([crossing, where, bench, spec["figure"], f"{value:.4g}",
-                              limit_text(spec), status(spec, value), f"{minutes:.1f}"])
+                              limit, verdict, f"{minutes:.1f}"])
     return lines
 
 
@@ -160,8 +159,9 @@ def main(argv=None):
         description="Markdown table of the crossing runs. FOLDER/CROSSING/BENCH is "
                     "the --out folder of one signoff sim (spec/values.csv is read), and "
                     "FOLDER/CROSSING/BENCH.cpu holds its CPU seconds from "
-                    "/usr/bin/time -f '%%U %%S'. Every single-sample row of CONFIG that "
-                    "the bench serves must have a value.")
+                    "/usr/bin/time -f '%%U %%S', and FOLDER/CROSSING/BENCH.log the output "
+                    "of signoff sim, whose verdict on each row is copied. Every "
+                    "single-sample row of CONFIG that the bench serves must have a value.")
     parser.add_argument("config")
     parser.add_argument("folder")
     parser.add_argument("--crossings", nargs="+", required=True, metavar="NAME")
