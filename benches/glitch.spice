@@ -16,7 +16,7 @@ xdut vdda vddd 0 iref out clk rst_n range
 cload out 0 5p
 
 .tran 1n {t_stop} 0 1n
-.option method=gear cshunt=1e-17 klu
+.option method=gear reltol=3e-4 cshunt=1e-17 klu
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ xdut vdda vddd 0 iref out clk rst_n range
 cload out 0 5p
 
 .tran 1n {t_stop} 0 2n
-.option method=gear cshunt=1e-17 klu
+.option method=gear reltol=1e-4 cshunt=1e-17 klu
 
 .control
 set num_threads=1
