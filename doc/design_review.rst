@@ -30,7 +30,8 @@ The last column says plainly where that test or run is not built yet.
        periods after each range change.
      - ``function`` bench, every corner, prints ``range_settle_high_to_low_ns``,
        ``range_settle_low_to_high_ns`` and ``range_settle_ns`` from the dump
-       net. Built.
+       net. Built. At ff_hot the high-to-low change reads 1500.24 ns, one
+       clock edge past 1.5 us, and is listed in ``signoff/pending``.
    * - R2
      - A unit-sized cascode needs 0.20 V, so at out = 0.5 V and 1.08 V the
        stack asks for 0.60 V of 0.58 V and the saturation row fails.

@@ -177,15 +177,28 @@ step bench at ss_cold gave these counts for 0.95 us.
 
 KLU cut the time of an iteration by about 20 %, and the default ``reltol``
 cut the iterations by 40 %, with settle_ns within 0.06 ns. Looser ``abstol``,
-``vntol``, ``trtol`` or ``reltol=2e-3`` gained at most another 10 %, so the
-whole-circuit benches now run gear with the default ``reltol``,
-``cshunt=1e-17`` and ``klu``. The decoder nets were given wire-load estimates
+``vntol``, ``trtol`` or ``reltol=2e-3`` gained at most another 10 %.
+
+The default ``reltol`` then failed in CI. With the extracted array, the
+function run at tt stopped with "timestep too small" on clk at 675 ns, where
+two code inputs change while clk is low. A 0.8 us cut of that run failed the
+same way with ``cshunt=1e-16``, without KLU and with ``rshunt=1e12``, and
+passed with trap integration, with ``reltol=3e-4`` or ``1e-4``, and with gear
+and no ``cshunt``. Over the whole function run, trap stopped the same way at
+ss_cold (1.38 us) and ff_hot (3.68 us), and gear without ``cshunt`` at ss_cold
+(475 ns). Every failure is at the edge of a code input with clk low, and the
+node that ngspice names is always clk. The cause was not found. Gear with
+``reltol=3e-4``, ``cshunt=1e-17`` and KLU passed the function run at all
+three corners, so the whole-circuit benches run with it. The decoder nets
+were given wire-load estimates
 at the same time (1 fF, 0.5 fF for each pin and 5 fF on the outputs, written
 by ``flow/spice_netlist.tcl``). They did not change the number of time
-points, and they keep the decoder's power honest.
+points, and they raised the vddd power in the step run by
+about 6 %.
 
-The function run at ss_cold then took 6591 time points in place of 11007, with
-the same worst level error (0.310 against 0.311 LSB). Its range-change figures
+With the default ``reltol`` and the first vsh decoupling, the function run at
+ss_cold took 6591 time points in place of 11007, with the same worst level
+error (0.310 against 0.311 LSB). Its range-change figures
 moved from 1000 and 1250 ns to 950 and 1250 ns. Both are the time of a clock
 edge, because the clock feedthrough on dump is what last leaves the band, so
 the figure moves in steps of 50 ns when the tolerance changes.
@@ -233,4 +246,17 @@ where the latches switch. The attempts below were made at ss_cold.
 
 The bench therefore keeps its 50 ns hold and 10 ns step, and the miss is
 listed in ``signoff/pending``.
+
+1.12 Range change at ff_hot
+---------------------------
+
+With the four vsh plates of note 1.9 and ``reltol=3e-4``, the function bench
+reads the change from the 400 mV to the 100 mV range at ff_hot as 1500.24 ns,
+against 1300 ns with one plate and the default ``reltol``. The design allows
+1.5 us. The figure is the time of the last clock edge whose feedthrough on
+dump leaves the 0.5 LSB band, so this is the edge 1.5 us after the change,
+and the miss is one clock edge. vsh moves with the range, because its current
+is a copy of four units, and with four plates it recovers more slowly. Which
+of the two changes moved the figure was not run apart. The miss is listed in
+``signoff/pending``.
 
