@@ -19,7 +19,7 @@ xdut vdda vddd 0 iref out clk range_q
 cload out 0 5p
 
 .tran 1n {t_stop} 0 10n
-.option method=gear trtol=20 klu
+.option klu
 
 .control
 set num_threads=1
