@@ -23,8 +23,10 @@ point of the circuit, and samples out 1 ns before the next code.
 
 ``make dc-points`` compares those held levels with operating points of the
 same core (``benches/dc_points.spice``, one ``op`` for each code) at codes 0,
-1, 127, 128, 254 and 255 of both ranges. The table below is from that target
-at tt, with the extracted array and the vsh decoupling of note 1.9.
+1, 127, 128, 254 and 255 of both ranges. The table below compares the
+operating points at tt with the linearity run at tt of the CI run named in
+section 2.1 of the README, both with the extracted array, the vsh decoupling
+of note 1.9 and the trap integration of note 1.13.
 
 .. list-table::
    :header-rows: 1
@@ -38,27 +40,25 @@ at tt, with the extracted array and the vsh decoupling of note 1.9.
      - 255
    * - 400 mV, held - DC (LSB)
      - 0.000
-     - 0.010
-     - 0.012
-     - 0.012
-     - 0.011
-     - 0.012
+     - -0.007
+     - -0.006
+     - -0.004
+     - -0.006
+     - -0.006
    * - 100 mV, held - DC (LSB)
-     - 0.001
-     - 0.013
-     - 0.023
-     - 0.026
-     - 0.024
-     - 0.024
+     - 0.002
+     - -0.007
+     - 0.003
+     - 0.003
+     - 0.005
+     - 0.003
 
-The aim was 0.01 LSB, which the held levels miss by up to 0.016 LSB, so the
-miss is listed in ``signoff/pending``. About 0.010 LSB of every difference is
-the lag of the 5 pF threshold net, whose time constant of 10.7 ns leaves
-exp(-49/10.7) of each 1 LSB step after 49 ns. The lag is nearly the same at
-every code, so it moves neither DNL nor INL. The rest, on the 100 mV range,
-is the tail of vsh (note 1.9). On a shortened sweep of 14 codes, with the
-first vsh decoupling, a hold of 250 ns came within 0.008 LSB, but it roughly
-doubles the run (note 1.11).
+Every point agrees within 0.0074 LSB. The held levels of the 400 mV range lie
+about 0.006 LSB low, which is what the 5 pF threshold net leaves of a 1 LSB
+step after 49 ns. With gear integration at ``trtol=20`` and the same circuit
+the held levels lay 0.010 to 0.026 LSB above DC, and with one vsh plate up to
+0.074 LSB above it, so both the vsh tail and the integration error of that
+setting were larger than the lag.
 
 1.2 Transient tolerance
 -----------------------
@@ -69,8 +69,9 @@ of the core alone (the linearity bench) keep the default ``reltol``, gear
 integration and ``trtol=20``. On the whole circuit, ``trtol=20`` ended the
 function and glitch runs with "timestep too small" on the clk node when all
 eight code inputs changed at once, and the default ``reltol`` did the same in
-the step run at ff_hot. The whole-circuit benches therefore run gear
-integration with ``reltol=1e-4``, as the kit's own notes advise.
+the step run at ff_hot. The whole-circuit benches therefore ran gear
+integration with ``reltol=1e-4``, as the kit's own notes advise. Notes 1.8
+and 1.13 give the options that replaced both.
 
 1.3 First switch driver
 -----------------------
@@ -189,7 +190,9 @@ ss_cold (1.38 us) and ff_hot (3.68 us), and gear without ``cshunt`` at ss_cold
 (475 ns). Every failure is at the edge of a code input with clk low, and the
 node that ngspice names is always clk. The cause was not found. Gear with
 ``reltol=3e-4``, ``cshunt=1e-17`` and KLU passed the function run at all
-three corners, so the whole-circuit benches run with it. The decoder nets
+three corners, so the whole-circuit benches run with it. The function run
+then took 12.6 CPU minutes alone at ss_cold, against 10 allowed, which is
+listed in ``signoff/pending``. The decoder nets
 were given wire-load estimates
 at the same time (1 fF, 0.5 fF for each pin and 5 fF on the outputs, written
 by ``flow/spice_netlist.tcl``). They did not change the number of time
@@ -212,7 +215,8 @@ cause. Every rising switch gate draws its charge from vsh, so vsh dipped by 2
 to 9 mV at each code change and recovered with a time constant of about 95 ns
 on the 400 mV range and 155 ns on the 100 mV range. While it recovers, the
 off switches couple its slope into out and dump. Four plates of 40 um in
-place of one cut the worst difference to 0.026 LSB (note 1.1).
+place of one cut the worst difference to 0.026 LSB, still with gear at
+``trtol=20`` (note 1.1).
 
 1.10 Dump spikes
 ----------------
@@ -244,8 +248,12 @@ where the latches switch. The attempts below were made at ss_cold.
 * Looser ``reltol``, ``abstol``, ``vntol`` or ``trtol`` on the step bench cut
   the time points by at most 10 %.
 
-The bench therefore keeps its 50 ns hold and 10 ns step, and the miss is
-listed in ``signoff/pending``.
+The bench keeps its 50 ns hold and 10 ns step. It later moved to trap
+integration for the failure of note 1.13, which left its cost about the same
+(a mean of 7.8 CPU minutes a mismatch run under the load of CI, against 7.9
+with gear). The miss is listed in ``signoff/pending``, together with the
+44.4 minutes of the whole CI run, whose 33 linearity runs take 245 of its
+320 CPU minutes.
 
 1.12 Range change at ff_hot
 ---------------------------
@@ -259,4 +267,18 @@ and the miss is one clock edge. vsh moves with the range, because its current
 is a copy of four units, and with four plates it recovers more slowly. Which
 of the two changes moved the figure was not run apart. The miss is listed in
 ``signoff/pending``.
+
+1.13 Time step on range_q in a mismatch sample
+----------------------------------------------
+
+With the extracted array, the linearity run of mismatch sample 12 stopped with
+"timestep too small" on range_q at 4.05 us, at the edge of a code input.
+Run by hand, it failed the same way without KLU, with ``gmin=1e-10`` and with
+``reltol=3e-4`` (at 1.05 us), and passed with gear at the default ``trtol``
+and with trap integration at the default ``trtol``. The two passing runs
+differ by up to 0.02 LSB in INL, and trap had agreed better with DC points on
+a shortened sweep, so the linearity bench now runs trap with KLU. Its held
+levels agree with DC points within 0.0074 LSB (note 1.1). Like the
+failures of note 1.8, this one is at a code edge on a node that only drives
+gates through 200 Ohm, and its cause was not found.
 

@@ -5,14 +5,15 @@ puflin is a dual-range 8-bit current-steering DAC on the IHP SG13G2 low-voltage 
 ## 1 Block diagram
 
 ```
- iref (25 uA drawn by the bench)               range_q (vdda buffer)
+ iref (25 uA drawn by the bench)               range_q (latched, vdda buffer)
         |                                            |
   +-----v--------------------------------------------v--+  vbp   +------------------------------+
   | ref_mirror  32 unit stacks always on,               |------->| cell_array                   |
-  |             96 more switched on for the 100 mV range|        |  unit_array: 255 unit PMOS   |
-  +-----------------------------------------------------+  vbc   |   sources and a spare        |
-  | bias_gen    cascode bias vbc, switch off level vsh  |------->|  34 steer_cell: cascode and  |
-  +-----------------------------------------------------+  vsh   |   switch pair, weights 8,4,2,1|
+  |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
+  +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
+  | bias_gen    cascode bias vbc, switch off level vsh  |------->|   a ring of 68 dummies       |
+  +-----------------------------------------------------+  vsh   |  34 steer_cell: cascode and  |
+                                                          |      |   switch pair, weights 8,4,2,1|
                                                           |      +------+---------------+-------+
  code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
  clk, rst_n          (registered, rising edge)     (latch open while    |               |
@@ -21,59 +22,111 @@ puflin is a dual-range 8-bit current-steering DAC on the IHP SG13G2 low-voltage 
                                                               5 pF threshold net (outside)
 ```
 
-The decoder registers the code and the range bit on the rising clock edge. The driver latches are transparent while the clock is low, so every switch moves on the falling edge, the update edge. Settling is counted from the update edge.
+The decoder registers the code and the range bit on the rising clock edge. The driver latches are transparent while the clock is low, so every switch moves on the falling edge, the update edge. The registered range bit passes through the same latch before the vdda buffer, so the mirror moves on the update edge too. Settling is counted from the update edge.
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and its figure at each corner. Every figure comes from the schematic (transistor netlists of every block, the decoder synthesised onto the kit's standard cells), because the unit array is not drawn yet. The rows that the specification asks on the extracted array are therefore still open, and are listed in `signoff/pending` under `unit_array_layout`. The figures were made by `signoff run signoff/puflin.toml` on this machine (the run of section 2.1), and the mismatch rows take the worst of 30 fixed seeds at tt.
+The table below gives every row of the specification with its limit and its figure at each corner. The unit array is drawn and extracted, and every bench simulates its extracted netlist (capacitance only). The other blocks are transistor schematics with estimated wire loads, and the decoder is synthesised onto the kit's standard cells. The figures were made by the CI run of section 2.1, and the mismatch rows take the worst of 30 fixed seeds at tt.
 
-| row | limit | tt | ss_cold | ff_hot | status | from |
-|---|---|---|---|---|---|---|
-| function_tt | at most 1.5 LSB | 0.3054 |  |  | met | schematic |
-| function | at most 1.5 LSB | 0.3054 | 0.3109 | 0.3334 | met | schematic |
-| dnl_high | at most 0.5 LSB | 0.01222 | 0.006485 | 0.01642 | met on the schematic, extraction pending | schematic |
-| dnl_low | at most 0.5 LSB | 0.03176 | 0.01861 | 0.04717 | met on the schematic, extraction pending | schematic |
-| inl_high | at most 1.0 LSB | 0.02334 | 0.01156 | 0.03286 | met on the schematic, extraction pending | schematic |
-| inl_low | at most 1.0 LSB | 0.0677 | 0.04457 | 0.09971 | met on the schematic, extraction pending | schematic |
-| inl_mismatch_high | at most 1.5 LSB | 0.1623 (worst of 30 seeds) |  |  | met | schematic |
-| fs_ratio | 3.92 to 4.08 | 3.997 | 3.997 | 3.962 | met | schematic |
-| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008466 | 0.008228 | 0.01299 | met | schematic |
-| settling | at most 100 ns | 64.16 | 71.25 | 58.37 | met | schematic |
-| power | at most 0.6 mW | 0.2919 |  |  | met | schematic |
-| model_agreement | at most 0.25 LSB | not measured |  |  | pending | none yet |
-| decoder_bench | at most 0 | not measured |  |  | pending | none yet |
-| decoder_reset | at most 0 | not measured |  |  | pending | none yet |
-| flow_setup | at least 0 ns | not measured |  |  | pending | none yet |
-| flow_hold | at least 0 ns | not measured |  |  | pending | none yet |
-| flow_route | at most 0 | not measured |  |  | pending | none yet |
-| dnl_low_mismatch | at most 0.25 LSB | 0.1869 (worst of 30 seeds) |  |  | stretch, met | schematic |
-| glitch | at most 5 pV s | 1.998 | 1.781 | 1.937 | stretch, met on the schematic | schematic |
+| row | limit | tt | ss_cold | ff_hot | status |
+|---|---|---|---|---|---|
+| function_tt | at most 1.5 LSB | 0.1079 |  |  | met |
+| function | at most 1.5 LSB | 0.1079 | 0.1151 | 0.1201 | met |
+| dnl_high | at most 0.5 LSB | 0.007307 | 0.01236 | 0.004381 | met |
+| dnl_low | at most 0.5 LSB | 0.008836 | 0.01885 | 0.01137 | met |
+| inl_high | at most 1.0 LSB | 0.007307 | 0.01284 | 0.004609 | met |
+| inl_low | at most 1.0 LSB | 0.008836 | 0.02234 | 0.02200 | met |
+| inl_mismatch_high | at most 1.5 LSB | 0.1977 (worst of 30 seeds) |  |  | met |
+| fs_ratio | 3.92 to 4.08 | 3.997 | 3.998 | 3.991 | met |
+| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008466 | 0.008231 | 0.01284 | met |
+| settling | at most 100 ns | 66.01 | 73.07 | 60.66 | met |
+| power | at most 0.6 mW | 0.2922 |  |  | met |
+| model_agreement | at most 0.25 LSB | not measured |  |  | pending |
+| decoder_bench | at most 0 | not measured |  |  | pending |
+| decoder_reset | at most 0 | not measured |  |  | pending |
+| flow_setup | at least 0 ns | not measured |  |  | pending |
+| flow_hold | at least 0 ns | not measured |  |  | pending |
+| flow_route | at most 0 | not measured |  |  | pending |
+| dnl_low_mismatch | at most 0.25 LSB | 0.1567 (worst of 30 seeds) |  |  | stretch, met |
+| glitch | at most 5 pV s | 1.079 | 1.175 | 0.892 | stretch, met |
+
+signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The largest DNL and INL of the nominal corners sit at code 1, where the 5 pF net leaves about 0.007 LSB of the first step after its 50 ns hold (section 1.1 of the failure notes in `doc/failures.rst`).
 
 The pending rows have no bench yet (the model, the decoder's Icarus bench and its OpenROAD flow), and they stand in `signoff/pending` with the other parts not built. The stretch rows are printed and gate nothing.
 
-The benches also print figures that no row of the specification bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI.
+The benches also print figures that no row bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI on the sources of commit 5beba66.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| range change, high to low, to 0.5 LSB (ns) | 1100 | 1000 | 1400 | function |
-| range change, low to high, to 0.5 LSB (ns) | 1279 | 1250 | 1369 | function |
+| range change, high to low, to 0.5 LSB (ns) | 1200 | 1100 | 1500 | function |
+| range change, low to high, to 0.5 LSB (ns) | 1356 | 1304 | 1454 | function |
 | vsh at out = 0.5 V, 1.08 V, 0 C (V) | 0.625 | 0.580 | 0.672 | headroom |
 | MSB cell common node, same point (V) | 0.548 | 0.599 | 0.522 | headroom |
-| unit source Vds, same point (V) | 0.275 | 0.273 | 0.275 | headroom |
-| cascode Vds, same point (V) | 0.256 | 0.208 | 0.283 | headroom |
+| unit source Vds / Vdsat of a reference unit, same point (V) | 0.275 / 0.177 | 0.273 / 0.179 | 0.275 / 0.176 | headroom |
+| cascode Vds / Vdsat, same point (V) | 0.256 / 0.122 | 0.208 / 0.122 | 0.283 / 0.121 | headroom |
 | on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
-| 400 mV range full scale (V) | 0.399 | 0.437 | 0.361 | step |
-| capacitance of the IP on out at code 255 (pF), `make cout` | 0.346 | 0.334 | 0.459 | cout |
+| 400 mV range full scale (V) | 0.399 | 0.437 | 0.364 | step |
+| capacitance of the IP on out at code 255 (pF), `make cout` | 0.348 | 0.336 | 0.473 | cout |
 | switch gate crossing, fraction of vsh, `make driver` | 0.13 | 0.00 | 0.27 | driver |
-| switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.10 | 11.2 | 0.42 | driver |
+| switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.06 | 10.6 | 0.41 | driver |
 
-Range settling stays within the 1.5 us that the design allows for it, with 100 ns of margin at ff_hot. It is measured on the dump net, because out holds code 0 during the range change. The switch-off edge of the drivers misses the 1 ns of the plan at tt and ss_cold and is listed in `signoff/pending` (section 1.3 of the failure notes). The figure depends on the transient tolerance: with the default `reltol` the ff_hot high-to-low change read 1200 ns instead of 1400 ns.
+Range settling stays within the 1.5 us that the design allows for it, except the high-to-low change at ff_hot, which reads 1500.24 ns and is listed in `signoff/pending` (section 1.12 of the failure notes in `doc/failures.rst`). It is measured on the dump net, because out holds code 0 during the range change, and it is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (section 1.8). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The 1 ns switch-off edge of the first plan was withdrawn, because the settling and glitch rows that it served are met at every corner.
 
 ### 2.1 Run
 
-The figures come from `bash .ci/run` on a clean clone of commit 4b9fb27 with an empty HOME, with the locked limits beside it. That run ended in `SIGNOFF OPEN` (every failing item is on the pending list) after 25.5 minutes on 8 cores. The same run on commit ad564a7, which adds only the benches that no row reads, their make targets, a shared bench fixture and comment changes, gave the same figures to four digits and ended in `SIGNOFF OPEN` after 24.5 minutes.
+The figures of the tables above come from `bash .ci/run` on a clean clone of commit 7378d18 with an empty HOME, beside the shared lock. `signoff/unit_array.toml` ended in `SIGNOFF PASS`, and `signoff/puflin.toml` in `SIGNOFF OPEN` (every failing item is on the pending list), with exit 0 after 44.4 minutes on 8 cores. That misses the 30 minutes that CI aims at, and is listed in `signoff/pending`. The runs took 320 CPU minutes in all, 245 of them in the 33 linearity runs. The commits after 7378d18 change only the documents and the pending list.
 
-The step was also run 1 us later (`make step-late`, run once outside CI). It settled in 64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, within 0.01 ns of the step bench, so the settling time does not depend on how long the circuit had run.
+The step was run 1 us later (`make step-late`) only on the first cut, with the schematic array. It settled in 64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, within 0.01 ns of the step bench of the same sources, so the settling time does not depend on how long the circuit had run. It has not been run again with the extracted array.
+
+### 2.2 Drawn unit array
+
+`layout/unit_array.tcl` draws the array in Magic from the kit's `sg13_lv_pmos` generator (w = 2.2 um, l = 4.2 um, one finger), and `make layout` writes `build/layout/unit_array.gds`. The 256 units sit in a 16 by 16 grid inside a ring of 68 dummies. Each segment's 8 units take rows p and 15 - p and columns j, j + 4, 11 - j and 15 - j, two in each quadrant with the centroid at the centre. The binary cells sit next to the centre (bit 2 one unit in each quadrant, bit 1 two opposite units, bit 0 one unit beside the centre), and the spare, wired as a dummy, sits among them. The segments switch on in an order chosen by the script against a quadratic gradient. Each row has its n-well tap strip above it and a channel of Metal2 drain tracks below it, and every drain line ends on its own Metal3 trunk at the right edge, where the 34 lines, vbp and vdda are labelled ports.
+
+The script checks the order on three error surfaces of the unit current, and the table below gives the endpoint INL that each leaves (from `make layout`).
+
+| gradient | INL |
+|---|---|
+| linear in x, 1 % across the array | 0.0003 LSB |
+| linear in y, 1 % across the array | 0.0003 LSB |
+| bowl, corner units 1 % above the centre | 0.036 LSB |
+
+`signoff/unit_array.toml` signs the array off as a block of kind analog: zero errors in the kit's KLayout DRC deck, an LVS match by netgen (256 devices and 36 ports), capacitance-only extraction with 2,040 fF of wiring, and the row `unit_spread`. That row biases the extracted array from a unit-sized diode, holds every drain line 0.3 V below vdda, and bounds the largest deviation of a line's current per unit from the mean at 0.5 %. A line with one unit too many or too few reads over 12 %. The fault `unit_drain` (`tests/faults/unit_drain.patch`) draws one unit of segment 2 onto the drain track of segment 3, and LVS fails on it.
+
+The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist holds 324 sg13_lv_pmos devices, each its own instance with no `m` or `nf`: 255 units (8 on each of the 31 segment lines, 4, 2 and 1 on the binary lines), the spare and the 68 dummies, whose four terminals are all on vdda. Every unit therefore draws its own mismatch. One dummy carries all of the vdda diffusion as its source area (about 1,380 um2), which Magic lumps together. It has no bias across it, so it changes no figure. The picture below was made by `make layout-png`.
+
+![unit array](doc/unit_array_layout.png)
+
+### 2.3 Crossings
+
+`make crossings` runs the shortest bench of each block once at the crossings that the corners of CI leave out, with the supply and temperature given explicitly. The corners ss_bcs and ff_wcs are defined in `mk/crossings.toml`, outside `signoff/`, so that CI does not run them. The table below is from one run of `make -j 6 crossings` on the sources of commit 5beba66, with the extracted array and the step bench still at the default `reltol`. signoff sim printed every row as met at every crossing, and fs_ratio stays within 1 % of 4.00.
+
+| crossing | saturation (LSB) | DNL high / low (LSB) | INL high / low (LSB) | fs_ratio | settling (ns) | vsh / MSB common node (V) |
+|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C, wcs passives | 0.0098 | 0.0041 / 0.0051 | 0.0064 / 0.0118 | 3.997 | 74.4 | 0.623 / 0.556 |
+| ff, 1.08 V, 85 C, bcs passives | 0.0189 | 0.0120 / 0.0139 | 0.0154 / 0.0247 | 3.993 | 61.8 | 0.717 / 0.513 |
+| ss MOS, bcs passives, 1.08 V, 0 C | 0.0082 | 0.0101 / 0.0142 | 0.0116 / 0.0219 | 3.998 | 59.6 | 0.580 / 0.599 |
+| ff MOS, wcs passives, 1.32 V, 85 C | 0.0079 | 0.0048 / 0.0062 | 0.0118 / 0.0189 | 3.991 | 78.4 | 0.954 / 0.518 |
+| vdda 1.32 V, vddd 1.08 V, tt, 27 C | 0.0036 | 0.0111 / 0.0132 | 0.0133 / 0.0231 | 3.997 | 65.9 | 0.874 / 0.556 |
+| vdda 1.08 V, vddd 1.32 V, tt, 27 C | 0.0092 | 0.0100 / 0.0118 | 0.0118 / 0.0198 | 3.997 | 66.2 | 0.637 / 0.539 |
+
+The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.4 ns), whose 2.22 kOhm load is the hot wcs case of review finding R10. Each run took 0.7 to 2.5 CPU minutes for the headroom bench, 8.4 to 10.4 for the linearity bench and 1.7 to 2.0 for the step bench, with six runs side by side.
+
+### 2.4 Power-up
+
+`make power-up` ramps vdda and vddd from 0 V over 5 us through their 1 Ohm feeds, with iref scaled by the same ramp, holds rst_n low until 75 ns after the ramp, and then sets codes 0, 255 and 128 on the 400 mV range and on the 100 mV range. Each code is held 4 periods and the range change 16 periods. The table below gives the level reached and the time from the update edge to within 0.5 LSB of it.
+
+| step | tt (V / ns) | ss_cold (V / ns) | ff_hot (V / ns) |
+|---|---|---|---|
+| 400 mV range, code 0 | 6.2e-6 / 0 | 6.9e-6 / 0 | 1.0e-5 / 0 |
+| 400 mV range, code 255 | 0.39944 / 65.4 | 0.43669 / 72.6 | 0.36383 / 60.7 |
+| 400 mV range, code 128 | 0.20046 / 59.4 | 0.21916 / 65.7 | 0.18259 / 54.2 |
+| 100 mV range, code 0 | 9.5e-7 / 75.3 | 9.2e-7 / 82.9 | 5.7e-6 / 68.7 |
+| 100 mV range, code 255 | 0.09989 / 67.9 | 0.10920 / 74.3 | 0.09110 / 63.2 |
+| 100 mV range, code 128 | 0.05015 / 60.0 | 0.05482 / 65.6 | 0.04574 / 54.8 |
+
+The runs were made on the sources of commit c6226aa. tt and ss_cold ran with the default `reltol`, which stopped ff_hot with "timestep too small" on clk at 5.68 us, so ff_hot was run again with `reltol=1e-4`, which the deck now holds. The runs took 14.8, 13.8 and 25.4 CPU minutes at tt, ss_cold and ff_hot, with up to twelve other runs on the machine.
+
+The circuit leaves reset cleanly and the operating point converged. While the mirror diode is still off, the bench's iref source pulls iref to -49 mV at 1.3 us, when vdda is 0.31 V. The time at code 0 of the 100 mV range is out's recovery from the range change, while the mirror's own settling is the range figure of the function bench.
 
 ## 3 Use
 
@@ -81,41 +134,64 @@ Two commands cover normal work:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the decoder netlist and the stimulus files, then runs each bench once at tt |
-| `make test` | what CI runs: pytest on the measurement code, then `signoff run signoff/puflin.toml` |
+| `make sim` | builds the decoder netlist, the stimulus files and the layout, then runs each bench once at tt |
+| `make test` | what CI runs: pytest on the measurement code, then `signoff run` on `signoff/unit_array.toml` and `signoff/puflin.toml` |
+
+The runs below are made by hand and recorded in section 2.
+
+| command | what it does |
+|---|---|
+| `make layout`, `make layout-png` | draws the unit array, and its picture in `doc/` |
+| `make crossings` | headroom, linearity and step benches at the six crossings |
+| `make power-up` | the power-up run at tt, ss_cold and ff_hot |
+| `make dc-points` | held levels of the linearity bench against DC operating points at tt |
+| `make cout`, `make driver`, `make step-late` | capacitance on out, one driver's edges, the step 1 us later |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
-Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `read_slang`), tclsh, and Python 3 with numpy and pytest. `.ci/run` installs the Debian and Python packages and checks for the rest.
+Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `read_slang`), Magic, netgen and KLayout, tclsh, and Python 3 with numpy and pytest. `.ci/run` installs the Debian and Python packages and checks for the rest.
 
 ## 4 Benches
 
-Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The measurement code is the Python package in `tools/`, with its tests in `tests/`.
+Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The whole-circuit transients run gear integration with the default `reltol`, `cshunt=1e-17` and KLU (section 1.8 of the failure notes). The measurement code is the Python package in `tools/`, with its tests in `tests/`.
 
-The run times below were measured with `signoff sim signoff/puflin.toml BENCH --corner tt` on one thread.
+The table below gives the CPU minutes of each run in the CI run of section 2.1, from ngspice's own analysis time, with eight runs side by side.
 
-| bench | analysis | what it does | figures | run time at tt |
-|---|---|---|---|---|
-| linearity | .tran, static points | core only, clk low, each code held 50 ns on each range | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 3.0 min |
-| headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack voltages | 12 s |
-| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.3 min |
-| function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 10.2 min |
-| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.6 min |
-| driver | .tran | one switch driver with 30 fF loads on the vsh of its own bias generator, run by `make driver` and read by no row | crossing_frac, crossing_ns, rise_ns, fall_ns | seconds |
-| cout | .ac | core at code 255 with a test current into out and no threshold net, run by `make cout` and read by no row | cout_pf | 5 s for its three corners at once |
-| step_late | .tran | the step bench with the step 1 us later, run by `make step-late` and read by no row | settle_ns | 4.5 min for its three corners at once |
+| bench | analysis | what it does | figures | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| linearity | .tran, static points | core only, clk low, each code held 50 ns on each range, trap integration | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 9.0 | 8.9 | 8.2 |
+| linearity, 30 mismatch samples | the same | seeds 1 to 30 at tt | the same | 6.9 to 8.8, 235 in all | | |
+| headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | 0.7 | 0.4 | 0.5 |
+| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.5 | 1.4 | 1.8 |
+| function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 13.8 | 12.7 | 14.9 |
+| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 3.9 | 3.6 | 4.2 |
+| array_spread | .op | extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | seconds | seconds | seconds |
 
-The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes in `doc/failures.rst`). It misses the 2 minute budget of a linearity run by about one minute. The function bench misses the 10 minute budget of a whole-circuit transient, by 0.2 minutes at tt and by about 1.5 minutes at ff_hot, because it runs with the tighter transient tolerance of section 1.6 of the failure notes.
+The benches below are run by make targets outside CI and read by no row.
+
+| bench | analysis | what it does | figures |
+|---|---|---|---|
+| dc_points | .op | core at codes 0, 1, 127, 128, 254 and 255 of both ranges | out_high_CODE_v, out_low_CODE_v |
+| power_up | .tran | whole circuit from 0 V supplies, then three codes on each range | level and settling time of each step |
+| driver | .tran | one switch driver with 30 fF loads on the vsh of its own bias generator | crossing_frac, crossing_ns, rise_ns, fall_ns |
+| cout | .ac | core at code 255 with a test current into out and no threshold net | cout_pf |
+| step_late | .tran | the step bench with the step 1 us later | settle_ns |
+
+The table gives CPU minutes under the load of CI. The function bench was run once more alone at ss_cold on the same clone, and took 12.6 CPU minutes (12.7 wall), the same as under load. It misses the 10 minutes that a whole-circuit transient may take at ss_cold on one thread, which is listed in `signoff/pending` (section 1.8 of the failure notes).
+
+The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). Its held levels agree with DC operating points within 0.0074 LSB at tt (`make dc-points`). Its run time was to be halved. Under the load of CI a run took 9 to 10 minutes on the first cut and 6.9 to 9.0 CPU minutes in the run of section 2.1, so the aim is missed and is listed in `signoff/pending` (section 1.11).
 
 ## 5 Repository
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, switch_driver, load, puflin_core, puflin |
+| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, switch_driver (with the clocked latch), load, puflin_core, puflin |
+| `layout/` | the Magic script of the unit array |
 | `rtl/` | the registered thermometer decoder in SystemVerilog |
-| `flow/` | Yosys script and netlist writer that turn the decoder into kit standard cells |
-| `benches/` | ngspice decks and their stimulus files (written by `tools.stimulus` and `tools.sweep`) |
-| `tools/` | measurement code run as each deck's post script |
-| `tests/` | pytest tests of `tools/`, inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table and design failure notes |
+| `flow/` | Yosys script and netlist writer that turn the decoder into kit standard cells with wire-load estimates |
+| `benches/` | ngspice decks and their stimulus files (written by `tools.stimulus`, `tools.sweep` and `tools.power_up`) |
+| `tools/` | measurement code run as each deck's post script, and the crossing and DC-point tables |
+| `tests/` | pytest tests of `tools/`, inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations, the locked limits and the pending list |
+| `mk/` | make fragments: decoder, layout, DC points, runs outside CI and the crossing corners |
+| `doc/` | design review table, design failure notes and the layout picture |
