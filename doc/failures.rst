@@ -24,9 +24,11 @@ point of the circuit, and samples out 1 ns before the next code.
 ``make dc-points`` compares those held levels with operating points of the
 same core (``benches/dc_points.spice``, one ``op`` for each code) at codes 0,
 1, 127, 128, 254 and 255 of both ranges. The table below compares the
-operating points at tt with the linearity run at tt of the CI run named in
-section 2.1 of the README, both with the extracted array, the vsh decoupling
-of note 1.9 and the trap integration of note 1.13.
+operating points at tt, run on the sources of commit c6226aa, whose circuits
+equal those of the CI run named in section 2.1 of the README, with the
+linearity run at tt of that CI run. Both have the extracted array and the
+vsh decoupling of note 1.9, and the linearity run has the trap integration of
+note 1.13.
 
 .. list-table::
    :header-rows: 1
