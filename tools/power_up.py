@@ -6,7 +6,7 @@ import argparse
 from pathlib import Path
 
 from tools.cli import emit, run
-from tools.stimulus import nanoseconds
+from tools.stimulus import nanoseconds, source_lines
 from tools.table import ToolError, read_table
 from tools.waveform import last_outside, table_end, window_mean
 
@@ -24,8 +24,6 @@ FIRST_RISE    = RAMP + 100e-9
 FINAL_WINDOW  = 5e-9
 SETTLED_TAIL  = 50e-9
 
-SOURCE_OHMS    = 200
-PAIRS_PER_LINE = 4
 CODE_NODES     = [f"code{bit}" for bit in range(7, -1, -1)]
 
 HIGH = 1
@@ -144,13 +142,8 @@ def pwl_source(node, initial, edges):
         if value and next_value and before < RAMP < after:
             points.insert(index, (RAMP, value))
 
-    pairs = [f"{nanoseconds(time):>9} {level_text(time, value):<16}" for time, value in points]
-    lines = [f"v{node}_src {node}_src 0 pwl("]
-    for start in range(0, len(pairs), PAIRS_PER_LINE):
-        lines.append("+ " + "  ".join(pairs[start:start + PAIRS_PER_LINE]).rstrip())
-    lines.append("+ )")
-    lines.append(f"r{node}_src {node}_src {node} {SOURCE_OHMS}")
-    return lines
+    return source_lines(node, [f"{nanoseconds(time):>9} {level_text(time, value):<16}"
+                               for time, value in points])
 
 
 def render():

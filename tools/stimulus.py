@@ -72,7 +72,12 @@ def pwl_source(node, initial, edges):
         points.append((time + schedule.EDGE / 2, new))
         level = new
 
-    pairs = [f"{nanoseconds(time):>9} {LEVELS[value]:<6}" for time, value in points]
+    return source_lines(node, [f"{nanoseconds(time):>9} {LEVELS[value]:<6}"
+                               for time, value in points])
+
+
+def source_lines(node, pairs):
+    """PWL source of a node behind its source resistance, from 'time level' pairs."""
     lines = [f"v{node}_src {node}_src 0 pwl("]
     for start in range(0, len(pairs), PAIRS_PER_LINE):
         lines.append("+ " + "  ".join(pairs[start:start + PAIRS_PER_LINE]).rstrip())
