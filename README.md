@@ -76,7 +76,7 @@ Range settling stays within the 1.5 us that the design allows for it, except the
 
 The figures of the tables above come from `bash .ci/run` on a clean clone of commit 7378d18 with an empty HOME, beside the shared lock. `signoff/unit_array.toml` ended in `SIGNOFF PASS`, and `signoff/puflin.toml` in `SIGNOFF OPEN` (every failing item is on the pending list), with exit 0 after 44.4 minutes on 8 cores. That misses the 30 minutes that CI aims at, and is listed in `signoff/pending`. The runs took 320 CPU minutes in all, 245 of them in the 33 linearity runs. The commits after 7378d18 change only the documents and the pending list.
 
-The step was run 1 us later (`make step-late`) only on the first cut, with the schematic array. It settled in 64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, within 0.01 ns of the step bench of the same sources, so the settling time does not depend on how long the circuit had run. It has not been run again with the extracted array.
+The step was run 1 us later (`make step-late`) only on the first cut, commit ad564a7, with the schematic array. It settled in 64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, within 0.01 ns of the step bench of the same sources, so the settling time does not depend on how long the circuit had run. It has not been run again with the extracted array.
 
 ### 2.2 Drawn unit array
 
