@@ -1,14 +1,15 @@
 # ==============================================================================
-# outside.mk            power-up and crossing runs outside CI
+# outside.mk            power-up, crossing and noise runs outside CI
 # ==============================================================================
 
 OUTSIDE_JOBS     ?= 2
 POWER_UP_OUT     := build/power_up
+NOISE_OUT        := build/noise
 CROSSINGS_OUT    := build/crossings
 CROSSINGS_CONFIG := mk/crossings.toml
 CROSSING_BENCHES := headroom linearity step
 
-.PHONY: power-up crossings
+.PHONY: power-up crossings noise
 
 # ------------------------------------------------------------------------------
 # Power-up
@@ -60,3 +61,10 @@ crossings: $(CROSSING_VALUES)
 	    --crossings $(CROSSINGS) --benches $(CROSSING_BENCHES) \
 	    --out $(CROSSINGS_OUT)/table.md
 	@cat $(CROSSINGS_OUT)/table.md
+
+# ------------------------------------------------------------------------------
+# Output noise
+# ------------------------------------------------------------------------------
+
+noise: all
+	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot -j $(OUTSIDE_JOBS) --out $(NOISE_OUT)
