@@ -17,6 +17,7 @@ include mk/decoder.mk
 include mk/outside.mk
 include mk/layout.mk
 include mk/dcpoints.mk
+include mk/logic.mk
 
 # ------------------------------------------------------------------------------
 # Generated sources
