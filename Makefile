@@ -18,6 +18,8 @@ include mk/outside.mk
 include mk/layout.mk
 include mk/dcpoints.mk
 include mk/logic.mk
+include mk/flow.mk
+include mk/plots.mk
 
 # ------------------------------------------------------------------------------
 # Generated sources
