@@ -25,14 +25,20 @@ def read_sweep(path):
     return table.column(1)
 
 
-def range_linearity(volts):
-    """Endpoint-line INL and DNL in LSB of the range's own full scale."""
+def curves(volts):
+    """Endpoint-line INL of every code and DNL of every step, in LSB of the range."""
     full_scale = volts[-1] - volts[0]
     if full_scale <= 0:
         raise ToolError(f"full scale is {full_scale:.6g} V, a rising output is expected")
     lsb = full_scale / (CODES - 1)
     inl = (volts - (volts[0] + np.arange(CODES) * lsb)) / lsb
     dnl = np.diff(volts) / lsb - 1
+    return inl, dnl, full_scale
+
+
+def range_linearity(volts):
+    """Worst endpoint-line INL and DNL in LSB of the range's own full scale."""
+    inl, dnl, full_scale = curves(volts)
     dnl_code = int(np.argmax(np.abs(dnl))) + 1
     inl_code = int(np.argmax(np.abs(inl)))
     return {

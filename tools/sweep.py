@@ -97,11 +97,16 @@ def render():
 # Measurement
 # ----------------------------------------------------------------------------
 
-def measure(path):
+def held_levels(path):
+    """{range bit: level of every code in V} from the table (time, v(out))."""
     table = read_table(path, columns=2)
     time, volts = table.column(0), table.column(1)
     table_end(time, stop_time())
-    levels = {bit: sample(time, volts, times) for bit, times in sample_times().items()}
+    return {bit: sample(time, volts, times) for bit, times in sample_times().items()}
+
+
+def measure(path):
+    levels = held_levels(path)
     return linearity.measure(levels[1], levels[0])
 
 

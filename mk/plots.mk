@@ -1,0 +1,14 @@
+# ==============================================================================
+# plots.mk              datasheet plots from bench output
+# ==============================================================================
+# PLOT_RUN is a signoff output folder with the linearity, step and function
+# runs at tt, ss_cold and ff_hot, for example build/signoff/puflin after
+# make signoff. PLOT_RECORD is the output folder of make model-record.
+
+PLOT_RUN    ?= build/signoff/puflin
+PLOT_RECORD ?= build/model_record
+
+.PHONY: plots
+
+plots:
+	python3 -m tools.plots --run $(PLOT_RUN) --record $(PLOT_RECORD) --out doc
