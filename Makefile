@@ -20,6 +20,7 @@ include mk/dcpoints.mk
 include mk/logic.mk
 include mk/flow.mk
 include mk/plots.mk
+include mk/model.mk
 
 # ------------------------------------------------------------------------------
 # Generated sources

@@ -249,6 +249,12 @@ where the latches switch. The attempts below were made at ss_cold.
   400 mV range rose from 0.006 to 0.032 LSB, so the levels were not settled.
 * Looser ``reltol``, ``abstol``, ``vntol`` or ``trtol`` on the step bench cut
   the time points by at most 10 %.
+* A ``.dc`` sweep in place of the transient, with each driver input ramped
+  over four steps a code so that every switch pair moves in small steps,
+  with ``rshunt=1e12`` and ``itl2=200``: on the first 30 codes of the
+  400 mV range at tt, 45 of the 121 points still needed gmin stepping, and
+  the sweep took 36,630 iterations and 8.1 CPU minutes, about as long as the
+  whole transient run of 512 codes. The cause is that of note 1.1.
 
 The bench keeps its 50 ns hold and 10 ns step. It later moved to trap
 integration for the failure of note 1.13, which left its cost about the same

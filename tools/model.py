@@ -1,0 +1,593 @@
+# ============================================================================
+# tools/model.py          real-number model against the transistor sweep
+# ============================================================================
+# The sweep and the characterisation run as one transient of one circuit,
+# because ngspice draws a seed's mismatch once per circuit, and the model
+# must carry the draw that the sweep saw.
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from tools import linearity, oplog, schedule, stimulus, sweep
+from tools.cli import emit, run
+from tools.table import ToolError, read_table
+from tools.waveform import sample, table_end
+
+ROOT = Path(__file__).resolve().parents[1]
+
+# ----------------------------------------------------------------------------
+# Characterisation plan
+# ----------------------------------------------------------------------------
+# A bench current source into out sets each point. It carries the load
+# current at the target voltage less the nominal current of the cells that
+# are on, so out stays within the cells' errors of its target. A source of
+# 0 A is an open circuit, so the sweep before it sees the bench of the
+# linearity deck.
+#
+# The cells are turned on one at a time on top of those before them, and a
+# cell's current is the step that it adds. The sum of the cells up to any
+# segment is then one measured pattern less the pattern with every cell off.
+# With each cell on alone, an error common to the points of one target, such
+# as the slow recovery of vsh after out moves, was counted once for every
+# cell that is on.
+
+SLOT_NS      = 100                    # one pattern, a cell's glitch on out settled
+FIRST_NS     = 150                    # the first pattern
+SAMPLE_NS    = sweep.SAMPLE_NS        # before the end of each slot
+RANGE_NS     = sweep.RANGE_NS         # vbp settling after the range change
+TARGET_NS    = 2000                   # vbc and vbp after out crosses the range
+CELLS        = [*sweep.THERMOMETER, *sweep.BINARY]
+CELL_UNITS   = [8] * len(sweep.THERMOMETER) + list(sweep.BINARY.values())
+UNIT_AMPS    = {1: 0.78125e-6, 0: 0.1953125e-6}
+LOAD_OHMS    = 2000
+CODES        = linearity.CODES
+
+# (range bit, target of out, cells turned on rather than off) of each pass,
+# in the order run. The sweep ends on the low range with every cell on. The
+# target changes with every cell on, where no off switch couples out into
+# vsh, and the range with every cell off.
+PASSES       = ((0, 0.1, False), (1, 0.0, True), (1, 0.4, False), (0, 0.0, True))
+RANGES       = (0, 1)
+FULL_SCALE   = {bit: max(volts for pass_bit, volts, _ in PASSES if pass_bit == bit)
+                for bit in RANGES}
+SLIP         = 0.25                   # of full scale, out against its target
+
+# ----------------------------------------------------------------------------
+# Files in the run folder
+# ----------------------------------------------------------------------------
+
+DECK     = "model.spice"
+STIMULUS = "stimulus_model.spice"
+LOG      = "run.log"
+TABLE    = "model.txt"
+CELLFILE = "cells.txt"
+LEVELS   = "levels.txt"
+SIMULATE = "model.vvp"
+
+MODEL_SOURCES = [ROOT / "model" / "puflin_dac.sv", ROOT / "tb" / "puflin_dac_tb.sv"]
+
+ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
+
+
+class Slot(NamedTuple):
+    start_ns: float
+    stop_ns: float
+    range_bit: int
+    on: int                           # cells on, the first ones of CELLS
+    volts: float                      # target of out
+    amps: float                       # bench current into out
+
+
+class CellTable(NamedTuple):
+    load: dict                        # {range bit: S}
+    current: dict                     # {range bit: A at 0 V, one per cell}
+    conductance: dict                 # {range bit: S, one per cell}
+
+
+# ----------------------------------------------------------------------------
+# Plan
+# ----------------------------------------------------------------------------
+
+def source_amps(bit, on, volts):
+    return volts / LOAD_OHMS - sum(CELL_UNITS[:on]) * UNIT_AMPS[bit]
+
+
+def plan(start_ns=0.0):
+    """Slots of the characterisation, one for each pattern of each pass."""
+    slots = []
+    for index, (bit, volts, rising) in enumerate(PASSES):
+        order = range(len(CELLS) + 1) if rising else range(len(CELLS), -1, -1)
+        for position, on in enumerate(order):
+            hold = SLOT_NS
+            if position == 0:
+                hold = FIRST_NS
+                if index:
+                    hold = RANGE_NS if bit != PASSES[index - 1][0] else TARGET_NS
+            start = slots[-1].stop_ns if slots else start_ns
+            slots.append(Slot(start, start + hold, bit, on, volts, source_amps(bit, on, volts)))
+    return slots
+
+
+def sweep_stop_ns(with_sweep):
+    return sweep.stop_time() * 1e9 if with_sweep else 0.0
+
+
+def slot_level(slot, node):
+    if node == "range_q":
+        return slot.range_bit
+    return int(CELLS.index(node) < slot.on)
+
+
+# ----------------------------------------------------------------------------
+# Stimulus
+# ----------------------------------------------------------------------------
+
+def node_edges(node, slots, with_sweep):
+    """Initial level and (time in s, new level) edges of a driver input."""
+    if with_sweep:
+        initial = sweep.RANGES[0] if node == "range_q" else sweep.level(node, 0)
+        edges = [(time * 1e-9, new) for time, new in sweep.edges(node)]
+        current = edges[-1][1] if edges else initial
+    else:
+        initial = current = slot_level(slots[0], node)
+        edges = []
+    for slot in slots:
+        new = slot_level(slot, node)
+        if new != current:
+            edges.append((slot.start_ns * 1e-9, new))
+            current = new
+    return initial, edges
+
+
+def current_source(slots, with_sweep):
+    """PWL current source into out, 0 A until the characterisation starts."""
+    initial = 0.0 if with_sweep else slots[0].amps
+    level, points = initial, [f"0 {initial:.9g}"]
+    for slot in slots:
+        if slot.amps != level:
+            for time, value in ((slot.start_ns * 1e-9 - schedule.EDGE / 2, level),
+                                (slot.start_ns * 1e-9 + schedule.EDGE / 2, slot.amps)):
+                points.append(f"{stimulus.nanoseconds(time)} {value:.9g}")
+            level = slot.amps
+    lines = ["itest 0 out pwl("]
+    for first in range(0, len(points), stimulus.PAIRS_PER_LINE):
+        lines.append("+ " + "  ".join(points[first:first + stimulus.PAIRS_PER_LINE]))
+    lines.append("+ )")
+    return lines
+
+
+def render_stimulus(with_sweep):
+    slots = plan(sweep_stop_ns(with_sweep))
+    lines = [
+        "* Generated by python3 -m tools.model. Do not edit, run the command again.",
+        "* " + "=" * 76,
+        f"* {STIMULUS:<28}driver inputs and test current, model bench",
+        "* " + "=" * 76,
+        "",
+        f".param t_stop = {slots[-1].stop_ns * 1e-9:.9g}",
+        "",
+        "* driver inputs",
+    ]
+    for node in ["range_q", *CELLS]:
+        lines += stimulus.pwl_source(node, *node_edges(node, slots, with_sweep))
+    lines += ["", "* test current into out"]
+    lines += current_source(slots, with_sweep)
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Deck
+# ----------------------------------------------------------------------------
+
+CORE_PINS = ["vdda", "vddd", "0", "iref", "out", "clk", "range_q"]
+DRIVER_INPUTS = " ".join(CELLS)
+
+
+def render_deck(header, netlist, with_sweep):
+    title = ("puflin model : transistor sweep and cell characterisation of the core" if with_sweep
+             else "puflin model : cell characterisation of the core")
+    lines = [
+        title,
+        "",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        f'.include "{ROOT / "spice" / "cell_array.spice"}"',
+        f'.include "{ROOT / "spice" / "puflin_core.spice"}"',
+        f".include {STIMULUS}",
+        "",
+        "* supplies and reference",
+        f'.include "{ROOT / "benches" / "pins.spice"}"',
+        "",
+        "* clock held low, so the driver latches are transparent",
+        "vclk_src clk_src 0 0",
+        "rclk_src clk_src clk 200",
+        "",
+        "* core and threshold net",
+        f"xdut {' '.join(CORE_PINS)}",
+        f"+ {DRIVER_INPUTS} puflin_core",
+        "cload out 0 5p",
+        "",
+        ".tran 1n {t_stop} 0 10n",
+        ".option klu",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=16",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "save out",
+        "run",
+        "rusage time",
+        f"wrdata {TABLE} v(out)",
+        ".endc",
+        "",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# ----------------------------------------------------------------------------
+# Characterisation
+# ----------------------------------------------------------------------------
+
+def held_levels(time, volts, slots):
+    """v(out) at the end of each slot.
+
+    Trap integration leaves the stiff nodes of the core ringing from one time
+    point to the next, a few thousandths of an LSB at out. The mean of the
+    last two time points before the sample time cancels it.
+    """
+    at = np.array([slot.stop_ns - SAMPLE_NS for slot in slots]) * 1e-9
+    table_end(time, at.max())
+    rows = np.searchsorted(time, at, side="right") - 1
+    for slot, row in zip(slots, rows):
+        if row < 1 or time[row - 1] * 1e9 < (slot.start_ns + slot.stop_ns) / 2:
+            raise ToolError(f"slot ending at {slot.stop_ns:.6g} ns holds fewer than two "
+                            f"time points in its second half")
+    return (volts[rows] + volts[rows - 1]) / 2
+
+
+def characterise(slots, volts):
+    """Cell currents at 0 V, output conductances and load conductance.
+
+    The bench current that holds out at v with every cell off is the load
+    line. A pattern carries the load line at its own v less the bench
+    current, and a straight line I = I0 - g v through its two points. A cell
+    is the step from the pattern before it.
+    """
+    points = {}
+    for slot, volt in zip(slots, volts):
+        if abs(volt - slot.volts) > SLIP * FULL_SCALE[slot.range_bit]:
+            raise ToolError(f"out reads {volt:.6g} V at {slot.stop_ns:.6g} ns against a "
+                            f"target of {slot.volts:.6g} V")
+        points.setdefault((slot.range_bit, slot.on), []).append((volt, slot.amps))
+
+    load, current, conductance = {}, {}, {}
+    for bit in RANGES:
+
+        # every cell off
+        (v1, i1), (v2, i2) = pair(points, bit, 0)
+        load[bit] = (i2 - i1) / (v2 - v1)
+        if load[bit] <= 0:
+            raise ToolError(f"range {bit}: with every cell off, out does not rise with "
+                            f"the current into it ({load[bit]:.6g} S)")
+        offset = i1 - load[bit] * v1
+
+        # patterns, then the step of each cell
+        lines = [(0.0, 0.0)]
+        for on in range(1, len(CELLS) + 1):
+            (v1, i1), (v2, i2) = pair(points, bit, on)
+            own1 = offset + load[bit] * v1 - i1
+            own2 = offset + load[bit] * v2 - i2
+            slope = -(own2 - own1) / (v2 - v1)
+            lines.append((own1 + slope * v1, slope))
+        lines = np.array(lines)
+        current[bit] = np.diff(lines[:, 0])
+        conductance[bit] = np.diff(lines[:, 1])
+    return CellTable(load, current, conductance)
+
+
+def pair(points, bit, on):
+    """The two (v, bench current) points of a pattern, in rising v."""
+    found = sorted(points.get((bit, on), []))
+    name = f"{on} cells on" if on else "every cell off"
+    if len(found) != 2:
+        raise ToolError(f"range {bit}, {name}: {len(found)} points, 2 expected")
+    if found[1][0] - found[0][0] < FULL_SCALE[bit] / 2:
+        raise ToolError(f"range {bit}, {name}: points only "
+                        f"{found[1][0] - found[0][0]:.6g} V apart")
+    return found
+
+
+def write_cells(path, table):
+    rows = ["# range, cell (1 to 34 are t1 to t31, b2, b1, b0), current at 0 V (A), "
+            "output conductance (S)"]
+    for bit in (1, 0):
+        rows.append(f"load {bit} {table.load[bit]:.12e}")
+    for bit in (1, 0):
+        for cell in range(len(CELLS)):
+            rows.append(f"{bit} {cell + 1} {table.current[bit][cell]:.12e} "
+                        f"{table.conductance[bit][cell]:.12e}")
+    values = [table.load[bit] for bit in RANGES]
+    values += [value for bit in RANGES for value in (*table.current[bit], *table.conductance[bit])]
+    if not np.all(np.isfinite(values)):
+        raise ToolError("the characterisation holds a nan or infinite value")
+    Path(path).write_text("\n".join(rows) + "\n")
+
+
+# ----------------------------------------------------------------------------
+# Characterisation of the blocks alone
+# ----------------------------------------------------------------------------
+# For the mismatch record no transistor sweep is compared, so the cells need
+# not share the core's draw. The reference, bias, array, steering cells and
+# load are then wired without the drivers, each cell with its own ammeter
+# into a forced out, and two DC points of each range give every cell at once.
+
+BLOCK_DECK   = "blocks.spice"
+BLOCK_TABLE  = "blocks_{bit}.txt"
+BLOCK_CELLS  = ["ref_mirror", "bias_gen", "unit_array", "steer_cell", "load"]
+
+
+def render_block_deck(header, netlist):
+    lines = [
+        "puflin model : DC characterisation of the blocks",
+        "",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        "* supplies and reference",
+        f'.include "{ROOT / "benches" / "pins.spice"}"',
+        "",
+        "* range bit as the latch drives it",
+        "vrange_src range_src 0 {vddd}",
+        "rrange_src range_src range_l 200",
+        "",
+        "* reference and bias",
+        "xref  vdda 0 iref vbc range_l ref_mirror",
+        "xbias vdda 0 iref vbc vsh bias_gen",
+        "",
+        "* unit sources",
+        "xunits vdda iref " + " ".join(f"src_{cell[2:]}" for cell in CELLS) + " unit_array",
+        "",
+        "* cells switched on, gates at the driver's static levels, vss on and vsh off",
+    ]
+    for cell, units in zip(CELLS, CELL_UNITS):
+        name = cell[2:]
+        lines.append(f"xcell_{name} vdda src_{name} vbc 0 vsh out_{name} dump steer_cell n={units}")
+        lines.append(f"vam_{name} out_{name} out 0")
+    lines += [
+        "",
+        "* load, out forced",
+        "vam_load out load_out 0",
+        "xload load_out dump 0 load",
+        "vout out 0 0",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set numdgt=16",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "let high = @vddd_src[dc]",
+        'set high = "$&high"',
+    ]
+    currents = " ".join(f"i(vam_{cell[2:]})" for cell in CELLS) + " i(vam_load)"
+    for bit in (1, 0):
+        lines += [
+            f"alter vrange_src dc = {'$high' if bit else '0'}",
+            f"dc vout 0 {FULL_SCALE[bit]} {FULL_SCALE[bit]}",
+            "if $sim_status ne 0",
+            f'  echo "error: no DC sweep on range {bit}"',
+            "  quit 1",
+            "end",
+            f"wrdata {BLOCK_TABLE.format(bit=bit)} {currents}",
+        ]
+    lines += ["rusage time", ".endc", "", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def characterise_blocks(tables):
+    """CellTable from {range bit: rows of (v(out), cell currents..., load current)}.
+
+    Each cell and the load are straight lines through their two points.
+    """
+    load, current, conductance = {}, {}, {}
+    for bit in RANGES:
+        rows = np.asarray(tables[bit], dtype=float)
+        if rows.shape != (2, len(CELLS) + 2):
+            raise ToolError(f"range {bit}: {rows.shape[0]} points of {rows.shape[-1]} columns, "
+                            f"2 points of {len(CELLS) + 2} expected")
+        (v1, *amps1), (v2, *amps2) = rows
+        if abs(v1) > 1e-9 or abs(v2 - FULL_SCALE[bit]) > 1e-9:
+            raise ToolError(f"range {bit}: out forced to {v1:.6g} and {v2:.6g} V, "
+                            f"0 and {FULL_SCALE[bit]} V expected")
+        amps1, amps2 = np.array(amps1), np.array(amps2)
+        slope = (amps2 - amps1) / (v2 - v1)
+        load[bit] = slope[-1]
+        if load[bit] <= 0:
+            raise ToolError(f"range {bit}: the load does not draw more current as out "
+                            f"rises ({load[bit]:.6g} S)")
+        current[bit] = amps1[:-1] - slope[:-1] * v1
+        conductance[bit] = -slope[:-1]
+        if np.any(current[bit] <= 0):
+            cell = CELLS[int(np.argmin(current[bit]))]
+            raise ToolError(f"range {bit}: cell {cell} delivers no current")
+    return CellTable(load, current, conductance)
+
+
+def simulate_blocks(folder, header, netlist):
+    names = [BLOCK_TABLE.format(bit=bit) for bit in RANGES]
+    for name in (*names, LOG, CELLFILE, LEVELS):
+        (folder / name).unlink(missing_ok=True)
+    (folder / BLOCK_DECK).write_text(render_block_deck(header, netlist))
+    command(["ngspice", "-b", BLOCK_DECK], folder, log=folder / LOG)
+    tables = {}
+    for bit in RANGES:
+        table = read_table(folder / BLOCK_TABLE.format(bit=bit), columns=len(CELLS) + 2)
+        tables[bit] = table.data
+    return characterise_blocks(tables)
+
+
+# ----------------------------------------------------------------------------
+# Levels and comparison
+# ----------------------------------------------------------------------------
+
+def read_levels(path):
+    """{range bit: 256 levels} from the model testbench (step, range, code, out)."""
+    table = read_table(path, columns=4, min_rows=2 * CODES)
+    if len(table.data) != 2 * CODES:
+        raise ToolError(f"{path}: {len(table.data)} rows, exactly {2 * CODES} expected")
+    levels = {}
+    for index, bit in enumerate((1, 0)):
+        rows = table.data[index * CODES:(index + 1) * CODES]
+        wrong = np.flatnonzero((rows[:, 1] != bit) | (rows[:, 2] != np.arange(CODES)))
+        if wrong.size:
+            row = index * CODES + wrong[0]
+            raise ToolError(f"{path}: row {row + 1} holds range {table.data[row, 1]:.6g}, "
+                            f"code {table.data[row, 2]:.6g}, range {bit} code {row % CODES} "
+                            f"expected")
+        levels[bit] = rows[:, 3]
+    return levels
+
+
+def endpoint_inl(volts):
+    """INL of every code against the endpoint line, in LSB of the range."""
+    return linearity.curves(volts)[0]
+
+
+def inl_error(model, transistor):
+    """Largest |INL_model - INL_transistor| and its (range bit, code)."""
+    worst = (-1.0, None, None)
+    for bit in (1, 0):
+        difference = np.abs(endpoint_inl(model[bit]) - endpoint_inl(transistor[bit]))
+        code = int(np.argmax(difference))
+        if difference[code] > worst[0]:
+            worst = (float(difference[code]), bit, code)
+    return worst
+
+
+def own_figures(levels, prefix=""):
+    figures = linearity.measure(levels[1], levels[0])
+    names = ["dnl_high_lsb", "inl_high_lsb", "dnl_low_lsb", "inl_low_lsb", "fs_ratio"]
+    return {prefix + name: figures[name] for name in names}
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def environment(name):
+    value = os.environ.get(name, "")
+    if not value:
+        raise ToolError(f"{name} is not set; run under signoff, which sets the SIGNOFF_* variables")
+    return value
+
+
+def command(arguments, folder, log=None):
+    program = shutil.which(arguments[0])
+    if program is None:
+        raise ToolError(f"{arguments[0]} is not installed")
+    try:
+        done = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
+    except OSError as error:
+        raise ToolError(f"{arguments[0]}: cannot run ({error})") from error
+    if log is not None:
+        Path(log).write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        tail = (done.stdout + done.stderr).strip().splitlines()[-5:]
+        raise ToolError(f"{' '.join(arguments)} failed with exit {done.returncode}: "
+                        + " / ".join(tail))
+    return done
+
+
+def simulate(folder, header, netlist, with_sweep):
+    for name in (TABLE, LOG, CELLFILE, LEVELS):
+        (folder / name).unlink(missing_ok=True)
+    (folder / STIMULUS).write_text(render_stimulus(with_sweep))
+    (folder / DECK).write_text(render_deck(header, netlist, with_sweep))
+    command(["ngspice", "-b", DECK], folder, log=folder / LOG)
+    oplog.check(folder / LOG)
+
+    table = read_table(folder / TABLE, columns=2)
+    slots = plan(sweep_stop_ns(with_sweep))
+    time = table.column(0)
+    table_end(time, slots[-1].stop_ns * 1e-9)
+    return table, slots
+
+
+def analysis_seconds(log):
+    found = ANALYSIS_TIME.findall(Path(log).read_text(errors="replace"))
+    return float(found[-1]) if found else None
+
+
+def run_model(folder, cells):
+    for source in MODEL_SOURCES:
+        if not source.is_file():
+            raise ToolError(f"{source}: no such file")
+    command(["iverilog", "-g2012", "-o", SIMULATE, *map(str, MODEL_SOURCES)], folder)
+    (folder / LEVELS).unlink(missing_ok=True)
+    command(["vvp", "-n", SIMULATE, f"+cells={cells}", f"+levels={LEVELS}"], folder)
+    return read_levels(folder / LEVELS)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(
+        prog="python3 -m tools.model",
+        description="Characterise the cells of the core in ngspice, run the real-number "
+                    "model on them in Icarus, and compare its INL with the transistor "
+                    "sweep of the same run. Runs in $SIGNOFF_DIR.")
+    parser.add_argument("--no-transistor-sweep", action="store_true",
+                        help="characterise and run the model only, and print the model's "
+                             "own figures")
+    parser.add_argument("--blocks", action="store_true",
+                        help="characterise the blocks alone at DC, with every cell on its "
+                             "own ammeter, and print the model's own figures (mismatch record)")
+    arguments = parser.parse_args(argv)
+    with_sweep = not (arguments.no_transistor_sweep or arguments.blocks)
+
+    folder = Path(environment("SIGNOFF_DIR"))
+    header = environment("SIGNOFF_HEADER")
+    netlist = environment("SIGNOFF_NETLIST")
+    if not folder.is_dir():
+        raise ToolError(f"{folder}: no such directory")
+
+    if arguments.blocks:
+        cells = simulate_blocks(folder, header, netlist)
+        write_cells(folder / CELLFILE, cells)
+        figures = own_figures(run_model(folder, CELLFILE))
+        seconds = analysis_seconds(folder / LOG)
+        if seconds is not None:
+            figures["cpu_s"] = seconds
+        emit(figures)
+        return
+
+    # transistors
+    table, slots = simulate(folder, header, netlist, with_sweep)
+    time, out = table.column(0), table.column(1)
+    cells = characterise(slots, held_levels(time, out, slots))
+    write_cells(folder / CELLFILE, cells)
+
+    # model
+    modelled = run_model(folder, CELLFILE)
+    figures = {}
+    if with_sweep:
+        transistor = {bit: sample(time, out, at) for bit, at in sweep.sample_times().items()}
+        worst, bit, code = inl_error(modelled, transistor)
+        figures.update({"inl_error_lsb": worst, "inl_error_range": bit, "inl_error_code": code})
+    figures.update(own_figures(modelled))
+    if with_sweep:
+        figures.update(own_figures(transistor, "transistor_"))
+    seconds = analysis_seconds(folder / LOG)
+    if seconds is not None:
+        figures["cpu_s"] = seconds
+    emit(figures)
+
+
+if __name__ == "__main__":
+    run(main)
