@@ -10,7 +10,7 @@ RECORD_OUT     := build/model_record
 
 model-record: all
 	rm -rf $(RECORD_OUT)
-	signoff sim $(CONFIG) model_record --corner tt --samples $(RECORD_SAMPLES) \
+	signoff sim $(CONFIG) model_blocks --corner tt --samples $(RECORD_SAMPLES) \
 	    -j $(RECORD_JOBS) --out $(RECORD_OUT) > $(RECORD_OUT).log 2>&1 \
 	    || { tail -20 $(RECORD_OUT).log; exit 1; }
 	python3 -m tools.records $(RECORD_OUT) --samples $(RECORD_SAMPLES) \

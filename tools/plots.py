@@ -17,7 +17,7 @@ COLOURS      = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 RANGE_LABELS = {1: "400 mV range", 0: "100 mV range"}
 STEP_EDGE    = 450e-9
 STEP_WINDOW  = 200e-9
-DPI          = 110
+DPI          = 80
 
 
 def _pyplot():
