@@ -68,8 +68,12 @@ The last column says plainly where that test or run is not built yet.
        replica and the count of always-on reference stacks.
      - ``[[fault]]`` entries in ``signoff/puflin.toml``, run by ``signoff
        run`` with the array's layout key set. The bias-replica fault fails
-       the saturation row. The reference-stack fault needs the model's ratio
-       row and is listed in ``signoff/pending``.
+       the saturation row. The reference-stack fault
+       (``tests/faults/ref_stacks.patch``) sets the 400 mV range with 31
+       stacks and fails the project's row ``model_fs_ratio`` (4.13 against
+       4.00 within 1 %). In the CI run of commit 3f079da, which ran it on the
+       model bench, the transistor sweep of the same run read 4.125 too,
+       outside fs_ratio. Built.
    * - R6
      - With vdda at 1.32 V and vddd at 1.08 V, range switches driven from
        vddd logic leak about 10 % of iref and fs_ratio falls to about 3.6.

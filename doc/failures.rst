@@ -1,6 +1,6 @@
-=====================
+======================
 puflin design failures
-=====================
+======================
 
 1 Notes
 =======
@@ -260,8 +260,11 @@ The bench keeps its 50 ns hold and 10 ns step. It later moved to trap
 integration for the failure of note 1.13, which left its cost about the same
 (a mean of 7.8 CPU minutes a mismatch run under the load of CI, against 7.9
 with gear). The miss is listed in ``signoff/pending``, together with the
-44.4 minutes of the whole CI run, whose 33 linearity runs take 245 of its
-320 CPU minutes.
+time of the whole CI run. That was 44.4 minutes before the model and the
+decoder's benches were added, and is 55.9 minutes with them (README section
+2.1), because the model bench holds a linearity sweep of its own for each of
+its two seeds. The 33 linearity runs take 284 and the two model runs 25 of
+its 373 CPU minutes.
 
 1.12 Range change at ff_hot
 ---------------------------
@@ -290,3 +293,30 @@ levels agree with DC points within 0.0074 LSB (note 1.1). Like the
 failures of note 1.8, this one is at a code edge on a node that only drives
 gates through 200 Ohm, and its cause was not found.
 
+
+1.14 Characterisation with out forced through a switch
+------------------------------------------------------
+
+The model bench first forced out through a 1 Ohm bench switch from a voltage
+source, closed after the transistor sweep. Under the trap integration that
+the linearity sweep needs (note 1.13), the 1 Ohm and the 5 pF threshold net
+made a node that rang from one time point to the next, and the forcing
+current swung by 0.3 mA, about 400 unit currents. The bench now holds out
+near its target with a current source into out, which carries the load
+current at the target less the nominal current of the cells that are on and
+is 0 A, an open circuit, during the sweep. Out is read as the mean of the
+last two time points before each sample, which cancels a remaining ringing of
+a few thousandths of an LSB.
+
+1.15 Cells characterised one at a time
+--------------------------------------
+
+With each cell switched on alone, an error common to every point at one
+target of out, such as the recovery of vsh over about 0.4 us after a switch
+moves, was counted once for every cell in a code. At tt the model then read
+an INL of 0.021 LSB on the 100 mV range, and ``inl_error_lsb`` was 0.024 LSB,
+in a run of the bench at tt before the change.
+The cells are now turned on one at a time on top of those before, and each
+cell's current is the step that it adds, so such an error enters once. The
+same run then reads 0.0085 LSB, which is the lag of the transistor sweep at
+code 1 (note 1.1).

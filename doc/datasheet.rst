@@ -1,0 +1,875 @@
+================
+puflin datasheet
+================
+
+1 Description
+=============
+
+puflin is a dual-range 8-bit current-steering DAC on the IHP SG13G2
+low-voltage devices. It sets the discriminator threshold and the test-charge
+step of a photon-counting X-ray readout chip. A reference mirror whose ratio
+switches 1:4 scales the unit current, so one array of 255 unit sources gives a
+400 mV range for calibration scans and a 100 mV range near the noise floor.
+The output current flows into an on-chip 2 kOhm rppd resistor that drives the
+5 pF threshold net. Every figure in this datasheet is untrimmed.
+
+The 5 MSBs drive 31 thermometer segments of 8 units and the 3 LSBs drive
+binary cells of 4, 2 and 1 units. Each cell is a cascoded PMOS source with a
+differential PMOS switch that steers its current to ``out`` or to ``dump``,
+and ``dump`` sinks into an equal rppd resistor. The range is set by the number
+of unit stacks in the reference diode: 32 on the 400 mV range and 128 on the
+100 mV range, each identical to an array unit, so the ratio is a ratio of
+device counts.
+
+1.1 Block diagram
+-----------------
+
+The signal path is shown below.
+
+.. code-block:: text
+
+    iref (25 uA drawn by the bench)               range_q (latched, vdda buffer)
+           |                                            |
+     +-----v--------------------------------------------v--+  vbp   +------------------------------+
+     | ref_mirror  32 unit stacks always on,               |------->| cell_array                   |
+     |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
+     +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
+     | bias_gen    cascode bias vbc, switch off level vsh  |------->|   a ring of 68 dummies       |
+     +-----------------------------------------------------+  vsh   |  34 steer_cell: cascode and  |
+                                                             |      |   switch pair, weights 8,4,2,1|
+                                                             |      +------+---------------+-------+
+    code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
+    clk, rst_n          (registered, rising edge)     (latch open while    |               |
+                                                       clk is low)   load: 2 kOhm rppd  2 kOhm rppd
+                                                                           |
+                                                                 5 pF threshold net (outside)
+
+The decoder registers the code and the range bit on the rising clock edge. The
+switch-driver latches are transparent while the clock is low, so every switch
+moves on the falling edge, the update edge. The range bit passes through the
+same latch and a vdda buffer, so the mirror changes on the update edge too.
+
+2 Ports and operating conditions
+================================
+
+The top cell ``puflin`` has the ports below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 22 56
+
+   * - port
+     - direction
+     - level
+     - function
+   * - vdda
+     - supply
+     - 1.08 to 1.32 V
+     - reference, bias, array and load
+   * - vddd
+     - supply
+     - 1.08 to 1.32 V
+     - decoder and switch drivers, independent of vdda
+   * - vss
+     - ground
+     - 0 V
+     - common ground and substrate
+   * - iref
+     - input
+     - about vdda - 0.6 V
+     - 25 uA drawn out of the pin
+   * - range
+     - input
+     - vddd logic
+     - 1 selects the 400 mV range, 0 the 100 mV range, sampled on the rising
+       edge of clk
+   * - code[7:0]
+     - input
+     - vddd logic
+     - binary code, sampled on the rising edge of clk
+   * - clk
+     - input
+     - vddd logic
+     - 10 MHz
+   * - rst_n
+     - input
+     - vddd logic
+     - asynchronous reset of the decoder to code 0 on the 400 mV range
+   * - out
+     - output
+     - 0 to 0.44 V
+     - threshold net, 5 pF outside the IP
+
+The IP is specified over the conditions below. The corners of the results
+table combine them as given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 16 16 16 32
+
+   * - corner
+     - MOS
+     - supplies
+     - temperature
+     - resistors and capacitors
+   * - tt
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_cold
+     - slow
+     - 1.08 V
+     - 0 C
+     - wcs
+   * - ff_hot
+     - fast
+     - 1.32 V
+     - 85 C
+     - bcs
+
+3 Results
+=========
+
+The table below gives every row of the specification and of the project with
+its limit and its figure at each corner, with the netlist that the figure
+comes from. The unit array is drawn, and every transistor bench simulates its
+extracted netlist (capacitance only). The other analog blocks are transistor
+schematics with junction areas and estimated wire loads, and the decoder is
+synthesised onto the kit's standard cells. Mismatch rows take the worst of
+their fixed seeds at tt. Every figure comes from the CI run of section 3.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 16 9 9 18 8
+
+   * - row
+     - limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - from
+     - status
+   * - function_tt
+     - at most 1.5 LSB
+     - 0.108
+     - 
+     - 
+     - extracted array
+     - met
+   * - function
+     - at most 1.5 LSB
+     - 0.108
+     - 0.115
+     - 0.120
+     - extracted array
+     - met
+   * - dnl_high
+     - at most 0.5 LSB
+     - 0.0073
+     - 0.0124
+     - 0.0044
+     - extracted array
+     - met
+   * - dnl_low
+     - at most 0.5 LSB
+     - 0.0088
+     - 0.0188
+     - 0.0114
+     - extracted array
+     - met
+   * - inl_high
+     - at most 1.0 LSB
+     - 0.0073
+     - 0.0128
+     - 0.0046
+     - extracted array
+     - met
+   * - inl_low
+     - at most 1.0 LSB
+     - 0.0088
+     - 0.0223
+     - 0.0220
+     - extracted array
+     - met
+   * - inl_mismatch_high
+     - at most 1.5 LSB
+     - 0.198 (worst of 30 seeds)
+     - 
+     - 
+     - extracted array
+     - met
+   * - fs_ratio
+     - 3.92 to 4.08
+     - 3.997
+     - 3.998
+     - 3.991
+     - extracted array
+     - met
+   * - saturation (1.08 V, 0 C)
+     - at most 0.25 LSB
+     - 0.0085
+     - 0.0082
+     - 0.0128
+     - extracted array
+     - met
+   * - settling
+     - at most 100 ns
+     - 66.0
+     - 73.1
+     - 60.7
+     - extracted array
+     - met
+   * - power
+     - at most 0.6 mW
+     - 0.292
+     - 
+     - 
+     - extracted array
+     - met
+   * - model_agreement
+     - at most 0.25 LSB
+     - 0.0142 (worst of seeds 1 and 2)
+     - 
+     - 
+     - model and extracted array
+     - met
+   * - decoder_bench
+     - 0 failures
+     - 0
+     - 
+     - 
+     - RTL
+     - met
+   * - decoder_reset
+     - 0 unknown outputs
+     - 0
+     - 
+     - 
+     - RTL
+     - met
+   * - flow_setup
+     - at least 0 ns
+     - 7.77
+     - 
+     - 
+     - routed decoder, slow library
+     - met
+   * - flow_hold
+     - at least 0 ns
+     - 0.096
+     - 
+     - 
+     - routed decoder, fast library
+     - met
+   * - flow_route
+     - 0 violations
+     - 0
+     - 
+     - 
+     - routed decoder
+     - met
+   * - dnl_low_mismatch
+     - at most 0.25 LSB
+     - 0.157 (worst of 30 seeds)
+     - 
+     - 
+     - extracted array
+     - stretch, met
+   * - glitch
+     - at most 5 pV s
+     - 1.08
+     - 1.17
+     - 0.89
+     - extracted array
+     - stretch, met
+   * - model_dnl_high (project)
+     - at most 0.5 LSB
+     - 1.1e-5
+     - 
+     - 
+     - model, blocks at DC
+     - met
+   * - model_dnl_low (project)
+     - at most 0.5 LSB
+     - 1.7e-6
+     - 
+     - 
+     - model, blocks at DC
+     - met
+   * - model_inl_high (project)
+     - at most 1.0 LSB
+     - 0.00072
+     - 
+     - 
+     - model, blocks at DC
+     - met
+   * - model_inl_low (project)
+     - at most 1.0 LSB
+     - 0.00011
+     - 
+     - 
+     - model, blocks at DC
+     - met
+   * - model_fs_ratio (project)
+     - 3.96 to 4.04
+     - 3.9972
+     - 
+     - 
+     - model, blocks at DC
+     - met
+
+"Extracted array" means that the unit array is its extracted netlist and the
+other analog blocks are transistor schematics, which signoff words as "met on
+the schematic". The decoder runs as its synthesised standard-cell netlist in
+every transient. The largest nominal DNL and INL sit at code 1, where the
+5 pF threshold net leaves about 0.007 LSB of the first step after its 50 ns
+hold.
+
+The stretch rows are printed and gate nothing. The model rows marked as the
+project's are held by ``signoff/puflin.toml`` itself and are not part of the
+locked limits. They judge the model with its blocks characterised at DC
+(section 8.1), whose nominal cells are equal to a few parts per million, so
+its DNL and INL are near zero.
+
+3.1 Run
+-------
+
+The figures of this datasheet come from ``bash .ci/run`` on a clean clone
+of commit 9f3caa4 with an empty HOME. It builds the decoder netlist, the
+stimulus files and the layout of the unit array, runs the pytest tests of
+the measurement code, and runs ``signoff run`` on ``signoff/unit_array.toml``
+and ``signoff/puflin.toml``. Both ended in ``SIGNOFF PASS``, the array with
+zero DRC errors and an LVS match, and the puflin configuration with every row
+met and its three planted faults caught. The run took 55.9 minutes on 8
+cores and about 373 CPU minutes. Runs that CI does not make are named where
+their figures are given.
+
+4 Static linearity
+==================
+
+The static levels are taken by the linearity bench, which holds each code on
+the 34 driver inputs of the core for 50 ns with the clock low and samples out
+1 ns before the next code. The held levels agree with DC operating points
+within 0.0074 LSB at tt (``make dc-points``). INL is taken against the
+endpoint line, in LSB of each range's own full scale. The plot below shows DNL
+and INL of both ranges on the extracted array at the three corners, from the
+run of section 3.1.
+
+.. image:: plot_linearity.png
+
+The largest nominal errors sit at code 1, where the 5 pF threshold net leaves
+about 0.007 LSB of the first step after its 50 ns hold. The saw tooth of a
+period of 8 codes is the binary cells against the segments. Over the 30
+mismatch seeds of CI the worst INL of the 400 mV range is 0.198 LSB
+against a limit of 1.5 LSB, and the worst DNL of the 100 mV range is
+0.157 LSB against the 0.25 LSB stretch row.
+
+5 Timing
+========
+
+The code and the range bit are sampled on the rising edge of clk, and the
+switches move on the next falling edge, the update edge, 50 ns later at
+10 MHz. Settling is counted from the update edge. The table below gives the
+dynamic figures. Settling, glitch and range change come from the run of
+section 3.1. The switch-gate edges come from one driver loaded with 30 fF on
+the vsh of its own bias generator (``make driver``), and the capacitance on
+out from the pole of the out impedance at code 255 with no threshold net
+(``make cout``), both on the sources of commit 5beba66 with the extracted
+array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - source
+   * - latency, rising edge to update edge (ns)
+     - 50
+     - 50
+     - 50
+     - half a clock period
+   * - settling, code 0 to 255 to 0.5 LSB (ns)
+     - 66.0
+     - 73.1
+     - 60.7
+     - step bench
+   * - range change, 400 mV to 100 mV, to 0.5 LSB (ns)
+     - 1200
+     - 1100
+     - 1500
+     - function bench
+   * - range change, 100 mV to 400 mV, to 0.5 LSB (ns)
+     - 1356
+     - 1304
+     - 1454
+     - function bench
+   * - mid-scale glitch area (pV s)
+     - 1.08
+     - 1.17
+     - 0.89
+     - glitch bench
+   * - switch-off gate rise, 10 % to 90 % (ns)
+     - 1.06
+     - 10.6
+     - 0.41
+     - make driver
+   * - switch gate crossing, fraction of vsh
+     - 0.13
+     - 0.00
+     - 0.27
+     - make driver
+   * - capacitance of the IP on out at code 255 (pF)
+     - 0.348
+     - 0.336
+     - 0.473
+     - make cout
+
+A code 0 to 255 step on the 400 mV range is shown below at the three corners,
+with the 0.5 LSB band and the 100 ns limit.
+
+.. image:: plot_step.png
+
+A range change moves vbp, which carries the gates of the 255 array units,
+the spare and the 128 reference units, so it is much slower than a code step.
+The function bench holds code 0 for 20 periods after each change and measures
+the change on the dump net, where the whole array current flows at code 0.
+The plot below shows dump against its final level after each change.
+
+.. image:: plot_range_change.png
+
+The high-to-low change at ff_hot reads 1500.24 ns. The figure is the time
+of the last clock edge whose feedthrough on dump leaves the 0.5 LSB band, so
+it moves in steps of 50 ns, and this one misses the 1.5 us that the design
+allows by one clock edge. It is listed in ``signoff/pending``.
+
+6 Power and noise
+=================
+
+Power is taken from every supply of the IP, including the 25 uA of the
+reference, in the step bench at 10 MHz on the 400 mV range. It is
+0.292 mW at tt, against a limit of 0.6 mW.
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient, so the output noise is an estimate. It comes from ``.noise`` of
+the core at a static code with the clock held low (``make noise``, sources of
+commit 31f20c0), and covers the static level only, not the clock feedthrough.
+The table below gives the output noise integrated from 1 Hz to 1 GHz, which
+is far past the 16 MHz pole of the load and the threshold net, and the spot
+noise at 1 kHz. The kT/C noise of 5 pF alone is 28.8 uV rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - range and code
+     - tt (uV rms / nV/rtHz)
+     - ss_cold
+     - ff_hot
+   * - 400 mV, code 128
+     - 63.4 / 110
+     - 64.6 / 123
+     - 63.8 / 98
+   * - 400 mV, code 255
+     - 90.5 / 208
+     - 94.4 / 233
+     - 87.8 / 185
+   * - 100 mV, code 128
+     - 43.8 / 28
+     - 43.8 / 32
+     - 45.2 / 25
+   * - 100 mV, code 255
+     - 55.2 / 48
+     - 56.2 / 55
+     - 55.5 / 42
+
+Flicker noise of the unit sources dominates. On the 400 mV range the noise
+at code 255 is 0.06 LSB rms, and on the 100 mV range it is 0.14 LSB rms,
+because the range keeps most of the absolute noise while its LSB is four
+times smaller.
+
+7 Area
+======
+
+The table below gives the area of the two drawn parts. The analog blocks
+other than the unit array are not drawn, and area is reported only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - size
+     - area
+     - source
+   * - unit array, 255 units, a spare and 68 dummies
+     - 135.15 x 152.70 um
+     - 20,640 um2
+     - make layout
+   * - decoder, routed die with its power ring margin
+     - 108.6 x 108.6 um
+     - 11,793 um2
+     - flow bench
+   * - decoder, standard cells (157, fill excluded)
+     - 
+     - 2,745 um2
+     - flow bench
+
+The routed decoder meets setup with 7.77 ns of slack at the slow library
+(1.08 V, 125 C) and hold with 0.096 ns at the fast library (1.32 V, -40 C),
+with a 5 % derate on cell and net delays and the wiring capacitance scaled by
+1.12 and 0.88. Its outputs must settle before the falling edge, when the
+driver latches open, and hold past the rising edge, when they close. The
+detailed router leaves no violation.
+
+The picture below shows the unit array, made by ``make layout-png``.
+
+.. image:: unit_array_layout.png
+
+8 Model
+=======
+
+``model/puflin_dac.sv`` is a real-number model of the whole DAC with the top
+cell's ports and out as a real. It registers the code and the range bit on
+the rising edge of clk, passes them through a latch that is open while clk is
+low, as the switch drivers do, and sets
+
+.. code-block:: text
+
+    out = sum(I_i, cells on) / (G_load + sum(g_i, cells on))
+
+where I_i is the current of cell i at 0 V on the range, g_i its output
+conductance and G_load the conductance of the load, with the leakage of the
+off cells where the characterisation sees them. The 34 cells of each range and the load are read from a table at time
+zero.
+
+The table is characterised in ngspice. For the agreement row, the model bench
+(``python3 -m tools.model``) runs one transient of the core with the extracted
+array. Its first part is the linearity sweep of section 4, and its second part
+holds out near 0 V and near full scale of each range with a bench current
+source, turns the cells on one at a time, and takes each cell's current and
+conductance from the step that it adds. Both parts are one circuit in one
+process, so the model carries the mismatch draw of the transistors that it is
+compared with. The model then runs over all 256 codes of both ranges in
+Icarus, and ``inl_error_lsb`` is the largest difference between the two INL
+curves over every code of both ranges. The table below gives the figures of
+the run of section 3.1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nominal tt
+     - seed 1
+     - seed 2
+   * - inl_error_lsb (worst code)
+     - 0.0085 (100 mV, code 1)
+     - 0.0142 (100 mV, code 4)
+     - 0.0092 (100 mV, code 28)
+   * - INL 400 mV, model / transistors (LSB)
+     - 0.0038 / 0.0073
+     - 0.086 / 0.092
+     - 0.065 / 0.060
+   * - INL 100 mV, model / transistors (LSB)
+     - 0.0024 / 0.0088
+     - 0.142 / 0.151
+     - 0.097 / 0.099
+   * - DNL 400 mV, model / transistors (LSB)
+     - 0.0024 / 0.0073
+     - 0.045 / 0.043
+     - 0.064 / 0.063
+   * - DNL 100 mV, model / transistors (LSB)
+     - 0.0025 / 0.0088
+     - 0.073 / 0.072
+     - 0.107 / 0.104
+   * - fs_ratio, model / transistors
+     - 3.99703 / 3.99704
+     - 3.99683 / 3.99683
+     - 3.98927 / 3.98923
+
+The model follows the mismatch of each seed to about a tenth of its INL. At
+the nominal corner the largest difference is the lag of the transistor sweep
+at code 1, which the model does not have.
+
+The planted fault ``ref_stacks`` (``tests/faults/ref_stacks.patch``) puts
+one always-on reference unit on the range stacks, so the 400 mV range is set
+by 31 stacks and the 100 mV range by 128. It is aimed at the model with the
+blocks characterised at DC (``model_blocks``), the shortest bench that
+carries the model's full-scale ratio, whose project row holds 4.00 within
+1 %. There it reads 4.125 in the run of section 3.1. In the CI run of
+commit 3f079da the fault was aimed at the model bench, and both the model
+and the transistor sweep of that run read 4.125, outside the 2 % of
+fs_ratio too.
+
+8.1 Blocks characterised at DC and the mismatch record
+------------------------------------------------------
+
+The bench ``model_blocks`` characterises the blocks alone at DC. It wires
+the reference mirror, the bias generator, the extracted unit array, the 34 steering cells and the load without the
+drivers, gives every cell its own ammeter into a forced out, and takes two DC
+points of each range. It costs a few seconds, against about 3 CPU minutes for
+the characterisation inside the core, so it carries the project's own rows on
+the model. The blocks are then separate instances from the core's, and a seed
+draws their mismatch apart from the core's, so this bench is never compared
+with a transistor sweep.
+
+Records too long for CI use the model. ``make model-record`` runs
+``model_blocks`` at each of 300 mismatch seeds at tt, so the characterisation
+is taken at each seed. The table below gives the distribution over the 300
+seeds and the yield against the limits of 0.5 LSB
+of DNL and 1.0 LSB of INL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit (LSB)
+     - mean
+     - sigma
+     - 99th percentile
+     - worst (seed)
+     - yield
+   * - DNL, 400 mV range
+     - 0.5
+     - 0.058
+     - 0.015
+     - 0.110
+     - 0.118 (214)
+     - 300 of 300
+   * - INL, 400 mV range
+     - 1.0
+     - 0.105
+     - 0.035
+     - 0.214
+     - 0.260 (87)
+     - 300 of 300
+   * - DNL, 100 mV range
+     - 0.5
+     - 0.095
+     - 0.024
+     - 0.183
+     - 0.198 (214)
+     - 300 of 300
+   * - INL, 100 mV range
+     - 1.0
+     - 0.172
+     - 0.057
+     - 0.347
+     - 0.416 (87)
+     - 300 of 300
+
+The record was made by ``make model-record`` on the sources of commit
+9f3caa4, with seven runs side by side, in about 6 minutes. An earlier run on
+commit 3f079da, where the bench had another name and the same command, gave
+the same table. Every seed meets both limits on both ranges, and the worst
+DNL of the 100 mV range, 0.198 LSB, also stays within the 0.25 LSB of the
+stretch row.
+
+The histograms below show the same record.
+
+.. image:: plot_model_record.png
+
+9 Crossings and power-up
+========================
+
+``make crossings`` runs the shortest bench of each block once at the
+crossings of process, supply, temperature and passives that the corners of
+CI leave out, with the supply and temperature given explicitly. The table
+below is from one run on the sources of commit 5beba66, with the extracted
+array. Every row was met at every crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - saturation (LSB)
+     - DNL high / low (LSB)
+     - INL high / low (LSB)
+     - fs_ratio
+     - settling (ns)
+   * - ss, 1.08 V, 85 C, wcs passives
+     - 0.0098
+     - 0.0041 / 0.0051
+     - 0.0064 / 0.0118
+     - 3.997
+     - 74.4
+   * - ff, 1.08 V, 85 C, bcs passives
+     - 0.0189
+     - 0.0120 / 0.0139
+     - 0.0154 / 0.0247
+     - 3.993
+     - 61.8
+   * - ss MOS, bcs passives, 1.08 V, 0 C
+     - 0.0082
+     - 0.0101 / 0.0142
+     - 0.0116 / 0.0219
+     - 3.998
+     - 59.6
+   * - ff MOS, wcs passives, 1.32 V, 85 C
+     - 0.0079
+     - 0.0048 / 0.0062
+     - 0.0118 / 0.0189
+     - 3.991
+     - 78.4
+   * - vdda 1.32 V, vddd 1.08 V, tt, 27 C
+     - 0.0036
+     - 0.0111 / 0.0132
+     - 0.0133 / 0.0231
+     - 3.997
+     - 65.9
+   * - vdda 1.08 V, vddd 1.32 V, tt, 27 C
+     - 0.0092
+     - 0.0100 / 0.0118
+     - 0.0118 / 0.0198
+     - 3.997
+     - 66.2
+
+At ss MOS with bcs passives, and at ss_cold, vsh sits 19 mV below the common
+node of the MSB cell with out forced to 0.5 V, so the off switch sees 19 mV
+of forward Vsg. That is the thinnest margin of the design. The function
+figure has not been run at the split supplies.
+
+``make power-up`` ramps vdda and vddd from 0 V over 5 us, with iref scaled
+by the same ramp, holds rst_n low until 75 ns after the ramp, and then sets
+codes 0, 255 and 128 on each range. The table below gives the level reached
+and the time from the update edge to within 0.5 LSB of it, from runs on the
+sources of commit c6226aa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - tt (V / ns)
+     - ss_cold (V / ns)
+     - ff_hot (V / ns)
+   * - 400 mV range, code 0
+     - 6.2e-6 / 0
+     - 6.9e-6 / 0
+     - 1.0e-5 / 0
+   * - 400 mV range, code 255
+     - 0.39944 / 65.4
+     - 0.43669 / 72.6
+     - 0.36383 / 60.7
+   * - 400 mV range, code 128
+     - 0.20046 / 59.4
+     - 0.21916 / 65.7
+     - 0.18259 / 54.2
+   * - 100 mV range, code 0
+     - 9.5e-7 / 75.3
+     - 9.2e-7 / 82.9
+     - 5.7e-6 / 68.7
+   * - 100 mV range, code 255
+     - 0.09989 / 67.9
+     - 0.10920 / 74.3
+     - 0.09110 / 63.2
+   * - 100 mV range, code 128
+     - 0.05015 / 60.0
+     - 0.05482 / 65.6
+     - 0.04574 / 54.8
+
+The circuit leaves reset cleanly from a converged operating point. The time
+at code 0 of the 100 mV range is the recovery of out from the range change.
+
+10 Design review and failures
+=============================
+
+The plan was reviewed before design work, and ``doc/design_review.rst`` keeps
+each finding with its fix and the test or run that covers it. The table below
+gives them in short.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - id
+     - failing case
+     - fix
+     - test or run
+   * - R1
+     - slow range change on the 40 pF of vbp, unclocked range pin
+     - range bit registered and latched with the code, 1.5 us allowed
+     - function bench, range_settle_ns
+   * - R2
+     - unit-sized cascode leaves the stack in triode at 0.5 V
+     - cascode of five times the unit's W/L per unit
+     - headroom bench, Vds and Vdsat of unit and cascode
+   * - R3
+     - reduced-swing on level lifts the common node
+     - on level at vss, reduced swing to vsh on the off side
+     - headroom bench, vsh and the MSB common node
+   * - R4
+     - on-chip load corrupts a subtracted full-scale current
+     - code 0 and code 255 forced in one deck
+     - headroom bench and its pytest case
+   * - R5
+     - a fault in the drawn array is never simulated
+     - circuit faults in blocks that stay schematic
+     - faults bias_replica and ref_stacks in CI
+   * - R6
+     - vddd logic on vdda range switches at split supplies
+     - two vdda inverters, drivers from vss to vsh
+     - make crossings at split supplies
+   * - R7
+     - start from zero supplies pulls iref to -250 V
+     - start from a converged operating point, power-up run apart
+     - oplog check in every transient, make power-up
+   * - R8
+     - a fitted reference step absorbs the glitch
+     - reference step of the same run, nothing fitted
+     - pytest cases of the glitch area
+   * - R9
+     - low-range DNL budget set on one sigma
+     - 9.24 um2 units
+     - 30 mismatch seeds in CI, 300 seeds on the model
+   * - R10
+     - C_out without the on cells' common nodes
+     - C_out budgeted at 1.5 pF
+     - step bench at every corner, make cout
+
+``doc/failures.rst`` keeps every design failure met while the design was
+built, with its cause and fix. The main ones were a DC code sweep that needed
+gmin stepping at every code (the linearity bench holds codes in a transient
+instead), ngspice time-step failures on clk and range_q at code edges, whose
+cause was not found and which the benches avoid by their integration
+settings, range-switch leakage at ff and 85 C, which long switches cured, and
+the tail of vsh after a code change, which four times the decoupling cured.
+The items still open are listed in ``signoff/pending`` and in section 11.
+
+11 Open items
+=============
+
+Every row of the specification is met. The items below are aims of the
+design and of its benches that are not met, and they stay in
+``signoff/pending`` with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - item
+     - state
+   * - range change at ff_hot
+     - The 400 mV to 100 mV change reads 1500.24 ns against the 1.5 us that
+       the design allows, one clock edge late (failure note 1.12).
+   * - linearity run time
+     - A linearity run takes 7.7 to 9.7 CPU minutes under the load of CI
+       against the 2 minutes that the plan gave it. KLU, looser tolerances,
+       no maximum step, a shorter hold and a ``.dc`` sweep with ramped inputs
+       were tried (failure note 1.11).
+   * - function run time
+     - The function run takes 12.6 CPU minutes alone at ss_cold and 13.5
+       to 16.9 under the load of CI, against 10 at ss_cold (failure note
+       1.8).
+   * - CI run time
+     - ``.ci/run`` took 55.9 minutes on 8 cores against the 30 that CI
+       aims at, because the 33 linearity runs and the two model runs alone
+       take about 309 CPU minutes.
+
+12 Plots
+========
+
+The plots of this datasheet are written by ``make plots`` (``tools/plots.py``)
+from the bench output of a ``signoff run`` folder and of ``make
+model-record``. Those committed here were made from the run of section 3.1 and
+the record of section 8.1. The layout picture is written by ``make
+layout-png``.

@@ -41,18 +41,23 @@ The table below gives every row of the specification with its limit and its figu
 | saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008466 | 0.008231 | 0.01284 | met |
 | settling | at most 100 ns | 66.01 | 73.07 | 60.66 | met |
 | power | at most 0.6 mW | 0.2922 |  |  | met |
-| model_agreement | at most 0.25 LSB | not measured |  |  | pending |
-| decoder_bench | at most 0 | not measured |  |  | pending |
-| decoder_reset | at most 0 | not measured |  |  | pending |
-| flow_setup | at least 0 ns | not measured |  |  | pending |
-| flow_hold | at least 0 ns | not measured |  |  | pending |
-| flow_route | at most 0 | not measured |  |  | pending |
+| model_agreement | at most 0.25 LSB | 0.01416 (worst of seeds 1 and 2) |  |  | met |
+| decoder_bench | at most 0 | 0 |  |  | met |
+| decoder_reset | at most 0 | 0 |  |  | met |
+| flow_setup | at least 0 ns | 7.7708 |  |  | met |
+| flow_hold | at least 0 ns | 0.096 |  |  | met |
+| flow_route | at most 0 | 0 |  |  | met |
 | dnl_low_mismatch | at most 0.25 LSB | 0.1567 (worst of 30 seeds) |  |  | stretch, met |
 | glitch | at most 5 pV s | 1.079 | 1.175 | 0.892 | stretch, met |
+| model_dnl_high (project) | at most 0.5 LSB | 1.1e-5 |  |  | met |
+| model_dnl_low (project) | at most 0.5 LSB | 1.7e-6 |  |  | met |
+| model_inl_high (project) | at most 1.0 LSB | 0.00072 |  |  | met |
+| model_inl_low (project) | at most 1.0 LSB | 0.00011 |  |  | met |
+| model_fs_ratio (project) | 3.96 to 4.04 | 3.9972 |  |  | met |
 
 signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The largest DNL and INL of the nominal corners sit at code 1, where the 5 pF net leaves about 0.007 LSB of the first step after its 50 ns hold (section 1.1 of the failure notes in `doc/failures.rst`).
 
-The pending rows have no bench yet (the model, the decoder's Icarus bench and its OpenROAD flow), and they stand in `signoff/pending` with the other parts not built. The stretch rows are printed and gate nothing.
+The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet, `doc/datasheet.rst`, gives these results with the timing, power, noise, area, model and crossing runs, and its plots.
 
 The benches also print figures that no row bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI on the sources of commit 5beba66.
 
@@ -74,7 +79,7 @@ Range settling stays within the 1.5 us that the design allows for it, except the
 
 ### 2.1 Run
 
-The figures of the tables above come from `bash .ci/run` on a clean clone of commit 7378d18 with an empty HOME, beside the shared lock. `signoff/unit_array.toml` ended in `SIGNOFF PASS`, and `signoff/puflin.toml` in `SIGNOFF OPEN` (every failing item is on the pending list), with exit 0 after 44.4 minutes on 8 cores. That misses the 30 minutes that CI aims at, and is listed in `signoff/pending`. The runs took 320 CPU minutes in all, 245 of them in the 33 linearity runs. The commits after 7378d18 change only the documents and the pending list.
+The figures of the tables above come from `bash .ci/run` on a clean clone of commit 9f3caa4 with an empty HOME, beside the shared lock. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, with exit 0 after 55.9 minutes on 8 cores. That misses the 30 minutes that CI aims at, and is listed in `signoff/pending`. The runs took about 373 CPU minutes in all, 284 of them in the 33 linearity runs and 25 in the two model runs. The faults check took 82 s, because the reference-stack fault is aimed at the model with its blocks characterised at DC. The CI run of the commit before it, 3f079da, where that fault still ran the whole model bench, passed the same way in 67.7 minutes, and its fault run read a full-scale ratio of 4.125 on both the model and the transistor sweep. The commits after 9f3caa4 change only the documents, the plots and the pending list.
 
 The step was run 1 us later (`make step-late`) only on the first cut, commit ad564a7, with the schematic array. It settled in 64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, within 0.01 ns of the step bench of the same sources, so the settling time does not depend on how long the circuit had run. It has not been run again with the extracted array.
 
@@ -146,10 +151,14 @@ The runs below are made by hand and recorded in section 2.
 | `make power-up` | the power-up run at tt, ss_cold and ff_hot |
 | `make dc-points` | held levels of the linearity bench against DC operating points at tt |
 | `make cout`, `make driver`, `make step-late` | capacitance on out, one driver's edges, the step 1 us later |
+| `make noise` | output noise of the core from `.noise` at codes 128 and 255 of each range |
+| `make model-record` | the model over 300 mismatch seeds, each with the blocks characterised at DC |
+| `make decoder-bench`, `make flow` | the decoder's Icarus benches and its OpenROAD flow, as CI runs them |
+| `make plots` | the datasheet's plots, from a `signoff run` folder (`PLOT_RUN`) and the model record |
 
 The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
 
-Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `read_slang`), Magic, netgen and KLayout, tclsh, and Python 3 with numpy and pytest. `.ci/run` installs the Debian and Python packages and checks for the rest.
+Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `read_slang`), Magic, netgen and KLayout, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh, and Python 3 with numpy and pytest. `make plots` also needs matplotlib, which CI does not use. `.ci/run` installs the Debian and Python packages and checks for the rest.
 
 ## 4 Benches
 
@@ -159,13 +168,17 @@ The table below gives the CPU minutes of each run in the CI run of section 2.1, 
 
 | bench | analysis | what it does | figures | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| linearity | .tran, static points | core only, clk low, each code held 50 ns on each range, trap integration | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 9.0 | 8.9 | 8.2 |
-| linearity, 30 mismatch samples | the same | seeds 1 to 30 at tt | the same | 6.9 to 8.8, 235 in all | | |
-| headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | 0.7 | 0.4 | 0.5 |
-| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.5 | 1.4 | 1.8 |
-| function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 13.8 | 12.7 | 14.9 |
-| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 3.9 | 3.6 | 4.2 |
+| linearity | .tran, static points | core only, clk low, each code held 50 ns on each range, trap integration | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 9.3 | 9.7 | 8.1 |
+| linearity, 30 mismatch samples | the same | seeds 1 to 30 at tt | the same | 7.7 to 9.3, 257 in all | | |
+| headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | 0.6 | 0.5 | 0.7 |
+| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.7 | 1.5 | 2.1 |
+| function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 14.7 | 13.5 | 16.9 |
+| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 3.6 | 3.2 | 3.7 |
 | array_spread | .op | extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | seconds | seconds | seconds |
+| model, seeds 1 and 2 | command: one .tran, then Icarus | the linearity sweep of the core, then its cells characterised in the same circuit, the model over both ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and fs_ratio | 12.6 and 12.0 | | |
+| model_blocks | command: .dc, then Icarus | the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model | the model's DNL, INL and fs_ratio | 0.1 | | |
+| decoder | command: Icarus | self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | seconds | | |
+| flow | command: OpenROAD flow | the decoder through the kit's stock flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | 1.8 (107 s wall) | | |
 
 The benches below are run by make targets outside CI and read by no row.
 
@@ -176,10 +189,12 @@ The benches below are run by make targets outside CI and read by no row.
 | driver | .tran | one switch driver with 30 fF loads on the vsh of its own bias generator | crossing_frac, crossing_ns, rise_ns, fall_ns |
 | cout | .ac | core at code 255 with a test current into out and no threshold net | cout_pf |
 | step_late | .tran | the step bench with the step 1 us later | settle_ns |
+| noise | .noise | core at codes 128 and 255 of each range, clk low, 1 Hz to 1 GHz (`make noise`) | noise_RANGE_CODE_uv, spot_RANGE_CODE_nv |
+| model_blocks, 300 seeds | as above | the model's mismatch record (`make model-record`) | the model's DNL, INL and fs_ratio of each seed |
 
-The table gives CPU minutes under the load of CI. The function bench was run once more alone at ss_cold on the same clone, and took 12.6 CPU minutes (12.7 wall), the same as under load. It misses the 10 minutes that a whole-circuit transient may take at ss_cold on one thread, which is listed in `signoff/pending` (section 1.8 of the failure notes).
+The table gives CPU minutes under the load of CI, from ngspice's analysis time, except for the decoder and flow benches, which give their whole run. On the clone of commit 7378d18, which held the same circuits, the function bench was run once more alone at ss_cold and took 12.6 CPU minutes (12.7 wall), about as long as under load. It misses the 10 minutes that a whole-circuit transient may take at ss_cold on one thread, which is listed in `signoff/pending` (section 1.8 of the failure notes).
 
-The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). Its held levels agree with DC operating points within 0.0074 LSB at tt (`make dc-points`). Its run time was to be halved. Under the load of CI a run took 9 to 10 minutes on the first cut and 6.9 to 9.0 CPU minutes in the run of section 2.1, so the aim is missed and is listed in `signoff/pending` (section 1.11).
+The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). Its held levels agree with DC operating points within 0.0074 LSB at tt (`make dc-points`). Its run time was to be halved. Under the load of CI a run took 9 to 10 minutes on the first cut and 7.7 to 9.7 CPU minutes in the run of section 2.1, so the aim is missed and is listed in `signoff/pending` (section 1.11).
 
 ## 5 Repository
 
@@ -188,10 +203,12 @@ The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sw
 | `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, switch_driver (with the clocked latch), load, puflin_core, puflin |
 | `layout/` | the Magic script of the unit array |
 | `rtl/` | the registered thermometer decoder in SystemVerilog |
-| `flow/` | Yosys script and netlist writer that turn the decoder into kit standard cells with wire-load estimates |
+| `model/` | the real-number model of the whole DAC in SystemVerilog |
+| `tb/` | the decoder's self-checking testbench and reset test, the model's code sweep, and the script that runs the decoder benches |
+| `flow/` | Yosys script and netlist writer that turn the decoder into kit standard cells with wire-load estimates, and the OpenROAD flow configuration and run script |
 | `benches/` | ngspice decks and their stimulus files (written by `tools.stimulus`, `tools.sweep` and `tools.power_up`) |
-| `tools/` | measurement code run as each deck's post script, and the crossing and DC-point tables |
+| `tools/` | measurement code run as each deck's post script, the model bench, the crossing, DC-point and model-record tables, and the datasheet plots |
 | `tests/` | pytest tests of `tools/`, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
-| `mk/` | make fragments: decoder, layout, DC points, runs outside CI and the crossing corners |
-| `doc/` | design review table, design failure notes and the layout picture |
+| `mk/` | make fragments: decoder, logic benches, flow, layout, DC points, model record, plots, runs outside CI and the crossing corners |
+| `doc/` | datasheet with its plots, design review table, design failure notes and the layout picture |
