@@ -109,7 +109,9 @@ The last column says plainly where that test or run is not built yet.
      - minor
      - Units are 2.2/4.2 um (9.24 um2).
      - ``linearity`` bench over the 30 mismatch samples (rows
-       ``inl_mismatch_high`` and ``dnl_low_mismatch``). Built.
+       ``inl_mismatch_high`` and ``dnl_low_mismatch``). Built. The model
+       over 300 seeds (``make model-record``, datasheet section 8.1) puts
+       the worst low-range DNL at 0.198 LSB.
    * - R10
      - C_out left out the common nodes of the on cells, which follow out.
      - minor
