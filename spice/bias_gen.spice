@@ -1,12 +1,16 @@
 * ----------------------------------------------------------------------------
 * bias_gen.spice : wide-swing cascode bias and switch off level
 * ----------------------------------------------------------------------------
-* Both branches carry a copy of four array units, so vbc follows the range.
+* The copy of the unit current grows from four units to sixteen on the
+* 100 mV range, so every branch carries 3.1 uA on both ranges and a range
+* change leaves vbc and vsh where they were.
 
-.subckt bias_gen vdda vss vbp vbc vsh
+.subckt bias_gen vdda vss vbp vbc vsh range_sw
 
 * copy of the unit current
 xcopy  nd  vbp vdda vdda sg13_lv_pmos w=2.2u l=4.2u m=4     $ four units, 3.1 uA on the high range
+xcopyl ndl vbp vdda vdda sg13_lv_pmos w=2.2u l=4.2u m=12    $ twelve more on the low range
+xswl   nd range_sw ndl vdda sg13_lv_pmos w=1u l=1u m=12     $ the mirror's range switch, one per unit
 xnd    nd  nd  vss  vss  sg13_lv_nmos w=1u l=2u
 xnbc   vbc nd  vss  vss  sg13_lv_nmos w=1u l=2u
 xnsh   vsh nd  vss  vss  sg13_lv_nmos w=1u l=2u

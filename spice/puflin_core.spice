@@ -12,8 +12,8 @@ xrlatch range_q clk range_l range_ln vddd vss clocked_latch
 
 * reference and bias
 * The bench draws iref out of the diode node, which is vbp.
-xref  vdda vss iref vbc range_l ref_mirror
-xbias vdda vss iref vbc vsh bias_gen
+xref  vdda vss iref vbc range_l range_sw ref_mirror
+xbias vdda vss iref vbc vsh range_sw bias_gen
 
 * current cells
 xarray vdda iref vbc out dump go_t1 go_t2 go_t3 go_t4 go_t5 go_t6 go_t7 go_t8 go_t9 go_t10 go_t11 go_t12 go_t13 go_t14 go_t15 go_t16 go_t17 go_t18 go_t19 go_t20 go_t21 go_t22 go_t23 go_t24 go_t25 go_t26 go_t27 go_t28 go_t29 go_t30 go_t31 go_b2 go_b1 go_b0 gd_t1 gd_t2 gd_t3 gd_t4 gd_t5 gd_t6 gd_t7 gd_t8 gd_t9 gd_t10 gd_t11 gd_t12 gd_t13 gd_t14 gd_t15 gd_t16 gd_t17 gd_t18 gd_t19 gd_t20 gd_t21 gd_t22 gd_t23 gd_t24 gd_t25 gd_t26 gd_t27 gd_t28 gd_t29 gd_t30 gd_t31 gd_b2 gd_b1 gd_b0 cell_array

@@ -5,7 +5,7 @@
 * range_q = 0 adds 96 stacks, so a unit carries iref/128 (0.1953 uA).
 * The ratio is a count of units that are identical to the array's.
 
-.subckt ref_mirror vdda vss vbp vbc range_q
+.subckt ref_mirror vdda vss vbp vbc range_q range_sw
 
 * always-on stacks, 32 units
 xon1 vdda vbp ca_on ref_units8
