@@ -39,6 +39,7 @@ def write_sweep(path):
             start = sweep.slot_start(index, code) * 1e-9
             for offset in (0.6e-9, (sweep.CODE_NS - 0.2) * 1e-9):
                 rows.append((start + offset, code * lsb))
+    rows.sort()
     rows.append((sweep.stop_time(), rows[-1][1]))
     with open(path, "w") as handle:
         handle.write("time v(out)\n")

@@ -152,7 +152,8 @@ def test_deck_holds_the_linearity_bench():
         if line.startswith("xdut"):
             break
     for line in bench[first:first + 3] + ["vclk_src clk_src 0 0", "rclk_src clk_src clk 200",
-                                           ".tran 1n {t_stop} 0 10n", ".option klu"]:
+                                           ".tran 1n {t_stop} 0 20n",
+                                           ".option klu maxord=1 trtol=1000"]:
         assert line in bench
         assert line in deck, line
 
@@ -282,32 +283,31 @@ def test_block_deck_has_an_ammeter_a_cell_and_both_ranges():
 # Held levels
 # ----------------------------------------------------------------------------
 
-def staircase(slots, levels, ringing=0.0):
-    """Rows through each slot, the last two ringing by +-ringing around the level."""
+def staircase(slots, levels):
+    """Rows through each slot, off its level early and settled after the middle."""
     time, volts = [], []
     for slot, level in zip(slots, levels):
         middle = (slot.start_ns + slot.stop_ns) / 2
-        for at, sign in ((slot.start_ns + 0.6, 0), (middle + 1, 0), (slot.stop_ns - 12, 1),
-                         (slot.stop_ns - 2, -1), (slot.stop_ns - 0.2, 0)):
+        for at, off in ((slot.start_ns + 0.2, 0.05), (middle, 0.0), (slot.stop_ns - 0.2, 0.0)):
             time.append(at * 1e-9)
-            volts.append(level + sign * ringing + (0.05 if sign == 0 and at < middle else 0))
+            volts.append(level + off)
     return np.array(time), np.array(volts)
 
 
-def test_held_levels_cancel_ringing():
+def test_held_levels_read_the_settled_level():
     slots = model.plan()
     levels = np.linspace(0.0, 0.4, len(slots))
-    time, volts = staircase(slots, levels, ringing=1e-4)
+    time, volts = staircase(slots, levels)
     np.testing.assert_allclose(model.held_levels(time, volts, slots), levels, rtol=0, atol=1e-12)
 
 
-def test_held_levels_need_two_late_points():
+def test_held_levels_keep_slot_order():
     slots = model.plan()
-    time, volts = staircase(slots, np.zeros(len(slots)))
-    keep = np.ones(len(time), dtype=bool)
-    keep[40 * 5 + 2:40 * 5 + 4] = False
-    with pytest.raises(ToolError, match="fewer than two"):
-        model.held_levels(time[keep], volts[keep], slots)
+    levels = np.zeros(len(slots))
+    levels[40], levels[41] = 0.3, 0.1
+    time, volts = staircase(slots, levels)
+    held = model.held_levels(time, volts, slots)
+    assert held[40] == pytest.approx(0.3) and held[41] == pytest.approx(0.1)
 
 
 def test_held_levels_short_table_fails():
@@ -472,11 +472,12 @@ def prepared_table(path, table, with_sweep, bumps=None):
                 start = sweep.slot_start(index, code)
                 for offset in (0.6, sweep.CODE_NS - 0.2):
                     rows.append(((start + offset) * 1e-9, levels[bit][code]))
+        rows.sort()
     slots = model.plan(model.sweep_stop_ns(with_sweep))
     for slot in slots:
         level = held_volts(table, slot)
         middle = (slot.start_ns + slot.stop_ns) / 2
-        for at in (slot.start_ns + 0.6, middle + 1, slot.stop_ns - 12, slot.stop_ns - 0.2):
+        for at in (slot.start_ns + 0.6, middle + 1, slot.stop_ns - 0.2):
             rows.append((at * 1e-9, level))
     rows.append((slots[-1].stop_ns * 1e-9, rows[-1][1]))
     path.write_text("time v(out)\n" + "".join(f"{time:.16e} {volts:.16e}\n" for time, volts in rows))

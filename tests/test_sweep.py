@@ -26,6 +26,7 @@ def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0):
             level = (code + error.get((bit, code), 0.0)) * lsb
             for offset in (0.6e-9, (sweep.CODE_NS - 0.2) * 1e-9):
                 rows.append((start + offset, level))
+    rows.sort()
     stop = sweep.stop_time() + tail_ns * 1e-9
     rows.append((stop, rows[-1][1]))
     with open(path, "w") as handle:

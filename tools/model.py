@@ -38,8 +38,8 @@ ROOT = Path(__file__).resolve().parents[1]
 # as the slow recovery of vsh after out moves, was counted once for every
 # cell that is on.
 
-SLOT_NS      = 100                    # one pattern, a cell's glitch on out settled
-FIRST_NS     = 150                    # the first pattern
+SLOT_NS      = sweep.CODE_NS          # one pattern, held like a code of the sweep
+FIRST_NS     = 50                     # the first pattern
 SAMPLE_NS    = sweep.SAMPLE_NS        # before the end of each slot
 RANGE_NS     = sweep.RANGE_NS         # vbp settling after the range change
 TARGET_NS    = 2000                   # vbc and vbp after out crosses the range
@@ -209,13 +209,12 @@ def render_deck(header, netlist, with_sweep):
         "vclk_src clk_src 0 0",
         "rclk_src clk_src clk 200",
         "",
-        "* core and threshold net",
+        "* core, without the threshold net as in the linearity bench",
         f"xdut {' '.join(CORE_PINS)}",
         f"+ {DRIVER_INPUTS} puflin_core",
-        "cload out 0 5p",
         "",
-        ".tran 1n {t_stop} 0 10n",
-        ".option klu",
+        ".tran 1n {t_stop} 0 20n",
+        ".option klu maxord=1 trtol=1000",
         "",
         ".control",
         "set num_threads=1",
@@ -238,20 +237,10 @@ def render_deck(header, netlist, with_sweep):
 # ----------------------------------------------------------------------------
 
 def held_levels(time, volts, slots):
-    """v(out) at the end of each slot.
-
-    Trap integration leaves the stiff nodes of the core ringing from one time
-    point to the next, a few thousandths of an LSB at out. The mean of the
-    last two time points before the sample time cancels it.
-    """
+    """v(out) at the end of each slot, sampled as the sweep samples its codes."""
     at = np.array([slot.stop_ns - SAMPLE_NS for slot in slots]) * 1e-9
     table_end(time, at.max())
-    rows = np.searchsorted(time, at, side="right") - 1
-    for slot, row in zip(slots, rows):
-        if row < 1 or time[row - 1] * 1e9 < (slot.start_ns + slot.stop_ns) / 2:
-            raise ToolError(f"slot ending at {slot.stop_ns:.6g} ns holds fewer than two "
-                            f"time points in its second half")
-    return (volts[rows] + volts[rows - 1]) / 2
+    return sample(time, volts, at)
 
 
 def characterise(slots, volts):
@@ -350,8 +339,8 @@ def render_block_deck(header, netlist):
         "rrange_src range_src range_l 200",
         "",
         "* reference and bias",
-        "xref  vdda 0 iref vbc range_l ref_mirror",
-        "xbias vdda 0 iref vbc vsh bias_gen",
+        "xref  vdda 0 iref vbc range_l range_sw ref_mirror",
+        "xbias vdda 0 iref vbc vsh range_sw bias_gen",
         "",
         "* unit sources",
         "xunits vdda iref " + " ".join(f"src_{cell[2:]}" for cell in CELLS) + " unit_array",

@@ -4,6 +4,11 @@
 # ngspice needs gmin stepping at every code of a .dc sweep through the switch
 # drivers, so each code is held as a settled static point of a transient with
 # clk low instead.
+#
+# The codes of a range are visited in a reflected Gray order, so that every
+# step flips exactly one driver. Each step then draws the same gate charge
+# from vsh, and costs the simulator one driver's switching where a count
+# order flips up to four at once.
 
 import argparse
 from pathlib import Path
@@ -15,7 +20,10 @@ from tools.cli import emit, run
 from tools.table import ToolError, read_table
 from tools.waveform import sample, table_end
 
-CODE_NS      = 50      # settling of one code step, about 4 load time constants
+# Each step draws a rising switch gate's charge from vsh. Codes held 20 ns
+# apart pumped vsh 5.6 mV below its DC level, and the off switches then lifted
+# out by 0.017 LSB of the 100 mV range, so a code is held 60 ns.
+CODE_NS      = 60      # one code, held after its 0.5 ns edge
 RANGE_NS     = 2000    # vbp settling after the range change
 SAMPLE_NS    = 1       # before the end of each slot
 CODES        = linearity.CODES
@@ -23,15 +31,30 @@ SOURCE_OHMS  = 200
 THERMOMETER  = [f"d_t{k}" for k in range(1, 32)]
 BINARY       = {"d_b2": 4, "d_b1": 2, "d_b0": 1}
 RANGES       = (1, 0)
+GRAY         = (0, 1, 3, 2, 6, 7, 5, 4)
 
 
 # ----------------------------------------------------------------------------
-# Timing
+# Order and timing
 # ----------------------------------------------------------------------------
+
+def code_order():
+    """Codes of one range in the order held: the binary bits in Gray order,
+    reflected on every other segment, so a segment line moves alone."""
+    order = []
+    for segment in range(CODES // 8):
+        bits = GRAY if segment % 2 == 0 else GRAY[::-1]
+        order += [8 * segment + bit for bit in bits]
+    return order
+
+
+ORDER    = code_order()
+POSITION = {code: position for position, code in enumerate(ORDER)}
+
 
 def slot_start(range_index, code):
     """Start of the slot of a code, in ns. The high range runs first."""
-    return range_index * (CODES * CODE_NS + RANGE_NS) + code * CODE_NS
+    return range_index * (CODES * CODE_NS + RANGE_NS) + POSITION[code] * CODE_NS
 
 
 def sample_times():
@@ -41,7 +64,7 @@ def sample_times():
 
 
 def stop_time():
-    return (slot_start(len(RANGES) - 1, CODES - 1) + CODE_NS) * 1e-9
+    return (slot_start(len(RANGES) - 1, ORDER[-1]) + CODE_NS) * 1e-9
 
 
 def level(node, code):
@@ -58,10 +81,10 @@ def edges(node):
     """(time in ns, new level) of each change, after the level at time 0."""
     changes, current = [], None
     for index, bit in enumerate(RANGES):
-        for code in range(CODES):
+        for position, code in enumerate(ORDER):
             new = bit if node == "range_q" else level(node, code)
-            # the range changes at code 0, which is then held while vbp settles
-            start = slot_start(index, code) - (RANGE_NS if index and not code else 0)
+            # the range changes at the first code, which is then held while vbp settles
+            start = slot_start(index, code) - (RANGE_NS if index and not position else 0)
             if current is not None and new != current:
                 changes.append((start, new))
             current = new
