@@ -8,6 +8,7 @@ export PDK_ROOT
 CONFIG  := signoff/puflin.toml
 CONFIGS := signoff/unit_array.toml $(CONFIG)
 BENCHES := headroom linearity step function glitch
+SIM_OUT := build/sim
 
 .PHONY: all stimulus sim step-late cout driver test pytest signoff clean
 
@@ -37,10 +38,20 @@ stimulus:
 # Simulation and checks
 # ------------------------------------------------------------------------------
 
+# One worker a bench. Each prints its wall time and ngspice's own analysis
+# time when it ends, and its whole output stays in build/sim/BENCH.log.
 sim: all
-	@for bench in $(BENCHES); do \
-	    signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; \
-	done
+	@mkdir -p $(SIM_OUT)
+	@$(MAKE) --no-print-directory -j $(words $(BENCHES)) $(addprefix sim-,$(BENCHES))
+
+sim-%:
+	@start=$$(date +%s); \
+	signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(SIM_OUT)/$* > $(SIM_OUT)/$*.log 2>&1; \
+	status=$$?; \
+	cpu=$$(grep -h "Total analysis time" $(SIM_OUT)/$*/spec/$*/tt/run.log 2>/dev/null | tail -n 1 | awk -F= '{printf "%.1f", $$2 / 60}'); \
+	echo "$*: $$(( $$(date +%s) - start )) s wall, $${cpu:-no} CPU minutes of analysis, exit $$status"; \
+	grep -h "^row\|^$* tt" $(SIM_OUT)/$*.log || true; \
+	exit $$status
 
 step-late: all
 	signoff sim $(CONFIG) step_late --corner tt,ss_cold,ff_hot
