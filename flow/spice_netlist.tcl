@@ -205,6 +205,7 @@ proc finish_netlist {raw_path final_path top inputs outputs subckts directions d
 
     set drivers [dict create]
     set loads [dict create]
+    set cell_inputs [dict create]
     foreach port $inputs {
         dict set drivers $port [list port $port]
     }
@@ -213,6 +214,7 @@ proc finish_netlist {raw_path final_path top inputs outputs subckts directions d
         set cell [lindex $words end]
         set nets [lrange $words 1 end-1]
         set pins [dict get $subckts $cell]
+        dict set cell_inputs $name {}
         if {[llength $nets] != [llength $pins]} {
             error "$name: $cell has [llength $nets] pins, its .subckt has [llength $pins]"
         }
@@ -236,10 +238,11 @@ proc finish_netlist {raw_path final_path top inputs outputs subckts directions d
                     if {[dict exists $drivers $net]} {
                         error "$name: net $net has a second driver"
                     }
-                    dict set drivers $net [list $cell $pin]
+                    dict set drivers $net [list $cell $pin $name]
                 }
                 input {
                     dict lappend loads $net "$name.$pin"
+                    dict lappend cell_inputs $name $net
                 }
                 default {
                     error "$name: pin $pin of $cell has no usable direction"
@@ -259,16 +262,29 @@ proc finish_netlist {raw_path final_path top inputs outputs subckts directions d
         }
     }
 
-    # Outputs straight from flops, so they never glitch. A register that
-    # synthesis found constant is left on its tie cell.
+    # Outputs from flops and tie cells through logic only. An input port
+    # with a path to an output that bypasses the flops would move the switch
+    # gates while their latches are open.
     foreach port $outputs {
         if {![dict exists $drivers $port]} {
             error "output $port has no driver"
         }
-        lassign [dict get $drivers $port] cell pin
-        if {!([string match sg13g2_df* $cell] && $pin in {Q Q_N})
-                && ![string match sg13g2_tie* $cell]} {
-            error "output $port is driven by $cell $pin, not by a flop"
+        set pending [list $port]
+        set seen [dict create]
+        while {[llength $pending] > 0} {
+            set pending [lassign $pending net]
+            if {[dict exists $seen $net]} {
+                continue
+            }
+            dict set seen $net 1
+            lassign [dict get $drivers $net] cell pin name
+            if {$cell eq "port"} {
+                error "output $port has a path from input $pin that bypasses the flops"
+            }
+            if {[string match sg13g2_df* $cell] || [string match sg13g2_tie* $cell]} {
+                continue
+            }
+            lappend pending {*}[dict get $cell_inputs $name]
         }
     }
 
