@@ -1,5 +1,5 @@
 // =============================================================================
-// thermo_decoder.sv            registered binary-to-thermometer decoder
+// thermo_decoder.sv            binary-to-thermometer decoder, registered inputs
 // =============================================================================
 
 module thermo_decoder (
@@ -12,23 +12,25 @@ module thermo_decoder (
     output logic        range_q
 );
 
-    logic [31:1] level;
+    logic [7:0] code_q;
 
-    // Thermometer compare
-    always_comb
-        for (int k = 1; k <= 31; k++)
-            level[k] = code[7:3] >= k;
-
-    // Output registers
+    // Input registers
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            t       <= '0;
-            b       <= '0;
+            code_q  <= '0;
             range_q <= 1'b1;
         end else begin
-            t       <= level;
-            b       <= code[2:0];
+            code_q  <= code;
             range_q <= range;
         end
+
+    // Thermometer compare
+    // The decode may glitch just after the rising edge. The switch driver
+    // latches hold while clk is high, so the switches never see it.
+    always_comb
+        for (int k = 1; k <= 31; k++)
+            t[k] = code_q[7:3] >= k;
+
+    assign b = code_q[2:0];
 
 endmodule
