@@ -36,7 +36,9 @@ export TYP_LIB_FILES  = $(DECODER_LIBS)/sg13g2_stdcell_typ_1p20V_25C.lib
 # Floorplan and placement
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
+# The kit's power grid needs a core at least 53.6 um wide for its TopMetal
+# straps (PDN-0185). The decoder reaches that at 25 %, not at 30 %.
+export CORE_UTILIZATION = 25
 export PLACE_DENSITY    = 0.60
 export MAKE_TRACKS      = $(DECODER_FLOW)/make_tracks.tcl
 
