@@ -320,3 +320,13 @@ The cells are now turned on one at a time on top of those before, and each
 cell's current is the step that it adds, so such an error enters once. The
 same run then reads 0.0085 LSB, which is the lag of the transistor sweep at
 code 1 (note 1.1).
+
+1.16 Power grid of the smaller decoder
+--------------------------------------
+
+Once the decoder registered its inputs in place of its outputs, its flow run
+stopped at the power grid with PDN-0185. At 40 % utilisation the core was
+47.52 um wide. The kit's grid needs 53.6 um, because its TopMetal straps
+start 13.6 um into the core and take 40 um as a group. At 30 % the core was
+52.92 um wide and the run failed the same way. The decoder is now placed at
+25 %.
