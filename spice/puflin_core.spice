@@ -64,13 +64,17 @@ xdecap_vddd vddd vss cap_cmim w=30u l=30u
 xdecap_vdda vdda vss cap_cmim w=30u l=30u
 
 * wire-load estimates
-* Lengths are taken from a 70 um by 100 um array with the drivers along one side.
-xwire_out  out  vss cparasitic c=40f     $ out bus along 34 cells
-xwire_dump dump vss cparasitic c=40f
-xwire_vbp  iref vss cparasitic c=150f    $ gates of 384 units
-xwire_vbc  vbc  vss cparasitic c=60f
-xwire_vsh  vsh  vss cparasitic c=60f
-xwire_clk  clk  vss cparasitic c=80f     $ 34 latches and the decoder
+* Lengths follow the drawn unit array (135 um by 153 um) with the steering
+* cells in a column along its drain trunks at the right edge, the drivers in
+* a column beside them, and the mirror and bias generator at the left edge.
+* Metal2 and Metal3 at 1 um width take about 90 aF/um to ground in the
+* kit's Magic extraction rules. The array's own wiring is in its extraction.
+xwire_out  out  vss  cparasitic c=30f    $ 2 um Metal3 bus, 160 um along the cells and 60 um to the load
+xwire_dump dump vss  cparasitic c=30f    $ the same bus on the dump side
+xwire_vbp  iref vdda cparasitic c=260f   $ mirror gate wiring, half the array's 490 fF for half its units
+xwire_vbc  vbc  vss  cparasitic c=30f    $ 160 um along the cascodes and 150 um round the array
+xwire_vsh  vsh  vss  cparasitic c=30f    $ 160 um along the drivers and 150 um round the array
+xwire_clk  clk  vss  cparasitic c=25f    $ 160 um along the latches and 100 um to the decoder
 xwire_go_t1   go_t1   vss cparasitic c=4f
 xwire_gd_t1   gd_t1   vss cparasitic c=4f
 xwire_go_t2   go_t2   vss cparasitic c=4f
