@@ -121,3 +121,86 @@ The last column says plainly where that test or run is not built yet.
        pole of the out impedance at code 255 with no threshold net. It read
        0.35, 0.34 and 0.47 pF at tt, ss_cold and ff_hot with the extracted
        array. Built.
+
+2 Findings on the work beyond the specification
+===============================================
+
+The plan was revised for a third range, the drawn blocks that follow the unit
+array and a simulation budget, and one more reading worked concrete cases
+through the revision against the circuit as built. Its findings are below.
+The 200 mV range and the drawn mirror, steering array, driver and load are
+not built yet, so several tests are still to come, and the last column says
+which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - R11
+     - The 400 mV to 100 mV change read 1500.24 ns at ff_hot against 1.5 us,
+       although vbp alone settles it in about 0.6 us. The bias copy carried
+       four units of the range's unit current, so vsh and its four plates
+       followed a current that fell to 0.78 uA, and that tail set the figure.
+     - serious
+     - The bias copy switches with the range from four units to sixteen, so
+       every branch of the bias generator carries 3.1 uA on both ranges.
+       The third range adds a step of eight units.
+     - ``range_change`` bench of the core alone at every corner, printing the
+       settling time of each change. Built for the two ranges (RANGE_FIGURES).
+       The six changes between three ranges are not built.
+   * - R12
+     - ``clocked_latch`` was defined only inside the driver's file, so a drawn
+       driver would leave the range latch of the core without a subcircuit.
+     - serious
+     - The clocked latch is a leaf with a file of its own,
+       ``spice/clocked_latch.spice``, called by the driver and by the range
+       latch, and listed as a cell of its own in ``signoff/puflin.toml``.
+     - LATCH_STATE. Every bench at every corner with the driver drawn is not
+       run yet, because the driver is not drawn.
+   * - R13
+     - ``ref_stacks`` patches only the mirror's schematic. Once the mirror is
+       drawn its extraction is simulated and the fault is no longer caught.
+     - serious
+     - A circuit fault in a drawn block patches its schematic and its layout
+       script together and is built with ``make layout``.
+     - Not built. The mirror is still a schematic, so the fault as it stands
+       is simulated and fails ``model_fs_ratio`` in ``signoff run``.
+   * - R14
+     - The budgets did not add up: a function bench with six range changes,
+       the model bench over three ranges and the 200 mV range over the
+       mismatch run summed past 200 CPU minutes.
+     - serious
+     - The 200 mV range stays out of the mismatch run and gets a linearity
+       bench of its own. The function bench visits each range once, and the
+       range changes are measured on the core alone.
+     - For the two ranges built: the function bench visits each range once,
+       the ``range_change`` bench measures both changes, and README section
+       2.1 gives the CPU minutes of a clean-clone CI run with each run's
+       share in section 4. The 200 mV range is not built.
+   * - R15
+     - A 256-code sweep within 1.5 CPU minutes leaves 23 iterations a code,
+       below the floor of about 30, and a cascode drawn under each of 128
+       reference units would add 126 devices.
+     - serious
+     - The sweep is budgeted at 2 CPU minutes a range, a sweep with other
+       rules shows its DC agreement again, and cascodes and switches are
+       drawn as one multi-finger device for each group or cell.
+     - Linearity bench CPU minutes alone and under the load of CI (README
+       section 4), and ``make dc-points`` at tt and ss_cold (failure note
+       1.1). Built, and the budget is missed (SWEEP_FIGURE). The drawn
+       cascodes are not built yet.
+   * - R16
+     - The headroom bench reads Vdsat on ``xref.xon1.xu1`` and on the
+       cascode of cell t31, whose names a drawn mirror or steering array
+       renumbers.
+     - minor
+     - A bench reads an internal figure on a replica device of its own,
+       biased like the device it stands for.
+     - Not built. The headroom bench still reads the schematic devices, which
+       are simulated as long as the mirror and the steering cells stay
+       schematics.

@@ -264,7 +264,8 @@ time of the whole CI run. That was 44.4 minutes before the model and the
 decoder's benches were added, and is 55.9 minutes with them (README section
 2.1), because the model bench holds a linearity sweep of its own for each of
 its two seeds. The 33 linearity runs take 284 and the two model runs 25 of
-its 373 CPU minutes.
+its 373 CPU minutes. Note 1.17 gives the attempts that followed and the
+sweep that replaced this one.
 
 1.12 Range change at ff_hot
 ---------------------------
@@ -330,3 +331,132 @@ stopped at the power grid with PDN-0185. At 40 % utilisation the core was
 start 13.6 um into the core and take 40 um as a group. At 30 % the core was
 52.92 um wide and the run failed the same way. The decoder is now placed at
 25 %.
+
+1.17 Static sweep against its run time
+--------------------------------------
+
+The plan gives a linearity run 2 CPU minutes a range on one thread, and the
+sweep of note 1.11 took about 10 minutes for both ranges. The attempts below
+were run on the first 64 codes of the 400 mV range at tt, with the sources
+of commit 32b4992 and the extracted array, seven runs side by side. Each
+figure is ngspice's own count. The levels are compared with the first deck
+of the table, whose held levels lie about 0.006 LSB below DC (note 1.1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - iterations
+     - CPU s
+     - levels against the first deck (LSB)
+   * - trap, 5 pF, 50 ns hold, 0.5 ns edges (the bench of note 1.11)
+     - 5052
+     - 80.0
+     - 0
+   * - the same without the 5 pF
+     - 5052
+     - 84.3
+     - up to 0.029, trap ringing
+   * - backward Euler (``maxord=1``, ``trtol=1000``), no 5 pF, 50 ns
+     - 3887
+     - 62.4
+     - +0.008
+   * - the same, 20 ns hold
+     - 3523
+     - 46.7
+     - +0.013
+   * - the same, 2 ns edges
+     - stopped
+     -
+     - "timestep too small" on range_q
+   * - the same, 5 ns edges, 25 ns hold, ``itl4=40``
+     - 3604
+     - 56.2
+     - +0.012
+   * - the same, 10 ns edges, 30 ns hold
+     - 3937
+     - 59.7
+     - +0.010
+   * - B sources holding a ``pwl`` of time, no break points
+     - 4735
+     - 74.5
+     - up to 60, wrong
+   * - EXP sources in series, one break point a transition
+     - 8790
+     - 116.9
+     - up to 0.8, wrong
+   * - backward Euler, 20 ns, looser ``abstol`` and ``vntol``
+     - 3487
+     - 56.4
+     - +0.013
+   * - backward Euler, 20 ns, codes in reflected Gray order
+     - 3233
+     - 45.1
+     - +0.010
+   * - the same with the drivers replaced by ideal E sources (a probe only)
+     - 3006
+     - 21.8
+     - +0.008
+
+A run with break points at every slot and no code change took exactly two
+iterations a time point, 27 a code. A code change added about 23 more in the
+Gray order and 28 in the count order, and ideal drivers still took 20 of
+them, so most of the switching cost is in the steering cells and the unit
+drains. After each 0.5 ns edge ngspice restarts the step at 0.04 ns and
+doubles it, so about 14 time points a code are spent before the step reaches
+the 10 ns that a settled level allows. Longer edges cut the time points but
+made each one cost more iterations, the inputs without break points (B and
+EXP sources) put Newton through whole switch events in one step and gave
+wrong levels, and gear without the order cut at a break point stopped with
+"timestep too small". The time of an iteration follows the device count:
+the probe without the 544 driver devices took 7.3 ms an iteration against
+13.9 ms.
+
+The bench now holds the codes of each range in a reflected Gray order (one
+driver moves a step), with backward Euler, the truncation test opened up and
+no threshold net, which sets no static level. Its held levels were compared
+again with DC operating points at tt and at ss_cold (note 1.1). The 60 ns
+hold comes from note 1.18.
+
+1.18 vsh pumped by the sweep
+----------------------------
+
+With codes 20 ns apart in the Gray order, the held levels of the 100 mV range
+lay up to 0.019 LSB above DC at tt, and the error grew over the first 60
+codes before it levelled off. Saving the bias nodes at code 56 after 64 codes
+showed the cause. Every code change lifts one switch gate to vsh, which draws
+its charge from vsh, and at one change every 20 ns vsh sat 5.6 mV below its
+DC level. The off switches, whose gates sit at vsh, then let about 3 nA more
+into out and into dump, which lifted both by 6.5 uV (0.017 LSB of the 100 mV
+range, 0.004 LSB of the 400 mV range). The error scales with the rate of
+changes. The table below gives it at code 56 of the 100 mV range, with the
+bias copy of note 1.19.
+
+.. list-table::
+   :header-rows: 1
+
+   * - hold (ns)
+     - maximum step (ns)
+     - held - DC (LSB)
+     - iterations, 64 codes
+   * - 20
+     - 10
+     - +0.017
+     - 3228
+   * - 40
+     - 20
+     - +0.008
+     - 3310
+   * - 50
+     - 25
+     - +0.006
+     - 3430
+   * - 60
+     - 20
+     - +0.005
+     - 3436
+
+A longer hold costs little, because the step has grown to its maximum by then.
+The sweep holds each code 60 ns with a 20 ns maximum step. The same pumping
+acts in the DAC whenever its code changes at a high rate, and it is smaller
+there because a clocked code change comes at most every 100 ns.

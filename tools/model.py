@@ -39,7 +39,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # cell that is on.
 
 SLOT_NS      = sweep.CODE_NS          # one pattern, held like a code of the sweep
-FIRST_NS     = 50                     # the first pattern
+FIRST_NS     = 150                    # the first pattern
 SAMPLE_NS    = sweep.SAMPLE_NS        # before the end of each slot
 RANGE_NS     = sweep.RANGE_NS         # vbp settling after the range change
 TARGET_NS    = 2000                   # vbc and vbp after out crosses the range
