@@ -9,7 +9,7 @@ CONFIG  := signoff/puflin.toml
 CONFIGS := signoff/unit_array.toml $(CONFIG)
 BENCHES := headroom linearity step function glitch
 
-.PHONY: all stimulus sim step-late cout driver test pytest signoff clean
+.PHONY: all stimulus sim step-late range-change cout driver test pytest signoff clean
 
 all: decoder stimulus layout
 
@@ -44,6 +44,9 @@ sim: all
 
 step-late: all
 	signoff sim $(CONFIG) step_late --corner tt,ss_cold,ff_hot
+
+range-change: all
+	signoff sim $(CONFIG) range_change --corner tt,ss_cold,ff_hot
 
 driver: all
 	signoff sim $(CONFIG) driver --corner tt,ss_cold,ff_hot

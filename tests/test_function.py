@@ -12,7 +12,7 @@ import pytest
 
 from tools import schedule
 from tools.cli import parse_figures
-from tools.function import measure
+from tools.function import measure, sample_levels
 from tools.table import ToolError
 
 from waves import staircase
@@ -75,11 +75,23 @@ def test_doubled_level_error_reads_double():
     assert double / single == pytest.approx(2.0, rel=0.02)
 
 
-def test_larger_error_wins():
-    errors = {(32, schedule.HIGH): 0.25, (170, schedule.LOW): -0.45}
+@pytest.mark.parametrize("high, low, worst", [
+    (0.25, -0.45, (170, schedule.LOW)),
+    (0.45, -0.25, (32, schedule.HIGH)),
+])
+def test_larger_error_wins(high, low, worst):
+    errors = {(32, schedule.HIGH): high, (170, schedule.LOW): low}
     figures = measure(*bench(errors), PLAN)
     assert figures["worst_error_lsb"] == pytest.approx(0.45, abs=0.005)
-    assert (figures["worst_error_code"], figures["worst_error_range"]) == (170, schedule.LOW)
+    assert (figures["worst_error_code"], figures["worst_error_range"]) == worst
+
+
+def test_every_level_of_both_ranges_is_sampled():
+    time, out, _ = bench()
+    levels = sample_levels(time, out, PLAN)
+    expected = ([(code, schedule.HIGH) for code in [0] + schedule.LEVEL_CODES]
+                + [(code, schedule.LOW) for code in schedule.LEVEL_CODES])
+    assert [(code, bit) for _, code, bit, _ in levels] == expected
 
 
 # ----------------------------------------------------------------------------
@@ -87,16 +99,11 @@ def test_larger_error_wins():
 # ----------------------------------------------------------------------------
 
 def test_range_settling():
-    high_to_low, low_to_high = schedule.range_changes(PLAN)
-    assert PLAN[high_to_low][1] == schedule.LOW and PLAN[low_to_high][1] == schedule.HIGH
-
+    assert schedule.range_changes(PLAN) == [14]
     figures = measure(*bench(), PLAN)
     assert figures["range_settle_high_to_low_ns"] == pytest.approx(
-        expected_range_settle(high_to_low, TAU), rel=0.01)
-    assert figures["range_settle_low_to_high_ns"] == pytest.approx(
-        expected_range_settle(low_to_high, TAU), rel=0.01)
-    assert figures["range_settle_ns"] == max(figures["range_settle_high_to_low_ns"],
-                                             figures["range_settle_low_to_high_ns"])
+        expected_range_settle(14, TAU), rel=0.01)
+    assert not {"range_settle_low_to_high_ns", "range_settle_ns"} & set(figures)
 
 
 def test_slow_dump_does_not_settle():
@@ -106,7 +113,7 @@ def test_slow_dump_does_not_settle():
 
 def test_short_table_fails():
     time, out, dump = bench()
-    keep = time < 5e-6
+    keep = time < schedule.stop_time(PLAN) - 1e-6
     with pytest.raises(ToolError, match="table ends"):
         measure(time[keep], out[keep], dump[keep], PLAN)
 
@@ -128,5 +135,5 @@ def test_command(tmp_path):
     assert figures["worst_error_lsb"] == pytest.approx(0.4, abs=0.005)
     assert figures["worst_error_code"] == 64
     assert figures["worst_error_range"] == schedule.LOW
-    assert {"range_settle_low_to_high_ns", "range_settle_high_to_low_ns",
-            "range_settle_ns", "lsb_high_mv", "lsb_low_mv"} <= set(figures)
+    assert set(figures) == {"worst_error_lsb", "worst_error_code", "worst_error_range",
+                            "lsb_high_mv", "lsb_low_mv", "range_settle_high_to_low_ns"}

@@ -27,7 +27,7 @@ def ns(time):
 
 def test_period_timing():
     assert [ns(schedule.apply_time(3)), ns(schedule.rise_time(3)),
-            ns(schedule.update_time(3))] == [375, 400, 450]
+            ns(schedule.register_time(3)), ns(schedule.update_time(3))] == [375, 400, 400.3, 450]
 
 
 def test_function_schedule():
@@ -35,10 +35,19 @@ def test_function_schedule():
     levels = [0, 255, 1, 2, 4, 8, 16, 32, 64, 128, 127, 170, 85]
     assert plan[:14] == [(code, 1) for code in [0] + levels]
     assert plan[14:34] == [(0, 0)] * 20
-    assert plan[34:47] == [(code, 0) for code in levels]
-    assert plan[47:] == [(0, 1)] * 20
-    assert schedule.range_changes(plan) == [14, 47]
-    assert ns(schedule.stop_time(plan)) == 6850
+    assert plan[34:] == [(code, 0) for code in levels]
+    assert schedule.range_changes(plan) == [14]
+    assert ns(schedule.stop_time(plan)) == 4850
+
+
+def test_range_change_schedule():
+    plan = schedule.get("range_change")
+    assert plan[:3] == [(0, 1), (255, 1), (0, 1)]
+    assert plan[3:23] == [(0, 0)] * 20
+    assert plan[23:26] == [(0, 0), (255, 0), (0, 0)]
+    assert plan[26:] == [(0, 1)] * 20
+    assert schedule.range_changes(plan) == [3, 26]
+    assert ns(schedule.stop_time(plan)) == 4750
 
 
 @pytest.mark.parametrize("name, edge, stop", [("step", 450, 950), ("step_late", 1450, 1950)])
@@ -82,9 +91,12 @@ def test_stimulus_text(name):
     first = text.splitlines()[0]
     assert f"python3 -m tools.stimulus {name}" in first
     assert "Do not edit" in first
-    for node in stimulus.NODES:
+    nodes = stimulus.nodes(name)
+    assert len(nodes) == (36 if name in schedule.CORE_ONLY else 11)
+    for node in nodes:
         assert f"\nv{node}_src {node}_src 0 pwl(\n" in text
         assert f"\nr{node}_src {node}_src {node} 200\n" in text
+    assert text.count(" pwl(\n") == len(nodes)
     stop = schedule.stop_time(schedule.get(name))
     assert f".param t_stop         = {stop:.9g}\n" in text
 
@@ -125,6 +137,7 @@ def test_stimulus_in_ngspice(name, tmp_path):
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
 
+    names = stimulus.nodes(name)
     include = tmp_path / f"stimulus_{name}.spice"
     stimulus.write(name, include)
     table_path = tmp_path / "nodes.txt"
@@ -141,7 +154,7 @@ def test_stimulus_in_ngspice(name, tmp_path):
         "set wr_vecnames\n"
         "set numdgt=16\n"
         "run\n"
-        f"wrdata {table_path} " + " ".join(f"v({node})" for node in stimulus.NODES) + "\n"
+        f"wrdata {table_path} " + " ".join(f"v({node})" for node in names) + "\n"
         ".endc\n"
         ".end\n")
     result = subprocess.run([ngspice, "-b", "deck.spice"], cwd=tmp_path,
@@ -150,9 +163,9 @@ def test_stimulus_in_ngspice(name, tmp_path):
     assert "error" not in (result.stdout + result.stderr).lower()
 
     plan = schedule.get(name)
-    table = read_table(table_path, columns=1 + len(stimulus.NODES))
+    table = read_table(table_path, columns=1 + len(names))
     time = table.column(0)
-    nodes = {node: table.column(index + 1) for index, node in enumerate(stimulus.NODES)}
+    nodes = {node: table.column(index + 1) for index, node in enumerate(names)}
     assert time[-1] == pytest.approx(schedule.stop_time(plan), abs=1e-12)
 
     # clock and reset edges at their 50 % points
@@ -161,6 +174,13 @@ def test_stimulus_in_ngspice(name, tmp_path):
     assert rises == pytest.approx([schedule.rise_time(k) for k in range(len(rises))], abs=1e-12)
     assert falls == pytest.approx([schedule.update_time(k) for k in range(len(falls))], abs=1e-12)
     assert len(rises) == len(plan) + 1 and len(falls) == len(plan)
+    if name in schedule.CORE_ONLY:
+        check_decoder_outputs(time, nodes, plan)
+    else:
+        check_pins(time, nodes, plan)
+
+
+def check_pins(time, nodes, plan):
     assert crossings(time, nodes["rst_n"], True) == pytest.approx([50e-9], abs=1e-12)
     assert len(crossings(time, nodes["rst_n"], False)) == 0
 
@@ -172,8 +192,27 @@ def test_stimulus_in_ngspice(name, tmp_path):
         assert (seen, int(bits["range"][period])) == (code, range_bit), period
 
     # data moves only at apply times
-    applies = [schedule.apply_time(k) for k in range(1, len(plan))]
-    for node in ["range"] + stimulus.CODE_NODES:
+    check_edges(time, nodes, ["range"] + stimulus.CODE_NODES,
+                [schedule.apply_time(k) for k in range(1, len(plan))])
+
+
+def check_decoder_outputs(time, nodes, plan):
+    # thermometer, binary and range seen by every update edge
+    at = [schedule.update_time(k) - 1e-9 for k in range(len(plan))]
+    bits = {node: np.interp(at, time, volts) > VDDD / 2 for node, volts in nodes.items()}
+    for period, (code, range_bit) in enumerate(plan):
+        thermometer = [bool(bits[f"d_t{k}"][period]) for k in range(1, 32)]
+        assert thermometer == [k <= code >> 3 for k in range(1, 32)], period
+        binary = 4 * bits["d_b2"][period] + 2 * bits["d_b1"][period] + bits["d_b0"][period]
+        assert (binary, int(bits["range_q"][period])) == (code & 7, range_bit), period
+
+    # outputs move only one register delay after a rising edge
+    check_edges(time, nodes, ["range_q"] + stimulus.DRIVER_NODES,
+                [schedule.rise_time(k) + 0.3e-9 for k in range(1, len(plan))])
+
+
+def check_edges(time, nodes, data, moves):
+    for node in data:
         for edge in np.concatenate((crossings(time, nodes[node], True),
                                     crossings(time, nodes[node], False))):
-            assert min(abs(edge - apply) for apply in applies) < 1e-12, (node, edge)
+            assert min(abs(edge - move) for move in moves) < 1e-12, (node, edge)

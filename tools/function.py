@@ -60,6 +60,7 @@ def level_errors(levels):
 # ----------------------------------------------------------------------------
 
 def range_settling(time, dump, plan, lsbs):
+    """Settling of each range change on dump, from its update edge to 0.5 LSB of the new range."""
     results = {}
     for change in schedule.range_changes(plan):
         start = schedule.update_time(change)
@@ -96,21 +97,19 @@ def measure(time, out, dump, plan):
         "lsb_high_mv":       lsbs[schedule.HIGH] * 1e3,
         "lsb_low_mv":        lsbs[schedule.LOW] * 1e3,
     }
-    settling = range_settling(time, dump, plan, lsbs)
-    if not settling:
-        raise ToolError("schedule has no range change")
-    figures.update(settling)
-    figures["range_settle_ns"] = max(settling.values())
+    figures.update(range_settling(time, dump, plan, lsbs))
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tools.function",
-        description="Static levels and range settling of the function bench. The file "
-                    "has 3 columns (time, v(out), v(dump)) and covers the whole function "
-                    "schedule. The code 0 periods held after each range change are used "
-                    "for range settling only, not as static levels.")
+        description="Static levels of both ranges and settling of the range change of "
+                    "the function bench. The file has 3 columns (time, v(out), v(dump)) "
+                    "and covers the whole function schedule. The code 0 periods held "
+                    "after the range change are used for its settling only, not as "
+                    "static levels. The range_change bench gives the settling of both "
+                    "directions.")
     parser.add_argument("file")
     arguments = parser.parse_args(argv)
 

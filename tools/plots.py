@@ -10,7 +10,7 @@ import numpy as np
 from tools import linearity, records, schedule, sweep
 from tools.cli import run
 from tools.table import ToolError, read_table
-from tools.waveform import sample, window_mean
+from tools.waveform import sample, table_end, window_mean
 
 CORNERS      = ("tt", "ss_cold", "ff_hot")
 COLOURS      = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
@@ -101,14 +101,15 @@ def plot_step(pyplot, run_dir, out):
 # ----------------------------------------------------------------------------
 
 def plot_range_change(pyplot, run_dir, out):
-    plan = schedule.get("function")
+    plan = schedule.get("range_change")
     figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.5), sharey=True)
     for corner in CORNERS:
-        table = read_table(_bench_file(run_dir, "function", corner, "function.txt"), columns=3)
+        table = read_table(_bench_file(run_dir, "range_change", corner, "range_change.txt"),
+                           columns=3)
         time, dump = table.column(0), table.column(2)
         for axis, change in zip(axes, schedule.range_changes(plan)):
             start = schedule.update_time(change)
-            end = schedule.update_time(change + schedule.HOLD_PERIODS)
+            end = table_end(time, schedule.update_time(change + schedule.HOLD_PERIODS))
             final = window_mean(time, dump, end - 5e-9, end)
             lsb = final / 255
             keep = (time >= start - 100e-9) & (time <= end)
@@ -151,10 +152,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tools.plots",
         description="Datasheet plots. RUN is a signoff output folder holding "
-                    "spec/BENCH/CORNER of the linearity, step and function benches "
-                    "at tt, ss_cold and ff_hot; RECORD is the output folder of the "
-                    "model's mismatch record.")
+                    "spec/BENCH/CORNER of the linearity and step benches at tt, "
+                    "ss_cold and ff_hot; RANGE_RUN is one holding the range_change "
+                    "bench at the same corners (make range-change); RECORD is the "
+                    "output folder of the model's mismatch record.")
     parser.add_argument("--run", required=True)
+    parser.add_argument("--range-run", required=True)
     parser.add_argument("--record", required=True)
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args(argv)
@@ -163,7 +166,7 @@ def main(argv=None):
     out = Path(arguments.out)
     plot_linearity(pyplot, arguments.run, out)
     plot_step(pyplot, arguments.run, out)
-    plot_range_change(pyplot, arguments.run, out)
+    plot_range_change(pyplot, arguments.range_run, out)
     plot_record(pyplot, arguments.record, out)
 
 

@@ -11,13 +11,14 @@ from tools.table import ToolError
 # Timing (s)
 # ----------------------------------------------------------------------------
 
-PERIOD        = 100e-9
-EDGE          = 0.5e-9
-RESET_RELEASE = 50e-9
-FIRST_APPLY   = 75e-9
-FIRST_RISE    = 100e-9
-FIRST_UPDATE  = 150e-9
-HOLD_PERIODS  = 20
+PERIOD         = 100e-9
+EDGE           = 0.5e-9
+RESET_RELEASE  = 50e-9
+FIRST_APPLY    = 75e-9
+FIRST_RISE     = 100e-9
+FIRST_UPDATE   = 150e-9
+HOLD_PERIODS   = 20
+REGISTER_DELAY = 0.3e-9    # clock to output of the decoder's flip-flops at tt
 
 HIGH = 1
 LOW  = 0
@@ -29,6 +30,10 @@ def apply_time(period):
 
 def rise_time(period):
     return FIRST_RISE + period * PERIOD
+
+
+def register_time(period):
+    return rise_time(period) + REGISTER_DELAY
 
 
 def update_time(period):
@@ -53,7 +58,13 @@ def _periods(codes, range_bit):
 def _function():
     return (_periods([0] + LEVEL_CODES, HIGH)
             + _periods([0] * HOLD_PERIODS, LOW)
-            + _periods(LEVEL_CODES, LOW)
+            + _periods(LEVEL_CODES, LOW))
+
+
+def _range_change():
+    """Codes 0 and 255 of each range give the LSB of its settling band."""
+    return (_periods([0, 255, 0], HIGH)
+            + _periods([0] * HOLD_PERIODS + [0, 255, 0], LOW)
             + _periods([0] * HOLD_PERIODS, HIGH))
 
 
@@ -66,11 +77,15 @@ def _glitch():
 
 
 SCHEDULES = {
-    "function":  _function(),
-    "step":      _step(3),
-    "glitch":    _glitch(),
-    "step_late": _step(13),
+    "function":     _function(),
+    "step":         _step(3),
+    "glitch":       _glitch(),
+    "step_late":    _step(13),
+    "range_change": _range_change(),
 }
+
+# benches of the core alone, driven at the decoder's outputs
+CORE_ONLY = {"range_change"}
 
 
 def get(name):

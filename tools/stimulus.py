@@ -5,7 +5,7 @@
 import argparse
 from pathlib import Path
 
-from tools import schedule
+from tools import schedule, sweep
 from tools.cli import run
 from tools.table import ToolError
 
@@ -14,6 +14,8 @@ PAIRS_PER_LINE = 4
 LEVELS         = {0: "0", 1: "{vddd}"}
 CODE_NODES     = [f"code{bit}" for bit in range(7, -1, -1)]
 NODES          = ["clk", "rst_n", "range"] + CODE_NODES
+DRIVER_NODES   = sweep.THERMOMETER + list(sweep.BINARY)
+CORE_NODES     = ["clk", "range_q"] + DRIVER_NODES
 
 
 # ----------------------------------------------------------------------------
@@ -32,19 +34,36 @@ def clock_edges(plan):
     return edges
 
 
-def data_edges(levels):
-    """Data of period k is applied 25 ns before the rising edge that samples it."""
-    return [(schedule.apply_time(period), levels[period])
+def data_edges(levels, at=schedule.apply_time):
+    """(time, new level) of each change of a level held one period.
+
+    Data of period k is applied 25 ns before the rising edge that samples it,
+    and the decoder's outputs change one register delay after that edge.
+    """
+    return [(at(period), levels[period])
             for period in range(1, len(levels)) if levels[period] != levels[period - 1]]
 
 
-def node_waveforms(plan):
+def nodes(name):
+    return CORE_NODES if name in schedule.CORE_ONLY else NODES
+
+
+def node_waveforms(name):
     """Initial level and (time, new level) edges of every node, levels 0 or 1."""
-    waveforms = {
-        "clk":   (0, clock_edges(plan)),
-        "rst_n": (0, [(schedule.RESET_RELEASE, 1)]),
-    }
+    plan = schedule.get(name)
     ranges = [range_bit for _, range_bit in plan]
+    waveforms = {"clk": (0, clock_edges(plan))}
+
+    # core alone
+    if name in schedule.CORE_ONLY:
+        waveforms["range_q"] = (ranges[0], data_edges(ranges, schedule.register_time))
+        for node in DRIVER_NODES:
+            levels = [sweep.level(node, code) for code, _ in plan]
+            waveforms[node] = (levels[0], data_edges(levels, schedule.register_time))
+        return waveforms
+
+    # whole circuit
+    waveforms["rst_n"] = (0, [(schedule.RESET_RELEASE, 1)])
     waveforms["range"] = (ranges[0], data_edges(ranges))
     for node in CODE_NODES:
         bit = int(node.removeprefix("code"))
@@ -99,11 +118,14 @@ def render(name):
         f".param t_period       = {schedule.PERIOD:.9g}",
         f".param t_update_first = {schedule.FIRST_UPDATE:.9g}",
     ]
-    groups = {"clock and reset": ["clk", "rst_n"], "range and code": ["range"] + CODE_NODES}
-    waveforms = node_waveforms(plan)
-    for title, nodes in groups.items():
+    if name in schedule.CORE_ONLY:
+        groups = {"clock": ["clk"], "decoder outputs": ["range_q"] + DRIVER_NODES}
+    else:
+        groups = {"clock and reset": ["clk", "rst_n"], "range and code": ["range"] + CODE_NODES}
+    waveforms = node_waveforms(name)
+    for title, group in groups.items():
         lines += ["", f"* {title}"]
-        for node in nodes:
+        for node in group:
             lines += pwl_source(node, *waveforms[node])
     return "\n".join(lines) + "\n"
 
@@ -125,7 +147,10 @@ def main(argv=None):
         prog="python3 -m tools.stimulus",
         usage="python3 -m tools.stimulus NAME OUTFILE | --all DIR",
         description="Write the ngspice include file of PWL sources for the digital "
-                    "inputs of a schedule. The deck must define the parameter vddd.")
+                    "inputs of a schedule: the pins of the whole circuit, or the clock "
+                    "and the decoder's outputs for a bench of the core alone "
+                    f"({', '.join(sorted(schedule.CORE_ONLY))}). The deck must define "
+                    "the parameter vddd.")
     parser.add_argument("name", nargs="?", help=f"schedule: {', '.join(schedule.SCHEDULES)}")
     parser.add_argument("outfile", nargs="?")
     parser.add_argument("--all", metavar="DIR",
