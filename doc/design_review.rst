@@ -27,11 +27,16 @@ The last column says plainly where that test or run is not built yet.
      - The range bit is registered with the code (``range_q``), latched on
        the update edge like the switch inputs, and reaches the mirror through
        a vdda buffer. The function bench holds code 0 for 20
-       periods after each range change.
-     - ``function`` bench, every corner, prints ``range_settle_high_to_low_ns``,
-       ``range_settle_low_to_high_ns`` and ``range_settle_ns`` from the dump
-       net. Built. At ff_hot the high-to-low change reads 1500.24 ns, one
-       clock edge past 1.5 us, and is listed in ``signoff/pending``.
+       periods after its change to the 100 mV range.
+     - ``range_change`` bench, the core alone with the clock running, at
+       every corner (``make range-change``, read by no row), prints
+       ``range_settle_high_to_low_ns``, ``range_settle_low_to_high_ns`` and
+       ``range_settle_ns`` from the dump net. Built. The ``function`` bench
+       prints the high-to-low change of the whole circuit, which reads
+       1500.24 ns at ff_hot, one clock edge past 1.5 us, and is listed in
+       ``signoff/pending``. The core alone reads 1400.26 ns there, because
+       it lacks the decoder's share of the clock feedthrough on dump
+       (failure note 1.16).
    * - R2
      - A unit-sized cascode needs 0.20 V, so at out = 0.5 V and 1.08 V the
        stack asks for 0.60 V of 0.58 V and the saturation row fails.

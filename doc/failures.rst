@@ -320,3 +320,71 @@ The cells are now turned on one at a time on top of those before, and each
 cell's current is the step that it adds, so such an error enters once. The
 same run then reads 0.0085 LSB, which is the lag of the transistor sweep at
 code 1 (note 1.1).
+
+1.16 Range change on the core alone
+-----------------------------------
+
+The function bench held code 0 for 20 periods after each of its two range
+changes, and the second hold served only the settling figure of the change
+back to the 400 mV range. The function bench now ends after the 13 codes of
+the 100 mV range, and the ``range_change`` bench measures both changes on the
+core alone. Its clock runs as in the whole-circuit benches, and range_q and
+the driver inputs change 0.3 ns after the rising edge, as the decoder's
+flip-flops drive them. Each change starts at code 0. A code 255 period after
+a code 0 period on each range gives the LSB of the settling band, as in the
+function bench. A nominal LSB would be 8 % off at ss_cold and 10 % off at
+ff_hot, where the 400 mV range reads 0.437 V and 0.364 V. The bench keeps the transient
+options of the whole-circuit benches, because the figure moves with the
+tolerance (note 1.8).
+
+The table below compares the settling of both benches. The whole-circuit
+figures of the 100 mV to 400 mV change are those of the CI run of commit
+9f3caa4, the last in which the function bench held that change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 400 mV to 100 mV, whole circuit (ns)
+     - 400 mV to 100 mV, core alone (ns)
+     - 100 mV to 400 mV, whole circuit (ns)
+     - 100 mV to 400 mV, core alone (ns)
+   * - tt
+     - 1200.27
+     - 1200.26
+     - 1356
+     - 1356.01
+   * - ss_cold
+     - 1100.37
+     - 1100.34
+     - 1304
+     - 1304.09
+   * - ff_hot
+     - 1500.24
+     - 1400.26
+     - 1454
+     - 1453.02
+
+Between the clock edges dump settles the same way in both benches, within
+0.002 LSB. The spikes that the clock edges leave on dump are larger in the
+whole circuit, where the decoder's flip-flops switch on the same edges and
+load the same clk net. At ff_hot the spike at the falling edge 1.5 us after
+the change reaches -0.513 LSB in the whole circuit and -0.428 LSB on the core
+alone, so the core alone reads that change 100 ns earlier. Where a clock edge
+sets the figure, the core alone is therefore optimistic by up to one edge.
+The function bench still prints the change that it holds
+(``range_settle_high_to_low_ns``), so that the decoder's part stays visible.
+
+A range_change run took 210, 208 and 223 CPU seconds at tt, ss_cold and
+ff_hot, with five to seven other simulations on the machine, against the 2
+minutes aimed at. Each period costs about 90 time points even at a constant
+code. 50 of them are set by the 2 ns maximum step and most of the others by
+the breakpoints of the two clock edges, and the two holds take 40 of the 46
+periods. With a 5 ns maximum step the same runs read every figure within
+0.05 ns and took 164, 121 and 179 CPU seconds. The 2 ns step is kept so that
+the figures compare with those of the function bench.
+
+Under the same load the function run took 734, 643 and 797 CPU seconds at
+tt, ss_cold and ff_hot. The 20 periods that were dropped were the cheapest of
+the run, about 93 time points each against about 130 for a period that
+changes the code, so the run is still over its budget.
