@@ -15,8 +15,10 @@ xdut vdda vddd 0 iref out clk range_q
 cload out 0 5p
 
 * The options of the whole-circuit benches, so that the settling figures
-* compare with the function bench. The figure moves with the tolerance.
-.tran 1n {t_stop} 0 2n
+* compare with the function bench. The figure moves with the tolerance. A
+* 5 ns maximum step read every settling time within 0.05 ns of a 2 ns step
+* at the three corners, in two thirds of the time.
+.tran 1n {t_stop} 0 5n
 .option method=gear reltol=3e-4 cshunt=1e-17 klu
 
 .control

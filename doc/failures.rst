@@ -521,8 +521,8 @@ minutes aimed at. Each period costs about 90 time points even at a constant
 code. 50 of them are set by the 2 ns maximum step and most of the others by
 the breakpoints of the two clock edges, and the two holds take 40 of the 46
 periods. With a 5 ns maximum step the same runs read every figure within
-0.05 ns and took 164, 121 and 179 CPU seconds. The 2 ns step is kept so that
-the figures compare with those of the function bench.
+0.05 ns and took 164, 121 and 179 CPU seconds, so the bench runs with the
+5 ns step.
 
 Under the same load the function run took 734, 643 and 797 CPU seconds at
 tt, ss_cold and ff_hot. The 20 periods that were dropped were the cheapest of
