@@ -11,18 +11,18 @@ puflin is a dual-range 8-bit current-steering DAC on the IHP SG13G2 low-voltage 
   | ref_mirror  32 unit stacks always on,               |------->| cell_array                   |
   |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
   +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
-  | bias_gen    cascode bias vbc, switch off level vsh  |------->|   a ring of 68 dummies       |
-  +-----------------------------------------------------+  vsh   |  34 steer_cell: cascode and  |
-                                                          |      |   switch pair, weights 8,4,2,1|
+  | bias_gen    cascode bias vbc, switch off level vsh, |------->|   a ring of 68 dummies       |
+  |             3.1 uA a branch on both ranges          |  vsh   |  34 steer_cell: cascode and  |
+  +-----------------------------------------------------+ |      |   switch pair, weights 8,4,2,1|
                                                           |      +------+---------------+-------+
  code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
- clk, rst_n          (registered, rising edge)     (latch open while    |               |
-                                                    clk is low)   load: 2 kOhm rppd  2 kOhm rppd
+ clk, rst_n          (registered inputs,           (latch open while    |               |
+                      rising edge)                  clk is low)   load: 2 kOhm rppd  2 kOhm rppd
                                                                         |
                                                               5 pF threshold net (outside)
 ```
 
-The decoder registers the code and the range bit on the rising clock edge. The driver latches are transparent while the clock is low, so every switch moves on the falling edge, the update edge. The registered range bit passes through the same latch before the vdda buffer, so the mirror moves on the update edge too. Settling is counted from the update edge.
+The decoder registers the code and the range bit on the rising clock edge and decodes them after its registers, so its thermometer lines may glitch just after that edge, while the driver latches hold. The driver latches are transparent while the clock is low, so every switch moves on the falling edge, the update edge. The registered range bit passes through the same latch before the vdda buffer, so the mirror moves on the update edge too. Settling is counted from the update edge.
 
 ## 2 Results
 
