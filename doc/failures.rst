@@ -75,8 +75,8 @@ the step run at ff_hot. The whole-circuit benches therefore ran gear
 integration with ``reltol=1e-4``, as the kit's own notes advise. Notes 1.8
 and 1.13 give the options that replaced both.
 
-1.3 First switch driver
------------------------
+1.3 Switch driver
+-----------------
 
 The first driver had 44 transistors (an OAI21 latch and NMOS followers from
 vsh), which made the drivers about 70 % of the core's devices and its
@@ -102,6 +102,96 @@ The 1 ns edge of the plan was withdrawn afterwards, because the settling and
 glitch rows that it served are met at every corner. The measured edges stay
 in the README.
 
+The 34 drivers still held 544 of the core's 1,125 or so transistors, and the
+cost of every transient follows the number of devices. The latch was
+therefore rebuilt from a transmission gate that is open while clk is low,
+with its own clock inverter, a storage inverter and a keeper of minimum width
+and 1 um (PMOS) and 2 um (NMOS) length, so a driver now has 12 transistors.
+The output stage is unchanged. The gate's PMOS takes clk itself, so it opens
+first on the update edge and closes first on the rising edge, as the input
+PMOS of the clocked inverter did.
+
+q is now the node behind the gate, and it moves one inverter delay ahead of
+qn, which is the reverse of the clocked-inverter latch. The first cut had
+the gate and the storage inverter 0.3 um wide. On a 1 to 0 change gd, which
+follows qn, then fell only after go had begun to rise, and the gates crossed
+at 0.17, 0.01 and 0.33 of vsh. A 0.8 um pull-up in the storage inverter and
+a 0.9 um PMOS in the gate brought the crossing back below that of the
+16-transistor driver. The table below compares the two drivers in ``make driver``, each
+entry given as 16 transistors / 12 transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - gate crossing, fraction of vsh
+     - 0.130 / 0.119
+     - 0.002 / 0.002
+     - 0.271 / 0.255
+   * - crossing after the falling clock edge (ns)
+     - 0.46 / 0.36
+     - 0.92 / 0.76
+     - 0.31 / 0.25
+   * - switch-off gate rise, 10 % to 90 % (ns)
+     - 1.06 / 1.05
+     - 10.6 / 10.6
+     - 0.41 / 0.40
+   * - switch-on gate fall, 90 % to 10 % (ns)
+     - 0.142 / 0.154
+     - 0.192 / 0.201
+     - 0.127 / 0.142
+
+The switch-on fall is 5 to 12 % slower, because q now follows the clock ramp
+through the gate where it was the output of an inverter. The table below
+compares the rows that the driver serves. The 16-transistor figures are
+those of the CI run of section 2.1 of the README, and the 12-transistor
+figures come from one run of each bench with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - settling, step 0 to 255 (ns)
+     - 66.0 / 65.9
+     - 73.1 / 72.9
+     - 60.7 / 60.6
+   * - glitch area (pV s)
+     - 1.079 / 0.385
+     - 1.175 / 0.982
+     - 0.892 / 0.318
+
+The glitch area fell because the out switches now change in the other order.
+The clocked inverter let q fall at once on the update edge but rise only
+after its clkn, so the switches that turn off moved ahead of those that turn
+on. The gate's PMOS now lifts q on clk, and its NMOS pulls q down after clkn,
+so the switches that turn on lead. At tt the linearity run read a DNL of
+0.0067 and 0.0081 LSB on the 400 mV and 100 mV ranges, against 0.0073 and
+0.0088 LSB before, and fs_ratio stayed at 3.997.
+
+The gate must overpower the keeper at every corner. With q held at vddd/2
+and the loop open, the gate carries 16 to 26 times the keeper PMOS's current
+and 13 to 24 times the keeper NMOS's, least at ss_cold. Fed through 200 Ohm,
+it pulls q to within 26 mV of vddd and 18 mV of vss against the keeper. The
+closed gate leaks 4.4 nA at ff_hot against 6.2 uA in the weaker keeper
+device, and a latch held its state within 1 mV for 2 us against the opposite
+d at ff_hot and ss_cold.
+
+ngspice reported these analysis times at tt, each from one run on the same
+shared machine (16 transistors / 12 transistors): step 109.2 / 93.5 s,
+glitch 243.9 / 205.4 s and linearity 523.3 / 461.7 s, or 12 to 16 % less.
+
+The range latch uses the same cell. Its q, which only the keeper holds while
+clk is high, drives only the gates of the range buffer. The linearity run
+changes the range with the latch open and read the full-scale ratio above.
+The function bench, which changes the range with the clock running, has not
+been run with this latch.
+
 1.4 Power measure
 -----------------
 
@@ -119,7 +209,8 @@ began at the rising clock edge, 50 ns before that level was sampled and
 before the switches moved. A latch that is open while clk is low
 now passes the range bit, so the mirror moves on the update edge together
 with the switches. It first was a copy of the driver's latch in a file of its
-own. Both now use ``clocked_latch`` in ``spice/switch_driver.spice``.
+own. Both now use the leaf cell ``clocked_latch``
+(``spice/clocked_latch.spice``).
 
 1.6 Timestep too small on the clk node
 --------------------------------------
