@@ -9,7 +9,7 @@ CROSSINGS_OUT    := build/crossings
 CROSSINGS_CONFIG := mk/crossings.toml
 CROSSING_BENCHES := headroom linearity step
 
-.PHONY: power-up crossings noise
+.PHONY: power-up crossings function-split noise
 
 # ------------------------------------------------------------------------------
 # Power-up
@@ -61,6 +61,16 @@ crossings: $(CROSSING_VALUES)
 	    --crossings $(CROSSINGS) --benches $(CROSSING_BENCHES) \
 	    --out $(CROSSINGS_OUT)/table.md
 	@cat $(CROSSINGS_OUT)/table.md
+
+# The function run at the two split supplies only, for review finding R6
+SPLIT_CROSSINGS := vdda_high vddd_high
+
+$(foreach crossing,$(SPLIT_CROSSINGS),$(eval $(call crossing_run,$(crossing),function)))
+
+function-split: $(foreach crossing,$(SPLIT_CROSSINGS),$(CROSSINGS_OUT)/$(crossing)/function/spec/values.csv)
+	@for crossing in $(SPLIT_CROSSINGS); do \
+	    echo "$$crossing: $$(grep -h '^function' $(CROSSINGS_OUT)/$$crossing/function.log)"; \
+	done
 
 # ------------------------------------------------------------------------------
 # Output noise
