@@ -29,7 +29,7 @@ The last column says plainly where that test or run is not built yet.
        a vdda buffer. The function bench holds code 0 for 20
        periods after its change to the 100 mV range.
      - ``range_change`` bench, the core alone with the clock running, at
-       every corner (``make range-change``, read by no row), prints
+       every corner, read by the project's stretch row ``range_settle``, prints
        ``range_settle_high_to_low_ns``, ``range_settle_low_to_high_ns`` and
        ``range_settle_ns`` from the dump net. Built. The ``function`` bench
        prints the high-to-low change of the whole circuit, which reads
