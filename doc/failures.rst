@@ -619,3 +619,48 @@ Under the same load the function run took 734, 643 and 797 CPU seconds at
 tt, ss_cold and ff_hot. The 20 periods that were dropped were the cheapest of
 the run, about 93 time points each against about 130 for a period that
 changes the code, so the run is still over its budget.
+
+1.20 Bias copy held on both ranges
+----------------------------------
+
+The bias copy carried four units of the range's unit current, so on the
+100 mV range every branch of the bias generator fell to 0.78 uA, and vsh and
+vbc moved with each range change (review finding R11). The copy now adds
+twelve units behind the mirror's range switch on the 100 mV range, so every
+branch carries 3.1 uA on both ranges. The ``range_change`` bench of the core
+alone read the changes below, at the same 5 ns step, with the 16-transistor
+driver and the decoder of note 1.16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - change
+     - tt (ns)
+     - ss_cold (ns)
+     - ff_hot (ns)
+   * - 400 mV to 100 mV, copy of four units
+     - 1200.26
+     - 1100.34
+     - 1400.26
+   * - 400 mV to 100 mV, copy held at 3.1 uA
+     - 1000.30
+     - 750.18
+     - 1500.30
+   * - 100 mV to 400 mV, copy of four units
+     - 1356.01
+     - 1304.09
+     - 1453.02
+   * - 100 mV to 400 mV, copy held at 3.1 uA
+     - 1250.30
+     - 1204.70
+     - 1150.20
+
+Five of the six figures fell by 100 to 350 ns. The change to the 100 mV
+range at ff_hot rose by one clock edge, because the feedthrough spike on dump
+at the edge 1.5 us after the change now leaves the 0.5 LSB band, and it stays
+listed in ``signoff/pending``. vsh now sits at its 400 mV level on the 100 mV
+range too, one Vsg of a 3.1 uA diode below vdda where it was one Vsg of a
+0.78 uA diode, so the switch-off edge of the drivers is slower there. The
+function bench read a worst level error of 0.1352 LSB at code 1 of the
+100 mV range at ss_cold against 0.1151 before, the residue of the step from
+code 255 in the period before, still far inside the 1.5 LSB of the row.
