@@ -663,4 +663,7 @@ range too, one Vsg of a 3.1 uA diode below vdda where it was one Vsg of a
 0.78 uA diode, so the switch-off edge of the drivers is slower there. The
 function bench read a worst level error of 0.1352 LSB at code 1 of the
 100 mV range at ss_cold against 0.1151 before, the residue of the step from
-code 255 in the period before, still far inside the 1.5 LSB of the row.
+code 255 in the period before, still far inside the 1.5 LSB of the row. That
+run also had the decoder of note 1.16 and the wire loads estimated from the
+drawn array, and the three changes were not run apart, so the slower
+switch-off edge is the likely cause but not a shown one.
