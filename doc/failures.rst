@@ -17,50 +17,67 @@ minutes for the 512 points of both ranges. A one-cell deck showed the cause.
 When a switch pair flips, the first Newton step turns the cascode off, and the
 unit drain is then fed by a current source alone. No tolerance or ``itl2``
 setting avoided it, and only a 1 MOhm shunt on that node did, which would
-corrupt the measurement. The linearity bench now holds each code for 50 ns
-of a transient with clk low (``tools/sweep.py``), which is a settled static
+corrupt the measurement. The linearity bench therefore holds each code in
+a transient with clk low (``tools/sweep.py``), which is a settled static
 point of the circuit, and samples out 1 ns before the next code.
 
 ``make dc-points`` compares those held levels with operating points of the
 same core (``benches/dc_points.spice``, one ``op`` for each code) at codes 0,
-1, 127, 128, 254 and 255 of both ranges. The table below compares the
-operating points at tt, run on the sources of commit c6226aa, whose circuits
-equal those of the CI run named in section 2.1 of the README, with the
-linearity run at tt of that CI run. Both have the extracted array and the
-vsh decoupling of note 1.9, and the linearity run has the trap integration of
-note 1.13.
+1, 127, 128, 254 and 255 of both ranges. The sweep now holds each code 60 ns
+in a Gray order, with backward Euler and no threshold net (notes 1.17 and
+1.18). The table below gives held - DC in LSB of each range, from one run at
+tt and one at ss_cold on the sources of commit c475001, with the extracted
+array.
 
 .. list-table::
    :header-rows: 1
 
-   * - range
+   * - range, corner
      - 0
      - 1
      - 127
      - 128
      - 254
      - 255
-   * - 400 mV, held - DC (LSB)
+   * - 400 mV, tt
      - 0.000
-     - -0.007
-     - -0.006
-     - -0.004
-     - -0.006
-     - -0.006
-   * - 100 mV, held - DC (LSB)
+     - 0.000
+     - 0.001
+     - 0.001
      - 0.002
-     - -0.007
-     - 0.003
-     - 0.003
+     - 0.001
+   * - 100 mV, tt
+     - 0.000
+     - 0.001
      - 0.005
-     - 0.003
+     - 0.006
+     - 0.006
+     - 0.006
+   * - 400 mV, ss_cold
+     - 0.000
+     - 0.000
+     - 0.001
+     - 0.001
+     - 0.002
+     - 0.001
+   * - 100 mV, ss_cold
+     - 0.000
+     - 0.001
+     - 0.004
+     - 0.005
+     - 0.005
+     - 0.005
 
-Every point agrees within 0.0074 LSB. The held levels of the 400 mV range lie
-about 0.006 LSB low, which is what the 5 pF threshold net leaves of a 1 LSB
-step after 49 ns. With gear integration at ``trtol=20`` and the same circuit
-the held levels lay 0.010 to 0.026 LSB above DC, and with one vsh plate up to
-0.074 LSB above it, so both the vsh tail and the integration error of that
-setting were larger than the lag.
+Every point agrees within 0.0061 LSB, and every held level lies above its DC
+level, by the vsh pumping of note 1.18. The sweep of the first cut held each
+code 50 ns into the 5 pF net, with trap integration, and agreed within
+0.0074 LSB at tt on the sources of commit c6226aa, its levels lying about
+0.006 LSB low, which is what the 5 pF net leaves of a 1 LSB step after 49 ns.
+Its largest DNL and INL of the nominal corners sat at code 1 for that reason,
+0.019 and 0.022 LSB of the 100 mV range at ss_cold, where the wcs resistor
+slows the net. With gear integration at ``trtol=20`` the held levels of that
+cut lay 0.010 to 0.026 LSB above DC, and with one vsh plate up to 0.074 LSB
+above it.
 
 1.2 Transient tolerance
 -----------------------
