@@ -103,18 +103,20 @@ The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist hol
 
 ### 2.3 Crossings
 
-`make crossings` runs the shortest bench of each block once at the crossings that the corners of CI leave out, with the supply and temperature given explicitly. The corners ss_bcs and ff_wcs are defined in `mk/crossings.toml`, outside `signoff/`, so that CI does not run them. The table below is from one run of `make -j 6 crossings` on the sources of commit 5beba66, with the extracted array and the step bench still at the default `reltol`. signoff sim printed every row as met at every crossing, and fs_ratio stays within 1 % of 4.00.
+`make crossings` runs the shortest bench of each block once at the crossings that the corners of CI leave out, with the supply and temperature given explicitly. The corners ss_bcs and ff_wcs are defined in `mk/crossings.toml`, outside `signoff/`, so that CI does not run them. The table below is from one run of `make -j 5 crossings` on the sources of commit c475001, with the extracted array. signoff sim printed every row as met at every crossing, and fs_ratio stays within 0.6 % of 4.00.
 
 | crossing | saturation (LSB) | DNL high / low (LSB) | INL high / low (LSB) | fs_ratio | settling (ns) | vsh / MSB common node (V) |
 |---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs passives | 0.0098 | 0.0041 / 0.0051 | 0.0064 / 0.0118 | 3.997 | 74.4 | 0.623 / 0.556 |
-| ff, 1.08 V, 85 C, bcs passives | 0.0189 | 0.0120 / 0.0139 | 0.0154 / 0.0247 | 3.993 | 61.8 | 0.717 / 0.513 |
-| ss MOS, bcs passives, 1.08 V, 0 C | 0.0082 | 0.0101 / 0.0142 | 0.0116 / 0.0219 | 3.998 | 59.6 | 0.580 / 0.599 |
-| ff MOS, wcs passives, 1.32 V, 85 C | 0.0079 | 0.0048 / 0.0062 | 0.0118 / 0.0189 | 3.991 | 78.4 | 0.954 / 0.518 |
-| vdda 1.32 V, vddd 1.08 V, tt, 27 C | 0.0036 | 0.0111 / 0.0132 | 0.0133 / 0.0231 | 3.997 | 65.9 | 0.874 / 0.556 |
-| vdda 1.08 V, vddd 1.32 V, tt, 27 C | 0.0092 | 0.0100 / 0.0118 | 0.0118 / 0.0198 | 3.997 | 66.2 | 0.637 / 0.539 |
+| ss, 1.08 V, 85 C, wcs passives | 0.0098 | 0.0049 / 0.0018 | 0.0052 / 0.0044 | 3.995 | 74.2 | 0.623 / 0.556 |
+| ff, 1.08 V, 85 C, bcs passives | 0.0189 | 0.0077 / 0.0030 | 0.0080 / 0.0056 | 3.980 | 61.6 | 0.717 / 0.513 |
+| ss MOS, bcs passives, 1.08 V, 0 C | 0.0082 | 0.0022 / 0.0015 | 0.0024 / 0.0049 | 3.998 | 59.3 | 0.580 / 0.599 |
+| ff MOS, wcs passives, 1.32 V, 85 C | 0.0079 | 0.0167 / 0.0040 | 0.0167 / 0.0065 | 3.977 | 78.2 | 0.954 / 0.518 |
+| vdda 1.32 V, vddd 1.08 V, tt, 27 C | 0.0036 | 0.0023 / 0.0021 | 0.0025 / 0.0060 | 3.996 | 65.7 | 0.874 / 0.556 |
+| vdda 1.08 V, vddd 1.32 V, tt, 27 C | 0.0092 | 0.0032 / 0.0017 | 0.0034 / 0.0047 | 3.996 | 66.0 | 0.637 / 0.539 |
 
-The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.4 ns), whose 2.22 kOhm load is the hot wcs case of review finding R10. Each run took 0.7 to 2.5 CPU minutes for the headroom bench, 8.4 to 10.4 for the linearity bench and 1.7 to 2.0 for the step bench, with six runs side by side.
+The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.2 ns), whose 2.22 kOhm load is the hot wcs case of review finding R10. Each run took 0.4 to 0.8 CPU minutes for the headroom bench, 3.9 to 5.1 for the linearity bench and 0.8 to 1.1 for the step bench, with five runs side by side and up to four others on the machine.
+
+FUNCTION_SPLIT
 
 ### 2.4 Power-up
 
