@@ -684,3 +684,18 @@ code 255 in the period before, still far inside the 1.5 LSB of the row. That
 run also had the decoder of note 1.16 and the wire loads estimated from the
 drawn array, and the three changes were not run apart, so the slower
 switch-off edge is the likely cause but not a shown one.
+
+1.21 Time step on clk at the split supplies
+-------------------------------------------
+
+The function bench at vdda 1.08 V and vddd 1.32 V, run once outside CI with
+``make function-split`` on the sources of commit c475001, stopped with
+"timestep too small" on clk at 4.575 us, at the edge of a code input while clk
+is low. It is the failure of note 1.8 again. The same deck run by hand
+passed with ``cshunt=1e-16`` (worst level error 0.1145 LSB) and with
+``reltol=1e-4`` (0.1139 LSB). A run with ``maxord=1`` was stopped unfinished
+to free the machine for CI. The decks of CI keep ``reltol=3e-4`` and
+``cshunt=1e-17``, with which the three corners of CI pass, because note 1.8
+saw ``cshunt=1e-16`` fail where this one passed, and the cause is still not
+found. The other split supply, vdda 1.32 V and vddd 1.08 V, read 0.1375 LSB
+with the options of CI.

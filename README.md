@@ -116,7 +116,7 @@ The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist hol
 
 The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.2 ns), whose 2.22 kOhm load is the hot wcs case of review finding R10. Each run took 0.4 to 0.8 CPU minutes for the headroom bench, 3.9 to 5.1 for the linearity bench and 0.8 to 1.1 for the step bench, with five runs side by side and up to four others on the machine.
 
-FUNCTION_SPLIT
+`make function-split` runs the function bench once at the two split supplies of review finding R6, on the same sources. With vdda at 1.32 V and vddd at 1.08 V it read a worst level error of 0.1375 LSB (code 1 of the 100 mV range). With vdda at 1.08 V and vddd at 1.32 V it stopped with "timestep too small" on clk at 4.575 us, at the edge of a code input while clk is low. The same deck run by hand read 0.1145 LSB with `cshunt=1e-16` and 0.1139 LSB with `reltol=1e-4`, and a third run with `maxord=1` was stopped unfinished to free the machine for CI (section 1.21 of the failure notes). The CI decks keep their options, which pass at the three corners of CI.
 
 ### 2.4 Power-up
 
