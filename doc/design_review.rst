@@ -87,7 +87,10 @@ The last column says plainly where that test or run is not built yet.
        the drivers swing from vss to vsh.
      - ``make crossings`` with vdda 1.32 V and vddd 1.08 V, and the reverse,
        reading saturation, fs_ratio, INL, DNL and settling (README section
-       2.3). Built. The function figure is not run at the split supplies.
+       2.3). Built. ``make function-split`` ran the function bench once at
+       both split supplies: 0.1375 LSB with vdda high, and with vddd high a
+       stop on "timestep too small" at clk with the options of CI, which read
+       0.1145 LSB with ``cshunt=1e-16`` (failure note 1.21).
    * - R7
      - A transient that starts from zero supplies pulls iref toward -250 V
        and can end in a transient operating point with metastable latches.
@@ -95,9 +98,10 @@ The last column says plainly where that test or run is not built yet.
      - Transient benches start from a converged operating point with rst_n
        and clk low. Their post scripts fail on ngspice's transient fallback.
      - ``tools.oplog`` in the post script of every transient bench. Built.
-       ``make step-late`` runs the step 1 us later. It read settle_ns of
-       64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, against
-       64.160, 71.253 and 58.368 ns from the step bench on the first cut.
+       ``make step-late`` runs the step 1 us later. On the sources of commit
+       c475001 it read settle_ns of 65.801, 72.748 and 60.505 ns at tt,
+       ss_cold and ff_hot, against STEP_CI ns from the step bench in
+       the CI run of README section 2.1.
        ``make power-up`` ramps both supplies and iref from 0 V (README section
        2.4). Built.
    * - R8
@@ -124,8 +128,8 @@ The last column says plainly where that test or run is not built yet.
      - ``step`` bench at ss_cold, and at ss, 1.08 V, 85 C and ff MOS with
        wcs passives in ``make crossings``. ``make cout`` takes C_out from the
        pole of the out impedance at code 255 with no threshold net. It read
-       0.35, 0.34 and 0.47 pF at tt, ss_cold and ff_hot with the extracted
-       array. Built.
+       0.338, 0.325 and 0.464 pF at tt, ss_cold and ff_hot with the extracted
+       array, on the sources of commit c475001. Built.
 
 2 Findings on the work beyond the specification
 ===============================================
@@ -165,8 +169,10 @@ which.
      - The clocked latch is a leaf with a file of its own,
        ``spice/clocked_latch.spice``, called by the driver and by the range
        latch, and listed as a cell of its own in ``signoff/puflin.toml``.
-     - LATCH_STATE. Every bench at every corner with the driver drawn is not
-       run yet, because the driver is not drawn.
+     - Built for the schematic driver: every bench of CI calls the latch
+       through its own leaf at every corner (README section 2.1). Every bench
+       at every corner with the driver drawn is not run yet, because the
+       driver is not drawn.
    * - R13
      - ``ref_stacks`` patches only the mirror's schematic. Once the mirror is
        drawn its extraction is simulated and the fault is no longer caught.

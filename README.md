@@ -81,7 +81,7 @@ Range settling stays within the 1.5 us that the design allows for it, except the
 
 The figures of the tables above come from `bash .ci/run` on a clean clone of commit 9f3caa4 with an empty HOME, beside the shared lock. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, with exit 0 after 55.9 minutes on 8 cores. That misses the 30 minutes that CI aims at, and is listed in `signoff/pending`. The runs took about 373 CPU minutes in all, 284 of them in the 33 linearity runs and 25 in the two model runs. The faults check took 82 s, because the reference-stack fault is aimed at the model with its blocks characterised at DC. The CI run of the commit before it, 3f079da, where that fault still ran the whole model bench, passed the same way in 67.7 minutes, and its fault run read a full-scale ratio of 4.125 on both the model and the transistor sweep. The commits after 9f3caa4 change only the documents, the plots and the pending list.
 
-The step was run 1 us later (`make step-late`) only on the first cut, commit ad564a7, with the schematic array. It settled in 64.154, 71.257 and 58.378 ns at tt, ss_cold and ff_hot, within 0.01 ns of the step bench of the same sources, so the settling time does not depend on how long the circuit had run. It has not been run again with the extracted array.
+`make step-late` runs the step 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against STEP_CI ns from the step bench in the CI run above, so the settling time does not depend on how long the circuit had run. On the first cut, commit ad564a7 with the schematic array, it read 64.154, 71.257 and 58.378 ns, within 0.01 ns of the step bench of the same sources.
 
 ### 2.2 Drawn unit array
 
@@ -131,9 +131,9 @@ The saturation column and the vsh column are from the headroom bench with out fo
 | 100 mV range, code 255 | 0.09989 / 67.9 | 0.10920 / 74.3 | 0.09110 / 63.2 |
 | 100 mV range, code 128 | 0.05015 / 60.0 | 0.05482 / 65.6 | 0.04574 / 54.8 |
 
-The runs were made on the sources of commit c6226aa. tt and ss_cold ran with the default `reltol`, which stopped ff_hot with "timestep too small" on clk at 5.68 us, so ff_hot was run again with `reltol=1e-4`, which the deck now holds. The runs took 14.8, 13.8 and 25.4 CPU minutes at tt, ss_cold and ff_hot, with up to twelve other runs on the machine.
+The runs were made on the sources of commit c6226aa, and were not run again on the second cut (the decoder with registered inputs, the 12-transistor driver and the bias copy held on both ranges). tt and ss_cold ran with the default `reltol`, which stopped ff_hot with "timestep too small" on clk at 5.68 us, so ff_hot was run again with `reltol=1e-4`, which the deck now holds. The runs took 14.8, 13.8 and 25.4 CPU minutes at tt, ss_cold and ff_hot, with up to twelve other runs on the machine.
 
-The circuit leaves reset cleanly and the operating point converged. While the mirror diode is still off, the bench's iref source pulls iref to -49 mV at 1.3 us, when vdda is 0.31 V. The time at code 0 of the 100 mV range is out's recovery from the range change, while the mirror's own settling is the range figure of the function bench.
+The circuit leaves reset cleanly and the operating point converged. While the mirror diode is still off, the bench's iref source pulls iref to -49 mV at 1.3 us, when vdda is 0.31 V. The time at code 0 of the 100 mV range is out's recovery from the range change, while the mirror's own settling is the figure of the range_change bench.
 
 ## 3 Use
 
@@ -141,7 +141,7 @@ Two commands cover normal work:
 
 | command | what it does |
 |---|---|
-| `make sim` | builds the decoder netlist, the stimulus files and the layout, then runs each bench once at tt |
+| `make sim` | builds the decoder netlist, the stimulus files and the layout, then runs each bench once at tt, one worker a bench, and prints the wall and CPU minutes of each |
 | `make test` | what CI runs: pytest on the measurement code, then `signoff run` on `signoff/unit_array.toml` and `signoff/puflin.toml` |
 
 The runs below are made by hand and recorded in section 2.
@@ -150,9 +150,11 @@ The runs below are made by hand and recorded in section 2.
 |---|---|
 | `make layout`, `make layout-png` | draws the unit array, and its picture in `doc/` |
 | `make crossings` | headroom, linearity and step benches at the six crossings |
+| `make function-split` | the function bench at the two split supplies |
 | `make power-up` | the power-up run at tt, ss_cold and ff_hot |
-| `make dc-points` | held levels of the linearity bench against DC operating points at tt |
+| `make dc-points` | held levels of the linearity bench against DC operating points at tt (`DCPOINTS_CORNER=ss_cold` for ss_cold) |
 | `make cout`, `make driver`, `make step-late` | capacitance on out, one driver's edges, the step 1 us later |
+| `make range-change` | both range changes on the core alone at the three corners, as CI runs them |
 | `make noise` | output noise of the core from `.noise` at codes 128 and 255 of each range |
 | `make model-record` | the model over 300 mismatch seeds, each with the blocks characterised at DC |
 | `make decoder-bench`, `make flow` | the decoder's Icarus benches and its OpenROAD flow, as CI runs them |
@@ -202,9 +204,9 @@ The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sw
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, switch_driver (with the clocked latch), load, puflin_core, puflin |
+| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, clocked_latch (used by the drivers and the range latch), switch_driver, load, puflin_core, puflin |
 | `layout/` | the Magic script of the unit array |
-| `rtl/` | the registered thermometer decoder in SystemVerilog |
+| `rtl/` | the thermometer decoder with registered inputs in SystemVerilog |
 | `model/` | the real-number model of the whole DAC in SystemVerilog |
 | `tb/` | the decoder's self-checking testbench and reset test, the model's code sweep, and the script that runs the decoder benches |
 | `flow/` | Yosys script and netlist writer that turn the decoder into kit standard cells with wire-load estimates, and the OpenROAD flow configuration and run script |
