@@ -152,58 +152,58 @@ their fixed seeds at tt. Every figure comes from the CI run of section 3.1.
      - status
    * - function_tt
      - at most 1.5 LSB
-     - 0.108
+     - 0.126
      - 
      - 
      - extracted array
      - met
    * - function
      - at most 1.5 LSB
-     - 0.108
-     - 0.115
-     - 0.120
+     - 0.126
+     - 0.135
+     - 0.141
      - extracted array
      - met
    * - dnl_high
      - at most 0.5 LSB
-     - 0.0073
-     - 0.0124
-     - 0.0044
+     - 0.0026
+     - 0.0031
+     - 0.0046
      - extracted array
      - met
    * - dnl_low
      - at most 0.5 LSB
-     - 0.0088
-     - 0.0188
-     - 0.0114
+     - 0.0019
+     - 0.0015
+     - 0.0032
      - extracted array
      - met
    * - inl_high
      - at most 1.0 LSB
-     - 0.0073
-     - 0.0128
-     - 0.0046
+     - 0.0028
+     - 0.0033
+     - 0.0050
      - extracted array
      - met
    * - inl_low
      - at most 1.0 LSB
-     - 0.0088
-     - 0.0223
-     - 0.0220
+     - 0.0054
+     - 0.0045
+     - 0.0071
      - extracted array
      - met
    * - inl_mismatch_high
      - at most 1.5 LSB
-     - 0.198 (worst of 30 seeds)
+     - 0.203 (worst of 30 seeds)
      - 
      - 
      - extracted array
      - met
    * - fs_ratio
      - 3.92 to 4.08
-     - 3.997
+     - 3.996
      - 3.998
-     - 3.991
+     - 3.977
      - extracted array
      - met
    * - saturation (1.08 V, 0 C)
@@ -215,55 +215,55 @@ their fixed seeds at tt. Every figure comes from the CI run of section 3.1.
      - met
    * - settling
      - at most 100 ns
-     - 66.0
-     - 73.1
-     - 60.7
+     - 65.8
+     - 72.7
+     - 60.5
      - extracted array
      - met
    * - power
      - at most 0.6 mW
-     - 0.292
+     - 0.286
      - 
      - 
      - extracted array
      - met
    * - model_agreement
      - at most 0.25 LSB
-     - 0.0142 (worst of seeds 1 and 2)
+     - 0.0059 (worst of seeds 1 and 2)
      - 
      - 
      - model and extracted array
      - met
    * - decoder_bench
-     - 0 failures
+     - at most 0
      - 0
      - 
      - 
-     - RTL
+     - RTL in Icarus
      - met
    * - decoder_reset
-     - 0 unknown outputs
+     - at most 0
      - 0
      - 
      - 
-     - RTL
+     - RTL in Icarus
      - met
    * - flow_setup
      - at least 0 ns
-     - 7.77
+     - 8.923
      - 
      - 
      - routed decoder, slow library
      - met
    * - flow_hold
      - at least 0 ns
-     - 0.096
+     - 0.126
      - 
      - 
      - routed decoder, fast library
      - met
    * - flow_route
-     - 0 violations
+     - at most 0
      - 0
      - 
      - 
@@ -271,18 +271,25 @@ their fixed seeds at tt. Every figure comes from the CI run of section 3.1.
      - met
    * - dnl_low_mismatch
      - at most 0.25 LSB
-     - 0.157 (worst of 30 seeds)
+     - 0.193 (worst of 30 seeds)
      - 
      - 
      - extracted array
      - stretch, met
    * - glitch
      - at most 5 pV s
-     - 1.08
-     - 1.17
-     - 0.89
+     - 0.27
+     - 1.29
+     - 0.27
      - extracted array
      - stretch, met
+   * - range_settle (project)
+     - at most 1500 ns
+     - 1250
+     - 1202
+     - 1400
+     - extracted array, core alone
+     - met
    * - model_dnl_high (project)
      - at most 0.5 LSB
      - 1.1e-5
@@ -292,28 +299,28 @@ their fixed seeds at tt. Every figure comes from the CI run of section 3.1.
      - met
    * - model_dnl_low (project)
      - at most 0.5 LSB
-     - 1.7e-6
+     - 9.5e-7
      - 
      - 
      - model, blocks at DC
      - met
    * - model_inl_high (project)
      - at most 1.0 LSB
-     - 0.00072
+     - 0.00071
      - 
      - 
      - model, blocks at DC
      - met
    * - model_inl_low (project)
      - at most 1.0 LSB
-     - 0.00011
+     - 6.0e-5
      - 
      - 
      - model, blocks at DC
      - met
    * - model_fs_ratio (project)
      - 3.96 to 4.04
-     - 3.9972
+     - 3.996
      - 
      - 
      - model, blocks at DC
@@ -322,9 +329,9 @@ their fixed seeds at tt. Every figure comes from the CI run of section 3.1.
 "Extracted array" means that the unit array is its extracted netlist and the
 other analog blocks are transistor schematics, which signoff words as "met on
 the schematic". The decoder runs as its synthesised standard-cell netlist in
-every transient. The largest nominal DNL and INL sit at code 1, where the
-5 pF threshold net leaves about 0.007 LSB of the first step after its 50 ns
-hold.
+every transient. The static sweep holds each code 60 ns without the threshold
+net, and its held levels lie 0.000 to 0.006 LSB above DC, so the largest
+nominal DNL and INL sit in mid-range and are below 0.01 LSB.
 
 The stretch rows are printed and gate nothing. The model rows marked as the
 project's are held by ``signoff/puflin.toml`` itself and are not part of the
@@ -336,34 +343,36 @@ its DNL and INL are near zero.
 -------
 
 The figures of this datasheet come from ``bash .ci/run`` on a clean clone
-of commit 9f3caa4 with an empty HOME. It builds the decoder netlist, the
+of commit 49cb2a4 with an empty HOME. It builds the decoder netlist, the
 stimulus files and the layout of the unit array, runs the pytest tests of
 the measurement code, and runs ``signoff run`` on ``signoff/unit_array.toml``
 and ``signoff/puflin.toml``. Both ended in ``SIGNOFF PASS``, the array with
 zero DRC errors and an LVS match, and the puflin configuration with every row
-met and its three planted faults caught. The run took 55.9 minutes on 8
-cores and about 373 CPU minutes. Runs that CI does not make are named where
-their figures are given.
+met and its three planted faults caught. The run took 31.9 minutes on 8
+cores and 228.6 CPU minutes. Runs that CI does not make are named where
+their figures are given, and so are the figures that still come from the
+first cut, commit 9f3caa4, which had the decoder with registered outputs,
+the 16-transistor driver and a bias copy of four units on both ranges.
 
 4 Static linearity
 ==================
 
 The static levels are taken by the linearity bench, which holds each code on
-the 34 driver inputs of the core for 50 ns with the clock low and samples out
-1 ns before the next code. The held levels agree with DC operating points
-within 0.0074 LSB at tt (``make dc-points``). INL is taken against the
-endpoint line, in LSB of each range's own full scale. The plot below shows DNL
-and INL of both ranges on the extracted array at the three corners, from the
-run of section 3.1.
+the 34 driver inputs of the core for 60 ns with the clock low, in a reflected
+Gray order so that each step moves one driver, and samples out 1 ns before
+the next code. It runs backward Euler without the threshold net, which sets
+no static level. The held levels agree with DC operating points within
+0.0061 LSB at tt and 0.0050 LSB at ss_cold (``make dc-points``). INL is taken
+against the endpoint line, in LSB of each range's own full scale. The plot
+below shows DNL and INL of both ranges on the extracted array at the three
+corners, from the run of section 3.1.
 
 .. image:: plot_linearity.png
 
-The largest nominal errors sit at code 1, where the 5 pF threshold net leaves
-about 0.007 LSB of the first step after its 50 ns hold. The saw tooth of a
-period of 8 codes is the binary cells against the segments. Over the 30
-mismatch seeds of CI the worst INL of the 400 mV range is 0.198 LSB
-against a limit of 1.5 LSB, and the worst DNL of the 100 mV range is
-0.157 LSB against the 0.25 LSB stretch row.
+The saw tooth of a period of 8 codes is the binary cells against the
+segments. Over the 30 mismatch seeds of CI the worst INL of the 400 mV range
+is 0.203 LSB against a limit of 1.5 LSB, and the worst DNL of the 100 mV
+range is 0.193 LSB against the 0.25 LSB stretch row.
 
 5 Timing
 ========
@@ -375,7 +384,7 @@ dynamic figures. Settling, glitch and range change come from the run of
 section 3.1. The switch-gate edges come from one driver loaded with 30 fF on
 the vsh of its own bias generator (``make driver``), and the capacitance on
 out from the pole of the out impedance at code 255 with no threshold net
-(``make cout``), both on the sources of commit 5beba66 with the extracted
+(``make cout``), both on the sources of commit c475001 with the extracted
 array.
 
 .. list-table::
@@ -392,39 +401,39 @@ array.
      - 50
      - half a clock period
    * - settling, code 0 to 255 to 0.5 LSB (ns)
-     - 66.0
-     - 73.1
-     - 60.7
+     - 65.8
+     - 72.7
+     - 60.5
      - step bench
    * - range change, 400 mV to 100 mV, to 0.5 LSB (ns)
-     - 1200
-     - 1100
-     - 1500
-     - function bench
+     - 950
+     - 700
+     - 1400
+     - range_change bench
    * - range change, 100 mV to 400 mV, to 0.5 LSB (ns)
-     - 1356
-     - 1304
-     - 1454
-     - function bench
+     - 1250
+     - 1202
+     - 1150
+     - range_change bench
    * - mid-scale glitch area (pV s)
-     - 1.08
-     - 1.17
-     - 0.89
+     - 0.27
+     - 1.29
+     - 0.27
      - glitch bench
    * - switch-off gate rise, 10 % to 90 % (ns)
-     - 1.06
+     - 1.05
      - 10.6
-     - 0.41
+     - 0.40
      - make driver
    * - switch gate crossing, fraction of vsh
-     - 0.13
+     - 0.12
      - 0.00
-     - 0.27
+     - 0.25
      - make driver
    * - capacitance of the IP on out at code 255 (pF)
-     - 0.348
-     - 0.336
-     - 0.473
+     - 0.338
+     - 0.325
+     - 0.464
      - make cout
 
 A code 0 to 255 step on the 400 mV range is shown below at the three corners,
@@ -434,28 +443,31 @@ with the 0.5 LSB band and the 100 ns limit.
 
 A range change moves vbp, which carries the gates of the 255 array units,
 the spare and the 128 reference units, so it is much slower than a code step.
-The function bench holds code 0 for 20 periods after each change and measures
-the change on the dump net, where the whole array current flows at code 0.
-The plot below shows dump against its final level after each change.
+The range_change bench drives the core alone at 10 MHz, holds code 0 for 20
+periods after each change and measures the change on the dump net, where the
+whole array current flows at code 0. The plot below shows dump against its
+final level after each change.
 
 .. image:: plot_range_change.png
 
-The high-to-low change at ff_hot reads 1500.24 ns. The figure is the time
-of the last clock edge whose feedthrough on dump leaves the 0.5 LSB band, so
-it moves in steps of 50 ns, and this one misses the 1.5 us that the design
-allows by one clock edge. It is listed in ``signoff/pending``.
+The figure is the time of the last clock edge whose feedthrough on dump
+leaves the 0.5 LSB band, so it moves in steps of 50 ns. The bias copy now
+carries 3.1 uA on both ranges, so vsh and vbc stay where they are across a
+change, and every change settles within the 1.5 us that the design allows,
+which the project's row ``range_settle`` holds.
 
 6 Power and noise
 =================
 
 Power is taken from every supply of the IP, including the 25 uA of the
 reference, in the step bench at 10 MHz on the 400 mV range. It is
-0.292 mW at tt, against a limit of 0.6 mW.
+0.286 mW at tt, against a limit of 0.6 mW.
 
 ngspice has no periodic noise analysis, and its devices make no noise in a
 transient, so the output noise is an estimate. It comes from ``.noise`` of
 the core at a static code with the clock held low (``make noise``, sources of
-commit 31f20c0), and covers the static level only, not the clock feedthrough.
+commit 31f20c0, not run again on the second cut), and covers the static level
+only, not the clock feedthrough.
 The table below gives the output noise integrated from 1 Hz to 1 GHz, which
 is far past the 16 MHz pole of the load and the threshold net, and the spot
 noise at 1 kHz. The kT/C noise of 5 pF alone is 28.8 uV rms.
@@ -507,20 +519,24 @@ other than the unit array are not drawn, and area is reported only.
      - 20,640 um2
      - make layout
    * - decoder, routed die with its power ring margin
-     - 108.6 x 108.6 um
-     - 11,793 um2
+     - 95.72 x 95.72 um
+     - 9,162 um2
      - flow bench
-   * - decoder, standard cells (157, fill excluded)
+   * - decoder, standard cells (121, fill excluded)
      - 
-     - 2,745 um2
+     - 1,374 um2
      - flow bench
 
-The routed decoder meets setup with 7.77 ns of slack at the slow library
-(1.08 V, 125 C) and hold with 0.096 ns at the fast library (1.32 V, -40 C),
-with a 5 % derate on cell and net delays and the wiring capacitance scaled by
-1.12 and 0.88. Its outputs must settle before the falling edge, when the
-driver latches open, and hold past the rising edge, when they close. The
-detailed router leaves no violation.
+The decoder registers its nine inputs and decodes after the registers, so
+its thermometer lines may glitch just after the rising edge, while the driver
+latches hold. The routed decoder meets setup with 8.92 ns of slack at the
+slow library (1.08 V, 125 C) and hold with 0.126 ns at the fast library
+(1.32 V, -40 C), with a 5 % derate on cell and net delays and the wiring
+capacitance scaled by 1.12 and 0.88. Its outputs must settle before the
+falling edge, when the driver latches open, and hold past the rising edge,
+when they close. The detailed router leaves no violation. The core is placed
+at 25 % utilisation, because the kit's power grid needs a core 53.6 um wide
+(failure note 1.16).
 
 The picture below shows the unit array, made by ``make layout-png``.
 
@@ -675,7 +691,7 @@ The histograms below show the same record.
 ``make crossings`` runs the shortest bench of each block once at the
 crossings of process, supply, temperature and passives that the corners of
 CI leave out, with the supply and temperature given explicitly. The table
-below is from one run on the sources of commit 5beba66, with the extracted
+below is from one run on the sources of commit c475001, with the extracted
 array. Every row was met at every crossing.
 
 .. list-table::
@@ -689,51 +705,54 @@ array. Every row was met at every crossing.
      - settling (ns)
    * - ss, 1.08 V, 85 C, wcs passives
      - 0.0098
-     - 0.0041 / 0.0051
-     - 0.0064 / 0.0118
-     - 3.997
-     - 74.4
+     - 0.0049 / 0.0018
+     - 0.0052 / 0.0044
+     - 3.995
+     - 74.2
    * - ff, 1.08 V, 85 C, bcs passives
      - 0.0189
-     - 0.0120 / 0.0139
-     - 0.0154 / 0.0247
-     - 3.993
-     - 61.8
+     - 0.0077 / 0.0030
+     - 0.0080 / 0.0056
+     - 3.980
+     - 61.6
    * - ss MOS, bcs passives, 1.08 V, 0 C
      - 0.0082
-     - 0.0101 / 0.0142
-     - 0.0116 / 0.0219
+     - 0.0022 / 0.0015
+     - 0.0024 / 0.0049
      - 3.998
-     - 59.6
+     - 59.3
    * - ff MOS, wcs passives, 1.32 V, 85 C
      - 0.0079
-     - 0.0048 / 0.0062
-     - 0.0118 / 0.0189
-     - 3.991
-     - 78.4
+     - 0.0167 / 0.0040
+     - 0.0167 / 0.0065
+     - 3.977
+     - 78.2
    * - vdda 1.32 V, vddd 1.08 V, tt, 27 C
      - 0.0036
-     - 0.0111 / 0.0132
-     - 0.0133 / 0.0231
-     - 3.997
-     - 65.9
+     - 0.0023 / 0.0021
+     - 0.0025 / 0.0060
+     - 3.996
+     - 65.7
    * - vdda 1.08 V, vddd 1.32 V, tt, 27 C
      - 0.0092
-     - 0.0100 / 0.0118
-     - 0.0118 / 0.0198
-     - 3.997
-     - 66.2
+     - 0.0032 / 0.0017
+     - 0.0034 / 0.0047
+     - 3.996
+     - 66.0
 
 At ss MOS with bcs passives, and at ss_cold, vsh sits 19 mV below the common
 node of the MSB cell with out forced to 0.5 V, so the off switch sees 19 mV
-of forward Vsg. That is the thinnest margin of the design. The function
-figure has not been run at the split supplies.
+of forward Vsg. That is the thinnest margin of the design. The function bench
+was run once at each split supply (``make function-split``). With vdda at
+1.32 V and vddd at 1.08 V it read 0.1375 LSB. With vdda at 1.08 V and vddd at
+1.32 V it stopped with "timestep too small" on clk, and the same deck read
+0.1145 LSB with ``cshunt=1e-16`` (failure note 1.21).
 
 ``make power-up`` ramps vdda and vddd from 0 V over 5 us, with iref scaled
 by the same ramp, holds rst_n low until 75 ns after the ramp, and then sets
 codes 0, 255 and 128 on each range. The table below gives the level reached
 and the time from the update edge to within 0.5 LSB of it, from runs on the
-sources of commit c6226aa.
+sources of commit c6226aa, which were not run again on the second cut.
 
 .. list-table::
    :header-rows: 1
@@ -773,8 +792,9 @@ at code 0 of the 100 mV range is the recovery of out from the range change.
 10 Design review and failures
 =============================
 
-The plan was reviewed before design work, and ``doc/design_review.rst`` keeps
-each finding with its fix and the test or run that covers it. The table below
+The plan was reviewed before design work, and again when it was revised for
+the work beyond the specification. ``doc/design_review.rst`` keeps each
+finding with its fix and the test or run that covers it. The table below
 gives them in short.
 
 .. list-table::
@@ -788,7 +808,7 @@ gives them in short.
    * - R1
      - slow range change on the 40 pF of vbp, unclocked range pin
      - range bit registered and latched with the code, 1.5 us allowed
-     - function bench, range_settle_ns
+     - range_change bench, row range_settle
    * - R2
      - unit-sized cascode leaves the stack in triode at 0.5 V
      - cascode of five times the unit's W/L per unit
@@ -825,6 +845,30 @@ gives them in short.
      - C_out without the on cells' common nodes
      - C_out budgeted at 1.5 pF
      - step bench at every corner, make cout
+   * - R11
+     - vsh and vbc followed the range, and set the range change
+     - bias copy of 4 units on the 400 mV range and 16 on the 100 mV range
+     - range_change bench, row range_settle
+   * - R12
+     - the clocked latch had no file of its own for a drawn driver
+     - ``spice/clocked_latch.spice``, a leaf of its own
+     - every bench of CI (the drawn driver is not built yet)
+   * - R13
+     - a fault in a drawn mirror would not be simulated
+     - faults patch schematic and layout script together
+     - not built, the mirror is still a schematic
+   * - R14
+     - the budgets of the third range did not add up
+     - function bench visits each range once, range changes on the core
+     - range_change bench, CI run time in README section 2.1
+   * - R15
+     - a sweep under its iteration floor, cascodes drawn per unit
+     - sweep budgeted at 2 minutes a range, DC agreement shown again
+     - linearity CPU minutes, make dc-points at tt and ss_cold
+   * - R16
+     - internal readings lost in drawn blocks
+     - replica devices in the bench
+     - not built, the mirror and steering cells are still schematics
 
 ``doc/failures.rst`` keeps every design failure met while the design was
 built, with its cause and fix. The main ones were a DC code sweep that needed

@@ -29,14 +29,16 @@ The last column says plainly where that test or run is not built yet.
        a vdda buffer. The function bench holds code 0 for 20
        periods after its change to the 100 mV range.
      - ``range_change`` bench, the core alone with the clock running, at
-       every corner, read by the project's stretch row ``range_settle``, prints
-       ``range_settle_high_to_low_ns``, ``range_settle_low_to_high_ns`` and
-       ``range_settle_ns`` from the dump net. Built. The ``function`` bench
-       prints the high-to-low change of the whole circuit, which reads
-       1500.24 ns at ff_hot, one clock edge past 1.5 us, and is listed in
-       ``signoff/pending``. The core alone reads 1400.26 ns there, because
-       it lacks the decoder's share of the clock feedthrough on dump
-       (failure note 1.19).
+       every corner, read by the project's row ``range_settle`` (at most
+       1.5 us). It prints ``range_settle_high_to_low_ns``,
+       ``range_settle_low_to_high_ns`` and ``range_settle_ns`` from the dump
+       net. Built. In the CI run of README section 2.1 the slower change read
+       1250.39, 1201.54 and 1400.20 ns at tt, ss_cold and ff_hot. The
+       ``function`` bench prints the high-to-low change of the whole circuit,
+       which read 950.31, 700.29 and 1400.34 ns in the same run. The core
+       alone can read one clock edge short of the whole circuit, because it
+       lacks the decoder's share of the clock feedthrough on dump (failure
+       notes 1.19 and 1.20).
    * - R2
      - A unit-sized cascode needs 0.20 V, so at out = 0.5 V and 1.08 V the
        stack asks for 0.60 V of 0.58 V and the saturation row fails.
@@ -100,7 +102,7 @@ The last column says plainly where that test or run is not built yet.
      - ``tools.oplog`` in the post script of every transient bench. Built.
        ``make step-late`` runs the step 1 us later. On the sources of commit
        c475001 it read settle_ns of 65.801, 72.748 and 60.505 ns at tt,
-       ss_cold and ff_hot, against STEP_CI ns from the step bench in
+       ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in
        the CI run of README section 2.1.
        ``make power-up`` ramps both supplies and iref from 0 V (README section
        2.4). Built.
@@ -160,7 +162,7 @@ which.
        every branch of the bias generator carries 3.1 uA on both ranges.
        The third range adds a step of eight units.
      - ``range_change`` bench of the core alone at every corner, printing the
-       settling time of each change. Built for the two ranges (RANGE_FIGURES).
+       settling time of each change, and the row ``range_settle``. Built for the two ranges: 1250.39, 1201.54 and 1400.20 ns for the slower change at tt, ss_cold and ff_hot in the CI run of README section 2.1 (failure note 1.20).
        The six changes between three ranges are not built.
    * - R12
      - ``clocked_latch`` was defined only inside the driver's file, so a drawn
@@ -203,7 +205,7 @@ which.
        drawn as one multi-finger device for each group or cell.
      - Linearity bench CPU minutes alone and under the load of CI (README
        section 4), and ``make dc-points`` at tt and ss_cold (failure note
-       1.1). Built, and the budget is missed (SWEEP_FIGURE). The drawn
+       1.1). Built, and the budget is missed: a run of both ranges took ALONE_LIN CPU minutes alone at tt and 4.9 to 5.9 under the load of CI (failure note 1.17). The drawn
        cascodes are not built yet.
    * - R16
      - The headroom bench reads Vdsat on ``xref.xon1.xu1`` and on the

@@ -685,6 +685,20 @@ run also had the decoder of note 1.16 and the wire loads estimated from the
 drawn array, and the three changes were not run apart, so the slower
 switch-off edge is the likely cause but not a shown one.
 
+fs_ratio at ff_hot fell from 3.991 in the CI run of commit 9f3caa4 to 3.977
+in the CI run of commit 49cb2a4. DC operating points at ff_hot (``signoff
+sim ... dc_points``, codes 0 and 255 of both ranges) give 3.9774 with the bias
+copy held at 3.1 uA and 3.9915 on a copy of the same sources with the copy of
+four units, so the bias copy moved it and the sweep reads it as DC does. The
+100 mV range now reads 91.44 mV at full scale against 91.12 mV, while the
+400 mV range is unchanged, so the array units of the 100 mV range run
+0.35 % above the reference units. On the 100 mV range vbc now sits where it
+sits on the 400 mV range, one Vsg of a 3.1 uA diode below vdda and lower than
+before, so the cascodes of the reference stacks, whose drains sit near vbp,
+keep less Vds than those of the array, whose drains follow out. That is the
+likely mechanism, but no run read the cascode voltages. The ratio stays
+inside the 2 % of its row and the 1 % of the model's row.
+
 1.21 Time step on clk at the split supplies
 -------------------------------------------
 

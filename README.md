@@ -30,58 +30,60 @@ The table below gives every row of the specification with its limit and its figu
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt | at most 1.5 LSB | 0.1079 |  |  | met |
-| function | at most 1.5 LSB | 0.1079 | 0.1151 | 0.1201 | met |
-| dnl_high | at most 0.5 LSB | 0.007307 | 0.01236 | 0.004381 | met |
-| dnl_low | at most 0.5 LSB | 0.008836 | 0.01885 | 0.01137 | met |
-| inl_high | at most 1.0 LSB | 0.007307 | 0.01284 | 0.004609 | met |
-| inl_low | at most 1.0 LSB | 0.008836 | 0.02234 | 0.02200 | met |
-| inl_mismatch_high | at most 1.5 LSB | 0.1977 (worst of 30 seeds) |  |  | met |
-| fs_ratio | 3.92 to 4.08 | 3.997 | 3.998 | 3.991 | met |
-| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008466 | 0.008231 | 0.01284 | met |
-| settling | at most 100 ns | 66.01 | 73.07 | 60.66 | met |
-| power | at most 0.6 mW | 0.2922 |  |  | met |
-| model_agreement | at most 0.25 LSB | 0.01416 (worst of seeds 1 and 2) |  |  | met |
+| function_tt | at most 1.5 LSB | 0.1260 |  |  | met |
+| function | at most 1.5 LSB | 0.1260 | 0.1347 | 0.1407 | met |
+| dnl_high | at most 0.5 LSB | 0.002593 | 0.003126 | 0.004589 | met |
+| dnl_low | at most 0.5 LSB | 0.001920 | 0.001487 | 0.003177 | met |
+| inl_high | at most 1.0 LSB | 0.002782 | 0.003282 | 0.004991 | met |
+| inl_low | at most 1.0 LSB | 0.005416 | 0.004498 | 0.007123 | met |
+| inl_mismatch_high | at most 1.5 LSB | 0.2025 (worst of 30 seeds) |  |  | met |
+| fs_ratio | 3.92 to 4.08 | 3.996 | 3.998 | 3.977 | met |
+| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008460 | 0.008229 | 0.01276 | met |
+| settling | at most 100 ns | 65.80 | 72.75 | 60.50 | met |
+| power | at most 0.6 mW | 0.2864 |  |  | met |
+| model_agreement | at most 0.25 LSB | 0.005931 (worst of seeds 1 and 2) |  |  | met |
 | decoder_bench | at most 0 | 0 |  |  | met |
 | decoder_reset | at most 0 | 0 |  |  | met |
-| flow_setup | at least 0 ns | 7.7708 |  |  | met |
-| flow_hold | at least 0 ns | 0.096 |  |  | met |
+| flow_setup | at least 0 ns | 8.923 |  |  | met |
+| flow_hold | at least 0 ns | 0.1256 |  |  | met |
 | flow_route | at most 0 | 0 |  |  | met |
-| dnl_low_mismatch | at most 0.25 LSB | 0.1567 (worst of 30 seeds) |  |  | stretch, met |
-| glitch | at most 5 pV s | 1.079 | 1.175 | 0.892 | stretch, met |
+| dnl_low_mismatch | at most 0.25 LSB | 0.1932 (worst of 30 seeds) |  |  | stretch, met |
+| glitch | at most 5 pV s | 0.2713 | 1.289 | 0.2651 | stretch, met |
+| range_settle (project) | at most 1500 ns | 1250.39 | 1201.54 | 1400.20 | met |
 | model_dnl_high (project) | at most 0.5 LSB | 1.1e-5 |  |  | met |
-| model_dnl_low (project) | at most 0.5 LSB | 1.7e-6 |  |  | met |
-| model_inl_high (project) | at most 1.0 LSB | 0.00072 |  |  | met |
-| model_inl_low (project) | at most 1.0 LSB | 0.00011 |  |  | met |
-| model_fs_ratio (project) | 3.96 to 4.04 | 3.9972 |  |  | met |
+| model_dnl_low (project) | at most 0.5 LSB | 9.5e-7 |  |  | met |
+| model_inl_high (project) | at most 1.0 LSB | 0.00071 |  |  | met |
+| model_inl_low (project) | at most 1.0 LSB | 6.0e-5 |  |  | met |
+| model_fs_ratio (project) | 3.96 to 4.04 | 3.996 |  |  | met |
 
-signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The largest DNL and INL of the nominal corners sit at code 1, where the 5 pF net leaves about 0.007 LSB of the first step after its 50 ns hold (section 1.1 of the failure notes in `doc/failures.rst`).
+signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (section 1.1 of the failure notes in `doc/failures.rst`), so the largest DNL and INL of the nominal corners now sit in mid-range. The sweep of the first cut read up to 0.022 LSB at code 1, the lag of its 5 pF net, which is why the static figures fell from the run of commit 9f3caa4. The function figures rose by 0.018 to 0.020 LSB and fs_ratio at ff_hot fell from 3.991 to 3.977 (section 1.20). The mismatch rows take other draws than in that run, because devices were added ahead of the array in the netlist, and seed 3 for one read 0.150 LSB of INL before the driver changed and 0.077 LSB after.
 
-The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet, `doc/datasheet.rst`, gives these results with the timing, power, noise, area, model and crossing runs, and its plots.
+The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet, `doc/datasheet.rst`, gives the results of the first cut with the timing, power, noise, area, model and crossing runs, and its plots, and names the runs of the second cut where they differ.
 
-The benches also print figures that no row bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI on the sources of commit 5beba66.
+The benches also print figures that no row bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI on the sources of commit c475001.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| range change, high to low, to 0.5 LSB (ns) | 1200 | 1100 | 1500 | function |
-| range change, low to high, to 0.5 LSB (ns) | 1356 | 1304 | 1454 | function |
+| range change, high to low, to 0.5 LSB (ns) | 950.3 | 700.3 | 1400.2 | range_change |
+| range change, low to high, to 0.5 LSB (ns) | 1250.4 | 1201.5 | 1150.4 | range_change |
+| range change, high to low, whole circuit (ns) | 950.3 | 700.3 | 1400.3 | function |
 | vsh at out = 0.5 V, 1.08 V, 0 C (V) | 0.625 | 0.580 | 0.672 | headroom |
 | MSB cell common node, same point (V) | 0.548 | 0.599 | 0.522 | headroom |
 | unit source Vds / Vdsat of a reference unit, same point (V) | 0.275 / 0.177 | 0.273 / 0.179 | 0.275 / 0.176 | headroom |
 | cascode Vds / Vdsat, same point (V) | 0.256 / 0.122 | 0.208 / 0.122 | 0.283 / 0.121 | headroom |
 | on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
 | 400 mV range full scale (V) | 0.399 | 0.437 | 0.364 | step |
-| capacitance of the IP on out at code 255 (pF), `make cout` | 0.348 | 0.336 | 0.473 | cout |
-| switch gate crossing, fraction of vsh, `make driver` | 0.13 | 0.00 | 0.27 | driver |
-| switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.06 | 10.6 | 0.41 | driver |
+| capacitance of the IP on out at code 255 (pF), `make cout` | 0.338 | 0.325 | 0.464 | cout |
+| switch gate crossing, fraction of vsh, `make driver` | 0.12 | 0.00 | 0.25 | driver |
+| switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.05 | 10.6 | 0.40 | driver |
 
-Range settling stays within the 1.5 us that the design allows for it, except the high-to-low change at ff_hot, which reads 1500.24 ns and is listed in `signoff/pending` (section 1.12 of the failure notes in `doc/failures.rst`). It is measured on the dump net, because out holds code 0 during the range change, and it is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (section 1.8). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The 1 ns switch-off edge of the first plan was withdrawn, because the settling and glitch rows that it served are met at every corner.
+Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds it there. It is measured on the dump net of the core alone, because out holds code 0 during the range change, and it is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The 1 ns switch-off edge of the first plan was withdrawn, because the settling and glitch rows that it served are met at every corner.
 
 ### 2.1 Run
 
-The figures of the tables above come from `bash .ci/run` on a clean clone of commit 9f3caa4 with an empty HOME, beside the shared lock. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, with exit 0 after 55.9 minutes on 8 cores. That misses the 30 minutes that CI aims at, and is listed in `signoff/pending`. The runs took about 373 CPU minutes in all, 284 of them in the 33 linearity runs and 25 in the two model runs. The faults check took 82 s, because the reference-stack fault is aimed at the model with its blocks characterised at DC. The CI run of the commit before it, 3f079da, where that fault still ran the whole model bench, passed the same way in 67.7 minutes, and its fault run read a full-scale ratio of 4.125 on both the model and the transistor sweep. The commits after 9f3caa4 change only the documents, the plots and the pending list.
+The figures of the tables above come from `bash .ci/run` on a clean clone of commit 49cb2a4 with an empty HOME, beside the shared lock, with nothing else running. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, with exit 0 after 31.9 minutes on 8 cores and 228.6 CPU minutes of all its processes (`/usr/bin/time`), against 55.9 minutes and about 373 CPU minutes for commit 9f3caa4. ngspice's own analysis time was 221.1 CPU minutes, of which the 33 linearity runs took 172.3, the three function runs 19.6 and the two model runs 12.1. The run misses the 30 minutes and the 200 CPU minutes that CI aims at, which is listed in `signoff/pending`, and a machine with two cores would need about two hours for it. The faults check took 64 s. FINAL_CI
 
-`make step-late` runs the step 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against STEP_CI ns from the step bench in the CI run above, so the settling time does not depend on how long the circuit had run. On the first cut, commit ad564a7 with the schematic array, it read 64.154, 71.257 and 58.378 ns, within 0.01 ns of the step bench of the same sources.
+`make step-late` runs the step 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in the CI run above, so the settling time does not depend on how long the circuit had run. On the first cut, commit ad564a7 with the schematic array, it read 64.154, 71.257 and 58.378 ns, within 0.01 ns of the step bench of the same sources.
 
 ### 2.2 Drawn unit array
 
@@ -166,23 +168,24 @@ Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `
 
 ## 4 Benches
 
-Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The whole-circuit transients run gear integration with the default `reltol`, `cshunt=1e-17` and KLU (section 1.8 of the failure notes). The measurement code is the Python package in `tools/`, with its tests in `tests/`.
+Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF, except in the static sweep, where the threshold net sets no level. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The whole-circuit transients and the range change run gear integration with `reltol=3e-4`, `cshunt=1e-17` and KLU (sections 1.8 and 1.21 of the failure notes). The measurement code is the Python package in `tools/`, with its tests in `tests/`.
 
-The table below gives the CPU minutes of each run in the CI run of section 2.1, from ngspice's own analysis time, with eight runs side by side.
+The table below gives the CPU minutes of each run, from ngspice's own analysis time, in the CI run of section 2.1 with eight runs side by side, and alone. The runs alone were made outside CI with `signoff sim`, one bench at one corner a run, on the sources of commit c475001, whose circuits equal those of 49cb2a4, with two to six such runs side by side on the 8-core machine.
 
-| bench | analysis | what it does | figures | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|---|
-| linearity | .tran, static points | core only, clk low, each code held 50 ns on each range, trap integration | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 9.3 | 9.7 | 8.1 |
-| linearity, 30 mismatch samples | the same | seeds 1 to 30 at tt | the same | 7.7 to 9.3, 257 in all | | |
-| headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | 0.6 | 0.5 | 0.7 |
-| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 1.7 | 1.5 | 2.1 |
-| function | .tran | whole circuit, 13 codes on each range, 20 periods at code 0 after each range change | worst_error_lsb, range_settle_ns | 14.7 | 13.5 | 16.9 |
-| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 3.6 | 3.2 | 3.7 |
-| array_spread | .op | extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | seconds | seconds | seconds |
-| model, seeds 1 and 2 | command: one .tran, then Icarus | the linearity sweep of the core, then its cells characterised in the same circuit, the model over both ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and fs_ratio | 12.6 and 12.0 | | |
-| model_blocks | command: .dc, then Icarus | the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model | the model's DNL, INL and fs_ratio | 0.1 | | |
-| decoder | command: Icarus | self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | seconds | | |
-| flow | command: OpenROAD flow | the decoder through the kit's stock flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | 1.8 (107 s wall) | | |
+| bench | analysis | what it does | figures | budget | alone | CI, tt | CI, ss_cold | CI, ff_hot |
+|---|---|---|---|---|---|---|---|---|
+| linearity | .tran, static points | core only, clk low, each code held 60 ns in a reflected Gray order on each range, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 4 | 5.9 (tt) | 5.2 | 5.9 | 4.9 |
+| linearity, 30 mismatch samples | the same | seeds 1 to 30 at tt | the same | 4 each | | 4.9 to 5.4, 172.3 for all 33 runs | | |
+| headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | | 0.4 (tt) | 0.4 | 0.5 | 0.4 |
+| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.1 (ss_cold) | 1.1 | 1.0 | 1.1 |
+| function | .tran | whole circuit, 13 codes on the 400 mV range, the change to the 100 mV range with 20 periods at code 0, 13 codes on the 100 mV range | worst_error_lsb, range_settle_high_to_low_ns | 8 at ss_cold | 6.7 (ss_cold) | 6.6 | 6.0 | 7.0 |
+| range_change | .tran | core alone at 10 MHz, code 0, both range changes with 20 periods each | range_settle_high_to_low_ns, range_settle_low_to_high_ns, range_settle_ns | 2 | 2.0 (ss_cold) | 1.6 | 1.8 | 1.8 |
+| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2 | 2.3 (ss_cold) | 2.2 | 2.1 | 2.3 |
+| array_spread | .op | extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | | | seconds | seconds | seconds |
+| model, seeds 1 and 2 | command: one .tran, then Icarus | the linearity sweep of the core, then its cells characterised in the same circuit, the model over both ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and fs_ratio | 5 | 7.4 (seed 1) | 6.2 and 5.9 | | |
+| model_blocks | command: .dc, then Icarus | the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model | the model's DNL, INL and fs_ratio | | | 0.1 | | |
+| decoder | command: Icarus | self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | | seconds | | |
+| flow | command: OpenROAD flow | the decoder through the kit's stock flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | | 2.1 (OpenROAD, KLayout and Yosys) | | |
 
 The benches below are run by make targets outside CI and read by no row.
 
@@ -196,9 +199,7 @@ The benches below are run by make targets outside CI and read by no row.
 | noise | .noise | core at codes 128 and 255 of each range, clk low, 1 Hz to 1 GHz (`make noise`) | noise_RANGE_CODE_uv, spot_RANGE_CODE_nv |
 | model_blocks, 300 seeds | as above | the model's mismatch record (`make model-record`) | the model's DNL, INL and fs_ratio of each seed |
 
-The table gives CPU minutes under the load of CI, from ngspice's analysis time, except for the decoder and flow benches, which give their whole run. On the clone of commit 7378d18, which held the same circuits, the function bench was run once more alone at ss_cold and took 12.6 CPU minutes (12.7 wall), about as long as under load. It misses the 10 minutes that a whole-circuit transient may take at ss_cold on one thread, which is listed in `signoff/pending` (section 1.8 of the failure notes).
-
-The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). Its held levels agree with DC operating points within 0.0074 LSB at tt (`make dc-points`). Its run time was to be halved. Under the load of CI a run took 9 to 10 minutes on the first cut and 7.7 to 9.7 CPU minutes in the run of section 2.1, so the aim is missed and is listed in `signoff/pending` (section 1.11).
+The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). The codes of each range are held in a reflected Gray order, so each step moves one driver, and with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points`, section 1.1 of the failure notes). A code costs about 14 time points and 50 Newton iterations, half of them the switching of the steering cells, and the run misses the 2 minutes a range that the plan gives it (sections 1.17 and 1.18 of the failure notes). The runs alone took up to 21 % more CPU time than the same runs under the load of CI, so a run's CPU time varied by that much on this machine, and the budgets are judged on the larger figure. The function run meets its 8 minutes at ss_cold, the step and range change runs meet their 2, and the linearity, model and glitch runs miss theirs, which is listed in `signoff/pending`.
 
 ## 5 Repository
 
