@@ -568,8 +568,7 @@ conductance from the step that it adds. Both parts are one circuit in one
 process, so the model carries the mismatch draw of the transistors that it is
 compared with. The model then runs over all 256 codes of both ranges in
 Icarus, and ``inl_error_lsb`` is the largest difference between the two INL
-curves over every code of both ranges. The table below gives the figures of
-the run of section 3.1.
+curves over every code of both ranges. The table below gives its figures.
 
 .. list-table::
    :header-rows: 1
@@ -579,33 +578,35 @@ the run of section 3.1.
      - seed 1
      - seed 2
    * - inl_error_lsb (worst code)
-     - 0.0085 (100 mV, code 1)
-     - 0.0142 (100 mV, code 4)
-     - 0.0092 (100 mV, code 28)
+     - 0.0056 (400 mV, code 7)
+     - 0.0059 (400 mV, code 7)
+     - 0.0059 (400 mV, code 7)
    * - INL 400 mV, model / transistors (LSB)
-     - 0.0038 / 0.0073
-     - 0.086 / 0.092
-     - 0.065 / 0.060
+     - 0.0062 / 0.0028
+     - 0.117 / 0.118
+     - 0.114 / 0.114
    * - INL 100 mV, model / transistors (LSB)
-     - 0.0024 / 0.0088
-     - 0.142 / 0.151
-     - 0.097 / 0.099
+     - 0.0067 / 0.0054
+     - 0.206 / 0.209
+     - 0.202 / 0.200
    * - DNL 400 mV, model / transistors (LSB)
-     - 0.0024 / 0.0073
-     - 0.045 / 0.043
-     - 0.064 / 0.063
+     - 0.0029 / 0.0026
+     - 0.064 / 0.064
+     - 0.058 / 0.059
    * - DNL 100 mV, model / transistors (LSB)
-     - 0.0025 / 0.0088
-     - 0.073 / 0.072
-     - 0.107 / 0.104
+     - 0.0044 / 0.0019
+     - 0.108 / 0.108
+     - 0.092 / 0.095
    * - fs_ratio, model / transistors
-     - 3.99703 / 3.99704
-     - 3.99683 / 3.99683
-     - 3.98927 / 3.98923
+     - 3.9963 / 3.9964
+     - 3.99801 / 3.99801
+     - 3.98767 / 3.98768
 
-The model follows the mismatch of each seed to about a tenth of its INL. At
-the nominal corner the largest difference is the lag of the transistor sweep
-at code 1, which the model does not have.
+The seeds come from the run of section 3.1 and the nominal column from one
+run of the bench outside CI on the sources of commit c475001. The model
+follows the mismatch of each seed to a few hundredths of its INL. The seeds
+draw other mismatch than in the first cut, because devices were added ahead
+of the array in the netlist.
 
 The planted fault ``ref_stacks`` (``tests/faults/ref_stacks.patch``) puts
 one always-on reference unit on the range stacks, so the 400 mV range is set
@@ -892,22 +893,24 @@ design and of its benches that are not met, and they stay in
 
    * - item
      - state
-   * - range change at ff_hot
-     - The 400 mV to 100 mV change reads 1500.24 ns against the 1.5 us that
-       the design allows, one clock edge late (failure note 1.12).
    * - linearity run time
-     - A linearity run takes 7.7 to 9.7 CPU minutes under the load of CI
-       against the 2 minutes that the plan gave it. KLU, looser tolerances,
-       no maximum step, a shorter hold and a ``.dc`` sweep with ramped inputs
-       were tried (failure note 1.11).
-   * - function run time
-     - The function run takes 12.6 CPU minutes alone at ss_cold and 13.5
-       to 16.9 under the load of CI, against 10 at ss_cold (failure note
-       1.8).
+     - A run of both ranges takes 5.9 CPU minutes alone at tt and 4.9 to 5.9
+       under the load of CI, against the 4 that the plan gives it. Backward
+       Euler without the threshold net, the Gray order and the 12-transistor
+       driver took it down from 9.3 to 9.7 (failure notes 1.17 and 1.18).
+   * - model run time
+     - 7.4 CPU minutes alone and 5.9 to 6.2 under the load of CI, against 5,
+       because it holds a transistor sweep of both ranges.
+   * - glitch run time
+     - 2.3 CPU minutes alone at ss_cold and 2.1 to 2.25 under the load of
+       CI, against 2.
    * - CI run time
-     - ``.ci/run`` took 55.9 minutes on 8 cores against the 30 that CI
-       aims at, because the 33 linearity runs and the two model runs alone
-       take about 309 CPU minutes.
+     - ``.ci/run`` took 31.9 minutes on 8 cores and 228.6 CPU minutes,
+       against 30 minutes and 200 CPU minutes.
+   * - function at vdda 1.08 V and vddd 1.32 V
+     - Run once outside CI, it stopped with "timestep too small" on clk with
+       the options of CI, and read 0.1145 LSB with ``cshunt=1e-16`` (failure
+       note 1.21).
 
 12 Plots
 ========

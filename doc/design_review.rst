@@ -205,7 +205,7 @@ which.
        drawn as one multi-finger device for each group or cell.
      - Linearity bench CPU minutes alone and under the load of CI (README
        section 4), and ``make dc-points`` at tt and ss_cold (failure note
-       1.1). Built, and the budget is missed: a run of both ranges took ALONE_LIN CPU minutes alone at tt and 4.9 to 5.9 under the load of CI (failure note 1.17). The drawn
+       1.1). Built, and the budget is missed: a run of both ranges took 5.9 CPU minutes alone at tt and 4.9 to 5.9 under the load of CI (failure note 1.17). The drawn
        cascodes are not built yet.
    * - R16
      - The headroom bench reads Vdsat on ``xref.xon1.xu1`` and on the
