@@ -44,6 +44,22 @@ def test_stimulus_holds_every_code(tmp_path):
     assert [sweep.level(node, 5) for node in ("d_b2", "d_b1", "d_b0")] == [1, 0, 1]
 
 
+def test_order_holds_every_code_once_and_moves_one_driver():
+    assert sorted(sweep.ORDER) == list(range(sweep.CODES))
+    assert sweep.ORDER[0] == 0
+    drivers = [*sweep.THERMOMETER, *sweep.BINARY]
+    for before, after in zip(sweep.ORDER, sweep.ORDER[1:]):
+        moved = [node for node in drivers
+                 if sweep.level(node, before) != sweep.level(node, after)]
+        assert len(moved) == 1, (before, after, moved)
+
+
+def test_slots_follow_the_order():
+    starts = [sweep.slot_start(0, code) for code in sweep.ORDER]
+    assert starts == [position * sweep.CODE_NS for position in range(sweep.CODES)]
+    assert sweep.slot_start(1, 0) == sweep.CODES * sweep.CODE_NS + sweep.RANGE_NS
+
+
 def test_step_error_reads_its_dnl(tmp_path):
     path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255, {(1, 100): 0.3})
     figures = sweep.measure(path)
