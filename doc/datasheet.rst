@@ -28,26 +28,29 @@ The signal path is shown below.
 
 .. code-block:: text
 
-    iref (25 uA drawn by the bench)               range_q (latched, vdda buffer)
-           |                                            |
-     +-----v--------------------------------------------v--+  vbp   +------------------------------+
-     | ref_mirror  32 unit stacks always on,               |------->| cell_array                   |
-     |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
-     +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
-     | bias_gen    cascode bias vbc, switch off level vsh  |------->|   a ring of 68 dummies       |
-     +-----------------------------------------------------+  vsh   |  34 steer_cell: cascode and  |
-                                                             |      |   switch pair, weights 8,4,2,1|
-                                                             |      +------+---------------+-------+
-    code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
-    clk, rst_n          (registered, rising edge)     (latch open while    |               |
-                                                       clk is low)   load: 2 kOhm rppd  2 kOhm rppd
-                                                                           |
-                                                                 5 pF threshold net (outside)
+     iref (25 uA drawn by the bench)               range_q (latched, vdda buffer)
+            |                                            |
+      +-----v--------------------------------------------v--+  vbp   +------------------------------+
+      | ref_mirror  32 unit stacks always on,               |------->| cell_array                   |
+      |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
+      +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
+      | bias_gen    cascode bias vbc, switch off level vsh, |------->|   a ring of 68 dummies       |
+      |             3.1 uA a branch on both ranges          |  vsh   |  34 steer_cell: cascode and  |
+      +-----------------------------------------------------+ |      |   switch pair, weights 8,4,2,1|
+                                                              |      +------+---------------+-------+
+     code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
+     clk, rst_n          (registered inputs,           (latch open while    |               |
+                          rising edge)                  clk is low)   load: 2 kOhm rppd  2 kOhm rppd
+                                                                            |
+                                                                  5 pF threshold net (outside)
 
-The decoder registers the code and the range bit on the rising clock edge. The
-switch-driver latches are transparent while the clock is low, so every switch
-moves on the falling edge, the update edge. The range bit passes through the
-same latch and a vdda buffer, so the mirror changes on the update edge too.
+The decoder registers the code and the range bit on the rising clock edge and
+decodes them after its registers, so its thermometer lines may glitch just
+after that edge, while the switch-driver latches hold. The latches, built from
+a transmission gate and a keeper, are transparent while the clock is low, so
+every switch moves on the falling edge, the update edge. The range bit passes
+through the same latch and a vdda buffer, so the mirror changes on the update
+edge too.
 
 2 Ports and operating conditions
 ================================
