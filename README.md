@@ -58,7 +58,7 @@ The table below gives every row of the specification with its limit and its figu
 
 signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (section 1.1 of the failure notes in `doc/failures.rst`), so the largest DNL and INL of the nominal corners now sit in mid-range. The sweep of the first cut read up to 0.022 LSB at code 1, the lag of its 5 pF net, which is why the static figures fell from the run of commit 9f3caa4. The function figures rose by 0.018 to 0.020 LSB and fs_ratio at ff_hot fell from 3.991 to 3.977 (section 1.20). The mismatch rows take other draws than in that run, because devices were added ahead of the array in the netlist, and seed 3 for one read 0.150 LSB of INL before the driver changed and 0.077 LSB after.
 
-The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet, `doc/datasheet.rst`, gives the results of the first cut with the timing, power, noise, area, model and crossing runs, and its plots, and names the runs of the second cut where they differ.
+The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet, `doc/datasheet.rst`, gives these results with the timing, power, noise, area, model and crossing runs, and its plots, and names the runs that still come from the first cut.
 
 The benches also print figures that no row bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI on the sources of commit c475001.
 
