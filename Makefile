@@ -48,7 +48,7 @@ sim-%:
 	@start=$$(date +%s); \
 	signoff sim $(CONFIG) $* --corner tt --samples 0 --out $(SIM_OUT)/$* > $(SIM_OUT)/$*.log 2>&1; \
 	status=$$?; \
-	cpu=$$(grep -h "Total analysis time" $(SIM_OUT)/$*/spec/$*/tt/run.log 2>/dev/null | tail -n 1 | awk -F= '{printf "%.1f", $$2 / 60}'); \
+	cpu=$$(grep -h "Total analysis time" $(SIM_OUT)/$*/spec/$*/tt*/run.log 2>/dev/null | tail -n 1 | awk -F= '{printf "%.1f", $$2 / 60}'); \
 	echo "$*: $$(( $$(date +%s) - start )) s wall, $${cpu:-no} CPU minutes of analysis, exit $$status"; \
 	grep -h "^row\|^$* tt" $(SIM_OUT)/$*.log || true; \
 	exit $$status
