@@ -368,12 +368,11 @@ no static level. The held levels agree with DC operating points within
 0.0061 LSB at tt and 0.0050 LSB at ss_cold (``make dc-points``). INL is taken
 against the endpoint line, in LSB of each range's own full scale. The plot
 below shows DNL and INL of both ranges on the extracted array at the three
-corners, from the run of section 3.1.
+corners, from the CI run named in section 12.
 
 .. image:: plot_linearity.png
 
-The saw tooth of a period of 8 codes is the binary cells against the
-segments. Over the 30 mismatch seeds of CI the worst INL of the 400 mV range
+Every nominal DNL and INL stays below 0.008 LSB. Over the 30 mismatch seeds of CI the worst INL of the 400 mV range
 is 0.203 LSB against a limit of 1.5 LSB, and the worst DNL of the 100 mV
 range is 0.193 LSB against the 0.25 LSB stretch row.
 
@@ -651,39 +650,41 @@ of DNL and 1.0 LSB of INL.
      - yield
    * - DNL, 400 mV range
      - 0.5
-     - 0.058
+     - 0.059
      - 0.015
-     - 0.110
-     - 0.118 (214)
+     - 0.097
+     - 0.131 (263)
      - 300 of 300
    * - INL, 400 mV range
      - 1.0
-     - 0.105
-     - 0.035
-     - 0.214
-     - 0.260 (87)
+     - 0.101
+     - 0.032
+     - 0.192
+     - 0.233 (89)
      - 300 of 300
    * - DNL, 100 mV range
      - 0.5
-     - 0.095
-     - 0.024
-     - 0.183
-     - 0.198 (214)
+     - 0.097
+     - 0.025
+     - 0.162
+     - 0.216 (263)
      - 300 of 300
    * - INL, 100 mV range
      - 1.0
-     - 0.172
-     - 0.057
-     - 0.347
-     - 0.416 (87)
+     - 0.167
+     - 0.052
+     - 0.311
+     - 0.379 (89)
      - 300 of 300
 
 The record was made by ``make model-record`` on the sources of commit
-9f3caa4, with seven runs side by side, in about 6 minutes. An earlier run on
-commit 3f079da, where the bench had another name and the same command, gave
-the same table. Every seed meets both limits on both ranges, and the worst
-DNL of the 100 mV range, 0.198 LSB, also stays within the 0.25 LSB of the
-stretch row.
+f7c0237, whose circuits equal those of the run of section 3.1, with seven
+runs side by side. Every seed meets both limits on both ranges. The worst
+DNL of the 100 mV range, 0.216 LSB, stays within the 0.25 LSB of the stretch
+row, against 0.198 LSB in the record of commit 9f3caa4. The seeds draw other
+mismatch than in that record, because devices were added ahead of the array
+in the netlist, so the two records are two draws of 300 and not the same
+seeds twice.
 
 The histograms below show the same record.
 
@@ -921,6 +922,7 @@ design and of its benches that are not met, and they stay in
 
 The plots of this datasheet are written by ``make plots`` (``tools/plots.py``)
 from the bench output of a ``signoff run`` folder and of ``make
-model-record``. Those committed here were made from the run of section 3.1 and
-the record of section 8.1. The layout picture is written by ``make
+model-record``. Those committed here were made from the CI run of commit
+11e3e3e, whose figures equal those of the run of section 3.1, and from the
+record of section 8.1. The layout picture is written by ``make
 layout-png``.
