@@ -122,7 +122,8 @@ The last column says plainly where that test or run is not built yet.
      - ``linearity`` bench over the 30 mismatch samples (rows
        ``inl_mismatch_high`` and ``dnl_low_mismatch``). Built. The model
        over 300 seeds (``make model-record``, datasheet section 8.1) puts
-       the worst low-range DNL at 0.198 LSB.
+       the worst low-range DNL at 0.216 LSB on the second cut (0.198 LSB on
+       the first), and the 30 seeds of CI at 0.193 LSB.
    * - R10
      - C_out left out the common nodes of the on cells, which follow out.
      - minor
