@@ -910,8 +910,9 @@ design and of its benches that are not met, and they stay in
        CI, against 2.
    * - CI run time
      - ``.ci/run`` took 31.9 minutes on 8 cores and 228.6 CPU minutes in the
-       run of section 3.1, and 30.7 minutes and 215.1 CPU minutes on commit
-       11e3e3e, against 30 minutes and 200 CPU minutes.
+       run of section 3.1, 30.7 minutes and 215.1 CPU minutes on commit
+       11e3e3e and 34.9 minutes and 246.3 CPU minutes on commit b7dcca9,
+       with the same circuits, against 30 minutes and 200 CPU minutes.
    * - function at vdda 1.08 V and vddd 1.32 V
      - Run once outside CI, it stopped with "timestep too small" on clk with
        the options of CI, and read 0.1145 LSB with ``cshunt=1e-16`` (failure

@@ -81,7 +81,7 @@ Range settling stays within the 1.5 us that the design allows for it at every co
 
 ### 2.1 Run
 
-The figures of the tables above come from `bash .ci/run` on a clean clone of commit 49cb2a4 with an empty HOME, beside the shared lock, with nothing else running. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, with exit 0 after 31.9 minutes on 8 cores and 228.6 CPU minutes of all its processes (`/usr/bin/time`), against 55.9 minutes and about 373 CPU minutes for commit 9f3caa4. ngspice's own analysis time was 221.1 CPU minutes, of which the 33 linearity runs took 172.3, the three function runs 19.6 and the two model runs 12.1. The run misses the 30 minutes and the 200 CPU minutes that CI aims at, which is listed in `signoff/pending`, and a machine with two cores would need about two hours for it. The faults check took 64 s. The same command on a clean clone of commit 11e3e3e, which adds the project's row `range_settle` as a gate and changes only documents besides, ended the same way with the same figures in 30.7 minutes and 215.1 CPU minutes (208.8 of ngspice analysis, 164.2 in the linearity runs), so the CPU minutes of a run scatter by about 6 % from one CI run to the next.
+The figures of the tables above come from `bash .ci/run` on a clean clone of commit 49cb2a4 with an empty HOME, beside the shared lock, with nothing else running. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, with exit 0 after 31.9 minutes on 8 cores and 228.6 CPU minutes of all its processes (`/usr/bin/time`), against 55.9 minutes and about 373 CPU minutes for commit 9f3caa4. ngspice's own analysis time was 221.1 CPU minutes, of which the 33 linearity runs took 172.3, the three function runs 19.6 and the two model runs 12.1. The run misses the 30 minutes and the 200 CPU minutes that CI aims at, which is listed in `signoff/pending`, and a machine with two cores would need about two hours for it. The faults check took 64 s. The same command on a clean clone of commit 11e3e3e, which adds the project's row `range_settle` as a gate and changes only documents besides, ended the same way with the same figures in 30.7 minutes and 215.1 CPU minutes (208.8 of ngspice analysis, 164.2 in the linearity runs), and on commit b7dcca9, which adds a pytest case, a make fix and documents, in 34.9 minutes and 246.3 CPU minutes (239.3 of ngspice analysis, 185.2 in the linearity runs), again with the same figures. The CPU minutes of the same circuits therefore scatter by about 15 % from one CI run to the next on this machine.
 
 `make step-late` runs the step 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in the CI run above, so the settling time does not depend on how long the circuit had run. On the first cut, commit ad564a7 with the schematic array, it read 64.154, 71.257 and 58.378 ns, within 0.01 ns of the step bench of the same sources.
 
