@@ -397,10 +397,12 @@ Run by hand, it failed the same way without KLU, with ``gmin=1e-10`` and with
 ``reltol=3e-4`` (at 1.05 us), and passed with gear at the default ``trtol``
 and with trap integration at the default ``trtol``. The two passing runs
 differ by up to 0.02 LSB in INL, and trap had agreed better with DC points on
-a shortened sweep, so the linearity bench now runs trap with KLU. Its held
-levels agree with DC points within 0.0074 LSB (note 1.1). Like the
-failures of note 1.8, this one is at a code edge on a node that only drives
-gates through 200 Ohm, and its cause was not found.
+a shortened sweep, so the linearity bench then ran trap with KLU, its held
+levels within 0.0074 LSB of DC points. Like the failures of note 1.8, this
+one is at a code edge on a node that only drives gates through 200 Ohm, and
+its cause was not found. The sweep of note 1.17 runs backward Euler, and all
+30 samples of the CI runs of commits 49cb2a4, 11e3e3e and b7dcca9 passed with
+it, seed 12 among them.
 
 
 1.14 Characterisation with out forced through a switch
@@ -413,9 +415,11 @@ made a node that rang from one time point to the next, and the forcing
 current swung by 0.3 mA, about 400 unit currents. The bench now holds out
 near its target with a current source into out, which carries the load
 current at the target less the nominal current of the cells that are on and
-is 0 A, an open circuit, during the sweep. Out is read as the mean of the
-last two time points before each sample, which cancels a remaining ringing of
-a few thousandths of an LSB.
+is 0 A, an open circuit, during the sweep. Under trap, out was read as the
+mean of the last two time points before each sample, which cancelled a
+remaining ringing of a few thousandths of an LSB. The bench now runs the
+backward Euler of the sweep (note 1.17), which does not ring, and samples out
+at each slot's end as the sweep does.
 
 1.15 Cells characterised one at a time
 --------------------------------------
