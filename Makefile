@@ -33,6 +33,8 @@ spice/unit_array.spice: spice/make_unit_array.tcl
 stimulus:
 	python3 -m tools.stimulus --all benches/
 	python3 -m tools.sweep stimulus benches/stimulus_linearity.spice
+	python3 -m tools.sweep stimulus benches/stimulus_mismatch.spice --range high
+	python3 -m tools.sweep stimulus benches/stimulus_mismatch_low.spice --range low
 
 # ------------------------------------------------------------------------------
 # Simulation and checks

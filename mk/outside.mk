@@ -9,7 +9,7 @@ CROSSINGS_OUT    := build/crossings
 CROSSINGS_CONFIG := mk/crossings.toml
 CROSSING_BENCHES := headroom linearity step
 
-.PHONY: power-up crossings function-split noise
+.PHONY: power-up crossings function-split noise mismatch-low
 
 # ------------------------------------------------------------------------------
 # Power-up
@@ -78,3 +78,22 @@ function-split: $(foreach crossing,$(SPLIT_CROSSINGS),$(CROSSINGS_OUT)/$(crossin
 
 noise: all
 	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot -j $(OUTSIDE_JOBS) --out $(NOISE_OUT)
+
+# ------------------------------------------------------------------------------
+# 100 mV range over the mismatch run
+# ------------------------------------------------------------------------------
+# The transistor sweep of the 100 mV range at the seeds of CI's mismatch run,
+# beside the model on the blocks characterised at DC at the same seeds, which
+# is what CI reads for the low-range DNL over mismatch.
+
+MISMATCH_LOW_CONFIG := mk/mismatch_low.toml
+MISMATCH_LOW_OUT    := build/mismatch_low
+MISMATCH_LOW_JOBS   ?= 4
+
+mismatch-low: all
+	rm -rf $(MISMATCH_LOW_OUT)
+	mkdir -p $(MISMATCH_LOW_OUT)
+	signoff sim $(MISMATCH_LOW_CONFIG) mismatch_low model_blocks --corner tt --samples 30 \
+	    -j $(MISMATCH_LOW_JOBS) --out $(MISMATCH_LOW_OUT) > $(MISMATCH_LOW_OUT).log 2>&1 \
+	    || { tail -20 $(MISMATCH_LOW_OUT).log; exit 1; }
+	@cat $(MISMATCH_LOW_OUT)/spec/table.md

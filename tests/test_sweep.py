@@ -15,11 +15,11 @@ from tools.table import ToolError
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0):
+def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0, ranges=sweep.RANGES):
     """Settled levels in every slot, with an optional {(range, code): LSB} error."""
     error = error or {}
     rows = []
-    for index, bit in enumerate(sweep.RANGES):
+    for index, bit in enumerate(ranges):
         lsb = lsb_high if bit else lsb_low
         for code in range(sweep.CODES):
             start = sweep.slot_start(index, code) * 1e-9
@@ -27,7 +27,7 @@ def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0):
             for offset in (0.6e-9, (sweep.CODE_NS - 0.2) * 1e-9):
                 rows.append((start + offset, level))
     rows.sort()
-    stop = sweep.stop_time() + tail_ns * 1e-9
+    stop = sweep.stop_time(ranges) + tail_ns * 1e-9
     rows.append((stop, rows[-1][1]))
     with open(path, "w") as handle:
         handle.write("time v(out)\n")
@@ -75,6 +75,33 @@ def test_low_range_error_lands_on_low(tmp_path):
     assert figures["inl_low_lsb"] == pytest.approx(0.6, rel=0.02)
     assert figures["inl_low_code"] == 40
     assert figures["inl_high_lsb"] < 1e-6
+
+
+@pytest.mark.parametrize("alone, bit, other", [("high", 1, "low"), ("low", 0, "high")])
+def test_one_range_alone(tmp_path, alone, bit, other):
+    ranges = sweep.SWEEPS[alone]
+    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255,
+                     {(bit, 100): 0.3, (bit, 200): -0.45}, ranges=ranges)
+    figures = sweep.measure(path, alone)
+    assert figures[f"dnl_{alone}_lsb"] == pytest.approx(0.45, rel=0.02)
+    assert figures[f"dnl_{alone}_code"] == 200
+    assert figures[f"fs_{alone}_v"] == pytest.approx(0.4 if bit else 0.1, rel=1e-6)
+    assert not any(other in name for name in figures)
+    assert "fs_ratio" not in figures
+
+
+def test_one_range_alone_is_half_the_run():
+    assert sweep.stop_time(sweep.SWEEPS["high"]) == pytest.approx(sweep.CODES * sweep.CODE_NS * 1e-9)
+    text = sweep.render("low", "stimulus_mismatch_low.spice")
+    assert "--range low" in text.splitlines()[0]
+    assert f".param t_stop = {sweep.CODES * sweep.CODE_NS * 1e-9:.9g}" in text
+    assert "vrange_q_src range_q_src 0 pwl(\n+ 0 0\n+ )" in text
+
+
+def test_both_ranges_read_as_one_range_fail(tmp_path):
+    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255, ranges=sweep.SWEEPS["high"])
+    with pytest.raises(ToolError):
+        sweep.measure(path, "both")
 
 
 def test_short_run_fails(tmp_path):
