@@ -1,6 +1,7 @@
 puflin headroom : full-scale current against a forced output
 
 .include ../spice/cell_array.spice
+.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 
 .param vddd = 1.2

@@ -1,6 +1,7 @@
 puflin linearity : static code sweep of the core, both ranges
 
 .include ../spice/cell_array.spice
+.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include stimulus_linearity.spice
 
