@@ -12,7 +12,7 @@ import pytest
 
 from tools import schedule
 from tools.cli import parse_figures
-from tools.function import measure, sample_levels
+from tools.function import fall_errors, measure, sample_levels
 from tools.table import ToolError
 
 from waves import staircase
@@ -86,6 +86,25 @@ def test_larger_error_wins(high, low, worst):
     assert (figures["worst_error_code"], figures["worst_error_range"]) == worst
 
 
+@pytest.mark.parametrize("high, low", [(0.2, -0.05), (0.05, 0.12)])
+def test_fall_error_of_each_range(high, low):
+    errors = {(1, schedule.HIGH): high, (1, schedule.LOW): low, (2, schedule.LOW): 0.3}
+    figures = measure(*bench(errors), PLAN)
+    assert figures["fall_error_high_lsb"] == pytest.approx(abs(high), abs=0.005)
+    assert figures["fall_error_low_lsb"] == pytest.approx(abs(low), abs=0.005)
+    assert figures["worst_error_code"] == 2
+
+
+def test_plan_without_a_fall_fails():
+    plan = [(0, schedule.HIGH), (255, schedule.HIGH), (2, schedule.HIGH),
+            (0, schedule.LOW), (255, schedule.LOW), (1, schedule.LOW)]
+    levels = [(period, code, bit, code * FULL_SCALE[bit] / 255)
+              for period, (code, bit) in enumerate(plan)]
+    errors = [(0.0, code, bit) for code, bit in plan]
+    with pytest.raises(ToolError, match="high range has no code 1"):
+        fall_errors(levels, errors)
+
+
 def test_every_level_of_both_ranges_is_sampled():
     time, out, _ = bench()
     levels = sample_levels(time, out, PLAN)
@@ -136,4 +155,5 @@ def test_command(tmp_path):
     assert figures["worst_error_code"] == 64
     assert figures["worst_error_range"] == schedule.LOW
     assert set(figures) == {"worst_error_lsb", "worst_error_code", "worst_error_range",
-                            "lsb_high_mv", "lsb_low_mv", "range_settle_high_to_low_ns"}
+                            "lsb_high_mv", "lsb_low_mv", "range_settle_high_to_low_ns",
+                            "fall_error_high_lsb", "fall_error_low_lsb"}

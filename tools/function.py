@@ -55,6 +55,23 @@ def level_errors(levels):
     return errors, {bit: lsb for bit, (_, lsb) in lines.items()}
 
 
+def fall_errors(levels, errors):
+    """Error of the first code 1 after code 255 on each range, in LSB.
+
+    The level is sampled 98 ns after the full-scale fall, so it holds
+    whatever tail the fall leaves on out.
+    """
+    results = {}
+    for index in range(1, len(levels)):
+        before, now = levels[index - 1], levels[index]
+        if now[1] == 1 and before[1] == 255 and now[2] == before[2]:
+            results.setdefault(f"fall_error_{RANGE_NAMES[now[2]]}_lsb", errors[index][0])
+    missing = [name for name in RANGE_NAMES.values() if f"fall_error_{name}_lsb" not in results]
+    if missing:
+        raise ToolError(f"{', '.join(missing)} range has no code 1 right after code 255")
+    return results
+
+
 # ----------------------------------------------------------------------------
 # Range settling
 # ----------------------------------------------------------------------------
@@ -97,6 +114,7 @@ def measure(time, out, dump, plan):
         "lsb_high_mv":       lsbs[schedule.HIGH] * 1e3,
         "lsb_low_mv":        lsbs[schedule.LOW] * 1e3,
     }
+    figures.update(fall_errors(levels, errors))
     figures.update(range_settling(time, dump, plan, lsbs))
     return figures
 
