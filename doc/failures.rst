@@ -73,11 +73,14 @@ level, by the vsh pumping of note 1.18. The sweep of the first cut held each
 code 50 ns into the 5 pF net, with trap integration, and agreed within
 0.0074 LSB at tt on the sources of commit c6226aa, its levels lying about
 0.006 LSB low, which is what the 5 pF net leaves of a 1 LSB step after 49 ns.
-Its largest DNL and INL of the nominal corners sat at code 1 for that reason,
-0.019 and 0.022 LSB of the 100 mV range at ss_cold, where the wcs resistor
-slows the net. With gear integration at ``trtol=20`` the held levels of that
-cut lay 0.010 to 0.026 LSB above DC, and with one vsh plate up to 0.074 LSB
-above it.
+Its largest DNL and INL of the nominal corners sat at code 1 for that reason.
+In the CI run of commit 9f3caa4 they were 0.019 and 0.022 LSB of the 100 mV
+range at ss_cold, where the wcs resistor slows the net. That lag is why the
+static rows of the CI run of commit 49cb2a4, made with the present sweep, are
+lower, and why their largest DNL and INL of the nominal corners sit in
+mid-range. With gear integration at ``trtol=20`` the held levels of that cut
+lay 0.010 to 0.026 LSB above DC, and with one vsh plate up to 0.074 LSB above
+it.
 
 1.2 Transient tolerance
 -----------------------
@@ -107,8 +110,7 @@ gate takes 0.14, 0.19 and 0.13 ns from 90 % to 10 %. The rising gate, which
 turns a switch off, takes 1.10, 11.2 and 0.42 ns from 10 % to 90 %, because
 its PMOS pull-up sees a Vsg of only vsh (0.58 V at ss_cold). This misses the
 1 ns edge of the plan at tt and ss_cold, and stays in ``signoff/pending``.
-The step still settles in 71 ns at ss_cold in the CI run of section 2.1 of
-the README.
+The step still settles in 71 ns at ss_cold in the CI run of commit 4b9fb27.
 
 NMOS followers from vsh, gated through a slow inverter pair, brought the
 rise at ss_cold to 3.7 ns with the crossing at 0.19 of vsh (26 transistors).
@@ -164,7 +166,7 @@ entry given as 16 transistors / 12 transistors.
 The switch-on fall is 5 to 12 % slower, because q now follows the clock ramp
 through the gate where it was the output of an inverter. The table below
 compares the rows that the driver serves. The 16-transistor figures are
-those of the CI run of section 2.1 of the README, and the 12-transistor
+those of the CI run of commit 9f3caa4, and the 12-transistor
 figures come from one run of each bench with ``signoff sim``.
 
 .. list-table::
@@ -369,11 +371,12 @@ integration for the failure of note 1.13, which left its cost about the same
 (a mean of 7.8 CPU minutes a mismatch run under the load of CI, against 7.9
 with gear). The miss is listed in ``signoff/pending``, together with the
 time of the whole CI run. That was 44.4 minutes before the model and the
-decoder's benches were added, and is 55.9 minutes with them (README section
-2.1), because the model bench holds a linearity sweep of its own for each of
-its two seeds. The 33 linearity runs take 284 and the two model runs 25 of
-its 373 CPU minutes. Note 1.17 gives the attempts that followed and the
-sweep that replaced this one.
+decoder's benches were added, and 55.9 minutes with them in the CI run of
+commit 9f3caa4, because the model bench holds a linearity sweep of its own
+for each of its two seeds. The 33 linearity runs took 284 and the two model
+runs 25 of its 373 CPU minutes. Note 1.17 gives the attempts that followed
+and the sweep that replaced this one, and note 1.23 the time of the later CI
+runs.
 
 1.12 Range change at ff_hot
 ---------------------------
@@ -687,7 +690,10 @@ function bench read a worst level error of 0.1352 LSB at code 1 of the
 code 255 in the period before, still far inside the 1.5 LSB of the row. That
 run also had the decoder of note 1.16 and the wire loads estimated from the
 drawn array, and the three changes were not run apart, so the slower
-switch-off edge is the likely cause but not a shown one.
+switch-off edge is the likely cause but not a shown one. The CI run of
+commit 49cb2a4 read 0.1260, 0.1347 and 0.1407 LSB at tt, ss_cold and ff_hot,
+0.018 to 0.021 LSB above the 0.1079, 0.1151 and 0.1201 LSB of the CI run of
+commit 9f3caa4.
 
 fs_ratio at ff_hot fell from 3.991 in the CI run of commit 9f3caa4 to 3.977
 in the CI run of commit 49cb2a4. DC operating points at ff_hot (``signoff
@@ -717,3 +723,68 @@ to free the machine for CI. The decks of CI keep ``reltol=3e-4`` and
 saw ``cshunt=1e-16`` fail where this one passed, and the cause is still not
 found. The other split supply, vdda 1.32 V and vddd 1.08 V, read 0.1375 LSB
 with the options of CI.
+
+1.22 Mismatch draws follow the netlist
+--------------------------------------
+
+A mismatch seed gives the same draw only while the netlist ahead of the array
+is unchanged. The mismatch rows of the CI run of commit 49cb2a4 take other
+draws than those of the CI run of commit 9f3caa4, because devices were added
+ahead of the array in the netlist. Seed 3, for one, read 0.150 LSB of INL
+before the driver changed (note 1.3) and 0.077 LSB after. The worst of 30
+seeds in the two runs is therefore the worst of two different samples, not of
+the same seeds twice. The datasheet notes the same of the model's record of
+300 seeds.
+
+1.23 CI run time
+----------------
+
+CI aims at 30 minutes and 200 CPU minutes for ``bash .ci/run`` on the 8-core
+machine, and every CI run below misses it, which is listed in
+``signoff/pending``. The CI run of commit 9f3caa4 took 55.9 minutes and about
+373 CPU minutes (note 1.11). The CI run of commit 49cb2a4 took 31.9 minutes
+and 228.6 CPU minutes of all its processes. The same command ended the same
+way with the same figures on clean clones of two later commits with the same
+circuits: 11e3e3e, which adds the project's row ``range_settle`` as a gate
+and changes only documents besides, and b7dcca9, which adds a pytest case, a
+make fix and documents. The table below gives the time of the three runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - commit
+     - minutes
+     - CPU minutes, all processes
+     - ngspice analysis (CPU minutes)
+     - linearity runs (CPU minutes)
+   * - 49cb2a4
+     - 31.9
+     - 228.6
+     - 221.1
+     - 172.3
+   * - 11e3e3e
+     - 30.7
+     - 215.1
+     - 208.8
+     - 164.2
+   * - b7dcca9
+     - 34.9
+     - 246.3
+     - 239.3
+     - 185.2
+
+The CPU minutes of the same circuits therefore scatter by about 15 % from one
+CI run to the next on this machine.
+
+1.24 Step started late
+----------------------
+
+Transient benches start from a converged operating point with rst_n and clk
+low (finding R7 of the design review). To show that the settling time does
+not depend on how long the circuit had run, ``make step-late`` runs the step
+of the step bench 1 us later. On the first cut, commit ad564a7 with the
+schematic array, it read 64.154, 71.257 and 58.378 ns at tt, ss_cold and
+ff_hot, within 0.01 ns of the step bench of the same sources. On the sources
+of commit c475001 with the extracted array it read 65.801, 72.748 and
+60.505 ns, against 65.801, 72.748 and 60.504 ns from the step bench in the CI
+run of commit 49cb2a4 (README section 2.5).

@@ -4,6 +4,8 @@ puflin is a dual-range 8-bit current-steering DAC on the IHP SG13G2 low-voltage 
 
 ## 1 Block diagram
 
+The blocks and the signals between them are shown below.
+
 ```
  iref (25 uA drawn by the bench)               range_q (latched, vdda buffer)
         |                                            |
@@ -56,9 +58,9 @@ The table below gives every row of the specification with its limit and its figu
 | model_inl_low (project) | at most 1.0 LSB | 6.0e-5 |  |  | met |
 | model_fs_ratio (project) | 3.96 to 4.04 | 3.996 |  |  | met |
 
-signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (section 1.1 of the failure notes in `doc/failures.rst`), so the largest DNL and INL of the nominal corners now sit in mid-range. The sweep of the first cut read up to 0.022 LSB at code 1, the lag of its 5 pF net, which is why the static figures fell from the run of commit 9f3caa4. The function figures rose by 0.018 to 0.020 LSB and fs_ratio at ff_hot fell from 3.991 to 3.977 (section 1.20). The mismatch rows take other draws than in that run, because devices were added ahead of the array in the netlist, and seed 3 for one read 0.150 LSB of INL before the driver changed and 0.077 LSB after.
+signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net. Its held levels lie 0.000 to 0.006 LSB above DC operating points (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes), so the largest DNL and INL of the nominal corners sit in mid-range. Section 1.1 of the failure notes compares the static rows with those of earlier runs, section 1.20 the function rows and fs_ratio at ff_hot, and section 1.22 the mismatch rows.
 
-The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet, `doc/datasheet.rst`, gives these results with the timing, power, noise, area, model and crossing runs, and its plots, and names the runs that still come from the first cut.
+The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet gives these results with the timing, power, noise, area, model and crossing runs, and its plots, and names every run that comes from older sources than the CI run.
 
 The benches also print figures that no row bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI on the sources of commit c475001.
 
@@ -77,13 +79,11 @@ The benches also print figures that no row bounds. The table below gives those o
 | switch gate crossing, fraction of vsh, `make driver` | 0.12 | 0.00 | 0.25 | driver |
 | switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.05 | 10.6 | 0.40 | driver |
 
-Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds it there. It is measured on the dump net of the core alone, because out holds code 0 during the range change, and it is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The 1 ns switch-off edge of the first plan was withdrawn, because the settling and glitch rows that it served are met at every corner.
+Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds it there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
 
 ### 2.1 Run
 
-The figures of the tables above come from `bash .ci/run` on a clean clone of commit 49cb2a4 with an empty HOME, beside the shared lock, with nothing else running. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, with exit 0 after 31.9 minutes on 8 cores and 228.6 CPU minutes of all its processes (`/usr/bin/time`), against 55.9 minutes and about 373 CPU minutes for commit 9f3caa4. ngspice's own analysis time was 221.1 CPU minutes, of which the 33 linearity runs took 172.3, the three function runs 19.6 and the two model runs 12.1. The run misses the 30 minutes and the 200 CPU minutes that CI aims at, which is listed in `signoff/pending`, and a machine with two cores would need about two hours for it. The faults check took 64 s. The same command on a clean clone of commit 11e3e3e, which adds the project's row `range_settle` as a gate and changes only documents besides, ended the same way with the same figures in 30.7 minutes and 215.1 CPU minutes (208.8 of ngspice analysis, 164.2 in the linearity runs), and on commit b7dcca9, which adds a pytest case, a make fix and documents, in 34.9 minutes and 246.3 CPU minutes (239.3 of ngspice analysis, 185.2 in the linearity runs), again with the same figures. The CPU minutes of the same circuits therefore scatter by about 15 % from one CI run to the next on this machine.
-
-`make step-late` runs the step 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in the CI run above, so the settling time does not depend on how long the circuit had run. On the first cut, commit ad564a7 with the schematic array, it read 64.154, 71.257 and 58.378 ns, within 0.01 ns of the step bench of the same sources.
+The figures of the tables above come from `bash .ci/run` on a clean clone of commit 49cb2a4, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, and the run exited 0 after 31.9 minutes on 8 cores and 228.6 CPU minutes of all its processes (`/usr/bin/time`). ngspice's own analysis time was 221.1 CPU minutes, of which the 33 linearity runs took 172.3, the three function runs 19.6 and the two model runs 12.1. The faults check took 64 s. The run misses the 30 minutes and the 200 CPU minutes that CI aims at, which is listed in `signoff/pending`, and a machine with two cores would need about two hours for it (section 1.23 of the failure notes).
 
 ### 2.2 Drawn unit array
 
@@ -116,9 +116,9 @@ The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist hol
 | vdda 1.32 V, vddd 1.08 V, tt, 27 C | 0.0036 | 0.0023 / 0.0021 | 0.0025 / 0.0060 | 3.996 | 65.7 | 0.874 / 0.556 |
 | vdda 1.08 V, vddd 1.32 V, tt, 27 C | 0.0092 | 0.0032 / 0.0017 | 0.0034 / 0.0047 | 3.996 | 66.0 | 0.637 / 0.539 |
 
-The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.2 ns), whose 2.22 kOhm load is the hot wcs case of review finding R10. Each run took 0.4 to 0.8 CPU minutes for the headroom bench, 3.9 to 5.1 for the linearity bench and 0.8 to 1.1 for the step bench, with five runs side by side and up to four others on the machine.
+The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.2 ns), whose 2.22 kOhm load is the hot wcs case of finding R10 of the design review. Each run took 0.4 to 0.8 CPU minutes for the headroom bench, 3.9 to 5.1 for the linearity bench and 0.8 to 1.1 for the step bench, with five runs side by side and up to four others on the machine.
 
-`make function-split` runs the function bench once at the two split supplies of review finding R6, on the same sources. With vdda at 1.32 V and vddd at 1.08 V it read a worst level error of 0.1375 LSB (code 1 of the 100 mV range). With vdda at 1.08 V and vddd at 1.32 V it stopped with "timestep too small" on clk at 4.575 us, at the edge of a code input while clk is low. The same deck run by hand read 0.1145 LSB with `cshunt=1e-16` and 0.1139 LSB with `reltol=1e-4`, and a third run with `maxord=1` was stopped unfinished to free the machine for CI (section 1.21 of the failure notes). The CI decks keep their options, which pass at the three corners of CI.
+`make function-split` runs the function bench once at the two split supplies of finding R6 of the design review, on the same sources. With vdda at 1.32 V and vddd at 1.08 V it read a worst level error of 0.1375 LSB (code 1 of the 100 mV range). With vdda at 1.08 V and vddd at 1.32 V it stopped with "timestep too small" on clk at 4.575 us, at the edge of a code input while clk is low. The same deck run by hand read 0.1145 LSB with `cshunt=1e-16` and 0.1139 LSB with `reltol=1e-4`, and a third run with `maxord=1` was stopped unfinished to free the machine for CI (section 1.21 of the failure notes). The CI decks keep their options, which pass at the three corners of CI.
 
 ### 2.4 Power-up
 
@@ -133,9 +133,13 @@ The saturation column and the vsh column are from the headroom bench with out fo
 | 100 mV range, code 255 | 0.09989 / 67.9 | 0.10920 / 74.3 | 0.09110 / 63.2 |
 | 100 mV range, code 128 | 0.05015 / 60.0 | 0.05482 / 65.6 | 0.04574 / 54.8 |
 
-The runs were made on the sources of commit c6226aa, and were not run again on the second cut (the decoder with registered inputs, the 12-transistor driver and the bias copy held on both ranges). tt and ss_cold ran with the default `reltol`, which stopped ff_hot with "timestep too small" on clk at 5.68 us, so ff_hot was run again with `reltol=1e-4`, which the deck now holds. The runs took 14.8, 13.8 and 25.4 CPU minutes at tt, ss_cold and ff_hot, with up to twelve other runs on the machine.
+The runs were made on the sources of commit c6226aa and were not repeated on the present circuit, whose decoder registers its inputs, whose driver has 12 transistors and whose bias copy is held on both ranges. tt and ss_cold ran with the default `reltol`. At ff_hot that tolerance stopped the run with "timestep too small" on clk at 5.68 us, so ff_hot ran with `reltol=1e-4`, which the deck holds. The runs took 14.8, 13.8 and 25.4 CPU minutes at tt, ss_cold and ff_hot, with up to twelve other runs on the machine.
 
 The circuit leaves reset cleanly and the operating point converged. While the mirror diode is still off, the bench's iref source pulls iref to -49 mV at 1.3 us, when vdda is 0.31 V. The time at code 0 of the 100 mV range is out's recovery from the range change, while the mirror's own settling is the figure of the range_change bench.
+
+### 2.5 Step started late
+
+`make step-late` runs the step of the step bench 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in the CI run of commit 49cb2a4, whose circuits are the same. The settling time therefore does not depend on how long the circuit had run (section 1.24 of the failure notes).
 
 ## 3 Use
 
@@ -146,7 +150,7 @@ Two commands cover normal work:
 | `make sim` | builds the decoder netlist, the stimulus files and the layout, then runs each bench once at tt, one worker a bench, and prints the wall and CPU minutes of each |
 | `make test` | what CI runs: pytest on the measurement code, then `signoff run` on `signoff/unit_array.toml` and `signoff/puflin.toml` |
 
-The runs below are made by hand and recorded in section 2.
+The runs below are made by hand, outside CI. Their figures are given in section 2, in the datasheet or in the failure notes.
 
 | command | what it does |
 |---|---|
@@ -162,7 +166,15 @@ The runs below are made by hand and recorded in section 2.
 | `make decoder-bench`, `make flow` | the decoder's Icarus benches and its OpenROAD flow, as CI runs them |
 | `make plots` | the datasheet's plots, from a `signoff run` folder (`PLOT_RUN`) and the model record |
 
-The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is on the list in `signoff/pending`, which CI prints.
+The project needs the sign-off command `signoff`, which is installed on the machine and is not part of the project. The last line of a `signoff run` is its verdict, one of those in the table below. Only a last line of `SIGNOFF PASS` is signed off.
+
+| last line | meaning | exit |
+|---|---|---|
+| `SIGNOFF PASS` | every check passed, or had nothing to judge | 0 |
+| `SIGNOFF OPEN` | every failing item is on the list in `signoff/pending`, which CI prints | 0 |
+| `SIGNOFF PARTIAL` | `--only` or `--early` left checks out | 0 |
+| `SIGNOFF FAIL` | a check failed that is not on that list | 1 |
+| `SIGNOFF ERROR` | the configuration could not be read | 2 |
 
 Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `read_slang`), Magic, netgen and KLayout, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, tclsh, and Python 3 with numpy and pytest. `make plots` also needs matplotlib, which CI does not use. `.ci/run` installs the Debian and Python packages and checks for the rest.
 
@@ -170,22 +182,22 @@ Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `
 
 Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF, except in the static sweep, where the threshold net sets no level. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The whole-circuit transients and the range change run gear integration with `reltol=3e-4`, `cshunt=1e-17` and KLU (sections 1.8 and 1.21 of the failure notes). The measurement code is the Python package in `tools/`, with its tests in `tests/`.
 
-The table below gives the CPU minutes of each run, from ngspice's own analysis time, in the CI run of section 2.1 with eight runs side by side, and alone. The runs alone were made outside CI with `signoff sim`, one bench at one corner a run, on the sources of commit c475001, whose circuits equal those of 49cb2a4, with two to six such runs side by side on the 8-core machine.
+The table below gives each bench of CI with its budget and the CPU minutes of its runs, from ngspice's own analysis time, except for the decoder and the flow, whose figures cover their own tools. The CI column is from the CI run of section 2.1, with eight runs side by side, and gives tt, ss_cold and ff_hot in that order for a bench that runs at all three corners. The alone column is from runs made outside CI with `signoff sim`, one bench at one corner a run, on the sources of commit c475001, whose circuits equal those of 49cb2a4, with two to six such runs side by side on the 8-core machine.
 
-| bench | analysis | what it does | figures | budget | alone | CI, tt | CI, ss_cold | CI, ff_hot |
-|---|---|---|---|---|---|---|---|---|
-| linearity | .tran, static points | core only, clk low, each code held 60 ns in a reflected Gray order on each range, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 4 | 5.9 (tt) | 5.2 | 5.9 | 4.9 |
-| linearity, 30 mismatch samples | the same | seeds 1 to 30 at tt | the same | 4 each | | 4.9 to 5.4, 172.3 for all 33 runs | | |
-| headroom | .dc | out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | | 0.4 (tt) | 0.4 | 0.5 | 0.4 |
-| step | .tran | whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.1 (ss_cold) | 1.1 | 1.0 | 1.1 |
-| function | .tran | whole circuit, 13 codes on the 400 mV range, the change to the 100 mV range with 20 periods at code 0, 13 codes on the 100 mV range | worst_error_lsb, range_settle_high_to_low_ns | 8 at ss_cold | 6.7 (ss_cold) | 6.6 | 6.0 | 7.0 |
-| range_change | .tran | core alone at 10 MHz, code 0, both range changes with 20 periods each | range_settle_high_to_low_ns, range_settle_low_to_high_ns, range_settle_ns | 2 | 2.0 (ss_cold) | 1.6 | 1.8 | 1.8 |
-| glitch | .tran | whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2 | 2.3 (ss_cold) | 2.2 | 2.1 | 2.3 |
-| array_spread | .op | extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | | | seconds | seconds | seconds |
-| model, seeds 1 and 2 | command: one .tran, then Icarus | the linearity sweep of the core, then its cells characterised in the same circuit, the model over both ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and fs_ratio | 5 | 7.4 (seed 1) | 6.2 and 5.9 | | |
-| model_blocks | command: .dc, then Icarus | the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model | the model's DNL, INL and fs_ratio | | | 0.1 | | |
-| decoder | command: Icarus | self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | | seconds | | |
-| flow | command: OpenROAD flow | the decoder through the kit's stock flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | | 2.1 (OpenROAD, KLayout and Yosys) | | |
+| bench | what it does | figures | budget (CPU minutes) | CI | alone |
+|---|---|---|---|---|---|
+| linearity | `.tran` of the core only at static points, clk low, each code held 60 ns in a reflected Gray order on each range, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 4 | 5.2, 5.9, 4.9 | 5.9 (tt) |
+| linearity, 30 mismatch samples | the same, seeds 1 to 30 at tt | the same | 4 each | 4.9 to 5.4 each, 172.3 for all 33 linearity runs | |
+| headroom | `.dc` of out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | | 0.4, 0.5, 0.4 | 0.4 (tt) |
+| step | `.tran` of the whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.1, 1.0, 1.1 | 1.1 (ss_cold) |
+| function | `.tran` of the whole circuit, 13 codes on the 400 mV range, the change to the 100 mV range with 20 periods at code 0, 13 codes on the 100 mV range | worst_error_lsb, range_settle_high_to_low_ns | 8 at ss_cold | 6.6, 6.0, 7.0 | 6.7 (ss_cold) |
+| range_change | `.tran` of the core alone at 10 MHz, code 0, both range changes with 20 periods each | range_settle_high_to_low_ns, range_settle_low_to_high_ns, range_settle_ns | 2 | 1.6, 1.8, 1.8 | 2.0 (ss_cold) |
+| glitch | `.tran` of the whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2 | 2.2, 2.1, 2.3 | 2.3 (ss_cold) |
+| array_spread | `.op` of the extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | | seconds at each corner | |
+| model, seeds 1 and 2 | one `.tran`, then Icarus: the linearity sweep of the core, then its cells characterised in the same circuit, the model over both ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and fs_ratio | 5 | 6.2 and 5.9 (tt) | 7.4 (seed 1) |
+| model_blocks | `.dc`, then Icarus: the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model | the model's DNL, INL and fs_ratio | | 0.1 (tt) | |
+| decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds | |
+| flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | 2.1 (OpenROAD, KLayout and Yosys) | |
 
 The benches below are run by make targets outside CI and read by no row.
 
@@ -199,7 +211,7 @@ The benches below are run by make targets outside CI and read by no row.
 | noise | .noise | core at codes 128 and 255 of each range, clk low, 1 Hz to 1 GHz (`make noise`) | noise_RANGE_CODE_uv, spot_RANGE_CODE_nv |
 | model_blocks, 300 seeds | as above | the model's mismatch record (`make model-record`) | the model's DNL, INL and fs_ratio of each seed |
 
-The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). The codes of each range are held in a reflected Gray order, so each step moves one driver, and with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points`, section 1.1 of the failure notes). A code costs about 14 time points and 50 Newton iterations, half of them the switching of the steering cells, and the run misses the 2 minutes a range that the plan gives it (sections 1.17 and 1.18 of the failure notes). The runs alone took up to 21 % more CPU time than the same runs under the load of CI, so a run's CPU time varied by that much on this machine, and the budgets are judged on the larger figure. The function run meets its 8 minutes at ss_cold, the step and range change runs meet their 2, and the linearity, model and glitch runs miss theirs, which is listed in `signoff/pending`.
+The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes). A code costs about 14 time points and 50 Newton iterations, half of them the switching of the steering cells, and the run misses the 2 minutes a range that the plan gives it (sections 1.17 and 1.18 of the failure notes). The runs alone took up to 21 % more CPU time than the same runs under the load of CI, so a run's CPU time varied by that much on this machine, and the budgets are judged on the larger figure. Section 1.23 of the failure notes gives the scatter between CI runs. The function run meets its 8 minutes at ss_cold, the step and range change runs meet their 2, and the linearity, model and glitch runs miss theirs, which is listed in `signoff/pending`.
 
 ## 5 Repository
 
