@@ -1,15 +1,16 @@
 # ==============================================================================
-# outside.mk            power-up, crossing and noise runs outside CI
+# outside.mk            power-up, crossing, noise and latch timing runs outside CI
 # ==============================================================================
 
 OUTSIDE_JOBS     ?= 2
 POWER_UP_OUT     := build/power_up
 NOISE_OUT        := build/noise
+LATCH_TIMING_OUT := build/latch_timing
 CROSSINGS_OUT    := build/crossings
 CROSSINGS_CONFIG := mk/crossings.toml
 CROSSING_BENCHES := headroom linearity step
 
-.PHONY: power-up crossings function-split noise
+.PHONY: power-up crossings function-split noise latch-timing
 
 # ------------------------------------------------------------------------------
 # Power-up
@@ -78,3 +79,26 @@ function-split: $(foreach crossing,$(SPLIT_CROSSINGS),$(CROSSINGS_OUT)/$(crossin
 
 noise: all
 	signoff sim $(CONFIG) noise --corner tt,ss_cold,ff_hot -j $(OUTSIDE_JOBS) --out $(NOISE_OUT)
+
+# ------------------------------------------------------------------------------
+# Latch timing
+# ------------------------------------------------------------------------------
+# Setup and hold of the clocked latch and the delay of the clk wire at the two
+# extreme corners, from which the decoder's output delays are set. The CPU
+# time of each corner's run is left beside its log.
+
+LATCH_TIMING_CORNERS := ss_cold ff_hot
+
+latch-timing: all
+	@rm -rf $(LATCH_TIMING_OUT)
+	@mkdir -p $(LATCH_TIMING_OUT)
+	@$(MAKE) --no-print-directory -j $(OUTSIDE_JOBS) $(addprefix latch-timing-,$(LATCH_TIMING_CORNERS))
+	@for corner in $(LATCH_TIMING_CORNERS); do \
+	    grep -h '^latch_timing' $(LATCH_TIMING_OUT)/$$corner.log; \
+	    echo "latch_timing $$corner: $$(awk '{printf "%.1f", ($$1 + $$2) / 60}' $(LATCH_TIMING_OUT)/$$corner.cpu) CPU minutes"; \
+	done
+
+latch-timing-%:
+	/usr/bin/time -f '%U %S' -o $(LATCH_TIMING_OUT)/$*.cpu \
+	    signoff sim $(CONFIG) latch_timing --corner $* --out $(LATCH_TIMING_OUT)/$* \
+	    > $(LATCH_TIMING_OUT)/$*.log 2>&1 || { tail -n 20 $(LATCH_TIMING_OUT)/$*.log; exit 1; }
