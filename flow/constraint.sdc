@@ -34,19 +34,22 @@ set_load 0.020 $outputs
 # ------------------------------------------------------------------------------
 # Port budgets
 # ------------------------------------------------------------------------------
-# Before the tree is built the delays count from the clock port, and after it
-# from the register nearest the mean clock arrival (signoff's sdc.tcl).
+# Before the tree is built the input delays count from the clock port, and
+# after it from the register nearest the mean clock arrival (signoff's
+# sdc.tcl).
 
 set outside [at_mean_arrival clk]
 
 set_input_delay  {*}$outside -max 30.0 $inputs
 set_input_delay  {*}$outside -min  0.0 $inputs
 
-# The switch driver latches are transparent while clk is low, so the outputs
-# must settle before the falling edge, less 10 ns for the latch and its wires.
-# They close on the rising edge, which sets the hold check.
-set_output_delay {*}$outside -clock_fall -max 10.0 $outputs
-set_output_delay {*}$outside -min 0.0 -add_delay $outputs
+# The switch driver latches open on the falling edge and close on the rising
+# edge. They take clk from the pin, not from this block's tree, so these
+# count from the clock port. From the latch timing bench at ss_cold and
+# ff_hot, the worse corner of each: setup 0.203 ns and hold 0.238 ns, each
+# plus 0.028 ns of clk wire, rounded up.
+set_output_delay -clock clk -clock_fall -max 0.24 $outputs
+set_output_delay -clock clk -min -0.27 -add_delay $outputs
 
 # ------------------------------------------------------------------------------
 # Reset
