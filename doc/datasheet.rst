@@ -35,7 +35,7 @@ The signal path is shown below.
       |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
       +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
       | bias_gen    cascode bias vbc, switch off level vsh, |------->|   a ring of 68 dummies       |
-      |             3.1 uA a branch on both ranges          |  vsh   |  34 steer_cell: cascode and  |
+      |             vbc 3.1 uA, vsh 25 uA, on both ranges   |  vsh   |  34 steer_cell: cascode and  |
       +-----------------------------------------------------+ |      |   switch pair, weights 8,4,2,1|
                                                               |      +------+---------------+-------+
      code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump

@@ -33,10 +33,9 @@ The last column says plainly where that test or run is not built yet.
        1.5 us). It prints ``range_settle_high_to_low_ns``,
        ``range_settle_low_to_high_ns`` and ``range_settle_ns`` from the dump
        net. Built. In the CI run of README section 2.1 the slower change read
-       1250.39, 1201.54 and 1400.20 ns at tt, ss_cold and ff_hot. The
-       ``function`` bench prints the high-to-low change of the whole circuit,
-       which read 950.31, 700.29 and 1400.34 ns in the same run. The core
-       alone can read one clock edge short of the whole circuit, because it
+       {CI:r1}. The ``function`` bench prints the high-to-low change of the
+       whole circuit, which read {CI:r1f} in the same run. The core alone can
+       read one clock edge short of the whole circuit, because it
        lacks the decoder's share of the clock feedthrough on dump (failure
        notes 1.19 and 1.20).
    * - R2
@@ -103,9 +102,9 @@ The last column says plainly where that test or run is not built yet.
        ``make step-late`` runs the step 1 us later. On the sources of commit
        c475001 it read settle_ns of 65.801, 72.748 and 60.505 ns at tt,
        ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in
-       the CI run of README section 2.1.
-       ``make power-up`` ramps both supplies and iref from 0 V (README section
-       2.4). Built.
+       the CI run of commit 49cb2a4.
+       ``make power-up`` ramps both supplies and iref from 0 V, recorded on
+       the sources of commit 3689b84 (README section 2.4). Built.
    * - R8
      - A reference step with a fitted delay and tau absorbs the glitch, so a
        true 10.9 pV s read -2.4 pV s.
@@ -119,20 +118,22 @@ The last column says plainly where that test or run is not built yet.
        samples, so the 0.25 LSB stretch row missed with about 25 % chance.
      - minor
      - Units are 2.2/4.2 um (9.24 um2).
-     - ``linearity`` bench over the 30 mismatch samples (rows
-       ``inl_mismatch_high`` and ``dnl_low_mismatch``). Built. The model
-       over 300 seeds (``make model-record``, datasheet section 8.1) puts
-       the worst low-range DNL at 0.216 LSB on the second cut (0.198 LSB on
-       the first), and the 30 seeds of CI at 0.193 LSB.
+     - The stretch row ``dnl_low_mismatch`` reads the model on the
+       extracted blocks characterised at DC at each of the 30 seeds
+       (``model_blocks``), {CI:r9} in the CI run of README section 2.1, and
+       ``make mismatch-low`` sweeps the 100 mV range on transistors at the
+       same seeds (README section 2.6). Built. The model over 300 seeds
+       (``make model-record``, datasheet section 8.1) put the worst
+       low-range DNL at 0.216 LSB on the sources of commit b7dcca9.
    * - R10
      - C_out left out the common nodes of the on cells, which follow out.
      - minor
-     - C_out is budgeted at 1.5 pF, common nodes included.
+     - C_out is budgeted at 1.5 pF, common nodes included, and later
+       limited to 0.75 pF (R18).
      - ``step`` bench at ss_cold, and at ss, 1.08 V, 85 C and ff MOS with
-       wcs passives in ``make crossings``. ``make cout`` takes C_out from the
-       pole of the out impedance at code 255 with no threshold net. It read
-       0.338, 0.325 and 0.464 pF at tt, ss_cold and ff_hot with the extracted
-       array, on the sources of commit c475001. Built.
+       wcs passives in ``make crossings``. The ``cout`` bench takes C_out
+       from the pole of the out impedance at code 255 with no threshold net,
+       and the project's row ``cout`` holds it in CI (R18). Built.
 
 2 Findings on the work beyond the specification
 ===============================================
@@ -163,7 +164,7 @@ which.
        every branch of the bias generator carries 3.1 uA on both ranges.
        The third range adds a step of eight units.
      - ``range_change`` bench of the core alone at every corner, printing the
-       settling time of each change, and the row ``range_settle``. Built for the two ranges: 1250.39, 1201.54 and 1400.20 ns for the slower change at tt, ss_cold and ff_hot in the CI run of README section 2.1 (failure note 1.20).
+       settling time of each change, and the row ``range_settle``. Built for the two ranges: {CI:r11} for the slower change at tt, ss_cold and ff_hot in the CI run of README section 2.1 (failure note 1.20).
        The six changes between three ranges are not built.
    * - R12
      - ``clocked_latch`` was defined only inside the driver's file, so a drawn
@@ -172,6 +173,9 @@ which.
      - The clocked latch is a leaf with a file of its own,
        ``spice/clocked_latch.spice``, called by the driver and by the range
        latch, and listed as a cell of its own in ``signoff/puflin.toml``.
+       The schematic driver is included by the decks rather than listed,
+       because signoff writes a listed parent's listed children again with
+       it, and the latch was then defined twice in every run.
      - Built for the schematic driver: every bench of CI calls the latch
        through its own leaf at every corner (README section 2.1). Every bench
        at every corner with the driver drawn is not run yet, because the
@@ -195,7 +199,8 @@ which.
      - For the two ranges built: the function bench visits each range once,
        the ``range_change`` bench measures both changes, and README section
        2.1 gives the CPU minutes of a clean-clone CI run with each run's
-       share in section 4. The 200 mV range is not built.
+       share in section 4. The 200 mV range is not built. The budget was
+       rebased on measured costs after R19.
    * - R15
      - A 256-code sweep within 1.5 CPU minutes leaves 23 iterations a code,
        below the floor of about 30, and a cascode drawn under each of 128
@@ -206,8 +211,10 @@ which.
        drawn as one multi-finger device for each group or cell.
      - Linearity bench CPU minutes alone and under the load of CI (README
        section 4), and ``make dc-points`` at tt and ss_cold (failure note
-       1.1). Built, and the budget is missed: a run of both ranges took 5.9 CPU minutes alone at tt and 4.9 to 5.9 under the load of CI (failure note 1.17). The drawn
-       cascodes are not built yet.
+       1.1). Built. The sweep costs about 2.5 to 3 CPU minutes a range
+       (failure note 1.17), over the 2 minutes of this finding, and the
+       budget of the plan was rebased on that measured cost after R19:
+       {CI:r15}. The drawn cascodes are not built yet.
    * - R16
      - The headroom bench reads Vdsat on ``xref.xon1.xu1`` and on the
        cascode of cell t31, whose names a drawn mirror or steering array
@@ -218,3 +225,72 @@ which.
      - Not built. The headroom bench still reads the schematic devices, which
        are simulated as long as the mirror and the steering cells stay
        schematics.
+
+3 Findings on the 10-bit mode
+=============================
+
+The plan gained a 10-bit mode that splits the spare unit into a half and a
+quarter unit, and one more reading worked concrete cases through it against
+the circuit as built and its measured figures. Its findings are below. The
+10-bit mode itself is not built, so the tests of its own rows are still to
+come, and the last column says which.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 26 32
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run, and its state
+   * - R17
+     - Code 1 of the 100 mV range, 98 ns after the fall from code 255, read
+       0.135 LSB at ss_cold where a single pole leaves 0.058 LSB. vsh dipped
+       33 mV at every full-scale change and recovered with about 77 ns,
+       coupling into out through the off switches, so the same fall in the
+       10-bit mode would end 0.54 LSB10 from its level.
+     - serious
+     - The vsh diode carries 25 uA, eight times the copy's current, so vsh
+       recovers within about 50 ns (failure note 1.25).
+     - ``function`` bench at every corner, read by the project's row
+       ``fall_tail`` (at most 0.09 LSB on the 100 mV range): {CI:fall}
+       in the CI run of README section 2.1. Built. The step bench with
+       rises and falls on both ranges against 0.5 LSB10 is part of the 10-bit
+       mode and is not built.
+   * - R18
+     - With 1.5 pF allowed on out, the 10-bit step would take 109 ns at
+       ss_cold and 113 ns at the hot wcs crossing, while the 8-bit row still
+       passes. The 10-bit row holds only while C_out stays under about
+       0.76 pF.
+     - serious
+     - C_out is limited to 0.75 pF at every corner and crossing.
+     - ``cout`` bench at every corner, read by the project's row ``cout``
+       (at most 0.75 pF): {CI:cout} in the CI run of README section 2.1,
+       with the unit array extracted. Built. The 10-bit step at the ff MOS,
+       wcs passives crossing is part of the 10-bit mode and is not built, and
+       the other drawn blocks will add their extraction when they are drawn.
+   * - R19
+     - The budget table summed to exactly 200 CPU minutes with every budget
+       met, while the measured costs gave about 255 to 275 before the 10-bit
+       mode.
+     - serious
+     - The 30 mismatch samples sweep the 400 mV range alone (``mismatch``
+       bench), which the one binding row over mismatch reads. The low-range
+       DNL over mismatch is read on the model with the extracted blocks
+       characterised at DC at the same seeds (``model_blocks``), and the
+       transistor sweep of the 100 mV range over those seeds is ``make
+       mismatch-low``.
+     - ``.ci/run`` on a clean clone, with each run's CPU minutes in README
+       section 4: {CI:time}. Built. ``make mismatch-low`` is recorded in
+       README section 2.6 beside the model's figure. Built.
+   * - R20
+     - The plan compared LSB10 with the kT/C noise (28 uV), while ``.noise``
+       reads 55 uV rms at code 255 of the 100 mV range at tt, so LSB10 there
+       is 1.8 times the rms noise, not 3.5 times.
+     - minor
+     - The noise of each range is given in LSB and in LSB10.
+     - ``make noise`` at codes 128 and 255 of each range, in LSB and LSB10
+       (datasheet section 6). Built for the 8-bit codes. Codes 512 and 1023
+       of the 10-bit mode are the same levels, and the bench reads them as
+       codes 128 and 255.

@@ -724,6 +724,14 @@ saw ``cshunt=1e-16`` fail where this one passed, and the cause is still not
 found. The other split supply, vdda 1.32 V and vddd 1.08 V, read 0.1375 LSB
 with the options of CI.
 
+On the circuit whose vsh branch carries 25 uA (note 1.25, sources of commit
+3689b84), ``make function-split`` finished at both split supplies with the
+options of CI. It read a worst level error of 0.0446 LSB with vdda at 1.32 V
+and vddd at 1.08 V, and 0.0425 LSB with vdda at 1.08 V and vddd at 1.32 V,
+both at code 1 of the 100 mV range. The stop therefore depended on the
+circuit as well as on the options, and its cause is still not found, so the
+split supplies are run again whenever the circuit changes.
+
 1.22 Mismatch draws follow the netlist
 --------------------------------------
 
@@ -776,6 +784,16 @@ make fix and documents. The table below gives the time of the three runs.
 The CPU minutes of the same circuits therefore scatter by about 15 % from one
 CI run to the next on this machine.
 
+The line "Total analysis time" that ``rusage time`` prints in ngspice 45 is
+elapsed time, not CPU time. Two copies of one small deck pinned to the same
+core with ``taskset`` each read 31 s of analysis time, while ``/usr/bin/time``
+gave each 13 s of user and 2.4 s of system time. The per-run figures that the
+README gives from ngspice's analysis time are therefore CPU minutes only
+while no more runs than cores share the machine, as in CI, where signoff runs
+one simulation a core. Runs made outside CI are timed with ``/usr/bin/time``
+(user and system time of ``signoff sim`` and all that it starts), and CI as a
+whole with ``/usr/bin/time`` over ``bash .ci/run``.
+
 1.24 Step started late
 ----------------------
 
@@ -788,3 +806,58 @@ ff_hot, within 0.01 ns of the step bench of the same sources. On the sources
 of commit c475001 with the extracted array it read 65.801, 72.748 and
 60.505 ns, against 65.801, 72.748 and 60.504 ns from the step bench in the CI
 run of commit 49cb2a4 (README section 2.5).
+
+1.25 Tail of vsh after a full-scale fall
+----------------------------------------
+
+The function bench samples code 1 98 ns after the fall from code 255, and
+that level read 0.126, 0.135 and 0.141 LSB of the 100 mV range from the
+endpoint line at tt, ss_cold and ff_hot, where the 5 pF net's own pole leaves
+0.054 LSB at most (ss_cold, 11.7 ns). The excess, about 40 uV, was the same
+on both ranges, so it did not scale with the unit current. A copy of the
+function deck that saves vsh and two switch gates and stops at 1 us showed
+the cause at tt. Every switch pair that moves lifts one gate to vsh and draws
+its charge from vsh, which dipped 33 mV at the fall and was still 9.3 mV low
+98 ns later, because its diode carried only 3.1 uA against about 10 pF of
+plates. The gates of the off switches follow vsh, and their overlap
+capacitance couples its recovery into out. The rising gates themselves had
+reached vsh within 0.2 mV after 20 ns at tt and 1.9 mV at ss_cold, so they
+add nothing at 98 ns.
+
+The vsh branch of the bias generator now carries eight times the copy's
+current (25 uA) through a diode eight times as wide, so vsh keeps its level
+and its impedance falls eightfold. The plates stay, because they set the
+size of the dip. In the same copy of the deck vsh still dips 34 mV, but it is
+3.8 mV low after 50 ns and within 0.2 mV after 98 ns at tt and ss_cold. The
+diode is a single device without feedback, so it needs no stability or
+start-up row. The table below gives the level error of code 1 after the fall
+(``fall_error_high_lsb`` and ``fall_error_low_lsb``) from ``signoff sim`` of
+the function bench, before on the sources of commit a779054 and after with
+only the vsh branch changed, at four times and at eight times the current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vsh branch
+     - tt, 400 mV / 100 mV (LSB)
+     - ss_cold, 400 mV / 100 mV (LSB)
+     - ff_hot, 400 mV / 100 mV (LSB)
+   * - 3.1 uA
+     - 0.049 / 0.126
+     - 0.074 / 0.135
+     - 0.044 / 0.141
+   * - 12.4 uA
+     - not run
+     - 0.067 / 0.114
+     - 0.029 / 0.085
+   * - 25 uA
+     - 0.026 / 0.044
+     - 0.057 / 0.078
+     - 0.014 / 0.032
+
+Four times the current left 0.114 LSB at ss_cold, so eight times was taken.
+What remains at ss_cold is mostly the pole of the load and the threshold net.
+The project's row ``fall_tail`` holds the 100 mV figure at 0.09 LSB at every
+corner. The branch adds 21.7 uA from vdda, about 26 uW at 1.2 V. The range
+change of the core alone read 1400.2 ns at ff_hot and 1250.4 ns at tt with
+the new branch, the same as before.

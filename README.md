@@ -14,7 +14,7 @@ The blocks and the signals between them are shown below.
   |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
   +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
   | bias_gen    cascode bias vbc, switch off level vsh, |------->|   a ring of 68 dummies       |
-  |             3.1 uA a branch on both ranges          |  vsh   |  34 steer_cell: cascode and  |
+  |             vbc 3.1 uA, vsh 25 uA, on both ranges   |  vsh   |  34 steer_cell: cascode and  |
   +-----------------------------------------------------+ |      |   switch pair, weights 8,4,2,1|
                                                           |      +------+---------------+-------+
  code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
@@ -118,7 +118,7 @@ The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist hol
 
 The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.2 ns), whose 2.22 kOhm load is the hot wcs case of finding R10 of the design review. Each run took 0.4 to 0.8 CPU minutes for the headroom bench, 3.9 to 5.1 for the linearity bench and 0.8 to 1.1 for the step bench, with five runs side by side and up to four others on the machine.
 
-`make function-split` runs the function bench once at the two split supplies of finding R6 of the design review, on the same sources. With vdda at 1.32 V and vddd at 1.08 V it read a worst level error of 0.1375 LSB (code 1 of the 100 mV range). With vdda at 1.08 V and vddd at 1.32 V it stopped with "timestep too small" on clk at 4.575 us, at the edge of a code input while clk is low. The same deck run by hand read 0.1145 LSB with `cshunt=1e-16` and 0.1139 LSB with `reltol=1e-4`, and a third run with `maxord=1` was stopped unfinished to free the machine for CI (section 1.21 of the failure notes). The CI decks keep their options, which pass at the three corners of CI.
+`make function-split` runs the function bench once at the two split supplies of finding R6 of the design review, with the options of CI. On the sources of commit 3689b84 it read a worst level error of 0.0446 LSB with vdda at 1.32 V and vddd at 1.08 V, and 0.0425 LSB with vdda at 1.08 V and vddd at 1.32 V, both at code 1 of the 100 mV range, with 6.6 and 7.7 CPU minutes. The second supply stopped with "timestep too small" on an earlier circuit (section 1.21 of the failure notes). The crossing table above was not run again on the present circuit.
 
 ### 2.4 Power-up
 
@@ -126,20 +126,31 @@ The saturation column and the vsh column are from the headroom bench with out fo
 
 | step | tt (V / ns) | ss_cold (V / ns) | ff_hot (V / ns) |
 |---|---|---|---|
-| 400 mV range, code 0 | 6.2e-6 / 0 | 6.9e-6 / 0 | 1.0e-5 / 0 |
-| 400 mV range, code 255 | 0.39944 / 65.4 | 0.43669 / 72.6 | 0.36383 / 60.7 |
-| 400 mV range, code 128 | 0.20046 / 59.4 | 0.21916 / 65.7 | 0.18259 / 54.2 |
-| 100 mV range, code 0 | 9.5e-7 / 75.3 | 9.2e-7 / 82.9 | 5.7e-6 / 68.7 |
-| 100 mV range, code 255 | 0.09989 / 67.9 | 0.10920 / 74.3 | 0.09110 / 63.2 |
-| 100 mV range, code 128 | 0.05015 / 60.0 | 0.05482 / 65.6 | 0.04574 / 54.8 |
+| 400 mV range, code 0 | 7.2e-8 / 0 | -5.1e-7 / 0 | 5.7e-6 / 0 |
+| 400 mV range, code 255 | 0.39943 / 65.9 | 0.43670 / 72.6 | 0.36381 / 61.5 |
+| 400 mV range, code 128 | 0.20046 / 59.3 | 0.21916 / 65.5 | 0.18258 / 54.2 |
+| 100 mV range, code 0 | 1.0e-7 / 85.0 | -5.0e-7 / 90.6 | 5.7e-6 / 81.6 |
+| 100 mV range, code 255 | 0.09992 / 65.4 | 0.10920 / 71.3 | 0.09141 / 62.5 |
+| 100 mV range, code 128 | 0.05015 / 60.7 | 0.05482 / 66.5 | 0.04590 / 55.6 |
 
-The runs were made on the sources of commit c6226aa and were not repeated on the present circuit, whose decoder registers its inputs, whose driver has 12 transistors and whose bias copy is held on both ranges. tt and ss_cold ran with the default `reltol`. At ff_hot that tolerance stopped the run with "timestep too small" on clk at 5.68 us, so ff_hot ran with `reltol=1e-4`, which the deck holds. The runs took 14.8, 13.8 and 25.4 CPU minutes at tt, ss_cold and ff_hot, with up to twelve other runs on the machine.
-
-The circuit leaves reset cleanly and the operating point converged. While the mirror diode is still off, the bench's iref source pulls iref to -49 mV at 1.3 us, when vdda is 0.31 V. The time at code 0 of the 100 mV range is out's recovery from the range change, while the mirror's own settling is the figure of the range_change bench.
+The runs were made on the sources of commit 3689b84, the present circuit, by `make power-up` with three runs side by side. Every run converged at its operating point and ran to its end. ngspice's analysis took 11.6, 11.3 and 12.6 minutes of elapsed time at tt, ss_cold and ff_hot, with up to ten runs on the 8-core machine, so the CPU time was somewhat less (section 1.23 of the failure notes). The deck holds `reltol=1e-4`, because the default tolerance once stopped the ff_hot run with "timestep too small" on clk. The circuit leaves reset cleanly, and every level settles within 91 ns of its update edge. The time at code 0 of the 100 mV range is out's recovery from the range change, while the mirror's own settling is the figure of the range_change bench.
 
 ### 2.5 Step started late
 
 `make step-late` runs the step of the step bench 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in the CI run of commit 49cb2a4, whose circuits are the same. The settling time therefore does not depend on how long the circuit had run (section 1.24 of the failure notes).
+
+### 2.7 Noise
+
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the output noise is an estimate from `.noise` of the core at a static code with the clock held low (`make noise`), integrated from 1 Hz to 1 GHz. It covers the static level and not the clock feedthrough. The table below gives it in uV rms, in LSB of its range and in LSB10, a quarter of that LSB, which is the step of the 10-bit mode that the architecture plans. The LSB of each corner is that of the power-up run of section 2.4. The runs were made on the sources of commit 3689b84.
+
+| range and code | tt (uV / LSB / LSB10) | ss_cold | ff_hot |
+|---|---|---|---|
+| 400 mV, code 128 | 63.4 / 0.040 / 0.16 | 64.5 / 0.038 / 0.15 | 63.8 / 0.045 / 0.18 |
+| 400 mV, code 255 | 90.2 / 0.058 / 0.23 | 94.1 / 0.055 / 0.22 | 87.6 / 0.061 / 0.25 |
+| 100 mV, code 128 | 44.0 / 0.112 / 0.45 | 44.0 / 0.103 / 0.41 | 45.5 / 0.127 / 0.51 |
+| 100 mV, code 255 | 55.6 / 0.142 / 0.57 | 56.7 / 0.132 / 0.53 | 56.2 / 0.157 / 0.63 |
+
+Flicker noise of the unit sources dominates, and the kT/C noise of 5 pF alone is 28.8 uV. One LSB10 of the 100 mV range at full scale is therefore only 1.6 to 1.9 times the DAC's own rms noise, and one LSB10 of the 400 mV range 4.0 to 4.5 times.
 
 ## 3 Use
 
