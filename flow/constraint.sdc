@@ -46,9 +46,9 @@ set_input_delay  {*}$outside -min  0.0 $inputs
 # The switch driver latches open on the falling edge and close on the rising
 # edge. They take clk from the pin, not from this block's tree, so these
 # count from the clock port. From the latch timing bench at ss_cold and
-# ff_hot, the worse corner of each: setup 0.203 ns and hold 0.238 ns, each
+# ff_hot, the worse corner of each: setup 0.228 ns and hold 0.238 ns, each
 # plus 0.028 ns of clk wire, rounded up.
-set_output_delay -clock clk -clock_fall -max 0.24 $outputs
+set_output_delay -clock clk -clock_fall -max 0.26 $outputs
 set_output_delay -clock clk -min -0.27 -add_delay $outputs
 
 # ------------------------------------------------------------------------------
