@@ -7,7 +7,7 @@ export PDK_ROOT
 
 CONFIG  := signoff/puflin.toml
 CONFIGS := signoff/unit_array.toml $(CONFIG)
-BENCHES := headroom linearity step function glitch range_change
+BENCHES := headroom cout linearity step function glitch range_change
 SIM_OUT := build/sim
 
 .PHONY: all stimulus sim step-late range-change cout driver test pytest signoff clean
