@@ -21,6 +21,16 @@ of unit stacks in the reference diode: 32 on the 400 mV range and 128 on the
 100 mV range, each identical to an array unit, so the ratio is a ratio of
 device counts.
 
+The bias generator copies the unit current into two diode branches. The vbc
+branch carries 3.1 uA and sets the cascode gates. The vsh branch carries
+25 uA, eight times the copy's current, through a diode eight times as wide,
+so vsh, the off level of the switch gates, sits one PMOS Vsg below vdda as
+it would at 3.1 uA but with one eighth of the impedance. Every code change
+draws the charge of the rising switch gates from vsh, and the stiff diode
+brings vsh back within about 50 ns of a full-scale change. The copy grows
+from four units to sixteen on the 100 mV range, so both branches carry the
+same current on both ranges.
+
 1.1 Block diagram
 -----------------
 
@@ -140,7 +150,8 @@ comes from. The unit array is drawn, and every transistor bench simulates its
 extracted netlist (capacitance only). The other analog blocks are transistor
 schematics with junction areas and estimated wire loads, and the decoder is
 synthesised onto the kit's standard cells. Mismatch rows take the worst of
-their fixed seeds at tt. Every figure comes from the CI run of section 3.1.
+their 30 fixed seeds at tt. Every figure and status comes from the CI run of
+section 3.1.
 
 .. list-table::
    :header-rows: 1
@@ -155,207 +166,299 @@ their fixed seeds at tt. Every figure comes from the CI run of section 3.1.
      - status
    * - function_tt
      - at most 1.5 LSB
-     - 0.126
+     - {CI:function_tt}
      - 
      - 
      - extracted array
-     - met
+     - {CI:function_tt_status}
    * - function
      - at most 1.5 LSB
-     - 0.126
-     - 0.135
-     - 0.141
+     - {CI:function_tt}
+     - {CI:function_ss_cold}
+     - {CI:function_ff_hot}
      - extracted array
-     - met
+     - {CI:function_status}
    * - dnl_high
      - at most 0.5 LSB
-     - 0.0026
-     - 0.0031
-     - 0.0046
+     - {CI:dnl_high_tt}
+     - {CI:dnl_high_ss_cold}
+     - {CI:dnl_high_ff_hot}
      - extracted array
-     - met
+     - {CI:dnl_high_status}
    * - dnl_low
      - at most 0.5 LSB
-     - 0.0019
-     - 0.0015
-     - 0.0032
+     - {CI:dnl_low_tt}
+     - {CI:dnl_low_ss_cold}
+     - {CI:dnl_low_ff_hot}
      - extracted array
-     - met
+     - {CI:dnl_low_status}
    * - inl_high
      - at most 1.0 LSB
-     - 0.0028
-     - 0.0033
-     - 0.0050
+     - {CI:inl_high_tt}
+     - {CI:inl_high_ss_cold}
+     - {CI:inl_high_ff_hot}
      - extracted array
-     - met
+     - {CI:inl_high_status}
    * - inl_low
      - at most 1.0 LSB
-     - 0.0054
-     - 0.0045
-     - 0.0071
+     - {CI:inl_low_tt}
+     - {CI:inl_low_ss_cold}
+     - {CI:inl_low_ff_hot}
      - extracted array
-     - met
+     - {CI:inl_low_status}
    * - inl_mismatch_high
      - at most 1.5 LSB
-     - 0.203 (worst of 30 seeds)
+     - {CI:inl_mismatch_high} (worst of 30 seeds)
      - 
      - 
-     - extracted array
-     - met
+     - extracted array, 400 mV range alone
+     - {CI:inl_mismatch_high_status}
    * - fs_ratio
      - 3.92 to 4.08
-     - 3.996
-     - 3.998
-     - 3.977
+     - {CI:fs_ratio_tt}
+     - {CI:fs_ratio_ss_cold}
+     - {CI:fs_ratio_ff_hot}
      - extracted array
-     - met
+     - {CI:fs_ratio_status}
    * - saturation (1.08 V, 0 C)
      - at most 0.25 LSB
-     - 0.0085
-     - 0.0082
-     - 0.0128
+     - {CI:saturation_tt}
+     - {CI:saturation_ss_cold}
+     - {CI:saturation_ff_hot}
      - extracted array
-     - met
+     - {CI:saturation_status}
    * - settling
      - at most 100 ns
-     - 65.8
-     - 72.7
-     - 60.5
+     - {CI:settling_tt}
+     - {CI:settling_ss_cold}
+     - {CI:settling_ff_hot}
      - extracted array
-     - met
+     - {CI:settling_status}
    * - power
      - at most 0.6 mW
-     - 0.286
+     - {CI:power_tt}
      - 
      - 
      - extracted array
-     - met
+     - {CI:power_status}
    * - model_agreement
      - at most 0.25 LSB
-     - 0.0059 (worst of seeds 1 and 2)
+     - {CI:model_agreement} (worst of seeds 1 and 2)
      - 
      - 
      - model and extracted array
-     - met
+     - {CI:model_agreement_status}
    * - decoder_bench
      - at most 0
-     - 0
+     - {CI:decoder_bench}
      - 
      - 
      - RTL in Icarus
-     - met
+     - {CI:decoder_bench_status}
    * - decoder_reset
      - at most 0
-     - 0
+     - {CI:decoder_reset}
      - 
      - 
      - RTL in Icarus
-     - met
+     - {CI:decoder_reset_status}
    * - flow_setup
      - at least 0 ns
-     - 8.923
+     - {CI:flow_setup}
      - 
      - 
      - routed decoder, slow library
-     - met
+     - {CI:flow_setup_status}
    * - flow_hold
      - at least 0 ns
-     - 0.126
+     - {CI:flow_hold}
      - 
      - 
      - routed decoder, fast library
-     - met
+     - {CI:flow_hold_status}
    * - flow_route
      - at most 0
-     - 0
+     - {CI:flow_route}
      - 
      - 
      - routed decoder
-     - met
+     - {CI:flow_route_status}
    * - dnl_low_mismatch
      - at most 0.25 LSB
-     - 0.193 (worst of 30 seeds)
+     - {CI:dnl_low_mismatch} (worst of 30 seeds)
      - 
      - 
-     - extracted array
-     - stretch, met
+     - model, extracted blocks at DC
+     - {CI:dnl_low_mismatch_status}
    * - glitch
      - at most 5 pV s
-     - 0.27
-     - 1.29
-     - 0.27
+     - {CI:glitch_tt}
+     - {CI:glitch_ss_cold}
+     - {CI:glitch_ff_hot}
      - extracted array
-     - stretch, met
+     - {CI:glitch_status}
    * - range_settle (project)
      - at most 1500 ns
-     - 1250
-     - 1202
-     - 1400
+     - {CI:range_settle_tt}
+     - {CI:range_settle_ss_cold}
+     - {CI:range_settle_ff_hot}
      - extracted array, core alone
-     - met
+     - {CI:range_settle_status}
+   * - fall_tail (project)
+     - at most 0.09 LSB
+     - {CI:fall_tail_tt}
+     - {CI:fall_tail_ss_cold}
+     - {CI:fall_tail_ff_hot}
+     - extracted array
+     - {CI:fall_tail_status}
+   * - cout (project)
+     - at most 0.75 pF
+     - {CI:cout_tt}
+     - {CI:cout_ss_cold}
+     - {CI:cout_ff_hot}
+     - extracted array, core alone
+     - {CI:cout_status}
    * - model_dnl_high (project)
      - at most 0.5 LSB
-     - 1.1e-5
+     - {CI:model_dnl_high}
      - 
      - 
      - model, blocks at DC
-     - met
+     - {CI:model_dnl_high_status}
    * - model_dnl_low (project)
      - at most 0.5 LSB
-     - 9.5e-7
+     - {CI:model_dnl_low}
      - 
      - 
      - model, blocks at DC
-     - met
+     - {CI:model_dnl_low_status}
    * - model_inl_high (project)
      - at most 1.0 LSB
-     - 0.00071
+     - {CI:model_inl_high}
      - 
      - 
      - model, blocks at DC
-     - met
+     - {CI:model_inl_high_status}
    * - model_inl_low (project)
      - at most 1.0 LSB
-     - 6.0e-5
+     - {CI:model_inl_low}
      - 
      - 
      - model, blocks at DC
-     - met
+     - {CI:model_inl_low_status}
    * - model_fs_ratio (project)
      - 3.96 to 4.04
-     - 3.996
+     - {CI:model_fs_ratio}
      - 
      - 
      - model, blocks at DC
-     - met
+     - {CI:model_fs_ratio_status}
 
 "Extracted array" means that the unit array is its extracted netlist and the
 other analog blocks are transistor schematics, which signoff words as "met on
 the schematic". The decoder runs as its synthesised standard-cell netlist in
-every transient. The static sweep holds each code 60 ns without the threshold
-net, and its held levels lie 0.000 to 0.006 LSB above DC, so the largest
-nominal DNL and INL sit in mid-range and are below 0.01 LSB.
+every whole-circuit transient. The switch driver is a schematic that every
+deck includes rather than a listed cell, because signoff writes a listed
+parent's listed children again with it. Its clocked latch, which the range
+latch of the core uses too, is listed as a cell of its own, so it is defined
+once in every run.
 
-The stretch rows are printed and gate nothing. The model rows marked as the
+The static rows read the linearity bench, which sweeps both ranges at the
+three corners and holds each code 60 ns without the threshold net (section
+4). The row ``inl_mismatch_high`` reads the ``mismatch`` bench, which sweeps
+the 400 mV range alone with the same rules at each of the 30 seeds. The
+stretch row ``dnl_low_mismatch`` reads the real-number model on the extracted
+blocks characterised at DC at each of the same 30 seeds (``model_blocks``,
+section 8.1), and the transistor sweep of the 100 mV range over those seeds
+is run outside CI (section 4). The row ``fall_tail`` reads the level error of
+code 1 of the 100 mV range 98 ns after the update edge of the fall from code
+255 in the function bench (``fall_error_low_lsb``). The row ``cout`` reads
+the capacitance of the IP on out at code 255 from the ``cout`` bench, because
+the planned 10-bit mode settles in 100 ns only while C_out stays under
+0.75 pF.
+
+The stretch rows are printed and gate nothing. The rows marked as the
 project's are held by ``signoff/puflin.toml`` itself and are not part of the
-locked limits. They judge the model with its blocks characterised at DC
-(section 8.1), whose nominal cells are equal to a few parts per million, so
-its DNL and INL are near zero.
+locked limits. The model rows among them judge the model with its blocks
+characterised at DC (section 8.1), whose nominal cells are equal to a few
+parts per million, so its DNL and INL are near zero.
 
 3.1 Run
 -------
 
-The figures of this datasheet come from ``bash .ci/run`` on a clean clone
-of commit 49cb2a4 with an empty HOME. It builds the decoder netlist, the
-stimulus files and the layout of the unit array, runs the pytest tests of
-the measurement code, and runs ``signoff run`` on ``signoff/unit_array.toml``
-and ``signoff/puflin.toml``. Both ended in ``SIGNOFF PASS``, the array with
-zero DRC errors and an LVS match, and the puflin configuration with every row
-met and its three planted faults caught. The run took 31.9 minutes on 8
-cores and 228.6 CPU minutes. Runs that CI does not make are named where
-their figures are given, and so are the figures that still come from the
-first cut, commit 9f3caa4, which had the decoder with registered outputs,
-the 16-transistor driver and a bias copy of four units on both ranges.
+The figures of sections 3 to 8 that name no other run come from
+``bash .ci/run`` on a clean clone of commit {CI:commit} with an empty HOME.
+It builds the decoder netlist, the stimulus files and the layout of the unit
+array, runs the pytest tests of the measurement code, and runs ``signoff
+run`` on ``signoff/unit_array.toml`` and ``signoff/puflin.toml``. The first
+ended in {CI:verdict_unit_array}, with {CI:drc_errors} DRC errors and an LVS
+result of {CI:lvs}. The second ended in {CI:verdict_puflin}, and
+{CI:faults_caught} of its three planted faults were caught. The whole run took
+{CI:wall_minutes} minutes on 8 cores and {CI:cpu_minutes} CPU minutes, the
+user and system time of all its processes taken by ``/usr/bin/time``.
+
+The table below gives the time of each bench in that run against its budget.
+For the simulations it is the "Total analysis time" that ngspice 45 prints,
+which is elapsed time, not CPU time (design failures, note 1.23). It stands
+for CPU time in CI only, where signoff runs one simulation a core, so no more
+runs than cores share the machine.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corners and seeds
+     - budget a run (minutes)
+     - run of section 3.1, each run (minutes)
+   * - linearity, both ranges
+     - tt, ss_cold, ff_hot
+     - 6
+     - {CI:time_linearity}
+   * - mismatch, 400 mV range
+     - 30 seeds at tt
+     - 2.8
+     - {CI:time_mismatch}
+   * - model, with its transistor sweep
+     - seeds 1 and 2 at tt
+     - 9
+     - {CI:time_model}
+   * - model_blocks
+     - tt, and 30 seeds at tt
+     - 0.2
+     - {CI:time_model_blocks}
+   * - function
+     - tt, ss_cold, ff_hot
+     - 8
+     - {CI:time_function}
+   * - range_change
+     - tt, ss_cold, ff_hot
+     - 3
+     - {CI:time_range_change}
+   * - step
+     - tt, ss_cold, ff_hot
+     - 2
+     - {CI:time_step}
+   * - glitch
+     - tt, ss_cold, ff_hot
+     - 2.3
+     - {CI:time_glitch}
+   * - whole run, elapsed
+     - 
+     - 30
+     - {CI:wall_minutes}
+   * - whole run, CPU minutes of all processes
+     - 
+     - 200
+     - {CI:cpu_minutes}
+
+Runs that CI does not make are named where their figures are given. Several
+of them were made on the circuit before its vsh branch was widened, when
+every branch of the bias generator carried 3.1 uA. That circuit is the one of
+commits c475001 to 5fb354e, whose ``spice`` folders are the same, and those
+runs were not made again on the present circuit unless this datasheet says
+so. A few figures still come from the first cut, commit 9f3caa4, which had the
+decoder with registered outputs, the 16-transistor driver and a bias copy of
+four units on both ranges.
 
 4 Static linearity
 ==================
@@ -364,17 +467,35 @@ The static levels are taken by the linearity bench, which holds each code on
 the 34 driver inputs of the core for 60 ns with the clock low, in a reflected
 Gray order so that each step moves one driver, and samples out 1 ns before
 the next code. It runs backward Euler without the threshold net, which sets
-no static level. The held levels agree with DC operating points within
-0.0061 LSB at tt and 0.0050 LSB at ss_cold (``make dc-points``). INL is taken
-against the endpoint line, in LSB of each range's own full scale. The plot
-below shows DNL and INL of both ranges on the extracted array at the three
-corners, from the CI run named in section 12.
+no static level. INL is taken against the endpoint line, in LSB of each
+range's own full scale. CI runs it on both ranges at the three corners.
+
+On the circuit with the 3.1 uA vsh branch the held levels lay 0.000 to
+0.006 LSB above DC operating points, within 0.0061 LSB at tt and 0.0050 LSB at
+ss_cold (``make dc-points`` on the sources of commit c475001). That offset
+came from the dip of vsh at every code change (design failures, note 1.18),
+which the 25 uA branch changes, and ``make dc-points`` was not run again on
+the present circuit.
+
+The plot below shows DNL and INL of both ranges on the extracted array at the
+three corners. It was made from the CI run of commit 11e3e3e, on the circuit
+with the 3.1 uA vsh branch, and was not made again on the present circuit.
 
 .. image:: plot_linearity.png
 
-Every nominal DNL and INL stays below 0.008 LSB. Over the 30 mismatch seeds of CI the worst INL of the 400 mV range
-is 0.203 LSB against a limit of 1.5 LSB, and the worst DNL of the 100 mV
-range is 0.193 LSB against the 0.25 LSB stretch row.
+The ``mismatch`` bench sweeps the 400 mV range alone with the rules of the
+linearity bench at each of the 30 seeds at tt. Over those seeds the worst INL
+of the 400 mV range is {CI:inl_mismatch_high} LSB against a limit of
+1.5 LSB. The worst DNL of the 100 mV range over the same 30 seeds, read on the
+model with the extracted blocks characterised at DC, is {CI:dnl_low_mismatch}
+LSB against the 0.25 LSB stretch row.
+
+``make mismatch-low`` sweeps the 100 mV range alone on transistors at the
+same 30 seeds, outside CI. On the sources of commit {RUN:mismatch_low_commit}
+its worst DNL was {RUN:mismatch_low_dnl} LSB. A seed draws the mismatch of
+the separate blocks of ``model_blocks`` apart from that of the core (section
+8.1), so the two figures are compared as the worst of two samples of 30 and
+not seed by seed.
 
 5 Timing
 ========
@@ -382,12 +503,11 @@ range is 0.193 LSB against the 0.25 LSB stretch row.
 The code and the range bit are sampled on the rising edge of clk, and the
 switches move on the next falling edge, the update edge, 50 ns later at
 10 MHz. Settling is counted from the update edge. The table below gives the
-dynamic figures. Settling, glitch and range change come from the run of
-section 3.1. The switch-gate edges come from one driver loaded with 30 fF on
-the vsh of its own bias generator (``make driver``), and the capacitance on
-out from the pole of the out impedance at code 255 with no threshold net
-(``make cout``), both on the sources of commit c475001 with the extracted
-array.
+dynamic figures. Settling, range change, glitch, the level after a full-scale
+fall and the capacitance on out come from the run of section 3.1. The
+switch-gate edges come from one driver loaded with 30 fF on the vsh of its
+own bias generator (``make driver``) on the sources of commit c475001, with
+the vsh branch at 3.1 uA, and were not run again on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -403,105 +523,237 @@ array.
      - 50
      - half a clock period
    * - settling, code 0 to 255 to 0.5 LSB (ns)
-     - 65.8
-     - 72.7
-     - 60.5
+     - {CI:settling_tt}
+     - {CI:settling_ss_cold}
+     - {CI:settling_ff_hot}
      - step bench
    * - range change, 400 mV to 100 mV, to 0.5 LSB (ns)
-     - 950
-     - 700
-     - 1400
+     - {CI:range_high_to_low_tt}
+     - {CI:range_high_to_low_ss_cold}
+     - {CI:range_high_to_low_ff_hot}
      - range_change bench
    * - range change, 100 mV to 400 mV, to 0.5 LSB (ns)
-     - 1250
-     - 1202
-     - 1150
+     - {CI:range_low_to_high_tt}
+     - {CI:range_low_to_high_ss_cold}
+     - {CI:range_low_to_high_ff_hot}
      - range_change bench
+   * - level error of code 1, 98 ns after the fall from code 255, 400 mV
+       range (LSB)
+     - {CI:fall_high_tt}
+     - {CI:fall_high_ss_cold}
+     - {CI:fall_high_ff_hot}
+     - function bench
+   * - the same, 100 mV range (LSB)
+     - {CI:fall_tail_tt}
+     - {CI:fall_tail_ss_cold}
+     - {CI:fall_tail_ff_hot}
+     - function bench
    * - mid-scale glitch area (pV s)
-     - 0.27
-     - 1.29
-     - 0.27
+     - {CI:glitch_tt}
+     - {CI:glitch_ss_cold}
+     - {CI:glitch_ff_hot}
      - glitch bench
    * - switch-off gate rise, 10 % to 90 % (ns)
      - 1.05
      - 10.6
      - 0.40
-     - make driver
+     - make driver, 3.1 uA vsh
    * - switch gate crossing, fraction of vsh
      - 0.12
      - 0.00
      - 0.25
-     - make driver
+     - make driver, 3.1 uA vsh
    * - capacitance of the IP on out at code 255 (pF)
-     - 0.338
-     - 0.325
-     - 0.464
-     - make cout
+     - {CI:cout_tt}
+     - {CI:cout_ss_cold}
+     - {CI:cout_ff_hot}
+     - cout bench
+
+The capacitance on out is taken from the pole of the out impedance at code
+255 of the core with no threshold net, and it includes the common nodes of
+the on cells, which follow out through the on switches. The project's row
+``cout`` holds it at 0.75 pF at every corner, because the step of the
+planned 10-bit mode to 0.5 LSB10 takes 7.62 time constants of the load
+against 6.23 for the 8-bit step, and it fits in 100 ns only below that
+capacitance.
 
 A code 0 to 255 step on the 400 mV range is shown below at the three corners,
-with the 0.5 LSB band and the 100 ns limit.
+with the 0.5 LSB band and the 100 ns limit. The plot was made from the CI run
+of commit 11e3e3e, on the circuit with the 3.1 uA vsh branch, and was not
+made again on the present circuit.
 
 .. image:: plot_step.png
+
+The function bench samples code 1 98 ns after the update edge of the fall
+from code 255 on each range. A copy of that deck which saves vsh showed the
+cause at tt. With the vsh branch at 3.1 uA, vsh dipped 33 mV at the fall and
+was still 9.3 mV low after 98 ns, and the off switches, whose gates follow
+vsh, coupled its recovery into out. The table below gives
+the level error of code 1 from ``signoff sim`` of the function bench, on the
+sources of commit a779054 with the 3.1 uA branch and on the same sources
+with only the vsh branch at 25 uA (design failures, note 1.25).
+
+.. list-table::
+   :header-rows: 1
+
+   * - vsh branch
+     - tt, 400 mV / 100 mV (LSB)
+     - ss_cold, 400 mV / 100 mV (LSB)
+     - ff_hot, 400 mV / 100 mV (LSB)
+   * - 3.1 uA
+     - 0.049 / 0.126
+     - 0.074 / 0.135
+     - 0.044 / 0.141
+   * - 25 uA
+     - 0.026 / 0.044
+     - 0.057 / 0.078
+     - 0.014 / 0.032
+
+In the same copy of the deck with the 25 uA branch, vsh still dips 34 mV,
+but it is 3.8 mV low after 50 ns and within 0.2 mV after 98 ns at tt and
+ss_cold. What remains at ss_cold is mostly the
+pole of the load and the threshold net, which alone leaves up to 0.054 LSB of
+the 100 mV range there. The project's row ``fall_tail`` holds the 100 mV
+figure at 0.09 LSB at every corner.
 
 A range change moves vbp, which carries the gates of the 255 array units,
 the spare and the 128 reference units, so it is much slower than a code step.
 The range_change bench drives the core alone at 10 MHz, holds code 0 for 20
 periods after each change and measures the change on the dump net, where the
 whole array current flows at code 0. The plot below shows dump against its
-final level after each change.
+final level after each change, from the CI run of commit 11e3e3e with the
+3.1 uA vsh branch.
 
 .. image:: plot_range_change.png
 
 The figure is the time of the last clock edge whose feedthrough on dump
-leaves the 0.5 LSB band, so it moves in steps of 50 ns. The bias copy now
-carries 3.1 uA on both ranges, so vsh and vbc stay where they are across a
-change, and every change settles within the 1.5 us that the design allows,
-which the project's row ``range_settle`` holds.
+leaves the 0.5 LSB band, so it moves in steps of 50 ns. The bias copy grows
+from four units to sixteen with the range, so the vbc branch carries 3.1 uA
+and the vsh branch 25 uA on both ranges, and vsh and vbc stay where they are
+across a change. The project's row ``range_settle`` holds either change
+within the 1.5 us that the design allows.
+
+5.1 Latch timing
+----------------
+
+The switch-driver latches take clk from the pin, not from the decoder's
+clock tree. The decoder's outputs must therefore settle a setup time before
+the falling edge, when the latches open, and hold a hold time past the rising
+edge, when they close, both counted at the latch pins. The latch_timing bench
+(``benches/latch_timing.spice``, ``make latch-timing``) is run outside CI at
+ss_cold and ff_hot. It measures the latch inside its switch driver, with
+30 fF on each switch gate and vsh from its own reference mirror and bias
+generator. The latch sits on the clk wire estimate of the core with the other
+34 latches, which switch at the same time.
+
+Setup is the latest change of the latch input before the falling edge for
+which the delay to the output that turns the switch on stays within 10 % of
+its settled value. Hold is the earliest change after the rising edge that
+leaves the latch output within 10 % of vddd of the value it holds. Each is
+found by bisection for a rising and a falling input, to within 3 ps on the
+safe side, and the table gives the worse of the two. The clk wire delay is
+the delay from the clk source to the latch pins. The switch delay is taken
+from the falling edge with the input settled about 38 ns before it.
+
+The table below gives the figures of one run at each corner on the circuit
+of commit 5fb354e, with the vsh branch at 3.1 uA, from which the decoder's
+constraints were set, and of the run on the present circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - ss_cold, 3.1 uA vsh
+     - ff_hot, 3.1 uA vsh
+     - ss_cold, present circuit
+     - ff_hot, present circuit
+   * - setup to the falling edge (ns)
+     - -0.010
+     - 0.203
+     - {RUN:latch_setup_ss_cold}
+     - {RUN:latch_setup_ff_hot}
+   * - hold after the rising edge (ns)
+     - 0.238
+     - 0.183
+     - {RUN:latch_hold_ss_cold}
+     - {RUN:latch_hold_ff_hot}
+   * - clk wire delay (ns)
+     - 0.021
+     - 0.028
+     - {RUN:latch_wire_ss_cold}
+     - {RUN:latch_wire_ff_hot}
+   * - switch delay from the falling edge, input rising / falling (ns)
+     - 0.33 / 0.44
+     - 0.15 / 0.21
+     - {RUN:latch_delay_ss_cold}
+     - {RUN:latch_delay_ff_hot}
+
+The runs on the present circuit were made on the sources of commit
+{RUN:latch_commit}. The bench drives the latch input with 0.5 ns edges, which
+are slower than the decoder's outputs in the flow's timing (at most 0.16 ns
+from 20 % to 80 % at the slow library), so its figures are on the safe side.
+A copy of the deck with 0.1 ns edges, run once at each corner, read a setup
+of 0.032 ns at ff_hot and a hold of 0.098 ns at ss_cold.
+
+``flow/constraint.sdc`` sets the decoder's output delays from the clock port
+with the figures of the 3.1 uA vsh runs, the worse corner of each plus the
+clk wire, rounded up. The outputs must be valid 0.24 ns before the falling
+edge (``-clock_fall -max 0.24``) and must not change until 0.27 ns after the
+rising edge (``-min -0.27``). The output delays must be set again whenever a
+setup plus the clk wire exceeds 0.24 ns or a hold plus the clk wire exceeds
+0.27 ns.
 
 6 Power and noise
 =================
 
 Power is taken from every supply of the IP, including the 25 uA of the
-reference, in the step bench at 10 MHz on the 400 mV range. It is
-0.286 mW at tt, against a limit of 0.6 mW.
+reference, in the step bench at 10 MHz on the 400 mV range. In the run of
+section 3.1 it is {CI:power_tt} mW at tt, against a limit of 0.6 mW. The
+25 uA vsh branch draws 21.7 uA more from vdda than the 3.1 uA branch that it
+replaced, about 26 uW at 1.2 V.
 
 ngspice has no periodic noise analysis, and its devices make no noise in a
 transient, so the output noise is an estimate. It comes from ``.noise`` of
-the core at a static code with the clock held low (``make noise``, sources of
-commit 31f20c0, not run again on the second cut), and covers the static level
-only, not the clock feedthrough.
-The table below gives the output noise integrated from 1 Hz to 1 GHz, which
-is far past the 16 MHz pole of the load and the threshold net, and the spot
-noise at 1 kHz. The kT/C noise of 5 pF alone is 28.8 uV rms.
+the core at a static code with the clock held low (``make noise``), and it
+covers the static level only, not the clock feedthrough. The noise is
+integrated from 1 Hz to 1 GHz, far past the 16 MHz pole of the load and the
+threshold net. The table below gives it in uV rms, in LSB of its range and in
+LSB10, a quarter of that LSB, which is the step of the planned 10-bit mode.
+The LSB of each corner is that of the power-up run of section 9. The runs were
+made on the sources of commit 3689b84, the present circuit.
 
 .. list-table::
    :header-rows: 1
 
    * - range and code
-     - tt (uV rms / nV/rtHz)
-     - ss_cold
-     - ff_hot
+     - tt (uV / LSB / LSB10)
+     - ss_cold (uV / LSB / LSB10)
+     - ff_hot (uV / LSB / LSB10)
    * - 400 mV, code 128
-     - 63.4 / 110
-     - 64.6 / 123
-     - 63.8 / 98
+     - 63.4 / 0.040 / 0.16
+     - 64.5 / 0.038 / 0.15
+     - 63.8 / 0.045 / 0.18
    * - 400 mV, code 255
-     - 90.5 / 208
-     - 94.4 / 233
-     - 87.8 / 185
+     - 90.2 / 0.058 / 0.23
+     - 94.1 / 0.055 / 0.22
+     - 87.6 / 0.061 / 0.25
    * - 100 mV, code 128
-     - 43.8 / 28
-     - 43.8 / 32
-     - 45.2 / 25
+     - 44.0 / 0.112 / 0.45
+     - 44.0 / 0.103 / 0.41
+     - 45.5 / 0.127 / 0.51
    * - 100 mV, code 255
-     - 55.2 / 48
-     - 56.2 / 55
-     - 55.5 / 42
+     - 55.6 / 0.142 / 0.57
+     - 56.7 / 0.132 / 0.53
+     - 56.2 / 0.157 / 0.63
 
-Flicker noise of the unit sources dominates. On the 400 mV range the noise
-at code 255 is 0.06 LSB rms, and on the 100 mV range it is 0.14 LSB rms,
-because the range keeps most of the absolute noise while its LSB is four
-times smaller.
+Flicker noise of the unit sources dominates. The same runs read a spot noise
+at 1 kHz of 110 and 208 nV/rtHz at codes 128 and 255 of the 400 mV range at
+tt, and 28 and 49 nV/rtHz on the 100 mV range. The kT/C noise of 5 pF alone is
+28.8 uV rms. The 100 mV range keeps most of the absolute noise while its LSB
+is four times smaller, so at full scale its noise is 0.13 to 0.16 LSB rms
+against 0.055 to 0.061 LSB rms on the 400 mV range. In the 10-bit mode one
+LSB10 of the 100 mV range at full scale is therefore only 1.6 to 1.9 times the
+DAC's own rms noise, and one LSB10 of the 400 mV range 4.0 to 4.5 times.
 
 7 Area
 ======
@@ -521,24 +773,35 @@ other than the unit array are not drawn, and area is reported only.
      - 20,640 um2
      - make layout
    * - decoder, routed die with its power ring margin
-     - 95.72 x 95.72 um
-     - 9,162 um2
-     - flow bench
-   * - decoder, standard cells (121, fill excluded)
      - 
-     - 1,374 um2
+     - {CI:flow_area} um2
+     - flow bench
+   * - decoder, standard cells ({CI:flow_cell_count}, fill excluded)
+     - 
+     - {CI:flow_cell_area} um2
      - flow bench
 
 The decoder registers its nine inputs and decodes after the registers, so
 its thermometer lines may glitch just after the rising edge, while the driver
-latches hold. The routed decoder meets setup with 8.92 ns of slack at the
-slow library (1.08 V, 125 C) and hold with 0.126 ns at the fast library
-(1.32 V, -40 C), with a 5 % derate on cell and net delays and the wiring
-capacitance scaled by 1.12 and 0.88. Its outputs must settle before the
-falling edge, when the driver latches open, and hold past the rising edge,
-when they close. The detailed router leaves no violation. The core is placed
-at 25 % utilisation, because the kit's power grid needs a core 53.6 um wide
-(failure note 1.16).
+latches hold. The routed decoder is timed at the slow library (1.08 V,
+125 C) and at the fast library (1.32 V, -40 C), with a 5 % derate on cell and
+net delays and the wiring capacitance scaled by 1.12 and 0.88. Its output
+delays are those of section 5.1, counted from the clock port, because the
+driver latches take clk from the pin. In the run of section 3.1 it meets
+setup with {CI:flow_setup} ns of slack at the slow library and hold with
+{CI:flow_hold} ns at the fast library, and the detailed router leaves
+{CI:flow_route} violations.
+
+The hold check against the rising edge is met by delay cells that the flow's
+own timing repair inserts. One ``signoff sim`` run of the flow bench outside
+CI, on the sources of commit d974718, whose decoder, constraints and flow are
+those of the present sources, inserted 25 hold buffers and met setup with
+8.916 ns of slack and hold with 0.102 ns, with 137 standard cells of
+1,634.8 um2 on a die of 9,162 um2. With the earlier output delays, a margin
+of 10 ns before the falling edge and none after the rising edge, the CI run of
+commit 49cb2a4 routed 121 cells of 1,374 um2. The core is placed at 25 %
+utilisation, because the kit's power grid needs a core 53.6 um wide (design
+failures, note 1.16).
 
 The picture below shows the unit array, made by ``make layout-png``.
 
@@ -558,8 +821,8 @@ low, as the switch drivers do, and sets
 
 where I_i is the current of cell i at 0 V on the range, g_i its output
 conductance and G_load the conductance of the load, with the leakage of the
-off cells where the characterisation sees them. The 34 cells of each range and the load are read from a table at time
-zero.
+off cells where the characterisation sees them. The 34 cells of each range
+and the load are read from a table at time zero.
 
 The table is characterised in ngspice. For the agreement row, the model bench
 (``python3 -m tools.model``) runs one transient of the core with the extracted
@@ -576,67 +839,69 @@ curves over every code of both ranges. The table below gives its figures.
    :header-rows: 1
 
    * - figure
-     - nominal tt
+     - nominal tt, 3.1 uA vsh
      - seed 1
      - seed 2
    * - inl_error_lsb (worst code)
      - 0.0056 (400 mV, code 7)
-     - 0.0059 (400 mV, code 7)
-     - 0.0059 (400 mV, code 7)
+     - {CI:model_s1_inl_error} ({CI:model_s1_inl_error_at})
+     - {CI:model_s2_inl_error} ({CI:model_s2_inl_error_at})
    * - INL 400 mV, model / transistors (LSB)
      - 0.0062 / 0.0028
-     - 0.117 / 0.118
-     - 0.114 / 0.114
+     - {CI:model_s1_inl_high} / {CI:model_s1_transistor_inl_high}
+     - {CI:model_s2_inl_high} / {CI:model_s2_transistor_inl_high}
    * - INL 100 mV, model / transistors (LSB)
      - 0.0067 / 0.0054
-     - 0.206 / 0.209
-     - 0.202 / 0.200
+     - {CI:model_s1_inl_low} / {CI:model_s1_transistor_inl_low}
+     - {CI:model_s2_inl_low} / {CI:model_s2_transistor_inl_low}
    * - DNL 400 mV, model / transistors (LSB)
      - 0.0029 / 0.0026
-     - 0.064 / 0.064
-     - 0.058 / 0.059
+     - {CI:model_s1_dnl_high} / {CI:model_s1_transistor_dnl_high}
+     - {CI:model_s2_dnl_high} / {CI:model_s2_transistor_dnl_high}
    * - DNL 100 mV, model / transistors (LSB)
      - 0.0044 / 0.0019
-     - 0.108 / 0.108
-     - 0.092 / 0.095
+     - {CI:model_s1_dnl_low} / {CI:model_s1_transistor_dnl_low}
+     - {CI:model_s2_dnl_low} / {CI:model_s2_transistor_dnl_low}
    * - fs_ratio, model / transistors
      - 3.9963 / 3.9964
-     - 3.99801 / 3.99801
-     - 3.98767 / 3.98768
+     - {CI:model_s1_fs_ratio} / {CI:model_s1_transistor_fs_ratio}
+     - {CI:model_s2_fs_ratio} / {CI:model_s2_transistor_fs_ratio}
 
-The seeds come from the run of section 3.1 and the nominal column from one
-run of the bench outside CI on the sources of commit c475001. The model
-follows the mismatch of each seed to a few hundredths of its INL. The seeds
-draw other mismatch than in the first cut, because devices were added ahead
-of the array in the netlist.
+The seed columns come from the run of section 3.1. The nominal column comes
+from one run of the bench outside CI on the sources of commit c475001, with
+the vsh branch at 3.1 uA, and was not run again on the present circuit. A
+seed draws the same mismatch only while the netlist ahead of the array is
+unchanged (design failures, note 1.22), so the seeds of the run of section 3.1
+are not compared one by one with those of earlier runs.
 
 The planted fault ``ref_stacks`` (``tests/faults/ref_stacks.patch``) puts
 one always-on reference unit on the range stacks, so the 400 mV range is set
 by 31 stacks and the 100 mV range by 128. It is aimed at the model with the
 blocks characterised at DC (``model_blocks``), the shortest bench that
 carries the model's full-scale ratio, whose project row holds 4.00 within
-1 %. There it reads 4.125 in the run of section 3.1. In the CI run of
-commit 3f079da the fault was aimed at the model bench, and both the model
-and the transistor sweep of that run read 4.125, outside the 2 % of
+1 %. There it reads {CI:ref_stacks_fs_ratio} in the run of section 3.1. In the
+CI run of commit 3f079da the fault was aimed at the model bench, and both the
+model and the transistor sweep of that run read 4.125, outside the 2 % of
 fs_ratio too.
 
 8.1 Blocks characterised at DC and the mismatch record
 ------------------------------------------------------
 
 The bench ``model_blocks`` characterises the blocks alone at DC. It wires
-the reference mirror, the bias generator, the extracted unit array, the 34 steering cells and the load without the
-drivers, gives every cell its own ammeter into a forced out, and takes two DC
-points of each range. It costs a few seconds, against about 3 CPU minutes for
-the characterisation inside the core, so it carries the project's own rows on
-the model. The blocks are then separate instances from the core's, and a seed
-draws their mismatch apart from the core's, so this bench is never compared
-with a transistor sweep.
+the reference mirror, the bias generator, the extracted unit array, the 34
+steering cells and the load without the drivers, gives every cell its own
+ammeter into a forced out, and takes two DC points of each range. It costs a
+few seconds, against about 3 minutes for the characterisation inside the
+core, so it carries the project's own rows on the model at tt and the stretch
+row ``dnl_low_mismatch`` at each of the 30 seeds of CI. The blocks are then
+separate instances from the core's, and a seed draws their mismatch apart
+from the core's, so this bench is never compared seed by seed with a
+transistor sweep.
 
 Records too long for CI use the model. ``make model-record`` runs
 ``model_blocks`` at each of 300 mismatch seeds at tt, so the characterisation
 is taken at each seed. The table below gives the distribution over the 300
-seeds and the yield against the limits of 0.5 LSB
-of DNL and 1.0 LSB of INL.
+seeds and the yield against the limits of 0.5 LSB of DNL and 1.0 LSB of INL.
 
 .. list-table::
    :header-rows: 1
@@ -678,26 +943,27 @@ of DNL and 1.0 LSB of INL.
      - 300 of 300
 
 The record was made by ``make model-record`` on the sources of commit
-f7c0237, whose circuits equal those of the run of section 3.1, with seven
-runs side by side. Every seed meets both limits on both ranges. The worst
-DNL of the 100 mV range, 0.216 LSB, stays within the 0.25 LSB of the stretch
-row, against 0.198 LSB in the record of commit 9f3caa4. The seeds draw other
-mismatch than in that record, because devices were added ahead of the array
-in the netlist, so the two records are two draws of 300 and not the same
-seeds twice.
+f7c0237, with the vsh branch at 3.1 uA, with seven runs side by side, and it
+was not made again on the present circuit. Every seed meets both limits on
+both ranges. The worst DNL of the 100 mV range, 0.216 LSB, stays within the
+0.25 LSB of the stretch row, against 0.198 LSB in the record of commit
+9f3caa4. The seeds draw other mismatch than in that record, because devices
+were added ahead of the array in the netlist, so the two records are two
+draws of 300 and not the same seeds twice.
 
 The histograms below show the same record.
 
 .. image:: plot_model_record.png
 
-9 Crossings and power-up
-========================
+9 Crossings, split supplies and power-up
+========================================
 
 ``make crossings`` runs the shortest bench of each block once at the
 crossings of process, supply, temperature and passives that the corners of
 CI leave out, with the supply and temperature given explicitly. The table
 below is from one run on the sources of commit c475001, with the extracted
-array. Every row was met at every crossing.
+array and the vsh branch at 3.1 uA. Every row was met at every crossing. The
+crossings were not run again on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -745,19 +1011,31 @@ array. Every row was met at every crossing.
      - 3.996
      - 66.0
 
-At ss MOS with bcs passives, and at ss_cold, vsh sits 19 mV below the common
-node of the MSB cell with out forced to 0.5 V, so the off switch sees 19 mV
-of forward Vsg. That is the thinnest margin of the design. The function bench
-was run once at each split supply (``make function-split``). With vdda at
-1.32 V and vddd at 1.08 V it read 0.1375 LSB. With vdda at 1.08 V and vddd at
-1.32 V it stopped with "timestep too small" on clk, and the same deck read
-0.1145 LSB with ``cshunt=1e-16`` (failure note 1.21).
+In that run, at ss MOS with bcs passives, vsh sat 19 mV below the common
+node of the MSB cell with out forced to 0.5 V, so the off switch saw 19 mV of
+forward Vsg. That is the thinnest margin of the design, and ss_cold gave the
+same margin in the CI run of commit 49cb2a4. The 25 uA branch keeps vsh at
+the level of the 3.1 uA branch, because its diode is eight times as wide. In
+the run of section 3.1 the headroom bench at ss_cold reads vsh at
+{CI:vsh_ss_cold} V and the MSB common node at {CI:com_msb_ss_cold} V.
 
-``make power-up`` ramps vdda and vddd from 0 V over 5 us, with iref scaled
-by the same ramp, holds rst_n low until 75 ns after the ramp, and then sets
-codes 0, 255 and 128 on each range. The table below gives the level reached
-and the time from the update edge to within 0.5 LSB of it, from runs on the
-sources of commit c6226aa, which were not run again on the second cut.
+``make function-split`` runs the function bench once at each split supply,
+with the options of CI. On the sources of commit 3689b84, the present
+circuit, it finished at both and read a worst level error of 0.0446 LSB with
+vdda at 1.32 V and vddd at 1.08 V, and 0.0425 LSB with vdda at 1.08 V and
+vddd at 1.32 V, both at code 1 of the 100 mV range. On the circuit with the
+3.1 uA vsh branch the second supply stopped with "timestep too small" on clk
+with the options of CI (design failures, note 1.21). The cause of that stop
+was not found, so the split supplies are run again whenever the circuit
+changes.
+
+``make power-up`` ramps vdda and vddd from 0 V over 5 us through their 1 Ohm
+feeds, with iref scaled by the same ramp, holds rst_n low until 75 ns after
+the ramp, and then sets codes 0, 255 and 128 on the 400 mV range and on the
+100 mV range. Each code is held 4 periods and the range change 16 periods.
+The table below gives the level reached and the time from the update edge to
+within 0.5 LSB of it, from runs on the sources of commit 3689b84, the present
+circuit.
 
 .. list-table::
    :header-rows: 1
@@ -767,40 +1045,44 @@ sources of commit c6226aa, which were not run again on the second cut.
      - ss_cold (V / ns)
      - ff_hot (V / ns)
    * - 400 mV range, code 0
-     - 6.2e-6 / 0
-     - 6.9e-6 / 0
-     - 1.0e-5 / 0
+     - 7.2e-8 / 0
+     - -5.1e-7 / 0
+     - 5.7e-6 / 0
    * - 400 mV range, code 255
-     - 0.39944 / 65.4
-     - 0.43669 / 72.6
-     - 0.36383 / 60.7
+     - 0.39943 / 65.9
+     - 0.43670 / 72.6
+     - 0.36381 / 61.5
    * - 400 mV range, code 128
-     - 0.20046 / 59.4
-     - 0.21916 / 65.7
-     - 0.18259 / 54.2
+     - 0.20046 / 59.3
+     - 0.21916 / 65.5
+     - 0.18258 / 54.2
    * - 100 mV range, code 0
-     - 9.5e-7 / 75.3
-     - 9.2e-7 / 82.9
-     - 5.7e-6 / 68.7
+     - 1.0e-7 / 85.0
+     - -5.0e-7 / 90.6
+     - 5.7e-6 / 81.6
    * - 100 mV range, code 255
-     - 0.09989 / 67.9
-     - 0.10920 / 74.3
-     - 0.09110 / 63.2
+     - 0.09992 / 65.4
+     - 0.10920 / 71.3
+     - 0.09141 / 62.5
    * - 100 mV range, code 128
-     - 0.05015 / 60.0
-     - 0.05482 / 65.6
-     - 0.04574 / 54.8
+     - 0.05015 / 60.7
+     - 0.05482 / 66.5
+     - 0.04590 / 55.6
 
-The circuit leaves reset cleanly from a converged operating point. The time
-at code 0 of the 100 mV range is the recovery of out from the range change.
+Every run converged at its operating point and ran to its end. The deck holds
+``reltol=1e-4``, because the default tolerance once stopped the ff_hot run
+with "timestep too small" on clk. The circuit leaves reset cleanly, and every
+level settles within 91 ns of its update edge. The time at code 0 of the
+100 mV range is the recovery of out from the range change, while the
+mirror's own settling is the figure of the range_change bench.
 
 10 Design review and failures
 =============================
 
-The plan was reviewed before design work, and again when it was revised for
-the work beyond the specification. ``doc/design_review.rst`` keeps each
-finding with its fix and the test or run that covers it. The table below
-gives them in short.
+The plan was reviewed before design work, again when it was revised for the
+work beyond the specification, and a third time for the planned 10-bit mode.
+The puflin design review table keeps each finding with its fix and the test
+or run that covers it. The table below gives them in short.
 
 .. list-table::
    :header-rows: 1
@@ -833,7 +1115,7 @@ gives them in short.
    * - R6
      - vddd logic on vdda range switches at split supplies
      - two vdda inverters, drivers from vss to vsh
-     - make crossings at split supplies
+     - make crossings and make function-split at split supplies
    * - R7
      - start from zero supplies pulls iref to -250 V
      - start from a converged operating point, power-up run apart
@@ -845,18 +1127,21 @@ gives them in short.
    * - R9
      - low-range DNL budget set on one sigma
      - 9.24 um2 units
-     - 30 mismatch seeds in CI, 300 seeds on the model
+     - model on the blocks at DC over the 30 seeds of CI, make mismatch-low,
+       300 seeds on the model
    * - R10
      - C_out without the on cells' common nodes
-     - C_out budgeted at 1.5 pF
-     - step bench at every corner, make cout
+     - C_out budgeted at 1.5 pF, later limited to 0.75 pF (R18)
+     - step bench at every corner, cout bench and row cout
    * - R11
      - vsh and vbc followed the range, and set the range change
      - bias copy of 4 units on the 400 mV range and 16 on the 100 mV range
      - range_change bench, row range_settle
    * - R12
      - the clocked latch had no file of its own for a drawn driver
-     - ``spice/clocked_latch.spice``, a leaf of its own
+     - ``spice/clocked_latch.spice``, a leaf of its own, and the schematic
+       driver included by the decks rather than listed, so the latch is
+       defined once in every run
      - every bench of CI (the drawn driver is not built yet)
    * - R13
      - a fault in a drawn mirror would not be simulated
@@ -865,31 +1150,54 @@ gives them in short.
    * - R14
      - the budgets of the third range did not add up
      - function bench visits each range once, range changes on the core
-     - range_change bench, CI run time in README section 2.1
+     - range_change bench, CI run time in section 3.1
    * - R15
      - a sweep under its iteration floor, cascodes drawn per unit
-     - sweep budgeted at 2 minutes a range, DC agreement shown again
-     - linearity CPU minutes, make dc-points at tt and ss_cold
+     - sweep budget rebased on its measured cost, DC agreement shown again
+     - linearity run time, make dc-points at tt and ss_cold
    * - R16
      - internal readings lost in drawn blocks
      - replica devices in the bench
      - not built, the mirror and steering cells are still schematics
+   * - R17
+     - vsh recovered from a full-scale fall over about 77 ns and left
+       0.135 LSB at code 1 of the 100 mV range at ss_cold
+     - vsh diode at 25 uA, eight times the copy's current
+     - function bench at every corner, row fall_tail
+   * - R18
+     - with 1.5 pF on out the 10-bit step would miss 100 ns
+     - C_out limited to 0.75 pF at every corner and crossing
+     - cout bench at every corner, row cout
+   * - R19
+     - the budgets summed to 200 CPU minutes against measured costs of
+       about 255 to 275
+     - 30 seeds on the 400 mV range alone, low-range DNL over mismatch on the
+       model
+     - mismatch and model_blocks benches, CI run time in section 3.1, make
+       mismatch-low
+   * - R20
+     - LSB10 compared with the kT/C noise rather than the noise of ``.noise``
+     - noise of each range given in LSB and LSB10
+     - make noise, section 6
 
-``doc/failures.rst`` keeps every design failure met while the design was
-built, with its cause and fix. The main ones were a DC code sweep that needed
-gmin stepping at every code (the linearity bench holds codes in a transient
-instead), ngspice time-step failures on clk and range_q at code edges, whose
-cause was not found and which the benches avoid by their integration
-settings, range-switch leakage at ff and 85 C, which long switches cured, and
-the tail of vsh after a code change, which four times the decoupling cured.
-The items still open are listed in ``signoff/pending`` and in section 11.
+The failure notes, puflin design failures, keep every design failure met
+while the design was built, with its cause and fix. The main ones were a DC code sweep that
+needed gmin stepping at every code (the linearity bench holds codes in a
+transient instead), ngspice time-step failures on clk and range_q at code
+edges, whose cause was not found and which the benches avoid by their
+integration settings, range-switch leakage at ff and 85 C, which long
+switches cured, the tail of vsh after a code change, which four times the
+decoupling reduced, and the tail of vsh after a full-scale fall, which the
+25 uA diode cured (note 1.25). ngspice 45's "Total analysis time" turned out
+to be elapsed time, not CPU time, so runs outside CI are timed with
+``/usr/bin/time`` (note 1.23). The items still open are printed by CI from
+the pending list of the sign-off configuration and are given in section 11.
 
 11 Open items
 =============
 
-Every row of the specification is met. The items below are aims of the
-design and of its benches that are not met, and they stay in
-``signoff/pending`` with their figures.
+The items below are aims of the design and of its benches that are not met,
+or runs that are not yet made on the present circuit.
 
 .. list-table::
    :header-rows: 1
@@ -897,26 +1205,31 @@ design and of its benches that are not met, and they stay in
 
    * - item
      - state
-   * - linearity run time
-     - A run of both ranges takes 5.9 CPU minutes alone at tt and 4.9 to 5.9
-       under the load of CI, against the 4 that the plan gives it. Backward
-       Euler without the threshold net, the Gray order and the 12-transistor
-       driver took it down from 9.3 to 9.7 (failure notes 1.17 and 1.18).
-   * - model run time
-     - 7.4 CPU minutes alone and 5.9 to 6.2 under the load of CI, against 5,
-       because it holds a transistor sweep of both ranges.
-   * - glitch run time
-     - 2.3 CPU minutes alone at ss_cold and 2.1 to 2.25 under the load of
-       CI, against 2.
-   * - CI run time
-     - ``.ci/run`` took 31.9 minutes on 8 cores and 228.6 CPU minutes in the
-       run of section 3.1, 30.7 minutes and 215.1 CPU minutes on commit
-       11e3e3e and 34.9 minutes and 246.3 CPU minutes on commit b7dcca9,
-       with the same circuits, against 30 minutes and 200 CPU minutes.
-   * - function at vdda 1.08 V and vddd 1.32 V
-     - Run once outside CI, it stopped with "timestep too small" on clk with
-       the options of CI, and read 0.1145 LSB with ``cshunt=1e-16`` (failure
-       note 1.21).
+   * - run time
+     - CI aims at 30 minutes on 8 cores and 200 CPU minutes. The run of
+       section 3.1 took {CI:wall_minutes} minutes and {CI:cpu_minutes} CPU
+       minutes, and section 3.1 gives each bench against its budget. Every
+       run over its budget stays in the pending list with its figure. The CPU
+       minutes of the same circuits scattered by about 15 % between three
+       clean CI runs of the circuit with the 3.1 uA vsh branch (design
+       failures, note 1.23).
+   * - runs outside CI not made again
+     - The crossings, ``make driver``, ``make dc-points``, ``make
+       step-late``, the model record and the plots were made on the circuit
+       with the 3.1 uA vsh branch and not again on the present circuit.
+   * - latch timing
+     - The decoder's output delays were set from the latch timing of the
+       circuit with the 3.1 uA vsh branch. Every setup and hold of the
+       present circuit in section 5.1, each plus its clk wire delay, must
+       stay within the 0.24 ns and 0.27 ns that those delays allow, or the
+       delays are set again and the flow is run again.
+   * - drawn blocks
+     - The reference mirror, bias generator, steering cells, drivers and
+       load are schematics, so findings R12, R13 and R16 are not built for
+       them, and C_out will grow by their extraction.
+   * - 10-bit mode
+     - Not built. The rows ``fall_tail`` and ``cout`` and the noise in LSB10
+       prepare for it.
 
 12 Plots
 ========
@@ -924,6 +1237,6 @@ design and of its benches that are not met, and they stay in
 The plots of this datasheet are written by ``make plots`` (``tools/plots.py``)
 from the bench output of a ``signoff run`` folder and of ``make
 model-record``. Those committed here were made from the CI run of commit
-11e3e3e, whose figures equal those of the run of section 3.1, and from the
-record of section 8.1. The layout picture is written by ``make
-layout-png``.
+11e3e3e, on the circuit with the 3.1 uA vsh branch, and from the record of
+section 8.1, and they were not made again on the present circuit. The layout
+picture is written by ``make layout-png``.
