@@ -139,6 +139,17 @@ The runs were made on the sources of commit 3689b84, the present circuit, by `ma
 
 `make step-late` runs the step of the step bench 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in the CI run of commit 49cb2a4, whose circuits are the same. The settling time therefore does not depend on how long the circuit had run (section 1.24 of the failure notes).
 
+### 2.6 100 mV range over the mismatch run
+
+CI sweeps the 400 mV range alone over the 30 mismatch seeds, because the one binding row over mismatch reads that range, and it reads the stretch row `dnl_low_mismatch` on the real-number model with the extracted blocks characterised at DC at the same seeds (section 4.6 of the architecture). `make mismatch-low` sweeps the 100 mV range on transistors at those seeds, with the rules of the linearity bench, and runs the model beside it. The table below is from one run on the sources of commit 3689b84, with three runs side by side.
+
+| view | worst \|DNL\| of 30 seeds, 100 mV range | seed | least of 30 seeds |
+|---|---|---|---|
+| transistors with the extracted array (`mismatch_low`) | 0.1920 LSB | 11 | 0.0516 LSB |
+| model on the extracted blocks characterised at DC (`model_blocks`) | 0.1588 LSB | 25 | 0.0634 LSB |
+
+Both meet the stretch limit of 0.25 LSB. The model characterises the blocks alone, whose netlist draws its mismatch apart from that of the core, so a seed of the model and the same seed of the transistor sweep are two different samples, and the two columns compare as the worst of two sets of 30, not seed by seed (section 8.1 of the datasheet). The transistor sweep took 2.92 minutes a seed on average and 3.62 at most, from ngspice's analysis time, which is elapsed time and ran with up to nine runs on the 8-core machine.
+
 ### 2.7 Noise
 
 ngspice has no periodic noise analysis and its devices are silent in a transient, so the output noise is an estimate from `.noise` of the core at a static code with the clock held low (`make noise`), integrated from 1 Hz to 1 GHz. It covers the static level and not the clock feedthrough. The table below gives it in uV rms, in LSB of its range and in LSB10, a quarter of that LSB, which is the step of the 10-bit mode that the architecture plans. The LSB of each corner is that of the power-up run of section 2.4. The runs were made on the sources of commit 3689b84.
@@ -168,9 +179,11 @@ The runs below are made by hand, outside CI. Their figures are given in section 
 | `make layout`, `make layout-png` | draws the unit array, and its picture in `doc/` |
 | `make crossings` | headroom, linearity and step benches at the six crossings |
 | `make function-split` | the function bench at the two split supplies |
+| `make mismatch-low` | the static sweep of the 100 mV range over the 30 mismatch seeds of CI, beside the model on the blocks characterised at DC at the same seeds |
+| `make latch-timing` | setup and hold of the clocked latch in its driver, and the delay of the clk wire, at ss_cold and ff_hot, for the decoder's output delays |
 | `make power-up` | the power-up run at tt, ss_cold and ff_hot |
 | `make dc-points` | held levels of the linearity bench against DC operating points at tt (`DCPOINTS_CORNER=ss_cold` for ss_cold) |
-| `make cout`, `make driver`, `make step-late` | capacitance on out, one driver's edges, the step 1 us later |
+| `make cout`, `make driver`, `make step-late` | capacitance on out at the three corners as CI runs it, one driver's edges, the step 1 us later |
 | `make range-change` | both range changes on the core alone at the three corners, as CI runs them |
 | `make noise` | output noise of the core from `.noise` at codes 128 and 255 of each range |
 | `make model-record` | the model over 300 mismatch seeds, each with the blocks characterised at DC |
