@@ -17,7 +17,9 @@ xdut vdda vddd 0 iref out clk rst_n range
 cload out 0 5p
 
 .tran 1n {t_stop} 0 1n
-.option method=gear reltol=3e-4 cshunt=1e-17 klu
+* cshunt is ten times that of the other whole-circuit decks, because with
+* 1e-17 the run at tt stopped with "timestep too small" on clk at 275 ns
+.option method=gear reltol=3e-4 cshunt=1e-16 klu
 
 .control
 set num_threads=1

@@ -861,3 +861,40 @@ The project's row ``fall_tail`` holds the 100 mV figure at 0.09 LSB at every
 corner. The branch adds 21.7 uA from vdda, about 26 uW at 1.2 V. The range
 change of the core alone read 1400.2 ns at ff_hot and 1250.4 ns at tt with
 the new branch, the same as before.
+
+1.26 Time step on clk in the glitch run
+---------------------------------------
+
+With the 25 uA vsh branch of note 1.25, the glitch run at tt in the CI run of
+commit 54a4972 stopped with "timestep too small" on clk at 275 ns, and the
+stretch row ``glitch`` went unmeasured at tt while ss_cold and ff_hot read
+1.650 and 0.531 pV s. It is the stop of notes 1.8 and 1.21 again, and its
+cause is still not found. The table below gives the glitch run at tt with
+the options that were tried, from ``signoff sim`` on the same sources with
+two or three runs side by side.
+
+.. list-table::
+   :header-rows: 1
+
+   * - options besides gear and KLU
+     - area at tt (pV s)
+     - CPU minutes at tt
+   * - ``reltol=3e-4``, ``cshunt=1e-17`` (as before)
+     - stopped at 275 ns
+     - 0.8 to the stop
+   * - ``reltol=3e-4``, ``cshunt=1e-16``
+     - 0.804
+     - 2.46
+   * - ``reltol=1e-4``, ``cshunt=1e-17``
+     - 0.766
+     - 3.04
+   * - ``reltol=3e-4``, ``cshunt=1e-17``, ``chgtol=1e-16``
+     - 0.788
+     - 4.53
+
+The glitch deck now runs with ``cshunt=1e-16``, the cheapest that passed.
+At ss_cold and ff_hot it read 1.497 and 0.540 pV s, against 1.650 and
+0.531 pV s with ``cshunt=1e-17``, so the figure moves by up to 10 % with the
+tolerances, as it did with a 2 ns maximum step (1.774 pV s at ss_cold). The
+other whole-circuit decks keep ``cshunt=1e-17``, with which they pass at
+every corner, because note 1.8 saw ``cshunt=1e-16`` stop a function run.
