@@ -33,8 +33,8 @@ The last column says plainly where that test or run is not built yet.
        1.5 us). It prints ``range_settle_high_to_low_ns``,
        ``range_settle_low_to_high_ns`` and ``range_settle_ns`` from the dump
        net. Built. In the CI run of README section 2.1 the slower change read
-       {CI:r1}. The ``function`` bench prints the high-to-low change of the
-       whole circuit, which read {CI:r1f} in the same run. The core alone can
+       1250.43, 1205.77 and 1400.21 ns at tt, ss_cold and ff_hot. The ``function`` bench prints the high-to-low change of the
+       whole circuit, which read 950.3, 700.3 and 1450.1 ns in the same run. The core alone can
        read one clock edge short of the whole circuit, because it
        lacks the decoder's share of the clock feedthrough on dump (failure
        notes 1.19 and 1.20).
@@ -120,7 +120,7 @@ The last column says plainly where that test or run is not built yet.
      - Units are 2.2/4.2 um (9.24 um2).
      - The stretch row ``dnl_low_mismatch`` reads the model on the
        extracted blocks characterised at DC at each of the 30 seeds
-       (``model_blocks``), {CI:r9} in the CI run of README section 2.1, and
+       (``model_blocks``), 0.1588 LSB at worst in the CI run of README section 2.1, and
        ``make mismatch-low`` sweeps the 100 mV range on transistors at the
        same seeds (README section 2.6). Built. The model over 300 seeds
        (``make model-record``, datasheet section 8.1) put the worst
@@ -164,7 +164,7 @@ which.
        every branch of the bias generator carries 3.1 uA on both ranges.
        The third range adds a step of eight units.
      - ``range_change`` bench of the core alone at every corner, printing the
-       settling time of each change, and the row ``range_settle``. Built for the two ranges: {CI:r11} for the slower change at tt, ss_cold and ff_hot in the CI run of README section 2.1 (failure note 1.20).
+       settling time of each change, and the row ``range_settle``. Built for the two ranges: 1250.43, 1205.77 and 1400.21 ns for the slower change at tt, ss_cold and ff_hot in the CI run of README section 2.1 (failure note 1.20).
        The six changes between three ranges are not built.
    * - R12
      - ``clocked_latch`` was defined only inside the driver's file, so a drawn
@@ -214,7 +214,7 @@ which.
        1.1). Built. The sweep costs about 2.5 to 3 CPU minutes a range
        (failure note 1.17), over the 2 minutes of this finding, and the
        budget of the plan was rebased on that measured cost after R19:
-       {CI:r15}. The drawn cascodes are not built yet.
+       5.3, 6.0, 4.9 minutes of analysis a run at tt, ss_cold and ff_hot under CI and 5.6 CPU minutes alone at tt, against 6. The drawn cascodes are not built yet.
    * - R16
      - The headroom bench reads Vdsat on ``xref.xon1.xu1`` and on the
        cascode of cell t31, whose names a drawn mirror or steering array
@@ -254,7 +254,7 @@ come, and the last column says which.
      - The vsh diode carries 25 uA, eight times the copy's current, so vsh
        recovers within about 50 ns (failure note 1.25).
      - ``function`` bench at every corner, read by the project's row
-       ``fall_tail`` (at most 0.09 LSB on the 100 mV range): {CI:fall}
+       ``fall_tail`` (at most 0.09 LSB on the 100 mV range): 0.0435, 0.0780 and 0.0316 LSB at tt, ss_cold and ff_hot
        in the CI run of README section 2.1. Built. The step bench with
        rises and falls on both ranges against 0.5 LSB10 is part of the 10-bit
        mode and is not built.
@@ -266,7 +266,7 @@ come, and the last column says which.
      - serious
      - C_out is limited to 0.75 pF at every corner and crossing.
      - ``cout`` bench at every corner, read by the project's row ``cout``
-       (at most 0.75 pF): {CI:cout} in the CI run of README section 2.1,
+       (at most 0.75 pF): 0.338, 0.325 and 0.464 pF at tt, ss_cold and ff_hot in the CI run of README section 2.1,
        with the unit array extracted. Built. The 10-bit step at the ff MOS,
        wcs passives crossing is part of the 10-bit mode and is not built, and
        the other drawn blocks will add their extraction when they are drawn.
@@ -282,7 +282,7 @@ come, and the last column says which.
        transistor sweep of the 100 mV range over those seeds is ``make
        mismatch-low``.
      - ``.ci/run`` on a clean clone, with each run's CPU minutes in README
-       section 4: {CI:time}. Built. ``make mismatch-low`` is recorded in
+       section 4: 23.2 minutes and 153.0 CPU minutes. Built. ``make mismatch-low`` is recorded in
        README section 2.6 beside the model's figure. Built.
    * - R20
      - The plan compared LSB10 with the kT/C noise (28 uV), while ``.noise``

@@ -860,7 +860,11 @@ What remains at ss_cold is mostly the pole of the load and the threshold net.
 The project's row ``fall_tail`` holds the 100 mV figure at 0.09 LSB at every
 corner. The branch adds 21.7 uA from vdda, about 26 uW at 1.2 V. The range
 change of the core alone read 1400.2 ns at ff_hot and 1250.4 ns at tt with
-the new branch, the same as before.
+the new branch, the same as before. The function bench's change from the
+400 mV to the 100 mV range of the whole circuit at ff_hot moved from 1400.3
+to 1450.1 ns, one clock edge later, still within 1.5 us. That figure is the
+last clock edge whose feedthrough on dump leaves the band (note 1.19), and
+the cause of the extra edge was not run apart.
 
 1.26 Time step on clk in the glitch run
 ---------------------------------------

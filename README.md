@@ -28,62 +28,64 @@ The decoder registers the code and the range bit on the rising clock edge and de
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and its figure at each corner. The unit array is drawn and extracted, and every bench simulates its extracted netlist (capacitance only). The other blocks are transistor schematics with estimated wire loads, and the decoder is synthesised onto the kit's standard cells. The figures were made by the CI run of section 2.1, and the mismatch rows take the worst of 30 fixed seeds at tt.
+The table below gives every row of the specification with its limit and its figure at each corner, followed by the rows that the project holds itself. The unit array is drawn and extracted, and every bench simulates its extracted netlist (capacitance only). The other blocks are transistor schematics with estimated wire loads, and the decoder is synthesised onto the kit's standard cells. The figures were made by the CI run of section 2.1. The mismatch rows take the worst of 30 fixed seeds at tt, on transistors for `inl_mismatch_high` (400 mV range alone) and on the model with the extracted blocks characterised at DC for `dnl_low_mismatch` (section 2.6).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt | at most 1.5 LSB | 0.1260 |  |  | met |
-| function | at most 1.5 LSB | 0.1260 | 0.1347 | 0.1407 | met |
-| dnl_high | at most 0.5 LSB | 0.002593 | 0.003126 | 0.004589 | met |
-| dnl_low | at most 0.5 LSB | 0.001920 | 0.001487 | 0.003177 | met |
-| inl_high | at most 1.0 LSB | 0.002782 | 0.003282 | 0.004991 | met |
-| inl_low | at most 1.0 LSB | 0.005416 | 0.004498 | 0.007123 | met |
+| function_tt | at most 1.5 LSB | 0.0435 |  |  | met |
+| function | at most 1.5 LSB | 0.0435 | 0.0780 | 0.0316 | met |
+| dnl_high | at most 0.5 LSB | 0.00225 | 0.002782 | 0.004274 | met |
+| dnl_low | at most 0.5 LSB | 0.001907 | 0.001878 | 0.002865 | met |
+| inl_high | at most 1.0 LSB | 0.002848 | 0.00331 | 0.005097 | met |
+| inl_low | at most 1.0 LSB | 0.003724 | 0.003555 | 0.00483 | met |
 | inl_mismatch_high | at most 1.5 LSB | 0.2025 (worst of 30 seeds) |  |  | met |
 | fs_ratio | 3.92 to 4.08 | 3.996 | 3.998 | 3.977 | met |
-| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008460 | 0.008229 | 0.01276 | met |
-| settling | at most 100 ns | 65.80 | 72.75 | 60.50 | met |
-| power | at most 0.6 mW | 0.2864 |  |  | met |
-| model_agreement | at most 0.25 LSB | 0.005931 (worst of seeds 1 and 2) |  |  | met |
+| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008465 | 0.008233 | 0.01274 | met |
+| settling | at most 100 ns | 65.76 | 72.69 | 60.43 | met |
+| power | at most 0.6 mW | 0.3153 |  |  | met |
+| model_agreement | at most 0.25 LSB | 0.0055 (worst of seeds 1 and 2) |  |  | met |
 | decoder_bench | at most 0 | 0 |  |  | met |
 | decoder_reset | at most 0 | 0 |  |  | met |
-| flow_setup | at least 0 ns | 8.923 |  |  | met |
-| flow_hold | at least 0 ns | 0.1256 |  |  | met |
+| flow_setup | at least 0 ns | 8.916 |  |  | met |
+| flow_hold | at least 0 ns | 0.102 |  |  | met |
 | flow_route | at most 0 | 0 |  |  | met |
-| dnl_low_mismatch | at most 0.25 LSB | 0.1932 (worst of 30 seeds) |  |  | stretch, met |
-| glitch | at most 5 pV s | 0.2713 | 1.289 | 0.2651 | stretch, met |
-| range_settle (project) | at most 1500 ns | 1250.39 | 1201.54 | 1400.20 | met |
-| model_dnl_high (project) | at most 0.5 LSB | 1.1e-5 |  |  | met |
-| model_dnl_low (project) | at most 0.5 LSB | 9.5e-7 |  |  | met |
+| dnl_low_mismatch | at most 0.25 LSB | 0.1588 (worst of 30 seeds, model) |  |  | stretch, met |
+| glitch | at most 5 pV s | 0.8041 | 1.497 | 0.5401 | stretch, met |
+| range_settle (project) | at most 1500 ns | 1250.43 | 1205.77 | 1400.21 | met |
+| fall_tail (project) | at most 0.09 LSB | 0.0435 | 0.0780 | 0.0316 | met |
+| cout (project) | at most 0.75 pF | 0.338 | 0.325 | 0.464 | met |
+| model_dnl_high (project) | at most 0.5 LSB | 1.1e-05 |  |  | met |
+| model_dnl_low (project) | at most 0.5 LSB | 9.7e-07 |  |  | met |
 | model_inl_high (project) | at most 1.0 LSB | 0.00071 |  |  | met |
-| model_inl_low (project) | at most 1.0 LSB | 6.0e-5 |  |  | met |
-| model_fs_ratio (project) | 3.96 to 4.04 | 3.996 |  |  | met |
+| model_inl_low (project) | at most 1.0 LSB | 6.2e-05 |  |  | met |
+| model_fs_ratio (project) | 3.96 to 4.04 | 3.9964 |  |  | met |
 
-signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net. Its held levels lie 0.000 to 0.006 LSB above DC operating points (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes), so the largest DNL and INL of the nominal corners sit in mid-range. Section 1.1 of the failure notes compares the static rows with those of earlier runs, section 1.20 the function rows and fs_ratio at ff_hot, and section 1.22 the mismatch rows.
+signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes). The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The row `cout` holds the capacitance on out under the 0.75 pF that the planned 10-bit mode needs (sections 4.3 and 10.3 of the architecture). Sections 1.1, 1.20 and 1.22 of the failure notes compare the rows with those of earlier runs.
 
 The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet gives these results with the timing, power, noise, area, model and crossing runs, and its plots, and names every run that comes from older sources than the CI run.
 
-The benches also print figures that no row bounds. The table below gives those of the same run, except the capacitance on out and the driver edges, which `make cout` and `make driver` made once outside CI on the sources of commit c475001.
+The benches also print figures that no row bounds. The table below gives those of the same run, except the driver edges, which `make driver` made once outside CI on the sources of commit 54a4972, whose circuit is that of commit 3689b84.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
 | range change, high to low, to 0.5 LSB (ns) | 950.3 | 700.3 | 1400.2 | range_change |
-| range change, low to high, to 0.5 LSB (ns) | 1250.4 | 1201.5 | 1150.4 | range_change |
-| range change, high to low, whole circuit (ns) | 950.3 | 700.3 | 1400.3 | function |
-| vsh at out = 0.5 V, 1.08 V, 0 C (V) | 0.625 | 0.580 | 0.672 | headroom |
+| range change, low to high, to 0.5 LSB (ns) | 1250.4 | 1205.8 | 1150.5 | range_change |
+| range change, high to low, whole circuit (ns) | 950.3 | 700.3 | 1450.1 | function |
+| code 1 of the 400 mV range after the fall from 255 (LSB) | 0.0262 | 0.0567 | 0.0140 | function |
+| vsh at out = 0.5 V, 1.08 V, 0 C (V) | 0.624 | 0.580 | 0.671 | headroom |
 | MSB cell common node, same point (V) | 0.548 | 0.599 | 0.522 | headroom |
 | unit source Vds / Vdsat of a reference unit, same point (V) | 0.275 / 0.177 | 0.273 / 0.179 | 0.275 / 0.176 | headroom |
 | cascode Vds / Vdsat, same point (V) | 0.256 / 0.122 | 0.208 / 0.122 | 0.283 / 0.121 | headroom |
 | on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
 | 400 mV range full scale (V) | 0.399 | 0.437 | 0.364 | step |
-| capacitance of the IP on out at code 255 (pF), `make cout` | 0.338 | 0.325 | 0.464 | cout |
-| switch gate crossing, fraction of vsh, `make driver` | 0.12 | 0.00 | 0.25 | driver |
+| switch gate crossing, fraction of vsh, `make driver` | 0.12 | 0.00 | 0.26 | driver |
 | switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.05 | 10.6 | 0.40 | driver |
 
-Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds it there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
+Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds it there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The whole circuit's change from the 400 mV to the 100 mV range at ff_hot ends one clock edge later than on the core alone (1450.1 against 1400.2 ns), because the decoder adds its share of the clock feedthrough on dump, and it moved from 1400.3 ns when the vsh branch changed (section 1.25 of the failure notes). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
 
 ### 2.1 Run
 
-The figures of the tables above come from `bash .ci/run` on a clean clone of commit 49cb2a4, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, and the run exited 0 after 31.9 minutes on 8 cores and 228.6 CPU minutes of all its processes (`/usr/bin/time`). ngspice's own analysis time was 221.1 CPU minutes, of which the 33 linearity runs took 172.3, the three function runs 19.6 and the two model runs 12.1. The faults check took 64 s. The run misses the 30 minutes and the 200 CPU minutes that CI aims at, which is listed in `signoff/pending`, and a machine with two cores would need about two hours for it (section 1.23 of the failure notes).
+The figures of section 2 come from `bash .ci/run` on a clean clone of commit 8d93b24, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, and the run exited 0 after 23.2 minutes on 8 cores and 153.0 CPU minutes of all its processes (user and system time from `/usr/bin/time`), against the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 143.9 minutes over the 81 runs that report it, of which the 30 mismatch runs took 76.9. Section 4 gives each run's share. The faults check caught all three planted faults. The run before it, of commit 54a4972, which differs only in the glitch deck's `cshunt=1e-17`, also ended in `SIGNOFF PASS` in 25.0 minutes and 161.2 CPU minutes, but its glitch run stopped at tt, so the stretch row `glitch` went unmeasured there (section 1.26 of the failure notes).
 
 ### 2.2 Drawn unit array
 
@@ -105,20 +107,20 @@ The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist hol
 
 ### 2.3 Crossings
 
-`make crossings` runs the shortest bench of each block once at the crossings that the corners of CI leave out, with the supply and temperature given explicitly. The corners ss_bcs and ff_wcs are defined in `mk/crossings.toml`, outside `signoff/`, so that CI does not run them. The table below is from one run of `make -j 5 crossings` on the sources of commit c475001, with the extracted array. signoff sim printed every row as met at every crossing, and fs_ratio stays within 0.6 % of 4.00.
+`make crossings` runs the shortest bench of each block once at the crossings that the corners of CI leave out, with the supply and temperature given explicitly. The corners ss_bcs and ff_wcs are defined in `mk/crossings.toml`, outside `signoff/`, so that CI does not run them. The table below is from one run of `make -j 8 crossings` on the sources of commit 54a4972, whose circuit is that of commit 3689b84, with the extracted array. signoff sim printed every row as met at every crossing, and fs_ratio stays within 0.6 % of 4.00.
 
 | crossing | saturation (LSB) | DNL high / low (LSB) | INL high / low (LSB) | fs_ratio | settling (ns) | vsh / MSB common node (V) |
 |---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs passives | 0.0098 | 0.0049 / 0.0018 | 0.0052 / 0.0044 | 3.995 | 74.2 | 0.623 / 0.556 |
-| ff, 1.08 V, 85 C, bcs passives | 0.0189 | 0.0077 / 0.0030 | 0.0080 / 0.0056 | 3.980 | 61.6 | 0.717 / 0.513 |
-| ss MOS, bcs passives, 1.08 V, 0 C | 0.0082 | 0.0022 / 0.0015 | 0.0024 / 0.0049 | 3.998 | 59.3 | 0.580 / 0.599 |
-| ff MOS, wcs passives, 1.32 V, 85 C | 0.0079 | 0.0167 / 0.0040 | 0.0167 / 0.0065 | 3.977 | 78.2 | 0.954 / 0.518 |
-| vdda 1.32 V, vddd 1.08 V, tt, 27 C | 0.0036 | 0.0023 / 0.0021 | 0.0025 / 0.0060 | 3.996 | 65.7 | 0.874 / 0.556 |
-| vdda 1.08 V, vddd 1.32 V, tt, 27 C | 0.0092 | 0.0032 / 0.0017 | 0.0034 / 0.0047 | 3.996 | 66.0 | 0.637 / 0.539 |
+| ss, 1.08 V, 85 C, wcs passives | 0.0098 | 0.0046 / 0.0017 | 0.0052 / 0.0036 | 3.995 | 74.0 | 0.623 / 0.556 |
+| ff, 1.08 V, 85 C, bcs passives | 0.0189 | 0.0073 / 0.0023 | 0.0082 / 0.0041 | 3.980 | 61.5 | 0.717 / 0.513 |
+| ss MOS, bcs passives, 1.08 V, 0 C | 0.0082 | 0.0019 / 0.0020 | 0.0024 / 0.0035 | 3.998 | 59.2 | 0.580 / 0.599 |
+| ff MOS, wcs passives, 1.32 V, 85 C | 0.0079 | 0.0163 / 0.0030 | 0.0169 / 0.0053 | 3.977 | 78.1 | 0.954 / 0.518 |
+| vdda 1.32 V, vddd 1.08 V, tt, 27 C | 0.0036 | 0.0019 / 0.0021 | 0.0026 / 0.0041 | 3.996 | 65.7 | 0.874 / 0.556 |
+| vdda 1.08 V, vddd 1.32 V, tt, 27 C | 0.0092 | 0.0029 / 0.0017 | 0.0035 / 0.0033 | 3.997 | 65.9 | 0.637 / 0.539 |
 
-The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.2 ns), whose 2.22 kOhm load is the hot wcs case of finding R10 of the design review. Each run took 0.4 to 0.8 CPU minutes for the headroom bench, 3.9 to 5.1 for the linearity bench and 0.8 to 1.1 for the step bench, with five runs side by side and up to four others on the machine.
+The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.1 ns), whose 2.22 kOhm load is the hot wcs case of finding R10 of the design review. Each run took 0.5 to 0.7 CPU minutes for the headroom bench, 5.4 to 6.6 for the linearity bench and 1.1 to 1.3 for the step bench (user and system time of `signoff sim`), with eight runs side by side.
 
-`make function-split` runs the function bench once at the two split supplies of finding R6 of the design review, with the options of CI. On the sources of commit 3689b84 it read a worst level error of 0.0446 LSB with vdda at 1.32 V and vddd at 1.08 V, and 0.0425 LSB with vdda at 1.08 V and vddd at 1.32 V, both at code 1 of the 100 mV range, with 6.6 and 7.7 CPU minutes. The second supply stopped with "timestep too small" on an earlier circuit (section 1.21 of the failure notes). The crossing table above was not run again on the present circuit.
+`make function-split` runs the function bench once at the two split supplies of finding R6 of the design review, with the options of CI. On the sources of commit 3689b84 it read a worst level error of 0.0446 LSB with vdda at 1.32 V and vddd at 1.08 V, and 0.0425 LSB with vdda at 1.08 V and vddd at 1.32 V, both at code 1 of the 100 mV range, with 6.6 and 7.7 CPU minutes. The second supply stopped with "timestep too small" on an earlier circuit (section 1.21 of the failure notes). 
 
 ### 2.4 Power-up
 
@@ -163,6 +165,19 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 Flicker noise of the unit sources dominates, and the kT/C noise of 5 pF alone is 28.8 uV. One LSB10 of the 100 mV range at full scale is therefore only 1.6 to 1.9 times the DAC's own rms noise, and one LSB10 of the 400 mV range 4.0 to 4.5 times.
 
+### 2.8 Latch timing and the decoder's constraints
+
+The decoder's registers launch on the rising edge, and the switch driver latches open on the falling edge and close on the rising edge, so the decoder's outputs must settle a setup time before the falling edge and hold a hold time past the rising edge at the latches. `make latch-timing` measures both on one latch in its driver, with the other 34 latches on the 25 fF clk wire, d fed through 200 Ohm with 0.5 ns edges and 20 fF, and a bisection of the offset of d from each edge down to 3 ps. Setup is the latest change of d for which the switch still moves within 10 % of its delay, and hold the earliest change of d that leaves q within 10 % of vddd. The table below is from one run on the sources of commit 7f95552, whose circuit is that of 3689b84, with 3.6 and 3.8 CPU minutes.
+
+| figure (ns) | ss_cold | ff_hot |
+|---|---|---|
+| setup to the falling edge, d rising / falling | 0.035 / -0.036 | 0.228 / 0.094 |
+| hold after the rising edge, d rising / falling | 0.238 / 0.042 | 0.182 / 0.183 |
+| clk wire delay | 0.020 | 0.028 |
+| falling edge to switch on, d rising / falling | 0.332 / 0.445 | 0.148 / 0.212 |
+
+`flow/constraint.sdc` sets the output delays from the worse corner of each, with the wire delay added and counted from the clock port, because the latches take clk from the pin and not from the decoder's clock tree: 0.26 ns before the falling edge and -0.27 ns against the rising edge. The flow meets them with 8.916 ns of setup slack and 0.102 ns of hold slack in the CI run of section 2.1, after its own repair inserted hold delay cells (137 cells, 1,634.8 um2 of cells). The 0.5 ns edges are slower than the decoder's own outputs, so the figures lie on the safe side. The transistor-level decoder of the benches has neither the clock tree nor those hold cells.
+
 ## 3 Use
 
 Two commands cover normal work:
@@ -206,22 +221,25 @@ Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `
 
 Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF, except in the static sweep, where the threshold net sets no level. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The whole-circuit transients and the range change run gear integration with `reltol=3e-4`, `cshunt=1e-17` and KLU (sections 1.8 and 1.21 of the failure notes). The measurement code is the Python package in `tools/`, with its tests in `tests/`.
 
-The table below gives each bench of CI with its budget and the CPU minutes of its runs, from ngspice's own analysis time, except for the decoder and the flow, whose figures cover their own tools. The CI column is from the CI run of section 2.1, with eight runs side by side, and gives tt, ss_cold and ff_hot in that order for a bench that runs at all three corners. The alone column is from runs made outside CI with `signoff sim`, one bench at one corner a run, on the sources of commit c475001, whose circuits equal those of 49cb2a4, with two to six such runs side by side on the 8-core machine.
+The table below gives each bench of CI with its budget from section 4.6 of the architecture and its CPU minutes a run. The CI column is ngspice's analysis time in the CI run of section 2.1, which ran one simulation a core, given for tt, ss_cold and ff_hot in that order where a bench runs at all three. The alone column is the user and system time of `signoff sim` for one bench at one corner, with its post script, on the circuit of commit 3689b84, with up to eight runs side by side on the 8-core machine. The flow and the decoder count their own tools.
 
 | bench | what it does | figures | budget (CPU minutes) | CI | alone |
 |---|---|---|---|---|---|
-| linearity | `.tran` of the core only at static points, clk low, each code held 60 ns in a reflected Gray order on each range, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 4 | 5.2, 5.9, 4.9 | 5.9 (tt) |
-| linearity, 30 mismatch samples | the same, seeds 1 to 30 at tt | the same | 4 each | 4.9 to 5.4 each, 172.3 for all 33 linearity runs | |
-| headroom | `.dc` of out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | | 0.4, 0.5, 0.4 | 0.4 (tt) |
-| step | `.tran` of the whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.1, 1.0, 1.1 | 1.1 (ss_cold) |
-| function | `.tran` of the whole circuit, 13 codes on the 400 mV range, the change to the 100 mV range with 20 periods at code 0, 13 codes on the 100 mV range | worst_error_lsb, range_settle_high_to_low_ns | 8 at ss_cold | 6.6, 6.0, 7.0 | 6.7 (ss_cold) |
-| range_change | `.tran` of the core alone at 10 MHz, code 0, both range changes with 20 periods each | range_settle_high_to_low_ns, range_settle_low_to_high_ns, range_settle_ns | 2 | 1.6, 1.8, 1.8 | 2.0 (ss_cold) |
-| glitch | `.tran` of the whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2 | 2.2, 2.1, 2.3 | 2.3 (ss_cold) |
+| linearity | `.tran` of the core only at static points, clk low, each code held 60 ns in a reflected Gray order on each range, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 6 | 5.3, 6.0, 4.9 | 5.6 (tt) |
+| mismatch | the same on the 400 mV range alone, seeds 1 to 30 at tt | dnl_high_lsb, inl_high_lsb, fs_high_v | 2.8 each | 2.3 to 2.9 each, 76.9 for all 30 | 2.6 (seeds 1 and 2) |
+| headroom | `.dc` of out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | | 0.5, 0.4, 0.4 | 0.7 (tt) |
+| cout | `.ac` of the core at code 255 with a test current into out and no threshold net | cout_pf | | seconds | 0.2 (ff_hot) |
+| step | `.tran` of the whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.0, 1.0, 1.0 | 1.3 (ss_cold) |
+| function | `.tran` of the whole circuit, 13 codes on the 400 mV range, the change to the 100 mV range with 20 periods at code 0, 13 codes on the 100 mV range | worst_error_lsb, fall_error_high_lsb, fall_error_low_lsb, range_settle_high_to_low_ns | 8 | 6.8, 6.2, 7.1 | 6.5 (ss_cold) |
+| range_change | `.tran` of the core alone at 10 MHz, code 0, both range changes with 20 periods each | range_settle_high_to_low_ns, range_settle_low_to_high_ns, range_settle_ns | 3 | 1.6, 1.8, 1.9 | 1.9 (ss_cold) |
+| glitch | `.tran` of the whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.3 | 2.2, 2.1, 2.1 | 2.5 (tt) |
 | array_spread | `.op` of the extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | | seconds at each corner | |
-| model, seeds 1 and 2 | one `.tran`, then Icarus: the linearity sweep of the core, then its cells characterised in the same circuit, the model over both ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and fs_ratio | 5 | 6.2 and 5.9 (tt) | 7.4 (seed 1) |
-| model_blocks | `.dc`, then Icarus: the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model | the model's DNL, INL and fs_ratio | | 0.1 (tt) | |
-| decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds | |
-| flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | 2.1 (OpenROAD, KLayout and Yosys) | |
+| model, seeds 1 and 2 | one `.tran`, then Icarus: the linearity sweep of the core, then its cells characterised in the same circuit, the model over both ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and fs_ratio | 9 | 6.1 and 6.1 (tt) | 6.9 each |
+| model_blocks | `.dc`, then Icarus: the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model, at tt and at seeds 1 to 30 | the model's DNL, INL and fs_ratio | 0.2 | 0.03 to 0.39 each (31 runs), over 0.2 only at seed 20 | 0.2 (tt), 0.37 (seed 20) |
+| decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds | 0.04 |
+| flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | | 1.6 |
+
+The glitch run met its 2.3 minutes under CI but took 2.5 CPU minutes alone at tt, so it stays listed in `signoff/pending`. It runs with `cshunt=1e-16`, because with `1e-17` it stopped at tt on the present circuit, and a 2 ns maximum step in place of 1 ns would cut its cost but moved the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points` on the sources of commit c475001). A code costs about 14 time points and 50 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
 
 The benches below are run by make targets outside CI and read by no row.
 
@@ -230,12 +248,11 @@ The benches below are run by make targets outside CI and read by no row.
 | dc_points | .op | core at codes 0, 1, 127, 128, 254 and 255 of both ranges | out_high_CODE_v, out_low_CODE_v |
 | power_up | .tran | whole circuit from 0 V supplies, then three codes on each range | level and settling time of each step |
 | driver | .tran | one switch driver with 30 fF loads on the vsh of its own bias generator | crossing_frac, crossing_ns, rise_ns, fall_ns |
-| cout | .ac | core at code 255 with a test current into out and no threshold net | cout_pf |
+| latch_timing | .tran | the clocked latch in its driver, with the other 34 latches on the clk wire, bisecting the offset of d from each clk edge (`make latch-timing`) | setup_ns, hold_ns, clk_wire_ns, delay_rise_ns, delay_fall_ns |
+| mismatch_low | .tran | the linearity sweep of the 100 mV range alone over the 30 mismatch seeds (`make mismatch-low`, `mk/mismatch_low.toml`) | dnl_low_lsb, inl_low_lsb, fs_low_v |
 | step_late | .tran | the step bench with the step 1 us later | settle_ns |
 | noise | .noise | core at codes 128 and 255 of each range, clk low, 1 Hz to 1 GHz (`make noise`) | noise_RANGE_CODE_uv, spot_RANGE_CODE_nv |
 | model_blocks, 300 seeds | as above | the model's mismatch record (`make model-record`) | the model's DNL, INL and fs_ratio of each seed |
-
-The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes). A code costs about 14 time points and 50 Newton iterations, half of them the switching of the steering cells, and the run misses the 2 minutes a range that the plan gives it (sections 1.17 and 1.18 of the failure notes). The runs alone took up to 21 % more CPU time than the same runs under the load of CI, so a run's CPU time varied by that much on this machine, and the budgets are judged on the larger figure. Section 1.23 of the failure notes gives the scatter between CI runs. The function run meets its 8 minutes at ss_cold, the step and range change runs meet their 2, and the linearity, model and glitch runs miss theirs, which is listed in `signoff/pending`.
 
 ## 5 Repository
 
