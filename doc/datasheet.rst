@@ -1214,7 +1214,7 @@ or runs that are not yet made on the present circuit.
        circuits scattered by about 15 % between three clean CI runs of the
        circuit with the 3.1 uA vsh branch (design failures, note 1.23).
    * - runs outside CI not made again
-     - ``make dc-points``, ``make step-late``, the model record and the
+     - ``make dc-points``, the model record and the
        plots were made on the circuit with the 3.1 uA vsh branch and not
        again on the present circuit.
    * - latch timing

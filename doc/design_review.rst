@@ -100,9 +100,9 @@ The last column says plainly where that test or run is not built yet.
        and clk low. Their post scripts fail on ngspice's transient fallback.
      - ``tools.oplog`` in the post script of every transient bench. Built.
        ``make step-late`` runs the step 1 us later. On the sources of commit
-       c475001 it read settle_ns of 65.801, 72.748 and 60.505 ns at tt,
-       ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in
-       the CI run of commit 49cb2a4.
+       2a033a7 it read settle_ns of 65.764, 72.691 and 60.429 ns at tt,
+       ss_cold and ff_hot, against 65.763, 72.690 and 60.429 ns from the step
+       bench in the CI run of commit 8d93b24.
        ``make power-up`` ramps both supplies and iref from 0 V, recorded on
        the sources of commit 3689b84 (README section 2.4). Built.
    * - R8

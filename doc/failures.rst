@@ -806,6 +806,9 @@ ff_hot, within 0.01 ns of the step bench of the same sources. On the sources
 of commit c475001 with the extracted array it read 65.801, 72.748 and
 60.505 ns, against 65.801, 72.748 and 60.504 ns from the step bench in the CI
 run of commit 49cb2a4 (README section 2.5).
+On the sources of commit 2a033a7, with the 25 uA vsh branch, it read
+65.764, 72.691 and 60.429 ns, against 65.763, 72.690 and 60.429 ns from the
+step bench in the CI run of commit 8d93b24.
 
 1.25 Tail of vsh after a full-scale fall
 ----------------------------------------
@@ -897,6 +900,10 @@ two or three runs side by side.
      - 4.53
 
 The glitch deck now runs with ``cshunt=1e-16``, the cheapest that passed.
+The CI run of commit 54a4972 with ``cshunt=1e-17`` took 25.0 minutes and
+161.2 CPU minutes and ended in SIGNOFF PASS, because the glitch row is a
+stretch row, and the CI run of commit 8d93b24 with ``cshunt=1e-16`` took
+23.2 minutes and 153.0 CPU minutes and measured the glitch at every corner.
 At ss_cold and ff_hot it read 1.497 and 0.540 pV s, against 1.650 and
 0.531 pV s with ``cshunt=1e-17``, so the figure moves by up to 10 % with the
 tolerances, as it did with a 2 ns maximum step (1.774 pV s at ss_cold). The

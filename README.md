@@ -81,11 +81,11 @@ The benches also print figures that no row bounds. The table below gives those o
 | switch gate crossing, fraction of vsh, `make driver` | 0.12 | 0.00 | 0.26 | driver |
 | switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.05 | 10.6 | 0.40 | driver |
 
-Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds it there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The whole circuit's change from the 400 mV to the 100 mV range at ff_hot ends one clock edge later than on the core alone (1450.1 against 1400.2 ns), because the decoder adds its share of the clock feedthrough on dump, and it moved from 1400.3 ns when the vsh branch changed (section 1.25 of the failure notes). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
+Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds it there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The whole circuit's change from the 400 mV to the 100 mV range at ff_hot ends one clock edge later than on the core alone (1450.1 against 1400.2 ns), because the decoder adds its share of the clock feedthrough on dump (sections 1.19 and 1.25 of the failure notes). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
 
 ### 2.1 Run
 
-The figures of section 2 come from `bash .ci/run` on a clean clone of commit 8d93b24, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, and the run exited 0 after 23.2 minutes on 8 cores and 153.0 CPU minutes of all its processes (user and system time from `/usr/bin/time`), against the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 143.9 minutes over the 81 runs that report it, of which the 30 mismatch runs took 76.9. Section 4 gives each run's share. The faults check caught all three planted faults. The run before it, of commit 54a4972, which differs only in the glitch deck's `cshunt=1e-17`, also ended in `SIGNOFF PASS` in 25.0 minutes and 161.2 CPU minutes, but its glitch run stopped at tt, so the stretch row `glitch` went unmeasured there (section 1.26 of the failure notes).
+The figures of section 2 come from `bash .ci/run` on a clean clone of commit 8d93b24, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, and the run exited 0 after 23.2 minutes on 8 cores and 153.0 CPU minutes of all its processes (user and system time from `/usr/bin/time`), against the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 143.9 minutes over the 81 runs that report it, of which the 30 mismatch runs took 76.9. Section 4 gives each run's share. The faults check caught all three planted faults.
 
 ### 2.2 Drawn unit array
 
@@ -139,7 +139,7 @@ The runs were made on the sources of commit 3689b84, the present circuit, by `ma
 
 ### 2.5 Step started late
 
-`make step-late` runs the step of the step bench 1 us later. On the sources of commit c475001, with the extracted array, it settled in 65.801, 72.748 and 60.505 ns at tt, ss_cold and ff_hot, against 65.801, 72.748 and 60.504 ns from the step bench in the CI run of commit 49cb2a4, whose circuits are the same. The settling time therefore does not depend on how long the circuit had run (section 1.24 of the failure notes).
+`make step-late` runs the step of the step bench 1 us later. On the sources of commit 2a033a7 it settled in 65.764, 72.691 and 60.429 ns at tt, ss_cold and ff_hot, against 65.763, 72.690 and 60.429 ns from the step bench in the CI run of section 2.1, whose circuit is the same. The settling time therefore does not depend on how long the circuit had run (section 1.24 of the failure notes).
 
 ### 2.6 100 mV range over the mismatch run
 
@@ -239,7 +239,7 @@ The table below gives each bench of CI with its budget from section 4.6 of the a
 | decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds | 0.04 |
 | flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | | 1.6 |
 
-The glitch run met its 2.3 minutes under CI but took 2.5 CPU minutes alone at tt, so it stays listed in `signoff/pending`. It runs with `cshunt=1e-16`, because with `1e-17` it stopped at tt on the present circuit, and a 2 ns maximum step in place of 1 ns would cut its cost but moved the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points` on the sources of commit c475001). A code costs about 14 time points and 50 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
+The glitch run met its 2.3 minutes under CI but took 2.5 CPU minutes alone at tt, so it stays listed in `signoff/pending`. It runs with `cshunt=1e-16`, with which it finishes at every corner, and a 2 ns maximum step would cut its cost but move the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points` on the sources of commit c475001). A code costs about 14 time points and 50 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
 
 The benches below are run by make targets outside CI and read by no row.
 
