@@ -60,7 +60,16 @@ The table below gives every row of the specification with its limit and its figu
 | model_inl_low (project) | at most 1.0 LSB | 6.2e-05 |  |  | met |
 | model_fs_ratio (project) | 3.96 to 4.04 | 3.9964 |  |  | met |
 
-signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes). The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The row `cout` holds the capacitance on out under the 0.75 pF that the planned 10-bit mode needs (sections 4.3 and 10.3 of the architecture). Sections 1.1, 1.20 and 1.22 of the failure notes compare the rows with those of earlier runs.
+signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes). The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level and the same level of the 400 mV range at each corner, from the CI run of section 2.1 and from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
+
+| code 1 after the fall from 255 (LSB) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 400 mV range, 25 uA vsh branch | 0.0262 | 0.0567 | 0.0140 |
+| 100 mV range, 25 uA vsh branch | 0.0435 | 0.0780 | 0.0316 |
+| 400 mV range, 3.1 uA vsh branch (a779054) | 0.0491 | 0.0737 | 0.0438 |
+| 100 mV range, 3.1 uA vsh branch (a779054) | 0.1260 | 0.1347 | 0.1407 |
+
+The row `cout` holds the capacitance on out under the 0.75 pF that the planned 10-bit mode needs (sections 4.3 and 10.3 of the architecture). Sections 1.1, 1.20 and 1.22 of the failure notes compare the rows with those of earlier runs.
 
 The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet gives these results with the timing, power, noise, area, model and crossing runs, and its plots, and names every run that comes from older sources than the CI run.
 
@@ -71,7 +80,6 @@ The benches also print figures that no row bounds. The table below gives those o
 | range change, high to low, to 0.5 LSB (ns) | 950.3 | 700.3 | 1400.2 | range_change |
 | range change, low to high, to 0.5 LSB (ns) | 1250.4 | 1205.8 | 1150.5 | range_change |
 | range change, high to low, whole circuit (ns) | 950.3 | 700.3 | 1450.1 | function |
-| code 1 of the 400 mV range after the fall from 255 (LSB) | 0.0262 | 0.0567 | 0.0140 | function |
 | vsh at out = 0.5 V, 1.08 V, 0 C (V) | 0.624 | 0.580 | 0.671 | headroom |
 | MSB cell common node, same point (V) | 0.548 | 0.599 | 0.522 | headroom |
 | unit source Vds / Vdsat of a reference unit, same point (V) | 0.275 / 0.177 | 0.273 / 0.179 | 0.275 / 0.176 | headroom |
