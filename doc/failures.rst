@@ -784,6 +784,12 @@ make fix and documents. The table below gives the time of the three runs.
 The CPU minutes of the same circuits therefore scatter by about 15 % from one
 CI run to the next on this machine.
 
+Once the mismatch run swept the 400 mV range alone, CI met both aims. The
+clean-clone run of commit 8d93b24 took 23.2 minutes and 153.0 CPU minutes
+of all its processes, and that of commit 06fb005, which changes only
+documents beyond it, took 22.2 minutes and 148.6 CPU minutes with the same
+figures in every row. Both ended in SIGNOFF PASS.
+
 The line "Total analysis time" that ``rusage time`` prints in ngspice 45 is
 elapsed time, not CPU time. Two copies of one small deck pinned to the same
 core with ``taskset`` each read 31 s of analysis time, while ``/usr/bin/time``
