@@ -78,14 +78,18 @@ def test_low_range_error_lands_on_low(tmp_path):
 
 
 @pytest.mark.parametrize("alone, bit, other", [("high", 1, "low"), ("low", 0, "high")])
-def test_one_range_alone(tmp_path, alone, bit, other):
+@pytest.mark.parametrize("first, second, worst", [(0.3, -0.45, 200), (-0.45, 0.3, 100)])
+def test_one_range_alone(tmp_path, alone, bit, other, first, second, worst):
     ranges = sweep.SWEEPS[alone]
-    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255,
-                     {(bit, 100): 0.3, (bit, 200): -0.45}, ranges=ranges)
+    # steps in the level from codes 100 and 200 on, each a DNL at one code
+    error = {(bit, code): (first if code >= 100 else 0.0) + (second if code >= 200 else 0.0)
+             for code in range(sweep.CODES)}
+    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255, error, ranges=ranges)
     figures = sweep.measure(path, alone)
     assert figures[f"dnl_{alone}_lsb"] == pytest.approx(0.45, rel=0.02)
-    assert figures[f"dnl_{alone}_code"] == 200
-    assert figures[f"fs_{alone}_v"] == pytest.approx(0.4 if bit else 0.1, rel=1e-6)
+    assert figures[f"dnl_{alone}_code"] == worst
+    lsb = (0.4 if bit else 0.1) / 255
+    assert figures[f"fs_{alone}_v"] == pytest.approx((255 + first + second) * lsb, rel=1e-6)
     assert not any(other in name for name in figures)
     assert "fs_ratio" not in figures
 
