@@ -1,16 +1,19 @@
 * ----------------------------------------------------------------------------
 * bias_gen.spice : wide-swing cascode bias and switch off level
 * ----------------------------------------------------------------------------
-* The copy of the unit current grows from four units to sixteen on the
-* 100 mV range, so the vbc branch carries 3.1 uA and the vsh branch 25 uA on
-* both ranges, and a range change leaves vbc and vsh where they were.
+* The copy of the unit current switches with the mirror's groups, four units
+* on the 400 mV range, eight on the 200 mV range and sixteen on the 100 mV
+* range, so the vbc branch carries 3.1 uA and the vsh branch 25 uA on every
+* range, and a range change leaves vbc and vsh where they were.
 
-.subckt bias_gen vdda vss vbp vbc vsh range_sw
+.subckt bias_gen vdda vss vbp vbc vsh sw_mid sw_low
 
 * copy of the unit current
 xcopy  nd  vbp vdda vdda sg13_lv_pmos w=2.2u l=4.2u m=4     $ four units, 3.1 uA on the high range
-xcopyl ndl vbp vdda vdda sg13_lv_pmos w=2.2u l=4.2u m=12    $ twelve more on the low range
-xswl   nd range_sw ndl vdda sg13_lv_pmos w=1u l=1u m=12     $ the mirror's range switch, one per unit
+xcopym ndm vbp vdda vdda sg13_lv_pmos w=2.2u l=4.2u m=4     $ four more with the middle group
+xswm   nd sw_mid ndm vdda sg13_lv_pmos w=1u l=1u m=4       $ the mirror's range switch, one per unit
+xcopyl ndl vbp vdda vdda sg13_lv_pmos w=2.2u l=4.2u m=8     $ eight more with the low group
+xswl   nd sw_low ndl vdda sg13_lv_pmos w=1u l=1u m=8
 xnd    nd  nd  vss  vss  sg13_lv_nmos w=1u l=2u
 xnbc   vbc nd  vss  vss  sg13_lv_nmos w=1u l=2u
 xnsh   vsh nd  vss  vss  sg13_lv_nmos w=1u l=2u m=8      $ 25 uA, so the diode on vsh is stiff

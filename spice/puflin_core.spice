@@ -1,19 +1,21 @@
 * ----------------------------------------------------------------------------
-* puflin_core.spice : analog core of the dual-range DAC
+* puflin_core.spice : analog core of the three-range DAC
 * ----------------------------------------------------------------------------
 
-.subckt puflin_core vdda vddd vss iref out clk range_q d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24 d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_b2 d_b1 d_b0
+.subckt puflin_core vdda vddd vss iref out clk en_mid en_low d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24 d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_b2 d_b1 d_b0
 
-* range latch
-* The registered range bit changes on the rising edge. The latch moves the
+* range latches
+* The registered enables change on the rising edge. The latches move the
 * mirror on the update edge, together with the switches, and not 50 ns
-* before the last level of the old range is used.
-xrlatch range_q clk range_l range_ln vddd vss clocked_latch
+* before the last level of the old range is used. The mirror takes their
+* inverted outputs, which are low while a group is enabled.
+xlatch_mid en_mid clk mid_l mid_n vddd vss clocked_latch
+xlatch_low en_low clk low_l low_n vddd vss clocked_latch
 
 * reference and bias
 * The bench draws iref out of the diode node, which is vbp.
-xref  vdda vss iref vbc range_l range_sw ref_mirror
-xbias vdda vss iref vbc vsh range_sw bias_gen
+xref  vdda vss iref vbc mid_n low_n sw_mid sw_low ref_mirror
+xbias vdda vss iref vbc vsh sw_mid sw_low bias_gen
 
 * current cells
 xarray vdda iref vbc out dump go_t1 go_t2 go_t3 go_t4 go_t5 go_t6 go_t7 go_t8 go_t9 go_t10 go_t11 go_t12 go_t13 go_t14 go_t15 go_t16 go_t17 go_t18 go_t19 go_t20 go_t21 go_t22 go_t23 go_t24 go_t25 go_t26 go_t27 go_t28 go_t29 go_t30 go_t31 go_b2 go_b1 go_b0 gd_t1 gd_t2 gd_t3 gd_t4 gd_t5 gd_t6 gd_t7 gd_t8 gd_t9 gd_t10 gd_t11 gd_t12 gd_t13 gd_t14 gd_t15 gd_t16 gd_t17 gd_t18 gd_t19 gd_t20 gd_t21 gd_t22 gd_t23 gd_t24 gd_t25 gd_t26 gd_t27 gd_t28 gd_t29 gd_t30 gd_t31 gd_b2 gd_b1 gd_b0 cell_array

@@ -1,48 +1,58 @@
 * ----------------------------------------------------------------------------
-* ref_mirror.spice : cascoded reference diode, 1:4 range switch
+* ref_mirror.spice : cascoded reference diode, 1:2:4 range groups
 * ----------------------------------------------------------------------------
-* range_q = 1 leaves 32 stacks on, so a unit carries iref/32 (0.78125 uA).
-* range_q = 0 adds 96 stacks, so a unit carries iref/128 (0.1953 uA).
-* The ratio is a count of units that are identical to the array's.
+* 32 stacks are always on, so a unit carries iref/32 (0.78125 uA, 400 mV).
+* mid_n low adds 32 stacks (iref/64, 200 mV), and low_n low 64 more
+* (iref/128, 100 mV). The ratios are counts of units identical to the
+* array's. Each group's cascode and switch is one multi-finger device.
 
-.subckt ref_mirror vdda vss vbp vbc range_q range_sw
+.subckt ref_mirror vdda vss vbp vbc mid_n low_n sw_mid sw_low
 
-* always-on stacks, 32 units
+* always-on group, 32 units
 xon1 vdda vbp ca_on ref_units8
 xon2 vdda vbp ca_on ref_units8
 xon3 vdda vbp ca_on ref_units8
 xon4 vdda vbp ca_on ref_units8
-xcas_on cd_on vbc ca_on vdda sg13_lv_pmos w=2.6u l=1u m=32    $ array cascode, one per unit
-xsw_on  vbp vss cd_on vdda sg13_lv_pmos w=1u l=0.13u m=32     $ held on, copies the array's switch drop
+xcas_on cd_on  vbc ca_on vdda sg13_lv_pmos w=83.2u l=1u ng=32    $ array cascode, 2.6 um a unit
+xsw_on  vbp    vss cd_on vdda sg13_lv_pmos w=32u   l=0.13u ng=32 $ held on, copies the array's switch drop
 
-* range stacks, 96 units
-xrg1  vdda vbp ca_rg ref_units8
-xrg2  vdda vbp ca_rg ref_units8
-xrg3  vdda vbp ca_rg ref_units8
-xrg4  vdda vbp ca_rg ref_units8
-xrg5  vdda vbp ca_rg ref_units8
-xrg6  vdda vbp ca_rg ref_units8
-xrg7  vdda vbp ca_rg ref_units8
-xrg8  vdda vbp ca_rg ref_units8
-xrg9  vdda vbp ca_rg ref_units8
-xrg10 vdda vbp ca_rg ref_units8
-xrg11 vdda vbp ca_rg ref_units8
-xrg12 vdda vbp ca_rg ref_units8
-xcas_rg cd_rg vbc ca_rg vdda sg13_lv_pmos w=2.6u l=1u m=96
-* The range switch sits below the cascode, so its on-resistance is absorbed
-* there and never reaches the units' drains. It is long because the 96 off
-* switches pass their leakage into vbp, where the 32 stacks that set the unit
-* current supply it. At ff and 85 C that was 208 nA (0.8 % of iref) with
-* l = 0.13 um and is 17 nA (0.07 %) with l = 1 um.
-xsw_rg  vbp range_sw cd_rg vdda sg13_lv_pmos w=1u l=1u m=96
+* middle group, 32 units
+xmid1 vdda vbp ca_mid ref_units8
+xmid2 vdda vbp ca_mid ref_units8
+xmid3 vdda vbp ca_mid ref_units8
+xmid4 vdda vbp ca_mid ref_units8
+xcas_mid cd_mid vbc ca_mid vdda sg13_lv_pmos w=83.2u l=1u ng=32
+xsw_mid  vbp sw_mid cd_mid vdda sg13_lv_pmos w=32u l=1u ng=32
 
-* range buffer on vdda
-* range_q comes from vddd logic. Two vdda inverters give the switch gates a
-* full vdda high, because vddd may sit 0.24 V below vdda.
-xbuf1n range_n range_q  vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ strong pull-down for a low vddd high
-xbuf1p range_n range_q  vdda vdda sg13_lv_pmos w=0.3u l=0.5u    $ weak, so a vddd high still wins
-xbuf2n range_sw range_n vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-xbuf2p range_sw range_n vdda vdda sg13_lv_pmos w=1u l=0.13u    $ drives the 96 switch gates
+* low group, 64 units
+xlow1 vdda vbp ca_low ref_units8
+xlow2 vdda vbp ca_low ref_units8
+xlow3 vdda vbp ca_low ref_units8
+xlow4 vdda vbp ca_low ref_units8
+xlow5 vdda vbp ca_low ref_units8
+xlow6 vdda vbp ca_low ref_units8
+xlow7 vdda vbp ca_low ref_units8
+xlow8 vdda vbp ca_low ref_units8
+xcas_low cd_low vbc ca_low vdda sg13_lv_pmos w=166.4u l=1u ng=64
+* The range switches sit below the cascodes, so their on-resistance is
+* absorbed there and never reaches the units' drains. They are long because
+* the off switches pass their leakage into vbp, where the stacks that set the
+* unit current supply it. At ff and 85 C, 96 off switches leaked 208 nA
+* (0.8 % of iref) with l = 0.13 um and 17 nA (0.07 %) with l = 1 um.
+xsw_low  vbp sw_low cd_low vdda sg13_lv_pmos w=64u l=1u ng=64
+
+* range buffers on vdda
+* mid_n and low_n come from vddd latches. Two vdda inverters give each
+* group's switch gates a full vdda high, because vddd may sit 0.24 V below
+* vdda.
+xbm1n mid_b  mid_n vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ strong pull-down for a low vddd high
+xbm1p mid_b  mid_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u    $ weak, so a vddd high still wins
+xbm2n sw_mid mid_b vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xbm2p sw_mid mid_b vdda vdda sg13_lv_pmos w=1u   l=0.13u   $ drives 32 switch gates
+xbl1n low_b  low_n vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xbl1p low_b  low_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u
+xbl2n sw_low low_b vss  vss  sg13_lv_nmos w=0.5u l=0.13u
+xbl2p sw_low low_b vdda vdda sg13_lv_pmos w=1u   l=0.13u   $ drives 64 switch gates
 
 .ends ref_mirror
 
