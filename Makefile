@@ -7,7 +7,7 @@ export PDK_ROOT
 
 CONFIG  := signoff/puflin.toml
 CONFIGS := signoff/unit_array.toml $(CONFIG)
-BENCHES := headroom cout linearity step function glitch range_change
+BENCHES := headroom cout linearity linearity_mid step function glitch range_change
 SIM_OUT := build/sim
 
 .PHONY: all stimulus sim step-late range-change cout driver test pytest signoff clean
@@ -33,6 +33,7 @@ spice/unit_array.spice: spice/make_unit_array.tcl
 stimulus:
 	python3 -m tools.stimulus --all benches/
 	python3 -m tools.sweep stimulus benches/stimulus_linearity.spice
+	python3 -m tools.sweep stimulus benches/stimulus_linearity_mid.spice --range mid
 	python3 -m tools.sweep stimulus benches/stimulus_mismatch.spice --range high
 	python3 -m tools.sweep stimulus benches/stimulus_mismatch_low.spice --range low
 

@@ -11,7 +11,8 @@ puflin cout : capacitance of the IP on out at code 255
 
 * clock low, 400 mV range, code 255
 vclk clk 0 0
-vrng range_q 0 {vddd}
+ven_mid en_mid 0 0
+ven_low en_low 0 0
 vd_t1 d_t1 0 {vddd}
 vd_t2 d_t2 0 {vddd}
 vd_t3 d_t3 0 {vddd}
@@ -47,7 +48,7 @@ vd_b2 d_b2 0 {vddd}
 vd_b1 d_b1 0 {vddd}
 vd_b0 d_b0 0 {vddd}
 
-xdut vdda vddd 0 iref out clk range_q
+xdut vdda vddd 0 iref out clk en_mid en_low
 + d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24 d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_b2 d_b1 d_b0 puflin_core
 
 * 1 A test current into out, no threshold net

@@ -8,9 +8,10 @@ puflin driver : one switch driver on the vsh of the bias generator
 .include pins.spice
 
 * vsh from its own generator, 400 mV range
-vrng range_q 0 {vddd}
-xref  vdda 0 iref vbc range_q range_sw ref_mirror
-xbias vdda 0 iref vbc vsh range_sw bias_gen
+vmid_n mid_n 0 {vdd}
+vlow_n low_n 0 {vdd}
+xref  vdda 0 iref vbc mid_n low_n sw_mid sw_low ref_mirror
+xbias vdda 0 iref vbc vsh sw_mid sw_low bias_gen
 
 * clock and data through 200 Ohm, d toggling on alternate periods
 vclk_src clk_src 0 pulse(0 {vddd} 10n 0.5n 0.5n 49.5n 100n)

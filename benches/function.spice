@@ -12,7 +12,7 @@ puflin function : whole circuit at 10 MHz, both ranges
 .include pins.spice
 
 * whole circuit and threshold net
-xdut vdda vddd 0 iref out clk rst_n range
+xdut vdda vddd 0 iref out clk rst_n range1 range0
 + code7 code6 code5 code4 code3 code2 code1 code0 puflin
 cload out 0 5p
 

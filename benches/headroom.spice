@@ -22,7 +22,8 @@ ciref_full iref_full 0 2p
 
 * clock low, 400 mV range
 vclk  clk 0 0
-vrng  range_q 0 {vddd}
+ven_mid en_mid 0 0
+ven_low en_low 0 0
 
 * code 0 and code 255
 vd_zero_t1 zero_d_t1 0 0
@@ -93,9 +94,9 @@ vd_full_t31 full_d_t31 0 {vddd}
 vd_full_b2 full_d_b2 0 {vddd}
 vd_full_b1 full_d_b1 0 {vddd}
 vd_full_b0 full_d_b0 0 {vddd}
-xzero vdda vddd 0 iref_zero out_zero clk range_q
+xzero vdda vddd 0 iref_zero out_zero clk en_mid en_low
 + zero_d_t1 zero_d_t2 zero_d_t3 zero_d_t4 zero_d_t5 zero_d_t6 zero_d_t7 zero_d_t8 zero_d_t9 zero_d_t10 zero_d_t11 zero_d_t12 zero_d_t13 zero_d_t14 zero_d_t15 zero_d_t16 zero_d_t17 zero_d_t18 zero_d_t19 zero_d_t20 zero_d_t21 zero_d_t22 zero_d_t23 zero_d_t24 zero_d_t25 zero_d_t26 zero_d_t27 zero_d_t28 zero_d_t29 zero_d_t30 zero_d_t31 zero_d_b2 zero_d_b1 zero_d_b0 puflin_core
-xfull vdda vddd 0 iref_full out_full clk range_q
+xfull vdda vddd 0 iref_full out_full clk en_mid en_low
 + full_d_t1 full_d_t2 full_d_t3 full_d_t4 full_d_t5 full_d_t6 full_d_t7 full_d_t8 full_d_t9 full_d_t10 full_d_t11 full_d_t12 full_d_t13 full_d_t14 full_d_t15 full_d_t16 full_d_t17 full_d_t18 full_d_t19 full_d_t20 full_d_t21 full_d_t22 full_d_t23 full_d_t24 full_d_t25 full_d_t26 full_d_t27 full_d_t28 full_d_t29 full_d_t30 full_d_t31 full_d_b2 full_d_b1 full_d_b0 puflin_core
 
 * out forced on both, the full core's source following the swept one

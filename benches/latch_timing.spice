@@ -45,8 +45,8 @@ puflin latch_timing : setup and hold of the clocked latch in its switch driver
 * the driver bench, on the vsh of ref_mirror and bias_gen, because setup is
 * read where it matters, on the output that turns a switch on: the latch
 * then carries its real load, the stage's four gates, and the stage works
-* from the real vsh. The other 34 latches on the clk
-* wire are there too: the range latch, and 33 drivers that share one d net
+* from the real vsh. The other 35 latches on the clk
+* wire are there too: the two range latches, and 33 drivers that share one d net
 * (fed through 200/33 Ohm with 33 times the d load, so it moves like d) and
 * one go and one gd net with 33 times the gate load. They switch with the
 * driver under test, as at a full-scale code change, which draws the most
@@ -71,9 +71,10 @@ puflin latch_timing : setup and hold of the clocked latch in its switch driver
 .include pins.spice
 
 * vsh from its own generator, 400 mV range
-vrng range_q 0 {vddd}
-xref  vdda 0 iref vbc range_q range_sw ref_mirror
-xbias vdda 0 iref vbc vsh range_sw bias_gen
+vmid_n mid_n 0 {vdd}
+vlow_n low_n 0 {vdd}
+xref  vdda 0 iref vbc mid_n low_n sw_mid sw_low ref_mirror
+xbias vdda 0 iref vbc vsh sw_mid sw_low bias_gen
 
 * supply decoupling of the core
 xdecap_vddd vddd 0 cap_cmim w=30u l=30u
@@ -106,7 +107,7 @@ xdrv d clk go gd vddd vsh 0 switch_driver
 cgo go 0 30f
 cgd gd 0 30f
 
-* the other 33 drivers and the range latch, on the same clk wire
+* the other 33 drivers and the two range latches, on the same clk wire
 rdl_src d_src dl {200/33}
 cdl dl 0 {33*20f}
 xdrvl1  dl clk gol gdl vddd vsh 0 switch_driver
@@ -144,7 +145,10 @@ xdrvl32 dl clk gol gdl vddd vsh 0 switch_driver
 xdrvl33 dl clk gol gdl vddd vsh 0 switch_driver
 cgol gol 0 {33*30f}
 cgdl gdl 0 {33*30f}
-xrlatch range_q clk range_l range_ln vddd 0 clocked_latch
+ven_mid en_mid 0 0
+ven_low en_low 0 0
+xlatch_mid en_mid clk mid_l mid_ln vddd 0 clocked_latch
+xlatch_low en_low clk low_l low_ln vddd 0 clocked_latch
 
 .tran 1n 300n
 .option method=gear reltol=1e-4 klu

@@ -9,9 +9,10 @@ puflin noise : output noise of the core at static codes
 * supplies and reference
 .include pins.spice
 
-* clock low, range bit and driver inputs
+* clock low, range enables and driver inputs
 vclk     clk     0 0
-vrange_q range_q 0 {vddd}
+ven_mid  en_mid  0 0
+ven_low  en_low  0 0
 vd_t1    d_t1    0 0
 vd_t2    d_t2    0 0
 vd_t3    d_t3    0 0
@@ -48,7 +49,7 @@ vd_b1    d_b1    0 0
 vd_b0    d_b0    0 0
 
 * core and threshold net
-xdut vdda vddd 0 iref out clk range_q
+xdut vdda vddd 0 iref out clk en_mid en_low
 + d_t1 d_t2 d_t3 d_t4 d_t5 d_t6 d_t7 d_t8 d_t9 d_t10 d_t11 d_t12 d_t13 d_t14 d_t15 d_t16 d_t17 d_t18 d_t19 d_t20 d_t21 d_t22 d_t23 d_t24 d_t25 d_t26 d_t27 d_t28 d_t29 d_t30 d_t31 d_b2 d_b1 d_b0 puflin_core
 cload out 0 5p
 
@@ -67,13 +68,13 @@ let spectrum_plot = -1
 * Output noise from 1 Hz to 1 GHz, well past the pole of the load and the
 * threshold net near 16 MHz, at two static codes of each range. The clock is
 * held low, so this is the noise of a static level only.
-foreach range_q 1 0
-  if $range_q eq 1
-    set range = high
-    alter vrange_q dc = $high
+foreach range high low
+  if $range eq high
+    alter ven_mid dc = 0
+    alter ven_low dc = 0
   else
-    set range = low
-    alter vrange_q dc = 0
+    alter ven_mid dc = $high
+    alter ven_low dc = $high
   end
 
   foreach code 128 255

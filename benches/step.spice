@@ -12,7 +12,7 @@ puflin step : code 0 to 255 at 10 MHz, settling and power
 .include pins.spice
 
 * whole circuit and threshold net
-xdut vdda vddd 0 iref out clk rst_n range
+xdut vdda vddd 0 iref out clk rst_n range1 range0
 + code7 code6 code5 code4 code3 code2 code1 code0 puflin
 cload out 0 5p
 

@@ -12,14 +12,14 @@ import pytest
 
 from tools import schedule
 from tools.cli import parse_figures
-from tools.function import fall_errors, measure, sample_levels
+from tools.function import fall_errors, level_errors, measure, sample_levels
 from tools.table import ToolError
 
 from waves import staircase
 
 ROOT       = Path(__file__).resolve().parents[1]
 PLAN       = schedule.get("function")
-FULL_SCALE = {schedule.HIGH: 0.4, schedule.LOW: 0.1}
+FULL_SCALE = {schedule.HIGH: 0.4, schedule.MID: 0.2, schedule.LOW: 0.1}
 OUT_OFFSET = 2e-3
 DUMP_BASE  = 50e-3
 TAU        = 8e-9
@@ -53,12 +53,14 @@ def test_clean_levels():
     figures = measure(*bench(), PLAN)
     assert figures["worst_error_lsb"] < 0.005
     assert figures["lsb_high_mv"] == pytest.approx(400 / 255, rel=1e-4)
+    assert figures["lsb_mid_mv"] == pytest.approx(200 / 255, rel=1e-4)
     assert figures["lsb_low_mv"] == pytest.approx(100 / 255, rel=1e-4)
 
 
 @pytest.mark.parametrize("code, range_bit, error", [
     (64, schedule.LOW, 0.4),
     (64, schedule.HIGH, 0.4),
+    (85, schedule.MID, -0.4),
     (170, schedule.HIGH, -0.3),
     (1, schedule.LOW, -0.3),
 ])
@@ -86,17 +88,20 @@ def test_larger_error_wins(high, low, worst):
     assert (figures["worst_error_code"], figures["worst_error_range"]) == worst
 
 
-@pytest.mark.parametrize("high, low", [(0.2, -0.05), (0.05, 0.12)])
-def test_fall_error_of_each_range(high, low):
-    errors = {(1, schedule.HIGH): high, (1, schedule.LOW): low, (2, schedule.LOW): 0.3}
+@pytest.mark.parametrize("high, mid, low", [(0.2, 0.1, -0.05), (0.05, -0.15, 0.12)])
+def test_fall_error_of_each_range(high, mid, low):
+    errors = {(1, schedule.HIGH): high, (1, schedule.MID): mid, (1, schedule.LOW): low,
+              (2, schedule.LOW): 0.3}
     figures = measure(*bench(errors), PLAN)
     assert figures["fall_error_high_lsb"] == pytest.approx(abs(high), abs=0.005)
+    assert figures["fall_error_mid_lsb"] == pytest.approx(abs(mid), abs=0.005)
     assert figures["fall_error_low_lsb"] == pytest.approx(abs(low), abs=0.005)
     assert figures["worst_error_code"] == 2
 
 
 def test_plan_without_a_fall_fails():
     plan = [(0, schedule.HIGH), (255, schedule.HIGH), (2, schedule.HIGH),
+            (0, schedule.MID), (255, schedule.MID), (1, schedule.MID),
             (0, schedule.LOW), (255, schedule.LOW), (1, schedule.LOW)]
     levels = [(period, code, bit, code * FULL_SCALE[bit] / 255)
               for period, (code, bit) in enumerate(plan)]
@@ -105,10 +110,20 @@ def test_plan_without_a_fall_fails():
         fall_errors(levels, errors)
 
 
-def test_every_level_of_both_ranges_is_sampled():
+def test_plan_without_a_range_fails():
+    plan = [(0, schedule.HIGH), (255, schedule.HIGH), (1, schedule.HIGH),
+            (0, schedule.LOW), (255, schedule.LOW), (1, schedule.LOW)]
+    levels = [(period, code, bit, code * FULL_SCALE[bit] / 255)
+              for period, (code, bit) in enumerate(plan)]
+    with pytest.raises(ToolError, match="no static levels of the mid range"):
+        level_errors(levels)
+
+
+def test_every_level_of_each_range_is_sampled():
     time, out, _ = bench()
     levels = sample_levels(time, out, PLAN)
     expected = ([(code, schedule.HIGH) for code in [0] + schedule.LEVEL_CODES]
+                + [(code, schedule.MID) for code in schedule.LEVEL_CODES]
                 + [(code, schedule.LOW) for code in schedule.LEVEL_CODES])
     assert [(code, bit) for _, code, bit, _ in levels] == expected
 
@@ -118,15 +133,19 @@ def test_every_level_of_both_ranges_is_sampled():
 # ----------------------------------------------------------------------------
 
 def test_range_settling():
-    assert schedule.range_changes(PLAN) == [14]
+    first = 1 + len(schedule.LEVEL_CODES)
+    second = first + schedule.HOLD_PERIODS + len(schedule.LEVEL_CODES)
+    assert schedule.range_changes(PLAN) == [first, second]
     figures = measure(*bench(), PLAN)
-    assert figures["range_settle_high_to_low_ns"] == pytest.approx(
-        expected_range_settle(14, TAU), rel=0.01)
+    assert figures["range_settle_high_to_mid_ns"] == pytest.approx(
+        expected_range_settle(first, TAU), rel=0.01)
+    assert figures["range_settle_mid_to_low_ns"] == pytest.approx(
+        expected_range_settle(second, TAU), rel=0.01)
     assert not {"range_settle_low_to_high_ns", "range_settle_ns"} & set(figures)
 
 
 def test_slow_dump_does_not_settle():
-    with pytest.raises(ToolError, match="high to low range change.*not settled"):
+    with pytest.raises(ToolError, match="high to mid range change.*not settled"):
         measure(*bench(dump_tau=1e-6), PLAN)
 
 
@@ -155,5 +174,6 @@ def test_command(tmp_path):
     assert figures["worst_error_code"] == 64
     assert figures["worst_error_range"] == schedule.LOW
     assert set(figures) == {"worst_error_lsb", "worst_error_code", "worst_error_range",
-                            "lsb_high_mv", "lsb_low_mv", "range_settle_high_to_low_ns",
-                            "fall_error_high_lsb", "fall_error_low_lsb"}
+                            "lsb_high_mv", "lsb_mid_mv", "lsb_low_mv",
+                            "range_settle_high_to_mid_ns", "range_settle_mid_to_low_ns",
+                            "fall_error_high_lsb", "fall_error_mid_lsb", "fall_error_low_lsb"}

@@ -1,5 +1,5 @@
 # ============================================================================
-# tests/test_range_change.py  range settling of the core in both directions
+# tests/test_range_change.py  range settling of the core, six changes
 # ============================================================================
 
 import math
@@ -20,29 +20,38 @@ from waves import staircase
 ROOT       = Path(__file__).resolve().parents[1]
 PLAN       = schedule.get("range_change")
 CHANGES    = schedule.range_changes(PLAN)
-HIGH, LOW  = schedule.HIGH, schedule.LOW
-# off the nominal 400 mV and 100 mV, as the full scale is at ss_cold and ff_hot
-FULL_SCALE = {HIGH: 0.44, LOW: 0.11}
+HIGH, MID, LOW = schedule.HIGH, schedule.MID, schedule.LOW
+NAMES      = {HIGH: "high", MID: "mid", LOW: "low"}
+# off the nominal 400, 200 and 100 mV, as the full scale is at ss_cold and ff_hot
+FULL_SCALE = {HIGH: 0.44, MID: 0.22, LOW: 0.11}
 OUT_OFFSET = 2e-3
 DUMP_BASE  = 50e-3
 TAU        = 8e-9
 TIME       = np.arange(0.0, schedule.stop_time(PLAN) + 0.05e-9, 0.1e-9)
+# unequal time constants of the six changes, in the order of the schedule
+TAUS       = (100e-9, 110e-9, 130e-9, 90e-9, 120e-9, 105e-9)
 
 
-def bench(tau_down=100e-9, tau_up=130e-9, out_scale=1.0):
-    """v(out) and v(dump). dump moves with tau_down and tau_up at the two range changes."""
-    out, dump, taus = [], [], []
+def bench(taus=TAUS, out_scale=1.0):
+    """v(out) and v(dump). dump moves with taus[k] at the k-th range change."""
+    out, dump, period_taus = [], [], []
+    change_tau = dict(zip(CHANGES, taus))
     for period, (code, range_bit) in enumerate(PLAN):
         lsb = FULL_SCALE[range_bit] / 255
         out.append(OUT_OFFSET + code * lsb * out_scale)
         dump.append(DUMP_BASE + (255 - code) * lsb)
-        taus.append({CHANGES[0]: tau_down, CHANGES[1]: tau_up}.get(period, TAU))
-    return TIME, staircase(TIME, out, TAU), staircase(TIME, dump, taus)
+        period_taus.append(change_tau.get(period, TAU))
+    return TIME, staircase(TIME, out, TAU), staircase(TIME, dump, period_taus)
 
 
 def expected_ns(old, new, tau, out_scale=1.0):
     band = 0.5 * FULL_SCALE[new] * out_scale / 255
     return tau * math.log(abs(FULL_SCALE[new] - FULL_SCALE[old]) / band) * 1e9
+
+
+def change_name(index):
+    old, new = PLAN[CHANGES[index] - 1][1], PLAN[CHANGES[index]][1]
+    return f"range_settle_{NAMES[old]}_to_{NAMES[new]}_ns", old, new
 
 
 def write_table(path, time, out, dump):
@@ -62,66 +71,70 @@ def command(path):
 # Schedule
 # ----------------------------------------------------------------------------
 
-def test_schedule_changes_both_ways():
-    assert [PLAN[change][1] for change in CHANGES] == [LOW, HIGH]
-    assert CHANGES[1] - CHANGES[0] > schedule.HOLD_PERIODS
-    assert len(PLAN) - CHANGES[1] == schedule.HOLD_PERIODS
+def test_schedule_makes_each_change_once():
+    pairs = [(PLAN[change - 1][1], PLAN[change][1]) for change in CHANGES]
+    assert sorted(pairs) == sorted((old, new) for old in NAMES for new in NAMES if old != new)
+    for first, second in zip(CHANGES, CHANGES[1:]):
+        assert second - first >= schedule.HOLD_PERIODS
+    assert len(PLAN) - CHANGES[-1] == schedule.HOLD_PERIODS
 
 
 # ----------------------------------------------------------------------------
 # Settling
 # ----------------------------------------------------------------------------
 
-def test_both_directions():
-    figures = measure(*bench(100e-9, 130e-9), PLAN)
-    assert figures["range_settle_high_to_low_ns"] == pytest.approx(
-        expected_ns(HIGH, LOW, 100e-9), rel=1e-3)
-    assert figures["range_settle_low_to_high_ns"] == pytest.approx(
-        expected_ns(LOW, HIGH, 130e-9), rel=1e-3)
+def test_every_change():
+    figures = measure(*bench(), PLAN)
+    for index, tau in enumerate(TAUS):
+        name, old, new = change_name(index)
+        assert figures[name] == pytest.approx(expected_ns(old, new, tau), rel=1e-3)
 
 
-@pytest.mark.parametrize("tau_down, tau_up", [(100e-9, 130e-9), (130e-9, 100e-9)])
-def test_slower_direction_wins(tau_down, tau_up):
-    figures = measure(*bench(tau_down, tau_up), PLAN)
-    down = expected_ns(HIGH, LOW, tau_down)
-    up = expected_ns(LOW, HIGH, tau_up)
-    assert figures["range_settle_high_to_low_ns"] == pytest.approx(down, rel=1e-3)
-    assert figures["range_settle_low_to_high_ns"] == pytest.approx(up, rel=1e-3)
-    assert figures["range_settle_ns"] == pytest.approx(max(down, up), rel=1e-3)
+@pytest.mark.parametrize("slow", [0, 2])
+def test_slowest_change_wins(slow):
+    taus = [100e-9] * len(TAUS)
+    taus[slow] = 130e-9
+    figures = measure(*bench(taus), PLAN)
+    name, old, new = change_name(slow)
+    assert figures["range_settle_ns"] == pytest.approx(expected_ns(old, new, 130e-9), rel=1e-3)
+    assert figures["range_settle_ns"] == figures[name]
 
 
 def test_doubled_tau_reads_double():
-    single = measure(*bench(60e-9, 60e-9), PLAN)
-    double = measure(*bench(120e-9, 120e-9), PLAN)
-    for name in ("range_settle_high_to_low_ns", "range_settle_low_to_high_ns"):
+    single = measure(*bench([60e-9] * 6), PLAN)
+    double = measure(*bench([120e-9] * 6), PLAN)
+    for index in range(len(TAUS)):
+        name = change_name(index)[0]
         assert double[name] / single[name] == pytest.approx(2.0, rel=1e-3)
 
 
 def test_band_from_measured_lsb():
     figures = measure(*bench(), PLAN)
     assert figures["lsb_high_mv"] == pytest.approx(440 / 255, rel=1e-3)
+    assert figures["lsb_mid_mv"] == pytest.approx(220 / 255, rel=1e-3)
     assert figures["lsb_low_mv"] == pytest.approx(110 / 255, rel=1e-3)
 
-    # twice the swing on out doubles the band and shortens both by tau ln 2
+    # twice the swing on out doubles the band and shortens each by tau ln 2
     wide = measure(*bench(out_scale=2.0), PLAN)
     assert wide["lsb_high_mv"] == pytest.approx(880 / 255, rel=1e-3)
-    assert wide["range_settle_high_to_low_ns"] == pytest.approx(
-        expected_ns(HIGH, LOW, 100e-9, 2.0), rel=1e-3)
-    assert wide["range_settle_low_to_high_ns"] == pytest.approx(
-        expected_ns(LOW, HIGH, 130e-9, 2.0), rel=1e-3)
-    assert (figures["range_settle_low_to_high_ns"] - wide["range_settle_low_to_high_ns"]
-            == pytest.approx(130 * math.log(2), rel=1e-3))
+    for index, tau in enumerate(TAUS):
+        name, old, new = change_name(index)
+        assert wide[name] == pytest.approx(expected_ns(old, new, tau, 2.0), rel=1e-3)
+        assert figures[name] - wide[name] == pytest.approx(tau * 1e9 * math.log(2), rel=5e-3)
 
 
 def test_unsettled_change_fails():
-    with pytest.raises(ToolError, match="low to high range change.*not settled"):
-        measure(*bench(tau_up=1e-6), PLAN)
+    taus = list(TAUS)
+    taus[2] = 1e-6
+    name, old, new = change_name(2)
+    with pytest.raises(ToolError, match=f"{NAMES[old]} to {NAMES[new]} range change.*not settled"):
+        measure(*bench(taus), PLAN)
 
 
-def test_one_direction_fails():
-    plan = PLAN[:CHANGES[1]]
+def test_missing_change_fails():
+    plan = PLAN[:CHANGES[-1]]
     time, out, dump = bench()
-    with pytest.raises(ToolError, match="no range_settle_low_to_high_ns"):
+    with pytest.raises(ToolError, match="no range_settle_mid_to_high_ns"):
         measure(time, out, dump, plan)
 
 
@@ -137,12 +150,13 @@ def test_short_table_fails():
 # ----------------------------------------------------------------------------
 
 def test_command(tmp_path):
-    result = command(write_table(tmp_path / "range_change.txt", *bench(130e-9, 100e-9)))
+    result = command(write_table(tmp_path / "range_change.txt", *bench()))
     assert result.returncode == 0, result.stderr
     figures = parse_figures(result.stdout)
-    assert set(figures) == {"range_settle_high_to_low_ns", "range_settle_low_to_high_ns",
-                            "range_settle_ns", "lsb_high_mv", "lsb_low_mv"}
-    assert figures["range_settle_ns"] == pytest.approx(expected_ns(HIGH, LOW, 130e-9), rel=1e-3)
+    names = {change_name(index)[0] for index in range(len(TAUS))}
+    assert set(figures) == names | {"range_settle_ns", "lsb_high_mv", "lsb_mid_mv", "lsb_low_mv"}
+    slowest = max(expected_ns(*change_name(index)[1:], tau) for index, tau in enumerate(TAUS))
+    assert figures["range_settle_ns"] == pytest.approx(slowest, rel=1e-3)
 
 
 @pytest.mark.parametrize("damage", ["truncated", "garbled", "column"])

@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tools import schedule, stimulus
+from tools import schedule, stimulus, sweep
 from tools.table import read_table
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -34,20 +34,27 @@ def test_function_schedule():
     plan = schedule.get("function")
     levels = [0, 255, 1, 2, 4, 8, 16, 32, 64, 128, 127, 170, 85]
     assert plan[:14] == [(code, 1) for code in [0] + levels]
-    assert plan[14:34] == [(0, 0)] * 20
-    assert plan[34:] == [(code, 0) for code in levels]
-    assert schedule.range_changes(plan) == [14]
-    assert ns(schedule.stop_time(plan)) == 4850
+    assert plan[14:30] == [(0, 2)] * 16
+    assert plan[30:43] == [(code, 2) for code in levels]
+    assert plan[43:59] == [(0, 0)] * 16
+    assert plan[59:] == [(code, 0) for code in levels]
+    assert schedule.range_changes(plan) == [14, 43]
+    assert ns(schedule.stop_time(plan)) == 7350
 
 
 def test_range_change_schedule():
     plan = schedule.get("range_change")
     assert plan[:3] == [(0, 1), (255, 1), (0, 1)]
-    assert plan[3:23] == [(0, 0)] * 20
-    assert plan[23:26] == [(0, 0), (255, 0), (0, 0)]
-    assert plan[26:] == [(0, 1)] * 20
-    assert schedule.range_changes(plan) == [3, 26]
-    assert ns(schedule.stop_time(plan)) == 4750
+    assert plan[3:19] == [(0, 2)] * 16
+    assert plan[19:22] == [(0, 2), (255, 2), (0, 2)]
+    assert plan[22:38] == [(0, 0)] * 16
+    assert plan[38:41] == [(0, 0), (255, 0), (0, 0)]
+    assert plan[41:57] == [(0, 1)] * 16
+    assert plan[57:73] == [(0, 0)] * 16
+    assert plan[73:89] == [(0, 2)] * 16
+    assert plan[89:] == [(0, 1)] * 16
+    assert schedule.range_changes(plan) == [3, 22, 41, 57, 73, 89]
+    assert ns(schedule.stop_time(plan)) == 10650
 
 
 @pytest.mark.parametrize("name, edge, stop", [("step", 450, 950), ("step_late", 1450, 1950)])
@@ -92,7 +99,7 @@ def test_stimulus_text(name):
     assert f"python3 -m tools.stimulus {name}" in first
     assert "Do not edit" in first
     nodes = stimulus.nodes(name)
-    assert len(nodes) == (36 if name in schedule.CORE_ONLY else 11)
+    assert len(nodes) == (37 if name in schedule.CORE_ONLY else 12)
     for node in nodes:
         assert f"\nv{node}_src {node}_src 0 pwl(\n" in text
         assert f"\nr{node}_src {node}_src {node} 200\n" in text
@@ -187,12 +194,13 @@ def check_pins(time, nodes, plan):
     # code and range seen by every sampling edge
     at = [schedule.rise_time(k) - 1e-9 for k in range(len(plan))]
     bits = {node: np.interp(at, time, volts) > VDDD / 2 for node, volts in nodes.items()}
-    for period, (code, range_bit) in enumerate(plan):
+    for period, (code, range_value) in enumerate(plan):
         seen = sum(int(bits[f"code{bit}"][period]) << bit for bit in range(8))
-        assert (seen, int(bits["range"][period])) == (code, range_bit), period
+        pins = 2 * int(bits["range1"][period]) + int(bits["range0"][period])
+        assert (seen, pins) == (code, range_value), period
 
     # data moves only at apply times
-    check_edges(time, nodes, ["range"] + stimulus.CODE_NODES,
+    check_edges(time, nodes, stimulus.RANGE_NODES + stimulus.CODE_NODES,
                 [schedule.apply_time(k) for k in range(1, len(plan))])
 
 
@@ -200,14 +208,17 @@ def check_decoder_outputs(time, nodes, plan):
     # thermometer, binary and range seen by every update edge
     at = [schedule.update_time(k) - 1e-9 for k in range(len(plan))]
     bits = {node: np.interp(at, time, volts) > VDDD / 2 for node, volts in nodes.items()}
-    for period, (code, range_bit) in enumerate(plan):
+    enables = {1: (0, 0), 2: (1, 0), 0: (1, 1)}
+    for period, (code, range_value) in enumerate(plan):
         thermometer = [bool(bits[f"d_t{k}"][period]) for k in range(1, 32)]
         assert thermometer == [k <= code >> 3 for k in range(1, 32)], period
         binary = 4 * bits["d_b2"][period] + 2 * bits["d_b1"][period] + bits["d_b0"][period]
-        assert (binary, int(bits["range_q"][period])) == (code & 7, range_bit), period
+        assert binary == code & 7, period
+        seen = (int(bits["en_mid"][period]), int(bits["en_low"][period]))
+        assert seen == enables[range_value], period
 
     # outputs move only one register delay after a rising edge
-    check_edges(time, nodes, ["range_q"] + stimulus.DRIVER_NODES,
+    check_edges(time, nodes, sweep.ENABLES + stimulus.DRIVER_NODES,
                 [schedule.rise_time(k) + 0.3e-9 for k in range(1, len(plan))])
 
 

@@ -20,7 +20,7 @@ def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0, ranges=sweep.RAN
     error = error or {}
     rows = []
     for index, bit in enumerate(ranges):
-        lsb = lsb_high if bit else lsb_low
+        lsb = lsb_high if bit == 1 else lsb_low
         for code in range(sweep.CODES):
             start = sweep.slot_start(index, code) * 1e-9
             level = (code + error.get((bit, code), 0.0)) * lsb
@@ -38,8 +38,8 @@ def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0, ranges=sweep.RAN
 
 def test_stimulus_holds_every_code(tmp_path):
     text = sweep.render()
-    assert text.count("pwl(") == 35
-    assert "v{range_q_src}" not in text
+    assert text.count("pwl(") == 36
+    assert "range_q" not in text
     assert sweep.level("d_t16", 127) == 0 and sweep.level("d_t16", 128) == 1
     assert [sweep.level(node, 5) for node in ("d_b2", "d_b1", "d_b0")] == [1, 0, 1]
 
@@ -99,7 +99,62 @@ def test_one_range_alone_is_half_the_run():
     text = sweep.render("low", "stimulus_mismatch_low.spice")
     assert "--range low" in text.splitlines()[0]
     assert f".param t_stop = {sweep.CODES * sweep.CODE_NS * 1e-9:.9g}" in text
-    assert "vrange_q_src range_q_src 0 pwl(\n+ 0 0\n+ )" in text
+    assert "ven_mid_src en_mid_src 0 pwl(\n+ 0 {vddd}\n+ )" in text
+    assert "ven_low_src en_low_src 0 pwl(\n+ 0 {vddd}\n+ )" in text
+
+
+@pytest.mark.parametrize("range_value, mid, low", [(1, 0, 0), (2, 1, 0), (0, 1, 1)])
+def test_enables_of_each_range(range_value, mid, low):
+    assert sweep.enable("en_mid", range_value) == mid
+    assert sweep.enable("en_low", range_value) == low
+
+
+def ends_table(path, lsbs, error=None):
+    """Staircase of the 200 mV sweep and its full-scale ends, {range: LSB in V}."""
+    error = error or {}
+    ranges = sweep.SWEEPS["mid"]
+    rows = []
+    for code in range(sweep.CODES):
+        start = sweep.slot_start(0, code) * 1e-9
+        level = (code + error.get(code, 0.0)) * lsbs[2]
+        for offset in (0.6e-9, (sweep.CODE_NS - 0.2) * 1e-9):
+            rows.append((start + offset, level))
+    for bit, code, start, hold in sweep.end_points(ranges):
+        for offset in (0.6, hold - 0.2):
+            rows.append(((start + offset) * 1e-9, code * lsbs[bit]))
+    rows.sort()
+    rows.append((sweep.stop_time(ranges), rows[-1][1]))
+    with open(path, "w") as handle:
+        handle.write("time v(out)\n")
+        for time, level in rows:
+            handle.write(f"{time:.16e} {level:.16e}\n")
+    return path
+
+
+def test_mid_sweep_reads_both_ratios(tmp_path):
+    lsbs = {1: 0.4 / 255, 2: 0.19 / 255, 0: 0.1 / 255}
+    # a step in the level from code 60 on
+    path = ends_table(tmp_path / "sweep.txt", lsbs, {code: 0.35 for code in range(60, 256)})
+    figures = sweep.measure(path, "mid")
+    assert figures["dnl_mid_lsb"] == pytest.approx(0.35, rel=0.02)
+    assert figures["dnl_mid_code"] == 60
+    fs_mid = 255.35 * lsbs[2]
+    assert figures["ratio_high_mid"] == pytest.approx(0.4 / fs_mid, rel=1e-6)
+    assert figures["ratio_mid_low"] == pytest.approx(fs_mid / 0.1, rel=1e-6)
+    assert "dnl_high_lsb" not in figures and "dnl_low_lsb" not in figures
+
+
+def test_mid_sweep_with_swapped_ends_reads_swapped_ratios(tmp_path):
+    lsbs = {1: 0.1 / 255, 2: 0.2 / 255, 0: 0.4 / 255}
+    figures = sweep.measure(ends_table(tmp_path / "sweep.txt", lsbs), "mid")
+    assert figures["ratio_high_mid"] == pytest.approx(0.5, rel=1e-6)
+    assert figures["ratio_mid_low"] == pytest.approx(0.5, rel=1e-6)
+
+
+def test_mid_sweep_without_its_ends_fails(tmp_path):
+    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.2 / 255, ranges=(2,))
+    with pytest.raises(ToolError):
+        sweep.measure(path, "mid")
 
 
 def test_both_ranges_read_as_one_range_fail(tmp_path):

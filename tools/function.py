@@ -13,7 +13,7 @@ SAMPLE_LEAD  = 2e-9
 FINAL_WINDOW = 5e-9
 SETTLED_TAIL = 50e-9
 BAND_LSB     = 0.5
-RANGE_NAMES  = {schedule.HIGH: "high", schedule.LOW: "low"}
+RANGE_NAMES  = {schedule.HIGH: "high", schedule.MID: "mid", schedule.LOW: "low"}
 
 
 # ----------------------------------------------------------------------------
@@ -47,7 +47,11 @@ def endpoint_line(levels, range_bit):
 
 
 def level_errors(levels):
-    lines = {bit: endpoint_line(levels, bit) for bit in RANGE_NAMES}
+    lines = {bit: endpoint_line(levels, bit) for bit in RANGE_NAMES
+             if any(entry[2] == bit for entry in levels)}
+    missing = [RANGE_NAMES[bit] for bit in RANGE_NAMES if bit not in lines]
+    if missing:
+        raise ToolError(f"no static levels of the {', '.join(missing)} range")
     errors = []
     for _, code, bit, level in levels:
         zero_volts, lsb = lines[bit]
@@ -112,6 +116,7 @@ def measure(time, out, dump, plan):
         "worst_error_code":  worst[1],
         "worst_error_range": worst[2],
         "lsb_high_mv":       lsbs[schedule.HIGH] * 1e3,
+        "lsb_mid_mv":        lsbs[schedule.MID] * 1e3,
         "lsb_low_mv":        lsbs[schedule.LOW] * 1e3,
     }
     figures.update(fall_errors(levels, errors))
@@ -122,12 +127,12 @@ def measure(time, out, dump, plan):
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tools.function",
-        description="Static levels of both ranges and settling of the range change of "
-                    "the function bench. The file has 3 columns (time, v(out), v(dump)) "
+        description="Static levels of the three ranges and settling of the range changes "
+                    "of the function bench. The file has 3 columns (time, v(out), v(dump)) "
                     "and covers the whole function schedule. The code 0 periods held "
-                    "after the range change are used for its settling only, not as "
-                    "static levels. The range_change bench gives the settling of both "
-                    "directions.")
+                    "after a range change are used for its settling only, not as "
+                    "static levels. The range_change bench gives the settling of all "
+                    "six changes.")
     parser.add_argument("file")
     arguments = parser.parse_args(argv)
 

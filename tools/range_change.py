@@ -1,5 +1,5 @@
 # ============================================================================
-# tools/range_change.py   range settling of the core in both directions
+# tools/range_change.py   range settling of the core, six changes
 # ============================================================================
 
 import argparse
@@ -11,7 +11,7 @@ from tools.table import ToolError, read_table
 from tools.waveform import table_end
 
 DIRECTIONS = [f"range_settle_{RANGE_NAMES[old]}_to_{RANGE_NAMES[new]}_ns"
-              for old, new in ((schedule.HIGH, schedule.LOW), (schedule.LOW, schedule.HIGH))]
+              for old, new in zip(schedule.CHANGE_ORDER, schedule.CHANGE_ORDER[1:])]
 
 
 def measure(time, out, dump, plan):
@@ -24,15 +24,15 @@ def measure(time, out, dump, plan):
 
     figures = {name: settling[name] for name in DIRECTIONS}
     figures["range_settle_ns"] = max(figures.values())
-    figures["lsb_high_mv"] = lsbs[schedule.HIGH] * 1e3
-    figures["lsb_low_mv"] = lsbs[schedule.LOW] * 1e3
+    for bit, name in RANGE_NAMES.items():
+        figures[f"lsb_{name}_mv"] = lsbs[bit] * 1e3
     return figures
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tools.range_change",
-        description="Range settling of the range_change bench in both directions, on "
+        description="Range settling of the range_change bench, each of the six changes, on "
                     "dump, to 0.5 LSB of the new range from the update edge. The file "
                     "has 3 columns (time, v(out), v(dump)) and covers the whole "
                     "range_change schedule. Each range's LSB is its code 255 level "

@@ -17,10 +17,12 @@ RESET_RELEASE  = 50e-9
 FIRST_APPLY    = 75e-9
 FIRST_RISE     = 100e-9
 FIRST_UPDATE   = 150e-9
-HOLD_PERIODS   = 20
+HOLD_PERIODS   = 16        # a range change may take 1.5 us
 REGISTER_DELAY = 0.3e-9    # clock to output of the decoder's flip-flops at tt
 
+# ranges by the value of the range[1:0] pins
 HIGH = 1
+MID  = 2
 LOW  = 0
 
 
@@ -56,16 +58,27 @@ def _periods(codes, range_bit):
 
 
 def _function():
+    """Each range once, from the coarsest, with its codes after the range's hold."""
     return (_periods([0] + LEVEL_CODES, HIGH)
-            + _periods([0] * HOLD_PERIODS, LOW)
-            + _periods(LEVEL_CODES, LOW))
+            + _periods([0] * HOLD_PERIODS + LEVEL_CODES, MID)
+            + _periods([0] * HOLD_PERIODS + LEVEL_CODES, LOW))
+
+
+# high, mid, low, high, low, mid, high makes each of the six changes once
+CHANGE_ORDER = (HIGH, MID, LOW, HIGH, LOW, MID, HIGH)
 
 
 def _range_change():
-    """Codes 0 and 255 of each range give the LSB of its settling band."""
-    return (_periods([0, 255, 0], HIGH)
-            + _periods([0] * HOLD_PERIODS + [0, 255, 0], LOW)
-            + _periods([0] * HOLD_PERIODS, HIGH))
+    """Codes 0 and 255 on the first visit of each range give the LSB of its
+    settling band."""
+    plan, seen = [], set()
+    for index, range_value in enumerate(CHANGE_ORDER):
+        codes = [0] * HOLD_PERIODS if index else []
+        if range_value not in seen:
+            codes += [0, 255, 0]
+            seen.add(range_value)
+        plan += _periods(codes, range_value)
+    return plan
 
 
 def _step(lead):

@@ -13,9 +13,10 @@ SOURCE_OHMS    = 200
 PAIRS_PER_LINE = 4
 LEVELS         = {0: "0", 1: "{vddd}"}
 CODE_NODES     = [f"code{bit}" for bit in range(7, -1, -1)]
-NODES          = ["clk", "rst_n", "range"] + CODE_NODES
+RANGE_NODES    = ["range1", "range0"]
+NODES          = ["clk", "rst_n"] + RANGE_NODES + CODE_NODES
 DRIVER_NODES   = sweep.THERMOMETER + list(sweep.BINARY)
-CORE_NODES     = ["clk", "range_q"] + DRIVER_NODES
+CORE_NODES     = ["clk"] + sweep.ENABLES + DRIVER_NODES
 
 
 # ----------------------------------------------------------------------------
@@ -56,7 +57,9 @@ def node_waveforms(name):
 
     # core alone
     if name in schedule.CORE_ONLY:
-        waveforms["range_q"] = (ranges[0], data_edges(ranges, schedule.register_time))
+        for node in sweep.ENABLES:
+            levels = [sweep.enable(node, range_value) for range_value in ranges]
+            waveforms[node] = (levels[0], data_edges(levels, schedule.register_time))
         for node in DRIVER_NODES:
             levels = [sweep.level(node, code) for code, _ in plan]
             waveforms[node] = (levels[0], data_edges(levels, schedule.register_time))
@@ -64,7 +67,10 @@ def node_waveforms(name):
 
     # whole circuit
     waveforms["rst_n"] = (0, [(schedule.RESET_RELEASE, 1)])
-    waveforms["range"] = (ranges[0], data_edges(ranges))
+    for node in RANGE_NODES:
+        bit = int(node.removeprefix("range"))
+        levels = [(range_value >> bit) & 1 for range_value in ranges]
+        waveforms[node] = (levels[0], data_edges(levels))
     for node in CODE_NODES:
         bit = int(node.removeprefix("code"))
         levels = [(code >> bit) & 1 for code, _ in plan]
@@ -119,9 +125,9 @@ def render(name):
         f".param t_update_first = {schedule.FIRST_UPDATE:.9g}",
     ]
     if name in schedule.CORE_ONLY:
-        groups = {"clock": ["clk"], "decoder outputs": ["range_q"] + DRIVER_NODES}
+        groups = {"clock": ["clk"], "decoder outputs": sweep.ENABLES + DRIVER_NODES}
     else:
-        groups = {"clock and reset": ["clk", "rst_n"], "range and code": ["range"] + CODE_NODES}
+        groups = {"clock and reset": ["clk", "rst_n"], "range and code": RANGE_NODES + CODE_NODES}
     waveforms = node_waveforms(name)
     for title, group in groups.items():
         lines += ["", f"* {title}"]
