@@ -116,11 +116,17 @@ vsense   out_full force_full 0
 .meas dc vds_switch_v   find par('v(xfull.xarray.xcell_t31.com)-v(out_full)') at=0.5
 
 * saturation voltages beside them
-* The reference unit xon1.xu1 shares the array unit's gate and current, and
-* stays a schematic device when the array is extracted.
-.save all @n.xfull.xarray.xcell_t31.xcas.nsg13_lv_pmos[vdss] @n.xfull.xref.xon1.xu1.nsg13_lv_pmos[vdss]
-.meas dc vdsat_unit_v    find @n.xfull.xref.xon1.xu1.nsg13_lv_pmos[vdss] at=0.5
-.meas dc vdsat_cascode_v find @n.xfull.xarray.xcell_t31.xcas.nsg13_lv_pmos[vdss] at=0.5
+* Devices of a drawn block are renumbered, so each Vdsat is read on a
+* replica of the bench's own, at the gate, source and drain voltages of the
+* device that it stands for: a unit of segment 31 and the segment's cascode.
+erep_src  rep_src  0 xfull.xarray.src_t31 0 1
+erep_com  rep_com  0 xfull.xarray.xcell_t31.com 0 1
+erep_vbc  rep_vbc  0 xfull.vbc 0 1
+xrep_unit rep_src  iref_full vdda    vdda sg13_lv_pmos w=2.2u l=4.2u
+xrep_cas  rep_com  rep_vbc   rep_src vdda sg13_lv_pmos w=2.6u l=1u m=8
+.save all @n.xrep_unit.nsg13_lv_pmos[vdss] @n.xrep_cas.nsg13_lv_pmos[vdss]
+.meas dc vdsat_unit_v    find @n.xrep_unit.nsg13_lv_pmos[vdss] at=0.5
+.meas dc vdsat_cascode_v find @n.xrep_cas.nsg13_lv_pmos[vdss] at=0.5
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ NOISE_OUT        := build/noise
 LATCH_TIMING_OUT := build/latch_timing
 CROSSINGS_OUT    := build/crossings
 CROSSINGS_CONFIG := mk/crossings.toml
-CROSSING_BENCHES := headroom linearity step
+CROSSING_BENCHES := headroom linearity linearity_mid step
 
 .PHONY: power-up crossings function-split noise mismatch-low latch-timing
 
