@@ -73,7 +73,7 @@ def test_range_change_held_1_5_us():
     assert low_0[1] - low_0[0] >= 1.5e-6
 
 
-@pytest.mark.parametrize("node", ["clk", "rst_n", "range"] + power_up.CODE_NODES)
+@pytest.mark.parametrize("node", ["clk", "rst_n", "range0"] + power_up.CODE_NODES)
 def test_pwl_times_rise(node):
     times = [time for time, _ in pwl_points(power_up.render(), node)]
     assert len(times) >= 2
@@ -81,8 +81,9 @@ def test_pwl_times_rise(node):
 
 
 def test_range_high_follows_the_ramp():
-    points = pwl_points(power_up.render(), "range")
+    points = pwl_points(power_up.render(), "range0")
     assert points[:2] == [(0.0, "0"), (power_up.RAMP * 1e9, "{vddd}")]
+    assert {level for _, level in pwl_points(power_up.render(), "range1")} == {"0"}
 
 
 def test_clock_scaled_during_ramp():

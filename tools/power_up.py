@@ -25,6 +25,7 @@ FINAL_WINDOW  = 5e-9
 SETTLED_TAIL  = 50e-9
 
 CODE_NODES     = [f"code{bit}" for bit in range(7, -1, -1)]
+RANGE_NODES    = ["range1", "range0"]
 
 HIGH = 1
 LOW  = 0
@@ -116,7 +117,10 @@ def node_waveforms():
         "rst_n": (0, [(RESET_RELEASE, 1)]),
     }
     ranges = [range_bit for range_bit, _, _ in STEPS]
-    waveforms["range"] = (ranges[0], data_edges(ranges))
+    for node in RANGE_NODES:
+        bit = int(node.removeprefix("range"))
+        levels = [(range_value >> bit) & 1 for range_value in ranges]
+        waveforms[node] = (levels[0], data_edges(levels))
     for node in CODE_NODES:
         bit = int(node.removeprefix("code"))
         levels = [(code >> bit) & 1 for _, code, _ in STEPS]
@@ -157,7 +161,7 @@ def render():
         f".param t_ramp = {RAMP:.9g}",
         f".param t_stop = {stop_time():.9g}",
     ]
-    groups = {"clock and reset": ["clk", "rst_n"], "range and code": ["range"] + CODE_NODES}
+    groups = {"clock and reset": ["clk", "rst_n"], "range and code": RANGE_NODES + CODE_NODES}
     waveforms = node_waveforms()
     for title, nodes in groups.items():
         lines += ["", f"* {title}"]
