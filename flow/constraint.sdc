@@ -25,7 +25,7 @@ set_timing_derate -late  1.05 -net_delay
 # Drivers and loads
 # ------------------------------------------------------------------------------
 
-set inputs  [get_ports {range code[*]}]
+set inputs  [get_ports {range[*] code[*]}]
 set outputs [all_outputs]
 
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]

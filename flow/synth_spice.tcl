@@ -23,11 +23,11 @@ set raw       [file join $build thermo_decoder.raw.spice]
 set netlist   [file join $build thermo_decoder.spice]
 set top       thermo_decoder
 
-set inputs  {clk rst_n range}
+set inputs  {clk rst_n range1 range0}
 set outputs {}
 for {set bit 7} {$bit >= 0} {incr bit -1} { lappend inputs code$bit }
 for {set k 1} {$k <= 31} {incr k} { lappend outputs t$k }
-lappend outputs b2 b1 b0 range_q
+lappend outputs b2 b1 b0 en_mid en_low
 
 foreach path [list $liberty $kit_spice $rtl] {
     if {![file readable $path]} {
@@ -53,10 +53,6 @@ write_cell_stubs $stubs $subckts $directions
 yosys read_slang $rtl --top $top
 yosys hierarchy -check -top $top
 yosys synth -top $top -flatten
-
-# The kit has no set-only flop, so a flop that resets to 1 is placed as
-# sg13g2_dfrbp_1 with its D inverted and its output taken from Q_N.
-yosys dfflibmap -liberty $liberty -dont_use sg13g2_dfrbpq_* {t:$_DFF_PN1_}
 yosys dfflibmap -liberty $liberty
 yosys abc -liberty $liberty
 yosys opt_clean -purge

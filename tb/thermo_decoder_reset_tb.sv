@@ -14,20 +14,21 @@ module thermo_decoder_reset_tb;
 
     logic        clk   = 1'b0;
     logic        rst_n;
-    logic        range = 1'b0;
+    logic [1:0]  range = 2'b00;
     logic [7:0]  code  = 8'ha5;
     logic [31:1] t;
     logic [2:0]  b;
-    logic        range_q;
+    logic        en_mid;
+    logic        en_low;
 
-    logic [34:0] outputs;
+    logic [35:0] outputs;
     int          checks          = 0;
     int          unknown_outputs = 0;
     int          unknown_bits;
 
     thermo_decoder dut (.*);
 
-    assign outputs = {t, b, range_q};
+    assign outputs = {t, b, en_mid, en_low};
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -56,8 +57,8 @@ module thermo_decoder_reset_tb;
                 if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1)
                     unknown_bits++;
             if (unknown_bits > 0 && unknown_outputs == 0)
-                $display("first unknown at %0t: t %b b %b range_q %b",
-                         $time, t, b, range_q);
+                $display("first unknown at %0t: t %b b %b en_mid %b en_low %b",
+                         $time, t, b, en_mid, en_low);
             unknown_outputs += unknown_bits;
             checks++;
             #(CHECK_STEP);

@@ -18,15 +18,17 @@ module thermo_decoder_tb;
 
     logic        clk = 1'b0;
     logic        rst_n;
-    logic        range;
+    logic [1:0]  range;
     logic [7:0]  code;
     logic [31:1] t;
     logic [2:0]  b;
-    logic        range_q;
+    logic        en_mid;
+    logic        en_low;
 
     logic [31:1] model_t;
     logic [2:0]  model_b;
-    logic        model_range_q;
+    logic        model_en_mid;
+    logic        model_en_low;
 
     logic [31:0] state = SEED;
     int          cycles   = 0;
@@ -44,15 +46,18 @@ module thermo_decoder_tb;
         return ~({31{1'b1}} << segments);
     endfunction
 
+    // 01 selects the 400 mV range, 00 the 100 mV range, 1x the 200 mV range
     always @(posedge clk or negedge rst_n)
         if (!rst_n) begin
-            model_t       <= '0;
-            model_b       <= '0;
-            model_range_q <= 1'b1;
+            model_t      <= '0;
+            model_b      <= '0;
+            model_en_mid <= 1'b0;
+            model_en_low <= 1'b0;
         end else begin
-            model_t       <= thermometer(code[7:3]);
-            model_b       <= code[2:0];
-            model_range_q <= range;
+            model_t      <= thermometer(code[7:3]);
+            model_b      <= code[2:0];
+            model_en_mid <= range[1] || !range[0];
+            model_en_low <= !range[1] && !range[0];
         end
 
     // -------------------------------------------------------------------------
@@ -62,12 +67,12 @@ module thermo_decoder_tb;
     always @(posedge clk) begin
         #(CHECK_DELAY);
         cycles++;
-        if ({t, b, range_q} !== {model_t, model_b, model_range_q}) begin
+        if ({t, b, en_mid, en_low} !== {model_t, model_b, model_en_mid, model_en_low}) begin
             failures++;
             if (failures <= REPORT_LIMIT) begin
                 $write("mismatch at %0t, code %0d range %b: ", $time, code, range);
-                $display("t %h b %b range_q %b, expected t %h b %b range_q %b",
-                         t, b, range_q, model_t, model_b, model_range_q);
+                $display("t %h b %b en_mid %b en_low %b, expected t %h b %b en_mid %b en_low %b",
+                         t, b, en_mid, en_low, model_t, model_b, model_en_mid, model_en_low);
             end
         end
     end
@@ -87,16 +92,16 @@ module thermo_decoder_tb;
     initial begin
         $timeformat(-9, 0, " ns", 0);
         rst_n = 1'b0;
-        range = 1'b1;
+        range = 2'b01;
         code  = 8'd0;
         repeat (2) @(negedge clk);
         rst_n = 1'b1;
 
-        // every code on both ranges
-        for (int level = 0; level < 2; level++)
+        // every code on every range pattern
+        for (int pattern = 0; pattern < 4; pattern++)
             for (int value = 0; value < 256; value++) begin
                 @(negedge clk);
-                range = level[0];
+                range = pattern[1:0];
                 code  = value[7:0];
             end
 
@@ -105,7 +110,7 @@ module thermo_decoder_tb;
             @(negedge clk);
             state = next_state(state);
             code  = state[7:0];
-            range = state[31];
+            range = state[31:30];
 
             // Reset is asserted 10 ns after a rising edge, ahead of that
             // cycle's check, so the check sees it act without a clock.
