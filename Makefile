@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIG  := signoff/puflin.toml
-CONFIGS := signoff/unit_array.toml $(CONFIG)
+CONFIGS := signoff/unit_array.toml signoff/ref_mirror.toml $(CONFIG)
 BENCHES := headroom cout linearity linearity_mid step function glitch range_change
 SIM_OUT := build/sim
 

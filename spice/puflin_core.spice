@@ -70,10 +70,10 @@ xdecap_vdda vdda vss cap_cmim w=30u l=30u
 * cells in a column along its drain trunks at the right edge, the drivers in
 * a column beside them, and the mirror and bias generator at the left edge.
 * Metal2 and Metal3 at 1 um width take about 90 aF/um to ground in the
-* kit's Magic extraction rules. The array's own wiring is in its extraction.
+* kit's Magic extraction rules. The wiring of the array and of the mirror,
+* vbp included, is in their extractions.
 xwire_out  out  vss  cparasitic c=30f    $ 2 um Metal3 bus, 160 um along the cells and 60 um to the load
 xwire_dump dump vss  cparasitic c=30f    $ the same bus on the dump side
-xwire_vbp  iref vdda cparasitic c=260f   $ mirror gate wiring, half the array's 490 fF for half its units
 xwire_vbc  vbc  vss  cparasitic c=30f    $ 160 um along the cascodes and 150 um round the array
 xwire_vsh  vsh  vss  cparasitic c=30f    $ 160 um along the drivers and 150 um round the array
 xwire_clk  clk  vss  cparasitic c=25f    $ 160 um along the latches and 100 um to the decoder
