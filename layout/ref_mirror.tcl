@@ -41,12 +41,11 @@ set vdda_right_x [list [expr {$array_right + 1.0}] [expr {$array_right + 3.0}]]
 set vertical_width 0.4
 array set vertical_x {
     ca_on   -9.0
-    cd_on   -9.8
-    vbc     -10.6
-    vss     -11.4
+    vbc     -9.8
+    vss     -10.6
 }
 set index 0
-foreach net {ca_mid ca_low cd_mid cd_low sw_mid sw_low} {
+foreach net {ca_mid ca_low sw_mid sw_low} {
     set vertical_x($net) [expr {$array_right + 4.0 + $index * 0.8}]
     incr index
 }
@@ -281,66 +280,23 @@ for {set gj 1} {$gj < $rows - 1} {incr gj} {
 # ------------------------------------------------------------------------------
 # Cascodes and range switches
 # ------------------------------------------------------------------------------
-# Each group's cascode and switch is one device of the kit's generator. Its
-# even diffusions, the two outer ones among them, are strapped in Metal1 to a
-# bus below the device, its odd ones through vias to a Metal2 strap across it,
-# and its gate contacts form a Metal1 bar above it. Bar, strap and bus each
-# leave at one end of the device for a Metal3 vertical.
+# Each group's cascode and switch is one device of the kit's generator with
+# few wide fingers, because Magic extracts every finger as a device of its
+# own and every bench of the core simulates the extraction. The six devices
+# stand in one row on one origin line, each switch beside its cascode. Their
+# diffusion contacts run the full finger width, so every net is a Metal2
+# strap across its devices on a track of its own, with vias to either the odd
+# or the even diffusions. The even ones, the two outer among them, carry the
+# node between cascode and switch, and that strap joins the pair directly.
+# The odd ones carry ca_* on a cascode and vbp on a switch.
 #
 # Shape of the generator's device, from its origin (um): finger pitch, bottom
 # and top of the diffusion contacts, centre of the gate bar, top of pSD.
 
 array set shape {
-    cascode    {1.38 -1.325 1.135 1.425 1.505}
-    switch     {1.38 -0.525 0.335 0.625 0.705}
-    switch_min {0.51 -0.525 0.335 0.625 0.705}
-}
-
-proc finger_device {cell kind fingers xc y0 gate strap bus} {
-    global shape
-    lassign $shape($kind) pitch column_bottom column_top gate_y
-    set first [expr {$xc - $fingers / 2 * $pitch}]
-    set last  [expr {$xc + $fingers / 2 * $pitch}]
-    box values ${xc}um ${y0}um ${xc}um ${y0}um
-    getcell $cell child 0 0
-
-    set strap_y [expr {$y0 + ($column_bottom + $column_top) / 2.0}]
-    set strap_width [expr {min(0.6, ($column_top - $column_bottom) - 0.5)}]
-    set bus_top [expr {$y0 + $column_bottom - 0.25}]
-    set bus_y [expr {$bus_top - 0.2}]
-    set exit(left) [expr {$first - 0.9}]
-    set exit(right) [expr {$last + 0.9}]
-
-    # strap and bus
-    for {set k 0} {$k <= $fingers} {incr k} {
-        set x [expr {$first + $k * $pitch}]
-        if {$k % 2} {
-            via via1 $x $strap_y
-        } else {
-            rect m1 [expr {$x - 0.13}] [expr {$bus_top - 0.1}] [expr {$x + 0.13}] [expr {$y0 + $column_bottom + 0.1}]
-        }
-    }
-    lassign $strap net side
-    set x [expr {$side eq "left" ? $last - $pitch + 0.15 : $first + $pitch - 0.15}]
-    to_vertical $net $x $strap_y $strap_width
-
-    lassign $bus net side
-    rect m1 [expr {min($first - 0.13, $exit($side) - 0.2)}] [expr {$bus_y - 0.2}] \
-        [expr {max($last + 0.13, $exit($side) + 0.2)}] [expr {$bus_y + 0.2}]
-    via via1 $exit($side) $bus_y
-    to_vertical $net $exit($side) $bus_y 0.3
-
-    # gate bar
-    lassign $gate net side
-    set bar_y [expr {$y0 + $gate_y}]
-    set end [expr {$side eq "left" ? $first : $last}]
-    rect m1 [expr {min($end, $exit($side))}] [expr {$bar_y - 0.08}] \
-        [expr {max($end, $exit($side))}] [expr {$bar_y + 0.08}]
-    rect m1 [expr {$exit($side) - 0.2}] [expr {$bar_y - 0.2}] [expr {$exit($side) + 0.2}] [expr {$bar_y + 0.2}]
-    via via1 $exit($side) $bar_y
-    to_vertical $net $exit($side) $bar_y 0.3
-
-    return [expr {$bus_top - 0.4}]
+    cascode    {1.38 -10.425 10.235 10.525 10.605}
+    switch     {1.38  -4.025  3.835  4.125  4.205}
+    switch_min {0.51  -4.025  3.835  4.125  4.205}
 }
 
 proc finger_cell {w l fingers} {
@@ -348,43 +304,140 @@ proc finger_cell {w l fingers} {
         guard 0 topc 1 botc 0 conn_gates 1 viasrc 0 viadrn 0 viagate 0
 }
 
-set cascode_32 [finger_cell 2.6 1 32]
-set cascode_64 [finger_cell 2.6 1 64]
-set switch_on  [finger_cell 1 0.13 32]
-set switch_32  [finger_cell 1 1 32]
-set switch_64  [finger_cell 1 1 64]
+set cascode_4 [finger_cell 20.8 1 4]
+set cascode_8 [finger_cell 20.8 1 8]
+set switch_on [finger_cell 8 0.13 4]
+set switch_4  [finger_cell 8 1 4]
+set switch_8  [finger_cell 8 1 8]
 
-# The two 32-finger devices of a row leave 3 um between them, and the
-# 64-finger ones are centred.
-set left_edge  [expr {$centre_x - 45.66}]
-set right_edge [expr {$centre_x + 45.66}]
-proc left_of {fingers pitch} { global left_edge; expr {$left_edge + $fingers / 2 * $pitch} }
-proc right_of {fingers pitch} { global right_edge; expr {$right_edge - $fingers / 2 * $pitch} }
-
-# Each row: its tap strip, then its devices on one origin line. A device is
-# given as cell, shape, fingers, centre, and the net and side of its gate bar,
-# strap and bus.
-set cursor [expr {$array_bottom - 0.55}]
-foreach row [list \
-    [list \
-        [list $cascode_32 cascode 32 [left_of 32 1.38]  {vbc left} {ca_on left}   {cd_on left}] \
-        [list $cascode_32 cascode 32 [right_of 32 1.38] {vbc left} {ca_mid right} {cd_mid right}]] \
-    [list \
-        [list $cascode_64 cascode 64 $centre_x          {vbc left} {ca_low right} {cd_low right}]] \
-    [list \
-        [list $switch_on  switch_min 32 [left_of 32 0.51]  {vss left}     {vbp left} {cd_on left}] \
-        [list $switch_32  switch     32 [right_of 32 1.38] {sw_mid right} {vbp left} {cd_mid right}]] \
-    [list \
-        [list $switch_64  switch     64 $centre_x          {sw_low right} {vbp left} {cd_low right}]]] {
-    set tap_y [expr {$cursor - 0.3}]
-    tap_strip $tap_y
-    set y0 [expr {$tap_y - 0.85 - [lindex $shape([lindex $row 0 1]) 4]}]
-    foreach device $row {
-        lassign $device cell kind fingers xc gate strap bus
-        set bottom [finger_device $cell $kind $fingers $xc $y0 $gate $strap $bus]
-    }
-    set cursor [expr {$bottom - 0.35}]
+# Metal2 tracks from the origin line (um). The ca_on and ca_mid straps share
+# a track, because they leave on opposite sides.
+array set strap_y {
+    vbc      10.525
+    ca_on     7.0
+    ca_mid    7.0
+    vss       4.125
+    sw_mid    4.125
+    sw_low    2.0
+    cd        0.0
+    vbp      -2.5
+    ca_low   -7.0
 }
+set strap_width 0.6
+set device_gap  2.5
+
+# Row, left to right: name, cell, shape, fingers, and the net of its odd
+# diffusions
+set devices [list \
+    sw_on   $switch_on switch_min 4 vbp    \
+    cas_on  $cascode_4 cascode    4 ca_on  \
+    cas_mid $cascode_4 cascode    4 ca_mid \
+    sw_mid  $switch_4  switch     4 vbp    \
+    cas_low $cascode_8 cascode    8 ca_low \
+    sw_low  $switch_8  switch     8 vbp]
+
+set row_width [expr {-$device_gap}]
+foreach {device cell kind fingers odd} $devices {
+    set row_width [expr {$row_width + $fingers * [lindex $shape($kind) 0] + $device_gap}]
+}
+
+set cursor [expr {$array_bottom - 0.55}]
+set tap_y [expr {$cursor - 0.3}]
+tap_strip $tap_y
+set y0 [expr {$tap_y - 0.85 - [lindex $shape(cascode) 4]}]
+
+# Placement, and the x of each device's diffusion contacts
+set x [expr {$centre_x - $row_width / 2.0}]
+foreach {device cell kind fingers odd} $devices {
+    set kind_of($device) $kind
+    set pitch [lindex $shape($kind) 0]
+    set xc [expr {$x + $fingers * $pitch / 2.0}]
+    box values ${xc}um ${y0}um ${xc}um ${y0}um
+    getcell $cell child 0 0
+    identify $device
+    set diffusion_x($device) {}
+    for {set k 0} {$k <= $fingers} {incr k} {
+        lappend diffusion_x($device) [expr {$x + $k * $pitch}]
+    }
+    set x [expr {$x + $fingers * $pitch + $device_gap}]
+}
+
+# diffusion columns of one parity
+proc diffusions {device parity} {
+    global diffusion_x
+    set picked {}
+    for {set k $parity} {$k < [llength $diffusion_x($device)]} {incr k 2} {
+        lappend picked [lindex $diffusion_x($device) $k]
+    }
+    return $picked
+}
+
+# A track outside a device's contacts stops the script here, sooner and more
+# plainly than LVS would.
+proc strap_vias {device parity net} {
+    global y0 strap_y shape kind_of
+    lassign $shape($kind_of($device)) pitch bottom top
+    if {$strap_y($net) < $bottom + 0.3 || $strap_y($net) > $top - 0.3} {
+        error "$net track outside the contacts of $device"
+    }
+    foreach x [diffusions $device $parity] {
+        via via1 $x [expr {$y0 + $strap_y($net)}]
+    }
+}
+
+# x of the via farthest from the net's vertical
+proc far_end {net xs} {
+    global vertical_x
+    set xs [lsort -real $xs]
+    expr {$vertical_x($net) < [lindex $xs 0] ? [lindex $xs end] : [lindex $xs 0]}
+}
+
+# odd diffusions: ca_* straps and the shared vbp strap
+set switch_drains {}
+foreach {device cell kind fingers odd} $devices {
+    strap_vias $device 1 $odd
+    if {$odd eq "vbp"} {
+        lappend switch_drains {*}[diffusions $device 1]
+        continue
+    }
+    to_vertical $odd [far_end $odd [diffusions $device 1]] [expr {$y0 + $strap_y($odd)}] $strap_width
+}
+to_vertical vbp [far_end vbp $switch_drains] [expr {$y0 + $strap_y(vbp)}] $strap_width
+
+# even diffusions: one strap for each cascode and switch pair
+foreach {cascode switch} {cas_on sw_on cas_mid sw_mid cas_low sw_low} {
+    set y [expr {$y0 + $strap_y(cd)}]
+    strap_vias $cascode 0 cd
+    strap_vias $switch 0 cd
+    set ends [concat $diffusion_x($cascode) $diffusion_x($switch)]
+    rect m2 [expr {[tcl::mathfunc::min {*}$ends] - 0.15}] [expr {$y - $strap_width / 2.0}] \
+        [expr {[tcl::mathfunc::max {*}$ends] + 0.15}] [expr {$y + $strap_width / 2.0}]
+}
+
+# A gate bar in Metal1 from x_end to a via at x_exit, jogging from the bar
+# to the net's track where the two differ
+proc gate_exit {net x_end x_exit bar_y} {
+    global y0 strap_y
+    set run_y [expr {$y0 + $strap_y($net)}]
+    rect m1 [expr {min($x_end, $x_exit)}] [expr {$bar_y - 0.08}] \
+        [expr {max($x_end, $x_exit)}] [expr {$bar_y + 0.08}]
+    rect m1 [expr {$x_exit - 0.2}] [expr {min($bar_y, $run_y) - 0.2}] \
+        [expr {$x_exit + 0.2}] [expr {max($bar_y, $run_y) + 0.2}]
+    via via1 $x_exit $run_y
+    to_vertical $net $x_exit $run_y 0.3
+}
+
+# gates: one vbc bar over the three cascodes, each switch on its own
+set bar_y [expr {$y0 + [lindex $shape(cascode) 3]}]
+gate_exit vbc [lindex $diffusion_x(cas_low) end] [expr {[lindex $diffusion_x(cas_on) 0] - 0.9}] $bar_y
+
+set bar_y [expr {$y0 + [lindex $shape(switch) 3]}]
+gate_exit vss [lindex $diffusion_x(sw_on) end] [expr {[lindex $diffusion_x(sw_on) 0] - 0.9}] $bar_y
+foreach device {sw_mid sw_low} {
+    gate_exit $device [lindex $diffusion_x($device) 0] [expr {[lindex $diffusion_x($device) end] + 0.9}] $bar_y
+}
+
+set cursor [expr {$y0 - [lindex $shape(cascode) 4] - 0.55}]
 
 # ------------------------------------------------------------------------------
 # Range buffers
@@ -422,7 +475,7 @@ array set pmos_shape {
     strong {-0.545 -0.355 -0.155 0.565 0.125 0.385 0.525}
 }
 
-set buffer_x0 [expr {$right_edge - 10.5}]
+set buffer_x0 [expr {$array_right - 14.5}]
 set stage 0
 foreach {chain input output} {mid mid_n sw_mid low low_n sw_low} {
     foreach {pmos strength} [list $weak_pmos weak $strong_pmos strong] {

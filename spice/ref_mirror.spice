@@ -13,16 +13,16 @@ xon1 vdda vbp ca_on ref_units8
 xon2 vdda vbp ca_on ref_units8
 xon3 vdda vbp ca_on ref_units8
 xon4 vdda vbp ca_on ref_units8
-xcas_on cd_on  vbc ca_on vdda sg13_lv_pmos w=83.2u l=1u ng=32    $ array cascode, 2.6 um a unit
-xsw_on  vbp    vss cd_on vdda sg13_lv_pmos w=32u   l=0.13u ng=32 $ held on, copies the array's switch drop
+xcas_on cd_on  vbc ca_on vdda sg13_lv_pmos w=83.2u l=1u ng=4     $ array cascode, 2.6 um a unit
+xsw_on  vbp    vss cd_on vdda sg13_lv_pmos w=32u   l=0.13u ng=4  $ held on, copies the array's switch drop
 
 * middle group, 32 units
 xmid1 vdda vbp ca_mid ref_units8
 xmid2 vdda vbp ca_mid ref_units8
 xmid3 vdda vbp ca_mid ref_units8
 xmid4 vdda vbp ca_mid ref_units8
-xcas_mid cd_mid vbc ca_mid vdda sg13_lv_pmos w=83.2u l=1u ng=32
-xsw_mid  vbp sw_mid cd_mid vdda sg13_lv_pmos w=32u l=1u ng=32
+xcas_mid cd_mid vbc ca_mid vdda sg13_lv_pmos w=83.2u l=1u ng=4
+xsw_mid  vbp sw_mid cd_mid vdda sg13_lv_pmos w=32u l=1u ng=4
 
 * low group, 64 units
 xlow1 vdda vbp ca_low ref_units8
@@ -33,13 +33,13 @@ xlow5 vdda vbp ca_low ref_units8
 xlow6 vdda vbp ca_low ref_units8
 xlow7 vdda vbp ca_low ref_units8
 xlow8 vdda vbp ca_low ref_units8
-xcas_low cd_low vbc ca_low vdda sg13_lv_pmos w=166.4u l=1u ng=64
+xcas_low cd_low vbc ca_low vdda sg13_lv_pmos w=166.4u l=1u ng=8
 * The range switches sit below the cascodes, so their on-resistance is
 * absorbed there and never reaches the units' drains. They are long because
 * the off switches pass their leakage into vbp, where the stacks that set the
 * unit current supply it. At ff and 85 C, 96 off switches leaked 208 nA
 * (0.8 % of iref) with l = 0.13 um and 17 nA (0.07 %) with l = 1 um.
-xsw_low  vbp sw_low cd_low vdda sg13_lv_pmos w=64u l=1u ng=64
+xsw_low  vbp sw_low cd_low vdda sg13_lv_pmos w=64u l=1u ng=8
 
 * range buffers on vdda
 * mid_n and low_n come from vddd latches. Two vdda inverters give each
