@@ -915,3 +915,24 @@ At ss_cold and ff_hot it read 1.497 and 0.540 pV s, against 1.650 and
 tolerances, as it did with a 2 ns maximum step (1.774 pV s at ss_cold). The
 other whole-circuit decks keep ``cshunt=1e-17``, with which they pass at
 every corner, because note 1.8 saw ``cshunt=1e-16`` stop a function run.
+
+1.27 Fingers of a drawn device are devices of their own
+-------------------------------------------------------
+
+The first drawing of the reference mirror gave each group's cascode and
+range switch one finger a unit, as one generator device of 32 or 64 fingers.
+Magic extracts every finger as a device of its own, so the extracted mirror
+held 444 devices against 142 in its schematic, and every bench of the core
+would have evaluated 256 more instances at every Newton iteration. The
+linearity_mid bench at tt took 4.2 CPU minutes on that extraction against
+2.8 on the schematic mirror, with other runs beside it, so the comparison is
+rough. The cascodes and switches were redrawn with few wide fingers (4, 4 and
+8 fingers of 20.8 um for the cascodes, of 8 um for the switches), with the
+same total width and length, and the extraction holds 220 devices: the 128
+units, 52 dummies, 32 fingers and 8 buffer devices. The same ngspice deck,
+run by hand one after the other on a quiet machine with ``rusage all``, took
+192.3 CPU seconds with the schematic mirror and 204.7 with this extraction,
+with the same 13,810 transient iterations and 4,118 time points, so the
+drawn mirror costs 6 % more a run, almost all of it in device evaluation
+(matrix load 177.7 against 188.7 seconds). The 52 dummies are 52 of the 78
+devices added.

@@ -48,11 +48,11 @@ xsw_low  vbp sw_low cd_low vdda sg13_lv_pmos w=64u l=1u ng=8
 xbm1n mid_b  mid_n vss  vss  sg13_lv_nmos w=0.5u l=0.13u   $ strong pull-down for a low vddd high
 xbm1p mid_b  mid_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u    $ weak, so a vddd high still wins
 xbm2n sw_mid mid_b vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-xbm2p sw_mid mid_b vdda vdda sg13_lv_pmos w=1u   l=0.13u   $ drives 32 switch gates
+xbm2p sw_mid mid_b vdda vdda sg13_lv_pmos w=1u   l=0.13u   $ drives the middle switch, 32 um of gate
 xbl1n low_b  low_n vss  vss  sg13_lv_nmos w=0.5u l=0.13u
 xbl1p low_b  low_n vdda vdda sg13_lv_pmos w=0.3u l=0.5u
 xbl2n sw_low low_b vss  vss  sg13_lv_nmos w=0.5u l=0.13u
-xbl2p sw_low low_b vdda vdda sg13_lv_pmos w=1u   l=0.13u   $ drives 64 switch gates
+xbl2p sw_low low_b vdda vdda sg13_lv_pmos w=1u   l=0.13u   $ drives the low switch, 64 um of gate
 
 .ends ref_mirror
 
