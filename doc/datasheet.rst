@@ -5,21 +5,24 @@ puflin datasheet
 1 Description
 =============
 
-puflin is a dual-range 8-bit current-steering DAC on the IHP SG13G2
-low-voltage devices. It sets the discriminator threshold and the test-charge
-step of a photon-counting X-ray readout chip. A reference mirror whose ratio
-switches 1:4 scales the unit current, so one array of 255 unit sources gives a
-400 mV range for calibration scans and a 100 mV range near the noise floor.
-The output current flows into an on-chip 2 kOhm rppd resistor that drives the
-5 pF threshold net. Every figure in this datasheet is untrimmed.
+puflin is an 8-bit current-steering DAC with three full-scale ranges on the
+IHP SG13G2 low-voltage devices. It sets the discriminator threshold and the
+test-charge step of a photon-counting X-ray readout chip. A reference mirror
+whose ratio switches 1:2:4 scales the unit current, so one array of 255 unit
+sources gives a 400 mV range for calibration scans, a 200 mV middle range and
+a 100 mV range near the noise floor. The output current flows into an on-chip
+2 kOhm rppd resistor that drives the 5 pF threshold net. Every figure in this
+datasheet is untrimmed.
 
 The 5 MSBs drive 31 thermometer segments of 8 units and the 3 LSBs drive
 binary cells of 4, 2 and 1 units. Each cell is a cascoded PMOS source with a
 differential PMOS switch that steers its current to ``out`` or to ``dump``,
 and ``dump`` sinks into an equal rppd resistor. The range is set by the number
-of unit stacks in the reference diode: 32 on the 400 mV range and 128 on the
-100 mV range, each identical to an array unit, so the ratio is a ratio of
-device counts.
+of unit stacks in the reference diode, each identical to an array unit, so
+the ratios are ratios of device counts. 32 stacks are always on, 32 more join
+them on the 200 mV range, and 64 more on the 100 mV range. Each group has
+its own cascode and range switch, and the mirror is drawn with the three
+groups interleaved about the centre of its grid.
 
 The bias generator copies the unit current into two diode branches. The vbc
 branch carries 3.1 uA and sets the cascode gates. The vsh branch carries
@@ -27,9 +30,10 @@ branch carries 3.1 uA and sets the cascode gates. The vsh branch carries
 so vsh, the off level of the switch gates, sits one PMOS Vsg below vdda as
 it would at 3.1 uA but with one eighth of the impedance. Every code change
 draws the charge of the rising switch gates from vsh, and the stiff diode
-brings vsh back within about 50 ns of a full-scale change. The copy grows
-from four units to sixteen on the 100 mV range, so both branches carry the
-same current on both ranges.
+brings vsh back within about 50 ns of a full-scale change. The copy switches
+with the mirror's groups, four units on the 400 mV range, eight on the 200 mV
+range and sixteen on the 100 mV range, so both branches carry the same
+current on every range.
 
 1.1 Block diagram
 -----------------
@@ -38,29 +42,29 @@ The signal path is shown below.
 
 .. code-block:: text
 
-     iref (25 uA drawn by the bench)               range_q (latched, vdda buffer)
+     iref (25 uA drawn by the bench)         en_mid, en_low (latched, vdda buffers)
             |                                            |
       +-----v--------------------------------------------v--+  vbp   +------------------------------+
-      | ref_mirror  32 unit stacks always on,               |------->| cell_array                   |
-      |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
+      | ref_mirror (drawn)  32 unit stacks always on,       |------->| cell_array                   |
+      |   32 more for 200 mV, 64 more for 100 mV            |        |  unit_array (drawn): 255 unit|
       +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
       | bias_gen    cascode bias vbc, switch off level vsh, |------->|   a ring of 68 dummies       |
-      |             vbc 3.1 uA, vsh 25 uA, on both ranges   |  vsh   |  34 steer_cell: cascode and  |
+      |   copy of 4, 8 or 16 units, vbc 3.1 uA, vsh 25 uA   |  vsh   |  34 steer_cell: cascode and  |
       +-----------------------------------------------------+ |      |   switch pair, weights 8,4,2,1|
                                                               |      +------+---------------+-------+
-     code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
+     code[7:0], range[1:0] -> thermo_decoder -> 34 lines -> switch_driver x34 | out         | dump
      clk, rst_n          (registered inputs,           (latch open while    |               |
                           rising edge)                  clk is low)   load: 2 kOhm rppd  2 kOhm rppd
                                                                             |
                                                                   5 pF threshold net (outside)
 
-The decoder registers the code and the range bit on the rising clock edge and
-decodes them after its registers, so its thermometer lines may glitch just
-after that edge, while the switch-driver latches hold. The latches, built from
-a transmission gate and a keeper, are transparent while the clock is low, so
-every switch moves on the falling edge, the update edge. The range bit passes
-through the same latch and a vdda buffer, so the mirror changes on the update
-edge too.
+The decoder registers the code and the two range enables on the rising clock
+edge and decodes the code after its registers, so its thermometer lines may
+glitch just after that edge, while the switch-driver latches hold. The
+latches, built from a transmission gate and a keeper, are transparent while
+the clock is low, so every switch moves on the falling edge, the update edge.
+Each enable passes through a latch of the same kind and a vdda buffer to its
+group of range switches, so the mirror changes on the update edge too.
 
 2 Ports and operating conditions
 ================================
@@ -91,11 +95,11 @@ The top cell ``puflin`` has the ports below.
      - input
      - about vdda - 0.6 V
      - 25 uA drawn out of the pin
-   * - range
+   * - range[1:0]
      - input
      - vddd logic
-     - 1 selects the 400 mV range, 0 the 100 mV range, sampled on the rising
-       edge of clk
+     - 01 selects the 400 mV range, 10 and 11 the 200 mV range, 00 the 100 mV
+       range, sampled on the rising edge of clk
    * - code[7:0]
      - input
      - vddd logic
@@ -112,6 +116,9 @@ The top cell ``puflin`` has the ports below.
      - output
      - 0 to 0.44 V
      - threshold net, 5 pF outside the IP
+
+A system that ties range[1] low sees a dual-range DAC, with range[0] high for
+the 400 mV range and low for the 100 mV range.
 
 The IP is specified over the conditions below. The corners of the results
 table combine them as given.

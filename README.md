@@ -1,30 +1,38 @@
 # puflin
 
-puflin is a dual-range 8-bit current-steering DAC on the IHP SG13G2 low-voltage devices. It sets the discriminator threshold and the test-charge step of a photon-counting X-ray readout chip. A reference mirror whose ratio switches 1:4 scales the unit current, so one array of 255 unit sources gives a 400 mV range for calibration scans and a 100 mV range near the noise floor. The output current flows into an on-chip 2 kOhm rppd resistor that drives the 5 pF threshold net. Every figure is untrimmed.
+puflin is an 8-bit current-steering DAC with three full-scale ranges on the IHP SG13G2 low-voltage devices. It sets the discriminator threshold and the test-charge step of a photon-counting X-ray readout chip. A reference mirror whose ratio switches 1:2:4 scales the unit current, so one array of 255 unit sources gives a 400 mV range for calibration scans, a 200 mV middle range and a 100 mV range near the noise floor. The output current flows into an on-chip 2 kOhm rppd resistor that drives the 5 pF threshold net. Every figure is untrimmed.
 
 ## 1 Block diagram
 
 The blocks and the signals between them are shown below.
 
 ```
- iref (25 uA drawn by the bench)               range_q (latched, vdda buffer)
+ iref (25 uA drawn by the bench)         en_mid, en_low (latched, vdda buffers)
         |                                            |
   +-----v--------------------------------------------v--+  vbp   +------------------------------+
-  | ref_mirror  32 unit stacks always on,               |------->| cell_array                   |
-  |             96 more switched on for the 100 mV range|        |  unit_array (drawn): 255 unit|
+  | ref_mirror (drawn)  32 unit stacks always on,       |------->| cell_array                   |
+  |   32 more for 200 mV, 64 more for 100 mV            |        |  unit_array (drawn): 255 unit|
   +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
   | bias_gen    cascode bias vbc, switch off level vsh, |------->|   a ring of 68 dummies       |
-  |             vbc 3.1 uA, vsh 25 uA, on both ranges   |  vsh   |  34 steer_cell: cascode and  |
+  |   copy of 4, 8 or 16 units, vbc 3.1 uA, vsh 25 uA   |  vsh   |  34 steer_cell: cascode and  |
   +-----------------------------------------------------+ |      |   switch pair, weights 8,4,2,1|
                                                           |      +------+---------------+-------+
- code[7:0], range -> thermo_decoder -> 34 lines -> switch_driver x34    | out           | dump
+ code[7:0], range[1:0] -> thermo_decoder -> 34 lines -> switch_driver x34 | out         | dump
  clk, rst_n          (registered inputs,           (latch open while    |               |
                       rising edge)                  clk is low)   load: 2 kOhm rppd  2 kOhm rppd
                                                                         |
                                                               5 pF threshold net (outside)
 ```
 
-The decoder registers the code and the range bit on the rising clock edge and decodes them after its registers, so its thermometer lines may glitch just after that edge, while the driver latches hold. The driver latches are transparent while the clock is low, so every switch moves on the falling edge, the update edge. The registered range bit passes through the same latch before the vdda buffer, so the mirror moves on the update edge too. Settling is counted from the update edge.
+The range pins select the range as the table below gives. A system that ties range[1] low sees the dual-range DAC of the specification, with range[0] high for the 400 mV range.
+
+| range[1:0] | range | stacks on in the mirror | unit current | en_mid | en_low |
+|---|---|---|---|---|---|
+| 01 | 400 mV | 32 | 0.78125 uA | 0 | 0 |
+| 10, 11 | 200 mV | 64 | 0.3906 uA | 1 | 0 |
+| 00 | 100 mV | 128 | 0.1953 uA | 1 | 1 |
+
+The decoder registers the code and the two range enables on the rising clock edge and decodes the code after its registers, so its thermometer lines may glitch just after that edge, while the driver latches hold. Reset puts it at code 0 on the 400 mV range. The driver latches are transparent while the clock is low, so every switch moves on the falling edge, the update edge. Each registered enable passes through a latch of the same kind and a vdda buffer to its group of range switches, so the mirror moves on the update edge too, and the bias generator's copy of the unit current switches with it (4, 8 or 16 units), so that vbc and vsh stay where they are on every range. Settling is counted from the update edge.
 
 ## 2 Results
 
