@@ -123,18 +123,18 @@ The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist hol
 
 ### 2.3 Crossings
 
-`make crossings` runs the shortest bench of each block once at the crossings that the corners of CI leave out, with the supply and temperature given explicitly. The corners ss_bcs and ff_wcs are defined in `mk/crossings.toml`, outside `signoff/`, so that CI does not run them. The table below is from one run of `make -j 8 crossings` on the sources of commit 54a4972, whose circuit is that of commit 3689b84, with the extracted array. signoff sim printed every row as met at every crossing, and fs_ratio stays within 0.6 % of 4.00.
+`make crossings` runs the shortest bench of each block once at the crossings that the corners of CI leave out, with the supply and temperature given explicitly. The corners ss_bcs and ff_wcs are defined in `mk/crossings.toml`, outside `signoff/`, so that CI does not run them. The table below is from one run of `make -j 4 crossings` on the sources of commit b4e86b1, with the extracted unit array and the extracted reference mirror. signoff sim printed every row as met at every crossing. The full-scale ratio stays within 0.4 % of 4.00 and both ratios of the 200 mV range within 0.3 % of 2.00.
 
-| crossing | saturation (LSB) | DNL high / low (LSB) | INL high / low (LSB) | fs_ratio | settling (ns) | vsh / MSB common node (V) |
-|---|---|---|---|---|---|---|
-| ss, 1.08 V, 85 C, wcs passives | 0.0098 | 0.0046 / 0.0017 | 0.0052 / 0.0036 | 3.995 | 74.0 | 0.623 / 0.556 |
-| ff, 1.08 V, 85 C, bcs passives | 0.0189 | 0.0073 / 0.0023 | 0.0082 / 0.0041 | 3.980 | 61.5 | 0.717 / 0.513 |
-| ss MOS, bcs passives, 1.08 V, 0 C | 0.0082 | 0.0019 / 0.0020 | 0.0024 / 0.0035 | 3.998 | 59.2 | 0.580 / 0.599 |
-| ff MOS, wcs passives, 1.32 V, 85 C | 0.0079 | 0.0163 / 0.0030 | 0.0169 / 0.0053 | 3.977 | 78.1 | 0.954 / 0.518 |
-| vdda 1.32 V, vddd 1.08 V, tt, 27 C | 0.0036 | 0.0019 / 0.0021 | 0.0026 / 0.0041 | 3.996 | 65.7 | 0.874 / 0.556 |
-| vdda 1.08 V, vddd 1.32 V, tt, 27 C | 0.0092 | 0.0029 / 0.0017 | 0.0035 / 0.0033 | 3.997 | 65.9 | 0.637 / 0.539 |
+| crossing | saturation (LSB) | DNL high / mid / low (LSB) | INL high / mid / low (LSB) | fs_ratio | high / mid, mid / low | settling (ns) | vsh / MSB common node (V) |
+|---|---|---|---|---|---|---|---|
+| ss, 1.08 V, 85 C, wcs passives | 0.0098 | 0.0040 / 0.0008 / 0.0016 | 0.0045 / 0.0018 / 0.0035 | 4.001 | 2.001, 1.999 | 74.0 | 0.623 / 0.556 |
+| ff, 1.08 V, 85 C, bcs passives | 0.0188 | 0.0062 / 0.0012 / 0.0023 | 0.0068 / 0.0020 / 0.0040 | 3.989 | 1.999, 1.995 | 61.6 | 0.717 / 0.513 |
+| ss MOS, bcs passives, 1.08 V, 0 C | 0.0083 | 0.0015 / 0.0010 / 0.0020 | 0.0020 / 0.0017 / 0.0035 | 4.004 | 2.002, 2.000 | 59.2 | 0.580 / 0.599 |
+| ff MOS, wcs passives, 1.32 V, 85 C | 0.0079 | 0.0135 / 0.0016 / 0.0028 | 0.0138 / 0.0027 / 0.0048 | 3.985 | 1.999, 1.995 | 78.2 | 0.954 / 0.518 |
+| vdda 1.32 V, vddd 1.08 V, tt, 27 C | 0.0036 | 0.0015 / 0.0010 / 0.0021 | 0.0021 / 0.0020 / 0.0041 | 4.001 | 2.001, 2.000 | 65.7 | 0.873 / 0.556 |
+| vdda 1.08 V, vddd 1.32 V, tt, 27 C | 0.0092 | 0.0025 / 0.0008 / 0.0016 | 0.0029 / 0.0016 / 0.0033 | 4.002 | 2.001, 2.000 | 65.9 | 0.637 / 0.539 |
 
-The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.1 ns), whose 2.22 kOhm load is the hot wcs case of finding R10 of the design review. Each run took 0.5 to 0.7 CPU minutes for the headroom bench, 5.4 to 6.6 for the linearity bench and 1.1 to 1.3 for the step bench (user and system time of `signoff sim`), with eight runs side by side.
+The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V, and the 200 mV columns from the linearity_mid bench. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.2 ns), whose 2.22 kOhm load is the hot wcs case of finding R10 of the design review. Each run took 0.6 to 0.8 CPU minutes for the headroom bench, 4.9 to 6.7 for the linearity bench, 2.8 to 3.8 for the linearity_mid bench and 1.2 to 1.6 for the step bench (user and system time of `signoff sim`), with four crossing runs and up to three other simulations side by side.
 
 `make function-split` runs the function bench once at the two split supplies of finding R6 of the design review, with the options of CI. On the sources of commit 3689b84 it read a worst level error of 0.0446 LSB with vdda at 1.32 V and vddd at 1.08 V, and 0.0425 LSB with vdda at 1.08 V and vddd at 1.32 V, both at code 1 of the 100 mV range, with 6.6 and 7.7 CPU minutes. The second supply stopped with "timestep too small" on an earlier circuit (section 1.21 of the failure notes). 
 
