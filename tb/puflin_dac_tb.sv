@@ -1,5 +1,5 @@
 // =============================================================================
-// puflin_dac_tb.sv             every code of both ranges through the model
+// puflin_dac_tb.sv             every code of the three ranges through the model
 // =============================================================================
 
 `timescale 1ns / 1ps
@@ -9,10 +9,11 @@ module puflin_dac_tb;
     localparam real PERIOD       = 100.0;
     localparam real SETTLE_DELAY = 25.0;
     localparam int  CODES        = 256;
+    localparam int  RANGES       = 3;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
-    logic       range = 1'b1;
+    logic [1:0] range = 2'b01;
     logic [7:0] code = '0;
     real        out;
 
@@ -20,8 +21,13 @@ module puflin_dac_tb;
 
     always #(PERIOD / 2) clk = ~clk;
 
-    function automatic logic step_range(input int step);
-        return step < CODES;
+    // 400 mV, 200 mV, then 100 mV
+    function automatic logic [1:0] step_range(input int step);
+        case (step / CODES)
+            0:       return 2'b01;
+            1:       return 2'b10;
+            default: return 2'b00;
+        endcase
     endfunction
 
     function automatic logic [7:0] step_code(input int step);
@@ -52,9 +58,9 @@ module puflin_dac_tb;
             $fatal(1, "puflin_dac_tb: cannot write %s", path);
         $fdisplay(file, "step range code out");
 
-        for (int step = 0; step <= 2 * CODES; step++) begin
+        for (int step = 0; step <= RANGES * CODES; step++) begin
             @(negedge clk);
-            if (step < 2 * CODES) begin
+            if (step < RANGES * CODES) begin
                 range = step_range(step);
                 code  = step_code(step);
             end

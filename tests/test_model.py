@@ -17,6 +17,8 @@ from tools.table import ToolError
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
 CODES = 256
+HIGH, MID, LOW = model.HIGH, model.MID, model.LOW
+RANGES = model.RANGES
 
 icarus = pytest.mark.skipif(shutil.which("iverilog") is None or shutil.which("vvp") is None,
                             reason="Icarus Verilog is not installed")
@@ -30,13 +32,14 @@ def known_cells(seed=3):
     """Cells with their own currents and conductances, and unequal loads."""
     generator = np.random.default_rng(seed)
     units = np.array(model.CELL_UNITS, dtype=float)
-    current = {bit: units * model.UNIT_AMPS[bit] * (1 + 0.02 * generator.standard_normal(34))
-               for bit in (1, 0)}
-    conductance = {bit: units * 2e-10 * (1 + generator.random(34)) for bit in (1, 0)}
-    return model.CellTable({1: 4.9e-4, 0: 5.1e-4}, current, conductance)
+    current = {value: units * model.UNIT_AMPS[value] * (1 + 0.02 * generator.standard_normal(34))
+               for value in RANGES}
+    conductance = {value: units * 2e-10 * (1 + generator.random(34)) for value in RANGES}
+    return model.CellTable({HIGH: 4.9e-4, MID: 5.0e-4, LOW: 5.1e-4}, current, conductance)
 
 
-OFFSET = {1: -3e-9, 0: -1e-9}           # bench current that holds out at 0 V, every cell off
+# bench current that holds out at 0 V, every cell off
+OFFSET = {HIGH: -3e-9, MID: -2e-9, LOW: -1e-9}
 
 
 def on_cells(code):
@@ -45,17 +48,18 @@ def on_cells(code):
     return thermometer + binary
 
 
-def equation(table, bit, code):
+def equation(table, value, code):
     cells = on_cells(code)
-    return table.current[bit][cells].sum() / (table.load[bit] + table.conductance[bit][cells].sum())
+    return (table.current[value][cells].sum()
+            / (table.load[value] + table.conductance[value][cells].sum()))
 
 
 def held_volts(table, slot):
     """out with the bench current of a slot, from I_x + I0 - g v = offset + G v."""
     cells = list(range(slot.on))
-    source = table.current[slot.range_bit][cells].sum()
-    sink = table.load[slot.range_bit] + table.conductance[slot.range_bit][cells].sum()
-    return (slot.amps + source - OFFSET[slot.range_bit]) / sink
+    source = table.current[slot.range_value][cells].sum()
+    sink = table.load[slot.range_value] + table.conductance[slot.range_value][cells].sum()
+    return (slot.amps + source - OFFSET[slot.range_value]) / sink
 
 
 def measured_points(table):
@@ -64,10 +68,11 @@ def measured_points(table):
 
 
 def assert_cells(found, expected, tolerance=1e-9):
-    for bit in (1, 0):
-        assert found.load[bit] == pytest.approx(expected.load[bit], rel=tolerance)
-        np.testing.assert_allclose(found.current[bit], expected.current[bit], rtol=tolerance)
-        np.testing.assert_allclose(found.conductance[bit], expected.conductance[bit],
+    assert set(found.load) == set(RANGES)
+    for value in RANGES:
+        assert found.load[value] == pytest.approx(expected.load[value], rel=tolerance)
+        np.testing.assert_allclose(found.current[value], expected.current[value], rtol=tolerance)
+        np.testing.assert_allclose(found.conductance[value], expected.conductance[value],
                                    rtol=1e-6, atol=1e-15)
 
 
@@ -77,11 +82,13 @@ def assert_cells(found, expected, tolerance=1e-9):
 
 def test_plan_measures_every_pattern_once_at_each_target():
     slots = model.plan()
-    for bit in (1, 0):
-        targets = sorted(volts for pass_bit, volts, _ in model.PASSES if pass_bit == bit)
-        assert targets[0] == 0.0 and targets[1] == model.FULL_SCALE[bit]
+    assert model.FULL_SCALE == {HIGH: 0.4, MID: 0.2, LOW: 0.1}
+    for value in RANGES:
+        targets = sorted(volts for pass_range, volts, _ in model.PASSES if pass_range == value)
+        assert targets == [0.0, model.FULL_SCALE[value]]
         for on in range(35):
-            found = sorted(slot.volts for slot in slots if slot.range_bit == bit and slot.on == on)
+            found = sorted(slot.volts for slot in slots
+                           if slot.range_value == value and slot.on == on)
             assert found == targets
 
 
@@ -89,17 +96,27 @@ def test_patterns_change_one_cell_at_a_time():
     slots = model.plan()
     for before, after in zip(slots, slots[1:]):
         assert abs(after.on - before.on) <= 1
-        if after.range_bit != before.range_bit:
+        if after.range_value != before.range_value:
             assert after.on == before.on == 0
         elif after.volts != before.volts:
             assert after.on == before.on == 34
 
 
+def test_plan_starts_on_the_range_where_the_sweep_ends():
+    assert model.RANGES == (HIGH, MID, LOW)
+    assert model.plan()[0].range_value == model.RANGES[-1]
+
+
 def test_bench_current_holds_nominal_cells_at_target():
     for slot in model.plan():
         units = sum(model.CELL_UNITS[:slot.on])
-        volts = (slot.amps + units * model.UNIT_AMPS[slot.range_bit]) * model.LOAD_OHMS
+        volts = (slot.amps + units * model.UNIT_AMPS[slot.range_value]) * model.LOAD_OHMS
         assert volts == pytest.approx(slot.volts, abs=1e-12)
+
+
+def test_unit_current_halves_from_range_to_range():
+    assert model.UNIT_AMPS[HIGH] * 255 * model.LOAD_OHMS == pytest.approx(0.3984375)
+    assert model.UNIT_AMPS[HIGH] == 2 * model.UNIT_AMPS[MID] == 4 * model.UNIT_AMPS[LOW]
 
 
 def test_slots_follow_each_other():
@@ -108,7 +125,7 @@ def test_slots_follow_each_other():
     for before, after in zip(slots, slots[1:]):
         assert after.start_ns == before.stop_ns
         hold = after.stop_ns - after.start_ns
-        if after.range_bit != before.range_bit:
+        if after.range_value != before.range_value:
             assert hold == model.RANGE_NS
         elif after.volts != before.volts:
             assert hold == model.TARGET_NS
@@ -127,18 +144,46 @@ def points(text, node):
 
 
 def test_sweep_part_equals_linearity_stimulus():
-    ours, theirs = model.render_stimulus(True), sweep.render()
-    stop = sweep.stop_time() * 1e9
-    for node in ["range_q", *model.CELLS]:
+    ours, theirs = model.render_stimulus(True), sweep.render("all")
+    stop = sweep.stop_time(RANGES) * 1e9
+    for node in [*sweep.ENABLES, *model.CELLS]:
         before = [pair for pair in points(ours, node) if pair[0] < stop - sweep.SAMPLE_NS]
         assert before == points(theirs, node), node
+
+
+def level_at(initial, edges, time):
+    level = initial
+    for edge, new in edges:
+        if edge <= time:
+            level = new
+    return level
+
+
+@pytest.mark.parametrize("with_sweep", [True, False])
+def test_enables_select_the_range_of_each_slot(with_sweep):
+    slots = model.plan(model.sweep_stop_ns(with_sweep))
+    expected = {HIGH: (0, 0), MID: (1, 0), LOW: (1, 1)}
+    edges = {node: model.node_edges(node, slots, with_sweep) for node in sweep.ENABLES}
+    for slot in slots:
+        middle = (slot.start_ns + slot.stop_ns) / 2 * 1e-9
+        found = tuple(level_at(*edges[node], middle) for node in sweep.ENABLES)
+        assert found == expected[slot.range_value], slot
+
+
+def test_sweep_visits_the_three_ranges_in_order():
+    slots = model.plan(model.sweep_stop_ns(True))
+    edges = {node: model.node_edges(node, slots, True) for node in sweep.ENABLES}
+    for index, value in enumerate(RANGES):
+        middle = sweep.slot_start(index, 128) * 1e-9
+        found = tuple(level_at(*edges[node], middle) for node in sweep.ENABLES)
+        assert found == (sweep.enable("en_mid", value), sweep.enable("en_low", value))
 
 
 def test_test_current_is_off_through_the_sweep():
     text = model.render_stimulus(True)
     body = re.search(r"^itest 0 out pwl\((.*?)^\+ \)", text, re.S | re.M).group(1)
     tokens = body.replace("+", " ").split()
-    stop = sweep.stop_time() * 1e9 - sweep.SAMPLE_NS
+    stop = sweep.stop_time(RANGES) * 1e9 - sweep.SAMPLE_NS
     before = [float(level) for time, level in zip(tokens[0::2], tokens[1::2])
               if float(time.rstrip("n")) < stop]
     assert before and not any(before)
@@ -176,25 +221,37 @@ def test_fit_does_not_depend_on_slot_order():
 def test_fit_keeps_cells_apart():
     table = known_cells()
     found = model.characterise(*measured_points(table))
-    for bit in (1, 0):
-        assert found.current[bit][0] != pytest.approx(found.current[bit][1], rel=1e-4)
-        assert found.current[bit][31] == pytest.approx(4 * model.UNIT_AMPS[bit], rel=0.1)
-        assert found.current[bit][33] == pytest.approx(1 * model.UNIT_AMPS[bit], rel=0.1)
-    assert found.current[1][5] == pytest.approx(4 * found.current[0][5], rel=0.1)
+    for value in RANGES:
+        assert found.current[value][0] != pytest.approx(found.current[value][1], rel=1e-4)
+        assert found.current[value][31] == pytest.approx(4 * model.UNIT_AMPS[value], rel=0.1)
+        assert found.current[value][33] == pytest.approx(1 * model.UNIT_AMPS[value], rel=0.1)
+    assert found.current[HIGH][5] == pytest.approx(4 * found.current[LOW][5], rel=0.1)
+    assert found.current[HIGH][5] == pytest.approx(2 * found.current[MID][5], rel=0.1)
+    assert found.current[MID][5] == pytest.approx(2 * found.current[LOW][5], rel=0.1)
 
 
-def test_fit_conductance_sign():
+@pytest.mark.parametrize("value", [HIGH, MID])
+def test_fit_conductance_sign(value):
     table = known_cells()
-    table.conductance[1][7] = -table.conductance[1][7]
+    table.conductance[value][7] = -table.conductance[value][7]
     found = model.characterise(*measured_points(table))
-    assert found.conductance[1][7] < 0
-    assert found.conductance[1][8] > 0
+    assert found.conductance[value][7] < 0
+    assert found.conductance[value][8] > 0
 
 
 def test_missing_point_fails():
     slots, volts = measured_points(known_cells())
-    with pytest.raises(ToolError, match="34 cells on: 1 points, 2 expected"):
+    with pytest.raises(ToolError, match=r"range 0 \(low\), 34 cells on: 1 points, 2 expected"):
         model.characterise(slots[1:], volts[1:])
+
+
+def test_missing_point_of_the_middle_range_fails():
+    slots, volts = measured_points(known_cells())
+    keep = [index for index, slot in enumerate(slots)
+            if not (slot.range_value == MID and slot.on == 12 and slot.volts == 0.2)]
+    assert len(keep) == len(slots) - 1
+    with pytest.raises(ToolError, match=r"range 2 \(mid\), 12 cells on: 1 points"):
+        model.characterise([slots[index] for index in keep], volts[keep])
 
 
 def test_repeated_point_fails():
@@ -210,13 +267,14 @@ def test_out_off_target_fails():
         model.characterise(slots, volts)
 
 
-def test_falling_load_line_fails():
+@pytest.mark.parametrize("value", RANGES)
+def test_falling_load_line_fails(value):
     slots, volts = measured_points(known_cells())
     first, second = [index for index, slot in enumerate(slots)
-                     if slot.on == 0 and slot.range_bit == 1]
+                     if slot.on == 0 and slot.range_value == value]
     slots[first], slots[second] = (slots[first]._replace(amps=slots[second].amps),
                                    slots[second]._replace(amps=slots[first].amps))
-    with pytest.raises(ToolError, match="does not rise"):
+    with pytest.raises(ToolError, match=f"range {value} .*does not rise"):
         model.characterise(slots, volts)
 
 
@@ -227,12 +285,12 @@ def test_falling_load_line_fails():
 def block_rows(table):
     """Two DC points a range: v(out), each cell's ammeter, the load's ammeter."""
     rows = {}
-    for bit in (1, 0):
+    for value in RANGES:
         points = []
-        for volts in (0.0, model.FULL_SCALE[bit]):
-            cells = table.current[bit] - table.conductance[bit] * volts
-            points.append([volts, *cells, table.load[bit] * volts])
-        rows[bit] = points
+        for volts in (0.0, model.FULL_SCALE[value]):
+            cells = table.current[value] - table.conductance[value] * volts
+            points.append([volts, *cells, table.load[value] * volts])
+        rows[value] = points
     return rows
 
 
@@ -241,42 +299,71 @@ def test_block_fit_recovers_known_cells():
     assert_cells(model.characterise_blocks(block_rows(table)), table)
 
 
-def test_block_fit_conductance_sign():
+@pytest.mark.parametrize("value", [LOW, MID])
+def test_block_fit_conductance_sign(value):
     table = known_cells()
-    table.conductance[0][3] = -table.conductance[0][3]
+    table.conductance[value][3] = -table.conductance[value][3]
     found = model.characterise_blocks(block_rows(table))
-    assert found.conductance[0][3] < 0
-    assert found.conductance[0][4] > 0
+    assert found.conductance[value][3] < 0
+    assert found.conductance[value][4] > 0
 
 
-def test_block_fit_wrong_voltage_fails():
+@pytest.mark.parametrize("value, message", [
+    (LOW, "range 0 .*0 and 0.1 V expected"),
+    (MID, "range 2 .*0 and 0.2 V expected"),
+])
+def test_block_fit_wrong_voltage_fails(value, message):
     rows = block_rows(known_cells())
-    rows[0][1][0] = 0.4
-    with pytest.raises(ToolError, match="0 and 0.1 V expected"):
+    rows[value][1][0] = 0.4
+    with pytest.raises(ToolError, match=message):
         model.characterise_blocks(rows)
 
 
-def test_block_fit_short_table_fails():
+@pytest.mark.parametrize("value", [HIGH, MID])
+def test_block_fit_short_table_fails(value):
     rows = block_rows(known_cells())
-    rows[1] = rows[1][:1]
-    with pytest.raises(ToolError, match="2 points"):
+    rows[value] = rows[value][:1]
+    with pytest.raises(ToolError, match=f"range {value} .*2 points"):
         model.characterise_blocks(rows)
 
 
-def test_block_fit_dead_cell_fails():
+def test_block_fit_missing_range_fails():
+    rows = block_rows(known_cells())
+    del rows[MID]
+    with pytest.raises(ToolError, match=r"range 2 \(mid\): no DC points"):
+        model.characterise_blocks(rows)
+
+
+@pytest.mark.parametrize("value, cell, name", [(HIGH, 12, "d_t13"), (MID, 32, "d_b1")])
+def test_block_fit_dead_cell_fails(value, cell, name):
     table = known_cells()
-    table.current[1][12] = 0.0
-    with pytest.raises(ToolError, match="cell d_t13 delivers no current"):
+    table.current[value][cell] = 0.0
+    with pytest.raises(ToolError, match=f"range {value} .*cell {name} delivers no current"):
         model.characterise_blocks(block_rows(table))
 
 
-def test_block_deck_has_an_ammeter_a_cell_and_both_ranges():
+def test_block_deck_has_an_ammeter_a_cell_and_three_ranges():
     deck = model.render_block_deck("header.spice", "cells.spice")
     assert len(re.findall(r"^vam_(?:t\d+|b\d) ", deck, re.M)) == 34
     assert re.search(r"^xcell_b0 .* steer_cell n=1$", deck, re.M)
     assert re.search(r"^xcell_t31 .* steer_cell n=8$", deck, re.M)
-    assert "dc vout 0 0.4 0.4" in deck and "dc vout 0 0.1 0.1" in deck
-    assert deck.index("dc vout 0 0.4") < deck.index("dc vout 0 0.1")
+    assert re.search(r"^xref .* mid_n low_n sw_mid sw_low ref_mirror$", deck, re.M)
+    assert re.search(r"^xbias .* sw_mid sw_low bias_gen$", deck, re.M)
+    sweeps = [deck.index(f"dc vout 0 {volts} {volts}") for volts in (0.4, 0.2, 0.1)]
+    assert sweeps == sorted(sweeps)
+
+
+def test_block_deck_sets_the_enables_of_each_range():
+    deck = model.render_block_deck("header.spice", "cells.spice").splitlines()
+    levels, found = {}, {}
+    for line in deck:
+        match = re.match(r"alter (v(?:mid|low)_src) dc = (\S+)$", line)
+        if match:
+            levels[match.group(1)] = match.group(2)
+        match = re.match(r"wrdata blocks_(\w+)\.txt ", line)
+        if match:
+            found[match.group(1)] = (levels["vmid_src"], levels["vlow_src"])
+    assert found == {"high": ("$high", "$high"), "mid": ("0", "$high"), "low": ("0", "0")}
 
 
 # ----------------------------------------------------------------------------
@@ -335,62 +422,114 @@ def test_endpoint_inl_matches_linearity_tool():
     assert np.abs(inl).max() == pytest.approx(linearity.range_linearity(volts)["inl_lsb"])
 
 
+LSB = {HIGH: 0.4 / 255, MID: 0.2 / 255, LOW: 0.1 / 255}
+
+
+def ramps(bumps=None):
+    return {value: ramp(LSB[value], (bumps or {}).get(value)) for value in RANGES}
+
+
 def test_gain_and_offset_are_no_inl_error():
-    transistor = {1: ramp(0.4 / 255, {90: 0.2}), 0: ramp(0.1 / 255, {30: -0.1})}
-    scaled = {bit: 1.03 * volts + 2e-3 for bit, volts in transistor.items()}
+    transistor = ramps({HIGH: {90: 0.2}, MID: {140: 0.15}, LOW: {30: -0.1}})
+    scaled = {value: 1.03 * volts + 2e-3 for value, volts in transistor.items()}
     worst, _, _ = model.inl_error(scaled, transistor)
     assert worst < 1e-9
 
 
-@pytest.mark.parametrize("high, low, expected", [
-    (0.1, -0.2, (0.2, 0, 50)),
-    (-0.2, 0.1, (0.2, 1, 100)),
+@pytest.mark.parametrize("high, mid, low, expected", [
+    (0.1, 0.15, -0.2, (0.2, LOW, 50)),
+    (-0.2, 0.1, 0.15, (0.2, HIGH, 100)),
+    (0.15, -0.2, 0.1, (0.2, MID, 150)),
+    (0.1, 0.2, 0.15, (0.2, MID, 150)),
 ])
-def test_inl_error_takes_the_worst_range(high, low, expected):
-    transistor = {1: ramp(0.4 / 255), 0: ramp(0.1 / 255)}
-    modelled = {1: ramp(0.4 / 255, {100: high}), 0: ramp(0.1 / 255, {50: low})}
-    worst, bit, code = model.inl_error(modelled, transistor)
+def test_inl_error_takes_the_worst_range(high, mid, low, expected):
+    transistor = ramps()
+    modelled = ramps({HIGH: {100: high}, MID: {150: mid}, LOW: {50: low}})
+    worst, value, code = model.inl_error(modelled, transistor)
     assert worst == pytest.approx(expected[0], abs=1e-9)
-    assert (bit, code) == expected[1:]
+    assert (value, code) == expected[1:]
 
 
-def test_inl_error_of_opposite_signs_adds():
-    transistor = {1: ramp(0.4 / 255, {60: 0.1}), 0: ramp(0.1 / 255)}
-    modelled = {1: ramp(0.4 / 255, {60: -0.1}), 0: ramp(0.1 / 255)}
-    worst, bit, code = model.inl_error(modelled, transistor)
+@pytest.mark.parametrize("value", RANGES)
+def test_inl_error_of_opposite_signs_adds(value):
+    transistor = ramps({value: {60: 0.1}})
+    modelled = ramps({value: {60: -0.1}})
+    worst, found, code = model.inl_error(modelled, transistor)
     assert worst == pytest.approx(0.2, abs=1e-9)
-    assert (bit, code) == (1, 60)
+    assert (found, code) == (value, 60)
 
 
-def test_falling_levels_fail():
-    transistor = {1: ramp(0.4 / 255), 0: ramp(0.1 / 255)}
+@pytest.mark.parametrize("value", RANGES)
+def test_falling_levels_fail(value):
+    transistor = ramps()
+    modelled = dict(transistor)
+    modelled[value] = transistor[value][::-1]
     with pytest.raises(ToolError, match="rising"):
-        model.inl_error({1: transistor[1][::-1], 0: transistor[0]}, transistor)
+        model.inl_error(modelled, transistor)
+
+
+# ----------------------------------------------------------------------------
+# Figures of one set of levels
+# ----------------------------------------------------------------------------
+
+def test_own_figures_of_each_range():
+    levels = {HIGH: ramp(LSB[HIGH], {100: 0.3}),
+              MID:  1.01 * ramp(LSB[MID], {150: -0.2}),
+              LOW:  0.98 * ramp(LSB[LOW], {50: 0.1})}
+    figures = model.own_figures(levels, "transistor_")
+    assert list(figures) == ["transistor_" + name for name in (
+        "dnl_high_lsb", "inl_high_lsb", "dnl_mid_lsb", "inl_mid_lsb", "dnl_low_lsb",
+        "inl_low_lsb", "fs_ratio", "ratio_high_mid", "ratio_mid_low")]
+    assert figures["transistor_inl_high_lsb"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["transistor_dnl_high_lsb"] == pytest.approx(0.3, abs=1e-9)
+    assert figures["transistor_inl_mid_lsb"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["transistor_dnl_mid_lsb"] == pytest.approx(0.2, abs=1e-9)
+    assert figures["transistor_inl_low_lsb"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["transistor_dnl_low_lsb"] == pytest.approx(0.1, abs=1e-9)
+    assert figures["transistor_fs_ratio"] == pytest.approx(4 / 0.98, rel=1e-9)
+    assert figures["transistor_ratio_high_mid"] == pytest.approx(2 / 1.01, rel=1e-9)
+    assert figures["transistor_ratio_mid_low"] == pytest.approx(2 * 1.01 / 0.98, rel=1e-9)
+
+
+def test_own_figures_agree_with_the_linearity_tool():
+    levels = ramps({HIGH: {7: 0.12, 200: -0.05}, MID: {9: 0.04}, LOW: {33: -0.21}})
+    figures = model.own_figures(levels)
+    expected = linearity.measure(levels[HIGH], levels[LOW])
+    for name in ("dnl_high_lsb", "inl_high_lsb", "dnl_low_lsb", "inl_low_lsb", "fs_ratio"):
+        assert figures[name] == expected[name]
+
+
+def test_own_figures_of_a_falling_range_fail():
+    levels = ramps()
+    levels[MID] = levels[MID][::-1]
+    with pytest.raises(ToolError, match="rising"):
+        model.own_figures(levels)
 
 
 # ----------------------------------------------------------------------------
 # Model levels
 # ----------------------------------------------------------------------------
 
-def write_levels(path, levels, rows=None):
+def write_levels(path, levels, rows=None, order=RANGES):
     lines = ["step range code out"]
-    for step in range(2 * CODES):
-        bit, code = (1 if step < CODES else 0), step % CODES
-        lines.append(f"{step} {bit} {code} {levels[bit][code]:.12e}")
+    for step in range(len(order) * CODES):
+        value, code = order[step // CODES], step % CODES
+        lines.append(f"{step} {value} {code} {levels[value][code]:.12e}")
     path.write_text("\n".join(lines[:rows]) + "\n")
     return path
 
 
 def test_levels_read_back(tmp_path):
-    levels = {1: ramp(0.4 / 255), 0: ramp(0.1 / 255)}
+    levels = ramps({MID: {3: 0.5}})
     found = model.read_levels(write_levels(tmp_path / "levels.txt", levels))
-    np.testing.assert_allclose(found[1], levels[1])
-    np.testing.assert_allclose(found[0], levels[0])
+    assert set(found) == set(RANGES)
+    for value in RANGES:
+        np.testing.assert_allclose(found[value], levels[value])
 
 
 @pytest.mark.parametrize("name, message", [
     ("no_such_levels.txt",         "no such file"),
-    ("model_levels_truncated.txt", "at least 512 needed"),
+    ("model_levels_truncated.txt", "at least 768 needed"),
     ("model_levels_garbled.txt",   "non-numeric field"),
 ])
 def test_bad_levels_fail(name, message):
@@ -398,12 +537,32 @@ def test_bad_levels_fail(name, message):
         model.read_levels(CASES / name)
 
 
-def test_levels_out_of_order_fail(tmp_path):
-    path = write_levels(tmp_path / "levels.txt", {1: ramp(0.4 / 255), 0: ramp(0.1 / 255)})
+def test_levels_of_two_ranges_fail(tmp_path):
+    path = write_levels(tmp_path / "levels.txt", ramps(), order=(HIGH, LOW))
+    with pytest.raises(ToolError, match="512 data rows, at least 768 needed"):
+        model.read_levels(path)
+
+
+def test_levels_with_an_extra_row_fail(tmp_path):
+    path = write_levels(tmp_path / "levels.txt", ramps())
+    path.write_text(path.read_text() + f"768 0 0 {1e-3:.12e}\n")
+    with pytest.raises(ToolError, match="769 rows, exactly 768 expected"):
+        model.read_levels(path)
+
+
+@pytest.mark.parametrize("line, old, new, message", [
+    (10, " 1 9 ", " 0 9 ", "row 10 holds range 0, code 9, range 1 code 9 expected"),
+    (266, " 2 9 ", " 0 9 ", "row 266 holds range 0, code 9, range 2 code 9 expected"),
+    (522, " 0 9 ", " 2 9 ", "row 522 holds range 2, code 9, range 0 code 9 expected"),
+    (300, " 2 43 ", " 2 44 ", "row 300 holds range 2, code 44, range 2 code 43 expected"),
+])
+def test_levels_out_of_order_fail(tmp_path, line, old, new, message):
+    path = write_levels(tmp_path / "levels.txt", ramps())
     lines = path.read_text().splitlines()
-    lines[10] = lines[10].replace(" 1 9 ", " 0 9 ")
+    assert old in lines[line]
+    lines[line] = lines[line].replace(old, new)
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(ToolError, match="range 1 code 9 expected"):
+    with pytest.raises(ToolError, match=message):
         model.read_levels(path)
 
 
@@ -424,17 +583,78 @@ def test_model_follows_its_equation(tmp_path):
     table = known_cells()
     model.write_cells(tmp_path / "cells.txt", table)
     levels = model.run_model(tmp_path, "cells.txt")
-    for bit in (1, 0):
-        expected = [equation(table, bit, code) for code in range(CODES)]
-        np.testing.assert_allclose(levels[bit], expected, rtol=1e-9, atol=1e-15)
+    for value in RANGES:
+        expected = [equation(table, value, code) for code in range(CODES)]
+        np.testing.assert_allclose(levels[value], expected, rtol=1e-9, atol=1e-15)
+
+
+def test_cell_table_lists_the_ranges_in_sweep_order(tmp_path):
+    model.write_cells(tmp_path / "cells.txt", known_cells())
+    rows = [line.split() for line in (tmp_path / "cells.txt").read_text().splitlines()[1:]]
+    assert [row[:2] for row in rows[:3]] == [["load", "1"], ["load", "2"], ["load", "0"]]
+    assert [row[0] for row in rows[3::34]] == ["1", "2", "0"]
+    assert len(rows) == 3 + 3 * 34
+
+
+def test_cell_table_with_a_nan_fails(tmp_path):
+    table = known_cells()
+    table.conductance[MID][20] = np.nan
+    with pytest.raises(ToolError, match="nan"):
+        model.write_cells(tmp_path / "cells.txt", table)
+    assert not (tmp_path / "cells.txt").exists()
+
+
+RANGE_PINS_TB = """
+`timescale 1ns / 1ps
+module range_pins_tb;
+    logic       clk = 1'b0, rst_n = 1'b1;
+    logic [1:0] range = 2'b11;
+    logic [7:0] code = 8'd200;
+    real        out;
+    puflin_dac dut (.*);
+    always #50 clk = ~clk;
+    initial begin
+        #10 rst_n = 1'b0;
+        #20 $display("reset %.12e", out);
+        rst_n = 1'b1;
+        repeat (2) @(negedge clk);
+        #25 $display("range3 %.12e", out);
+        range = 2'b10;
+        repeat (2) @(negedge clk);
+        #25 $display("range2 %.12e", out);
+        $finish;
+    end
+endmodule
+"""
+
+
+@icarus
+def test_model_takes_range_pins_three_as_the_middle_range(tmp_path):
+    table = known_cells()
+    model.write_cells(tmp_path / "cells.txt", table)
+    (tmp_path / "range_pins_tb.sv").write_text(RANGE_PINS_TB)
+    model.command(["iverilog", "-g2012", "-o", "pins.vvp", str(model.MODEL_SOURCES[0]),
+                   "range_pins_tb.sv"], tmp_path)
+    done = model.command(["vvp", "-n", "pins.vvp", "+cells=cells.txt"], tmp_path)
+    found = {}
+    for line in done.stdout.splitlines():
+        name, _, value = line.partition(" ")
+        if name in ("reset", "range3", "range2"):
+            found[name] = value
+    assert float(found["reset"]) == pytest.approx(0.0, abs=1e-15)
+    assert float(found["range3"]) == pytest.approx(equation(table, MID, 200), rel=1e-9)
+    assert float(found["range2"]) == pytest.approx(equation(table, MID, 200), rel=1e-9)
+    assert equation(table, MID, 200) != pytest.approx(equation(table, HIGH, 200), rel=0.1)
 
 
 @icarus
 @pytest.mark.parametrize("name, message", [
-    ("no_such_cells.txt",     "cannot open"),
-    ("model_cells_short.txt", "row of range 1 cell 3 missing"),
-    ("model_cells_bad.txt",   "row of range 1 cell 2 missing or garbled"),
-    ("model_cells_long.txt",  "more than 68 cell rows"),
+    ("no_such_cells.txt",          "cannot open"),
+    ("model_cells_short.txt",      "row of range 1 cell 3 missing"),
+    ("model_cells_bad.txt",        "row of range 1 cell 2 missing or garbled"),
+    ("model_cells_long.txt",       "more than 102 cell rows"),
+    ("model_cells_two_ranges.txt", "load row of range 2 missing or garbled"),
+    ("model_cells_order.txt",      "row of range 2 cell 1 missing or garbled"),
 ])
 def test_bad_cell_table_is_fatal(tmp_path, name, message):
     source = CASES / name
@@ -456,10 +676,10 @@ LOG_OK = "Initial Transient Solution\nNo. of Data Rows : 999\nTotal analysis tim
 
 def transistor_levels(table, bumps=None):
     levels = {}
-    for bit in (1, 0):
-        levels[bit] = np.array([equation(table, bit, code) for code in range(CODES)])
-        for code, error in (bumps or {}).get(bit, {}).items():
-            levels[bit][code] += error * (levels[bit][-1] - levels[bit][0]) / 255
+    for value in RANGES:
+        levels[value] = np.array([equation(table, value, code) for code in range(CODES)])
+        for code, error in (bumps or {}).get(value, {}).items():
+            levels[value][code] += error * (levels[value][-1] - levels[value][0]) / 255
     return levels
 
 
@@ -467,11 +687,11 @@ def prepared_table(path, table, with_sweep, bumps=None):
     rows = []
     if with_sweep:
         levels = transistor_levels(table, bumps)
-        for index, bit in enumerate(sweep.RANGES):
+        for index, value in enumerate(RANGES):
             for code in range(CODES):
                 start = sweep.slot_start(index, code)
                 for offset in (0.6, sweep.CODE_NS - 0.2):
-                    rows.append(((start + offset) * 1e-9, levels[bit][code]))
+                    rows.append(((start + offset) * 1e-9, levels[value][code]))
         rows.sort()
     slots = model.plan(model.sweep_stop_ns(with_sweep))
     for slot in slots:
@@ -507,14 +727,17 @@ def test_bench_agrees_with_transistors_it_was_fitted_to(tmp_path, monkeypatch, c
     model.main([])
     figures = parse_figures(capsys.readouterr().out)
     assert figures["inl_error_lsb"] < 1e-6
-    assert figures["fs_ratio"] == pytest.approx(figures["transistor_fs_ratio"], rel=1e-6)
+    for name in ("fs_ratio", "ratio_high_mid", "ratio_mid_low", "inl_mid_lsb"):
+        assert figures[name] == pytest.approx(figures[f"transistor_{name}"], rel=1e-6, abs=1e-6)
+    assert figures["ratio_high_mid"] == pytest.approx(2, rel=0.05)
     assert figures["cpu_s"] == 12.5
 
 
 @icarus
 @pytest.mark.parametrize("bumps, expected", [
-    ({1: {70: 0.15}, 0: {20: -0.05}}, (0.15, 1, 70)),
-    ({1: {70: 0.05}, 0: {20: -0.15}}, (0.15, 0, 20)),
+    ({HIGH: {70: 0.15}, MID: {90: 0.1}, LOW: {20: -0.05}}, (0.15, HIGH, 70)),
+    ({HIGH: {70: 0.05}, MID: {90: 0.1}, LOW: {20: -0.15}}, (0.15, LOW, 20)),
+    ({HIGH: {70: 0.1}, MID: {90: -0.15}, LOW: {20: 0.05}}, (0.15, MID, 90)),
 ])
 def test_bench_reads_transistor_inl_the_model_lacks(tmp_path, monkeypatch, capsys,
                                                     bumps, expected):
@@ -532,8 +755,9 @@ def test_bench_without_sweep_prints_model_figures_only(tmp_path, monkeypatch, ca
     prepared_table(tmp_path / "prepared.txt", known_cells(), False)
     model.main(["--no-transistor-sweep"])
     figures = parse_figures(capsys.readouterr().out)
-    assert set(figures) == {"dnl_high_lsb", "inl_high_lsb", "dnl_low_lsb", "inl_low_lsb",
-                            "fs_ratio", "cpu_s"}
+    assert set(figures) == {"dnl_high_lsb", "inl_high_lsb", "dnl_mid_lsb", "inl_mid_lsb",
+                            "dnl_low_lsb", "inl_low_lsb", "fs_ratio", "ratio_high_mid",
+                            "ratio_mid_low", "cpu_s"}
     own = model.own_figures(transistor_levels(known_cells()))
     for name, value in own.items():
         assert figures[name] == pytest.approx(value, rel=1e-4, abs=1e-6)
@@ -559,6 +783,42 @@ def test_bench_short_table_fails(tmp_path, monkeypatch):
     (tmp_path / "prepared.txt").write_text("\n".join(lines[:-30]) + "\n")
     with pytest.raises(ToolError, match="table ends"):
         model.main([])
+
+
+def block_bench(tmp_path, monkeypatch, table, ranges=RANGES):
+    """Stand-in that leaves the DC tables of the given ranges behind."""
+    folder = bench(tmp_path, monkeypatch, table=False)
+    names = " ".join(["v-sweep", *(f"i(vam_{cell[2:]})" for cell in model.CELLS), "i(vam_load)"])
+    copies = ""
+    for value, rows in block_rows(table).items():
+        if value in ranges:
+            prepared = tmp_path / f"prepared_{model.LABELS[value]}.txt"
+            prepared.write_text(names + "\n" + "".join(
+                " ".join(f"{number:.16e}" for number in row) + "\n" for row in rows))
+            copies += f"cp {prepared} {model.block_table(value)}\n"
+    stand_in = tmp_path / "bin" / "ngspice"
+    stand_in.write_text(f"#!/bin/sh\ncat {tmp_path / 'prepared.log'}\n{copies}exit 0\n")
+    return folder
+
+
+@icarus
+def test_block_bench_prints_the_model_figures(tmp_path, monkeypatch, capsys):
+    table = known_cells()
+    folder = block_bench(tmp_path, monkeypatch, table)
+    model.main(["--blocks"])
+    figures = parse_figures(capsys.readouterr().out)
+    expected = model.own_figures(transistor_levels(table))
+    assert list(figures) == [*expected, "cpu_s"]
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, rel=1e-5, abs=1e-6)
+    assert figures["ratio_mid_low"] == pytest.approx(2, rel=0.05)
+    assert "alter vlow_src dc = 0" in (folder / model.BLOCK_DECK).read_text()
+
+
+def test_block_bench_without_the_middle_table_fails(tmp_path, monkeypatch):
+    block_bench(tmp_path, monkeypatch, known_cells(), ranges=(HIGH, LOW))
+    with pytest.raises(ToolError, match="blocks_mid.txt.*no such file"):
+        model.main(["--blocks"])
 
 
 def test_bench_without_simulator_fails(tmp_path, monkeypatch):

@@ -19,8 +19,9 @@ def write_record(folder, rows):
     return folder
 
 
-def figures(dnl_high=0.1, inl_high=0.2, dnl_low=0.1, inl_low=0.2):
+def figures(dnl_high=0.1, inl_high=0.2, dnl_mid=0.1, inl_mid=0.2, dnl_low=0.1, inl_low=0.2):
     return {"dnl_high_lsb": dnl_high, "inl_high_lsb": inl_high,
+            "dnl_mid_lsb": dnl_mid, "inl_mid_lsb": inl_mid,
             "dnl_low_lsb": dnl_low, "inl_low_lsb": inl_low}
 
 
@@ -52,6 +53,27 @@ def test_worst_seed_in_either_order(tmp_path, order):
     assert cells[2] == "0.6000"
 
 
+@pytest.mark.parametrize("order", [(0.2, 0.55, 0.4), (0.55, 0.4, 0.2)])
+def test_middle_range_has_rows_of_its_own(tmp_path, order):
+    rows = [figures(dnl_mid=value, inl_mid=1.3 - value) for value in order]
+    table = records.collect(write_record(tmp_path, rows), samples=3)
+    text = records.summary(table)
+    dnl = row_of(text, "dnl_mid_lsb")
+    assert dnl[1] == "0.5"
+    assert dnl[-3:] == ["0.5500", str(order.index(0.55) + 1), "2/3"]
+    inl = row_of(text, "inl_mid_lsb")
+    assert inl[1] == "1"
+    assert inl[-3:] == ["1.1000", str(order.index(0.2) + 1), "2/3"]
+    assert row_of(text, "dnl_low_lsb")[-1] == "3/3"
+
+
+def test_summary_lists_the_ranges_in_order(tmp_path):
+    table = records.collect(write_record(tmp_path, [figures(), figures()]), samples=2)
+    names = [line.split("|")[1].strip() for line in records.summary(table).splitlines()[2:]]
+    assert names == ["dnl_high_lsb", "inl_high_lsb", "dnl_mid_lsb", "inl_mid_lsb",
+                     "dnl_low_lsb", "inl_low_lsb"]
+
+
 # ----------------------------------------------------------------------------
 # Bad records
 # ----------------------------------------------------------------------------
@@ -62,11 +84,12 @@ def test_missing_seed_fails(tmp_path):
         records.collect(tmp_path, samples=3)
 
 
-def test_missing_figure_fails(tmp_path):
+@pytest.mark.parametrize("name", ["inl_low_lsb", "dnl_mid_lsb"])
+def test_missing_figure_fails(tmp_path, name):
     row = figures()
-    del row["inl_low_lsb"]
+    del row[name]
     write_record(tmp_path, [figures(), row])
-    with pytest.raises(ToolError, match="inl_low_lsb"):
+    with pytest.raises(ToolError, match=name):
         records.collect(tmp_path, samples=2)
 
 

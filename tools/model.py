@@ -38,6 +38,10 @@ ROOT = Path(__file__).resolve().parents[1]
 # as the slow recovery of vsh after out moves, was counted once for every
 # cell that is on.
 
+HIGH, MID, LOW = sweep.HIGH, sweep.MID, sweep.LOW
+RANGES       = sweep.SWEEPS["all"]    # order of the sweep, the cell table and the levels
+LABELS       = sweep.LABELS
+
 SLOT_NS      = sweep.CODE_NS          # one pattern, held like a code of the sweep
 FIRST_NS     = 150                    # the first pattern
 SAMPLE_NS    = sweep.SAMPLE_NS        # before the end of each slot
@@ -45,18 +49,19 @@ RANGE_NS     = sweep.RANGE_NS         # vbp settling after the range change
 TARGET_NS    = 2000                   # vbc and vbp after out crosses the range
 CELLS        = [*sweep.THERMOMETER, *sweep.BINARY]
 CELL_UNITS   = [8] * len(sweep.THERMOMETER) + list(sweep.BINARY.values())
-UNIT_AMPS    = {1: 0.78125e-6, 0: 0.1953125e-6}
+UNIT_AMPS    = {HIGH: 0.78125e-6, MID: 0.390625e-6, LOW: 0.1953125e-6}
 LOAD_OHMS    = 2000
 CODES        = linearity.CODES
 
-# (range bit, target of out, cells turned on rather than off) of each pass,
-# in the order run. The sweep ends on the low range with every cell on. The
+# (range, target of out, cells turned on rather than off) of each pass, in
+# the order run. The sweep ends near full scale of the 100 mV range. The
 # target changes with every cell on, where no off switch couples out into
 # vsh, and the range with every cell off.
-PASSES       = ((0, 0.1, False), (1, 0.0, True), (1, 0.4, False), (0, 0.0, True))
-RANGES       = (0, 1)
-FULL_SCALE   = {bit: max(volts for pass_bit, volts, _ in PASSES if pass_bit == bit)
-                for bit in RANGES}
+PASSES       = ((LOW,  0.1, False), (MID,  0.0, True), (MID, 0.2, False),
+                (HIGH, 0.0, True),  (HIGH, 0.4, False), (LOW, 0.0, True))
+FULL_SCALE   = {range_value: max(volts for pass_range, volts, _ in PASSES
+                                 if pass_range == range_value)
+                for range_value in RANGES}
 SLIP         = 0.25                   # of full scale, out against its target
 
 # ----------------------------------------------------------------------------
@@ -79,49 +84,50 @@ ANALYSIS_TIME = re.compile(r"Total analysis time \(seconds\) = (\S+)")
 class Slot(NamedTuple):
     start_ns: float
     stop_ns: float
-    range_bit: int
+    range_value: int
     on: int                           # cells on, the first ones of CELLS
     volts: float                      # target of out
     amps: float                       # bench current into out
 
 
 class CellTable(NamedTuple):
-    load: dict                        # {range bit: S}
-    current: dict                     # {range bit: A at 0 V, one per cell}
-    conductance: dict                 # {range bit: S, one per cell}
+    load: dict                        # {range: S}
+    current: dict                     # {range: A at 0 V, one per cell}
+    conductance: dict                 # {range: S, one per cell}
 
 
 # ----------------------------------------------------------------------------
 # Plan
 # ----------------------------------------------------------------------------
 
-def source_amps(bit, on, volts):
-    return volts / LOAD_OHMS - sum(CELL_UNITS[:on]) * UNIT_AMPS[bit]
+def source_amps(range_value, on, volts):
+    return volts / LOAD_OHMS - sum(CELL_UNITS[:on]) * UNIT_AMPS[range_value]
 
 
 def plan(start_ns=0.0):
     """Slots of the characterisation, one for each pattern of each pass."""
     slots = []
-    for index, (bit, volts, rising) in enumerate(PASSES):
+    for index, (range_value, volts, rising) in enumerate(PASSES):
         order = range(len(CELLS) + 1) if rising else range(len(CELLS), -1, -1)
         for position, on in enumerate(order):
             hold = SLOT_NS
             if position == 0:
                 hold = FIRST_NS
                 if index:
-                    hold = RANGE_NS if bit != PASSES[index - 1][0] else TARGET_NS
+                    hold = RANGE_NS if range_value != PASSES[index - 1][0] else TARGET_NS
             start = slots[-1].stop_ns if slots else start_ns
-            slots.append(Slot(start, start + hold, bit, on, volts, source_amps(bit, on, volts)))
+            slots.append(Slot(start, start + hold, range_value, on, volts,
+                              source_amps(range_value, on, volts)))
     return slots
 
 
 def sweep_stop_ns(with_sweep):
-    return sweep.stop_time() * 1e9 if with_sweep else 0.0
+    return sweep.stop_time(RANGES) * 1e9 if with_sweep else 0.0
 
 
 def slot_level(slot, node):
-    if node == "range_q":
-        return slot.range_bit
+    if node in sweep.ENABLES:
+        return sweep.enable(node, slot.range_value)
     return int(CELLS.index(node) < slot.on)
 
 
@@ -132,8 +138,8 @@ def slot_level(slot, node):
 def node_edges(node, slots, with_sweep):
     """Initial level and (time in s, new level) edges of a driver input."""
     if with_sweep:
-        initial = sweep.RANGES[0] if node == "range_q" else sweep.level(node, 0)
-        edges = [(time * 1e-9, new) for time, new in sweep.edges(node)]
+        initial = sweep.node_level(node, RANGES[0], 0)
+        edges = [(time * 1e-9, new) for time, new in sweep.edges(node, RANGES)]
         current = edges[-1][1] if edges else initial
     else:
         initial = current = slot_level(slots[0], node)
@@ -175,7 +181,7 @@ def render_stimulus(with_sweep):
         "",
         "* driver inputs",
     ]
-    for node in ["range_q", *CELLS]:
+    for node in [*sweep.ENABLES, *CELLS]:
         lines += stimulus.pwl_source(node, *node_edges(node, slots, with_sweep))
     lines += ["", "* test current into out"]
     lines += current_source(slots, with_sweep)
@@ -186,7 +192,7 @@ def render_stimulus(with_sweep):
 # Deck
 # ----------------------------------------------------------------------------
 
-CORE_PINS = ["vdda", "vddd", "0", "iref", "out", "clk", "range_q"]
+CORE_PINS = ["vdda", "vddd", "0", "iref", "out", "clk", *sweep.ENABLES]
 DRIVER_INPUTS = " ".join(CELLS)
 
 
@@ -254,59 +260,65 @@ def characterise(slots, volts):
     """
     points = {}
     for slot, volt in zip(slots, volts):
-        if abs(volt - slot.volts) > SLIP * FULL_SCALE[slot.range_bit]:
+        if abs(volt - slot.volts) > SLIP * FULL_SCALE[slot.range_value]:
             raise ToolError(f"out reads {volt:.6g} V at {slot.stop_ns:.6g} ns against a "
                             f"target of {slot.volts:.6g} V")
-        points.setdefault((slot.range_bit, slot.on), []).append((volt, slot.amps))
+        points.setdefault((slot.range_value, slot.on), []).append((volt, slot.amps))
 
     load, current, conductance = {}, {}, {}
-    for bit in RANGES:
+    for range_value in RANGES:
+        name = range_name(range_value)
 
         # every cell off
-        (v1, i1), (v2, i2) = pair(points, bit, 0)
-        load[bit] = (i2 - i1) / (v2 - v1)
-        if load[bit] <= 0:
-            raise ToolError(f"range {bit}: with every cell off, out does not rise with "
-                            f"the current into it ({load[bit]:.6g} S)")
-        offset = i1 - load[bit] * v1
+        (v1, i1), (v2, i2) = pair(points, range_value, 0)
+        load[range_value] = (i2 - i1) / (v2 - v1)
+        if load[range_value] <= 0:
+            raise ToolError(f"{name}: with every cell off, out does not rise with "
+                            f"the current into it ({load[range_value]:.6g} S)")
+        offset = i1 - load[range_value] * v1
 
         # patterns, then the step of each cell
         lines = [(0.0, 0.0)]
         for on in range(1, len(CELLS) + 1):
-            (v1, i1), (v2, i2) = pair(points, bit, on)
-            own1 = offset + load[bit] * v1 - i1
-            own2 = offset + load[bit] * v2 - i2
+            (v1, i1), (v2, i2) = pair(points, range_value, on)
+            own1 = offset + load[range_value] * v1 - i1
+            own2 = offset + load[range_value] * v2 - i2
             slope = -(own2 - own1) / (v2 - v1)
             lines.append((own1 + slope * v1, slope))
         lines = np.array(lines)
-        current[bit] = np.diff(lines[:, 0])
-        conductance[bit] = np.diff(lines[:, 1])
+        current[range_value] = np.diff(lines[:, 0])
+        conductance[range_value] = np.diff(lines[:, 1])
     return CellTable(load, current, conductance)
 
 
-def pair(points, bit, on):
+def range_name(range_value):
+    return f"range {range_value} ({LABELS[range_value]})"
+
+
+def pair(points, range_value, on):
     """The two (v, bench current) points of a pattern, in rising v."""
-    found = sorted(points.get((bit, on), []))
+    found = sorted(points.get((range_value, on), []))
     name = f"{on} cells on" if on else "every cell off"
     if len(found) != 2:
-        raise ToolError(f"range {bit}, {name}: {len(found)} points, 2 expected")
-    if found[1][0] - found[0][0] < FULL_SCALE[bit] / 2:
-        raise ToolError(f"range {bit}, {name}: points only "
+        raise ToolError(f"{range_name(range_value)}, {name}: {len(found)} points, 2 expected")
+    if found[1][0] - found[0][0] < FULL_SCALE[range_value] / 2:
+        raise ToolError(f"{range_name(range_value)}, {name}: points only "
                         f"{found[1][0] - found[0][0]:.6g} V apart")
     return found
 
 
 def write_cells(path, table):
-    rows = ["# range, cell (1 to 34 are t1 to t31, b2, b1, b0), current at 0 V (A), "
-            "output conductance (S)"]
-    for bit in (1, 0):
-        rows.append(f"load {bit} {table.load[bit]:.12e}")
-    for bit in (1, 0):
+    rows = ["# range (1 is 400 mV, 2 is 200 mV, 0 is 100 mV), cell (1 to 34 are t1 to t31, "
+            "b2, b1, b0), current at 0 V (A), output conductance (S)"]
+    for range_value in RANGES:
+        rows.append(f"load {range_value} {table.load[range_value]:.12e}")
+    for range_value in RANGES:
         for cell in range(len(CELLS)):
-            rows.append(f"{bit} {cell + 1} {table.current[bit][cell]:.12e} "
-                        f"{table.conductance[bit][cell]:.12e}")
-    values = [table.load[bit] for bit in RANGES]
-    values += [value for bit in RANGES for value in (*table.current[bit], *table.conductance[bit])]
+            rows.append(f"{range_value} {cell + 1} {table.current[range_value][cell]:.12e} "
+                        f"{table.conductance[range_value][cell]:.12e}")
+    values = [table.load[range_value] for range_value in RANGES]
+    values += [value for range_value in RANGES
+               for value in (*table.current[range_value], *table.conductance[range_value])]
     if not np.all(np.isfinite(values)):
         raise ToolError("the characterisation holds a nan or infinite value")
     Path(path).write_text("\n".join(rows) + "\n")
@@ -320,9 +332,10 @@ def write_cells(path, table):
 # load are then wired without the drivers, each cell with its own ammeter
 # into a forced out, and two DC points of each range give every cell at once.
 
-BLOCK_DECK   = "blocks.spice"
-BLOCK_TABLE  = "blocks_{bit}.txt"
-BLOCK_CELLS  = ["ref_mirror", "bias_gen", "unit_array", "steer_cell", "load"]
+BLOCK_DECK     = "blocks.spice"
+BLOCK_TABLE    = "blocks_{label}.txt"
+BLOCK_CELLS    = ["ref_mirror", "bias_gen", "unit_array", "steer_cell", "load"]
+ENABLE_SOURCES = {"en_mid": "vmid_src", "en_low": "vlow_src"}
 
 
 def render_block_deck(header, netlist):
@@ -335,13 +348,15 @@ def render_block_deck(header, netlist):
         "* supplies and reference",
         f'.include "{ROOT / "benches" / "pins.spice"}"',
         "",
-        "* range bit as the latch drives it",
-        "vrange_src range_src 0 {vddd}",
-        "rrange_src range_src range_l 200",
+        "* range enables as the latches drive them, low while a group is enabled",
+        "vmid_src mid_src 0 {vddd}",
+        "rmid_src mid_src mid_n 200",
+        "vlow_src low_src 0 {vddd}",
+        "rlow_src low_src low_n 200",
         "",
         "* reference and bias",
-        "xref  vdda 0 iref vbc range_l range_sw ref_mirror",
-        "xbias vdda 0 iref vbc vsh range_sw bias_gen",
+        "xref  vdda 0 iref vbc mid_n low_n sw_mid sw_low ref_mirror",
+        "xbias vdda 0 iref vbc vsh sw_mid sw_low bias_gen",
         "",
         "* unit sources",
         "xunits vdda iref " + " ".join(f"src_{cell[2:]}" for cell in CELLS) + " unit_array",
@@ -359,6 +374,12 @@ def render_block_deck(header, netlist):
         "xload load_out dump 0 load",
         "vout out 0 0",
         "",
+        "* Newton starts from the bias levels of the 400 mV range at tt, set below",
+        "* vdd. Without them each DC sweep fell back to gmin stepping for about 3 s",
+        "* of analysis, and most runs now need none.",
+        ".nodeset v(iref)={vdd-0.52} v(vbc)={vdd-0.76} v(vsh)={vdd-0.44}",
+        ".option klu",
+        "",
         ".control",
         "set num_threads=1",
         "set numdgt=16",
@@ -368,59 +389,67 @@ def render_block_deck(header, netlist):
         'set high = "$&high"',
     ]
     currents = " ".join(f"i(vam_{cell[2:]})" for cell in CELLS) + " i(vam_load)"
-    for bit in (1, 0):
+    for range_value in RANGES:
+        for node, source in ENABLE_SOURCES.items():
+            level = "0" if sweep.enable(node, range_value) else "$high"
+            lines.append(f"alter {source} dc = {level}")
         lines += [
-            f"alter vrange_src dc = {'$high' if bit else '0'}",
-            f"dc vout 0 {FULL_SCALE[bit]} {FULL_SCALE[bit]}",
+            f"dc vout 0 {FULL_SCALE[range_value]} {FULL_SCALE[range_value]}",
             "if $sim_status ne 0",
-            f'  echo "error: no DC sweep on range {bit}"',
+            f'  echo "error: no DC sweep on {range_name(range_value)}"',
             "  quit 1",
             "end",
-            f"wrdata {BLOCK_TABLE.format(bit=bit)} {currents}",
+            f"wrdata {block_table(range_value)} {currents}",
         ]
     lines += ["rusage time", ".endc", "", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def block_table(range_value):
+    return BLOCK_TABLE.format(label=LABELS[range_value])
+
+
 def characterise_blocks(tables):
-    """CellTable from {range bit: rows of (v(out), cell currents..., load current)}.
+    """CellTable from {range: rows of (v(out), cell currents..., load current)}.
 
     Each cell and the load are straight lines through their two points.
     """
     load, current, conductance = {}, {}, {}
-    for bit in RANGES:
-        rows = np.asarray(tables[bit], dtype=float)
+    for range_value in RANGES:
+        name = range_name(range_value)
+        if range_value not in tables:
+            raise ToolError(f"{name}: no DC points")
+        rows = np.asarray(tables[range_value], dtype=float)
         if rows.shape != (2, len(CELLS) + 2):
-            raise ToolError(f"range {bit}: {rows.shape[0]} points of {rows.shape[-1]} columns, "
+            raise ToolError(f"{name}: {rows.shape[0]} points of {rows.shape[-1]} columns, "
                             f"2 points of {len(CELLS) + 2} expected")
         (v1, *amps1), (v2, *amps2) = rows
-        if abs(v1) > 1e-9 or abs(v2 - FULL_SCALE[bit]) > 1e-9:
-            raise ToolError(f"range {bit}: out forced to {v1:.6g} and {v2:.6g} V, "
-                            f"0 and {FULL_SCALE[bit]} V expected")
+        if abs(v1) > 1e-9 or abs(v2 - FULL_SCALE[range_value]) > 1e-9:
+            raise ToolError(f"{name}: out forced to {v1:.6g} and {v2:.6g} V, "
+                            f"0 and {FULL_SCALE[range_value]} V expected")
         amps1, amps2 = np.array(amps1), np.array(amps2)
         slope = (amps2 - amps1) / (v2 - v1)
-        load[bit] = slope[-1]
-        if load[bit] <= 0:
-            raise ToolError(f"range {bit}: the load does not draw more current as out "
-                            f"rises ({load[bit]:.6g} S)")
-        current[bit] = amps1[:-1] - slope[:-1] * v1
-        conductance[bit] = -slope[:-1]
-        if np.any(current[bit] <= 0):
-            cell = CELLS[int(np.argmin(current[bit]))]
-            raise ToolError(f"range {bit}: cell {cell} delivers no current")
+        load[range_value] = slope[-1]
+        if load[range_value] <= 0:
+            raise ToolError(f"{name}: the load does not draw more current as out "
+                            f"rises ({load[range_value]:.6g} S)")
+        current[range_value] = amps1[:-1] - slope[:-1] * v1
+        conductance[range_value] = -slope[:-1]
+        if np.any(current[range_value] <= 0):
+            cell = CELLS[int(np.argmin(current[range_value]))]
+            raise ToolError(f"{name}: cell {cell} delivers no current")
     return CellTable(load, current, conductance)
 
 
 def simulate_blocks(folder, header, netlist):
-    names = [BLOCK_TABLE.format(bit=bit) for bit in RANGES]
+    names = [block_table(range_value) for range_value in RANGES]
     for name in (*names, LOG, CELLFILE, LEVELS):
         (folder / name).unlink(missing_ok=True)
     (folder / BLOCK_DECK).write_text(render_block_deck(header, netlist))
     command(["ngspice", "-b", BLOCK_DECK], folder, log=folder / LOG)
     tables = {}
-    for bit in RANGES:
-        table = read_table(folder / BLOCK_TABLE.format(bit=bit), columns=len(CELLS) + 2)
-        tables[bit] = table.data
+    for range_value, name in zip(RANGES, names):
+        tables[range_value] = read_table(folder / name, columns=len(CELLS) + 2).data
     return characterise_blocks(tables)
 
 
@@ -429,20 +458,21 @@ def simulate_blocks(folder, header, netlist):
 # ----------------------------------------------------------------------------
 
 def read_levels(path):
-    """{range bit: 256 levels} from the model testbench (step, range, code, out)."""
-    table = read_table(path, columns=4, min_rows=2 * CODES)
-    if len(table.data) != 2 * CODES:
-        raise ToolError(f"{path}: {len(table.data)} rows, exactly {2 * CODES} expected")
+    """{range: 256 levels} from the model testbench (step, range, code, out)."""
+    rows_expected = len(RANGES) * CODES
+    table = read_table(path, columns=4, min_rows=rows_expected)
+    if len(table.data) != rows_expected:
+        raise ToolError(f"{path}: {len(table.data)} rows, exactly {rows_expected} expected")
     levels = {}
-    for index, bit in enumerate((1, 0)):
+    for index, range_value in enumerate(RANGES):
         rows = table.data[index * CODES:(index + 1) * CODES]
-        wrong = np.flatnonzero((rows[:, 1] != bit) | (rows[:, 2] != np.arange(CODES)))
+        wrong = np.flatnonzero((rows[:, 1] != range_value) | (rows[:, 2] != np.arange(CODES)))
         if wrong.size:
             row = index * CODES + wrong[0]
             raise ToolError(f"{path}: row {row + 1} holds range {table.data[row, 1]:.6g}, "
-                            f"code {table.data[row, 2]:.6g}, range {bit} code {row % CODES} "
-                            f"expected")
-        levels[bit] = rows[:, 3]
+                            f"code {table.data[row, 2]:.6g}, range {range_value} code "
+                            f"{row % CODES} expected")
+        levels[range_value] = rows[:, 3]
     return levels
 
 
@@ -452,20 +482,30 @@ def endpoint_inl(volts):
 
 
 def inl_error(model, transistor):
-    """Largest |INL_model - INL_transistor| and its (range bit, code)."""
+    """Largest |INL_model - INL_transistor| and its (range, code)."""
     worst = (-1.0, None, None)
-    for bit in (1, 0):
-        difference = np.abs(endpoint_inl(model[bit]) - endpoint_inl(transistor[bit]))
+    for range_value in RANGES:
+        difference = np.abs(endpoint_inl(model[range_value])
+                            - endpoint_inl(transistor[range_value]))
         code = int(np.argmax(difference))
         if difference[code] > worst[0]:
-            worst = (float(difference[code]), bit, code)
+            worst = (float(difference[code]), range_value, code)
     return worst
 
 
 def own_figures(levels, prefix=""):
-    figures = linearity.measure(levels[1], levels[0])
-    names = ["dnl_high_lsb", "inl_high_lsb", "dnl_low_lsb", "inl_low_lsb", "fs_ratio"]
-    return {prefix + name: figures[name] for name in names}
+    """DNL and INL of each range, and the full-scale ratios."""
+    figures, full_scale = {}, {}
+    for range_value in RANGES:
+        label = LABELS[range_value]
+        result = linearity.range_linearity(levels[range_value])
+        figures[f"dnl_{label}_lsb"] = result["dnl_lsb"]
+        figures[f"inl_{label}_lsb"] = result["inl_lsb"]
+        full_scale[range_value] = result["fs_v"]
+    figures["fs_ratio"] = full_scale[HIGH] / full_scale[LOW]
+    figures["ratio_high_mid"] = full_scale[HIGH] / full_scale[MID]
+    figures["ratio_mid_low"] = full_scale[MID] / full_scale[LOW]
+    return {prefix + name: value for name, value in figures.items()}
 
 
 # ----------------------------------------------------------------------------
@@ -567,9 +607,11 @@ def main(argv=None):
     modelled = run_model(folder, CELLFILE)
     figures = {}
     if with_sweep:
-        transistor = {bit: sample(time, out, at) for bit, at in sweep.sample_times().items()}
-        worst, bit, code = inl_error(modelled, transistor)
-        figures.update({"inl_error_lsb": worst, "inl_error_range": bit, "inl_error_code": code})
+        transistor = {range_value: sample(time, out, at)
+                      for range_value, at in sweep.sample_times(RANGES).items()}
+        worst, range_value, code = inl_error(modelled, transistor)
+        figures.update({"inl_error_lsb": worst, "inl_error_range": range_value,
+                        "inl_error_code": code})
     figures.update(own_figures(modelled))
     if with_sweep:
         figures.update(own_figures(transistor, "transistor_"))

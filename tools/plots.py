@@ -136,7 +136,8 @@ def plot_range_change(pyplot, run_dir, out):
 
 def plot_record(pyplot, record_dir, out):
     table = records.collect(record_dir)
-    figure, axes = pyplot.subplots(1, 4, figsize=(11, 3))
+    figure, grid = pyplot.subplots(2, 3, figsize=(11, 5.5))
+    axes = grid.T.ravel()
     for axis, (name, limit) in zip(axes, records.LIMITS.items()):
         values = np.array([row[name] for row in table])
         axis.hist(values, bins=30, color="tab:blue")
@@ -144,7 +145,8 @@ def plot_record(pyplot, record_dir, out):
         axis.set_xlabel(records.LABELS[name])
         axis.set_xlim(0, max(limit, values.max()) * 1.05)
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel(f"seeds of {len(table)}")
+    for axis in grid[:, 0]:
+        axis.set_ylabel(f"seeds of {len(table)}")
     _save(figure, out / "plot_model_record.png")
 
 

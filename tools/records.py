@@ -14,12 +14,16 @@ from tools.table import ToolError
 LIMITS = {
     "dnl_high_lsb": 0.5,
     "inl_high_lsb": 1.0,
+    "dnl_mid_lsb":  0.5,
+    "inl_mid_lsb":  1.0,
     "dnl_low_lsb":  0.5,
     "inl_low_lsb":  1.0,
 }
 LABELS = {
     "dnl_high_lsb": "|DNL|, 400 mV range (LSB)",
     "inl_high_lsb": "|INL|, 400 mV range (LSB)",
+    "dnl_mid_lsb":  "|DNL|, 200 mV range (LSB)",
+    "inl_mid_lsb":  "|INL|, 200 mV range (LSB)",
     "dnl_low_lsb":  "|DNL|, 100 mV range (LSB)",
     "inl_low_lsb":  "|INL|, 100 mV range (LSB)",
 }
