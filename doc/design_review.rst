@@ -141,9 +141,9 @@ The last column says plainly where that test or run is not built yet.
 The plan was revised for a third range, the drawn blocks that follow the unit
 array and a simulation budget, and one more reading worked concrete cases
 through the revision against the circuit as built. Its findings are below.
-The 200 mV range and the drawn mirror, steering array, driver and load are
-not built yet, so several tests are still to come, and the last column says
-which.
+The 200 mV range and the drawn mirror are built. The steering array, the
+switch driver and the load are not drawn yet, so the tests that need them are
+still to come, and the last column says which.
 
 .. list-table::
    :header-rows: 1
@@ -160,22 +160,24 @@ which.
        four units of the range's unit current, so vsh and its four plates
        followed a current that fell to 0.78 uA, and that tail set the figure.
      - serious
-     - The bias copy switches with the range from four units to sixteen, so
-       every branch of the bias generator carries 3.1 uA on both ranges.
-       The third range adds a step of eight units.
+     - The bias copy switches with the mirror's groups, four units on the
+       400 mV range, eight on the 200 mV range and sixteen on the 100 mV
+       range, so every branch of the bias generator carries 3.1 uA on every
+       range.
      - ``range_change`` bench of the core alone at every corner, printing the
-       settling time of each change, and the row ``range_settle``. Built for the two ranges: 1250.43, 1205.77 and 1400.21 ns for the slower change at tt, ss_cold and ff_hot in the CI run of README section 2.1 (failure note 1.20).
-       The six changes between three ranges are not built.
+       settling time of each of the six changes, and the row
+       ``range_settle``. Built: {CI_R11} in the CI run of README section 2.1.
    * - R12
      - ``clocked_latch`` was defined only inside the driver's file, so a drawn
        driver would leave the range latch of the core without a subcircuit.
      - serious
      - The clocked latch is a leaf with a file of its own,
-       ``spice/clocked_latch.spice``, called by the driver and by the range
-       latch, and listed as a cell of its own in ``signoff/puflin.toml``.
-       The schematic driver is included by the decks rather than listed,
-       because signoff writes a listed parent's listed children again with
-       it, and the latch was then defined twice in every run.
+       ``spice/clocked_latch.spice``, called by the driver and by the two
+       range-enable latches, and listed as a cell of its own in
+       ``signoff/puflin.toml``. The schematic driver is included by the decks
+       rather than listed, because signoff writes a listed parent's listed
+       children again with it, and the latch was then defined twice in every
+       run.
      - Built for the schematic driver: every bench of CI calls the latch
        through its own leaf at every corner (README section 2.1). Every bench
        at every corner with the driver drawn is not run yet, because the
@@ -186,8 +188,13 @@ which.
      - serious
      - A circuit fault in a drawn block patches its schematic and its layout
        script together and is built with ``make layout``.
-     - Not built. The mirror is still a schematic, so the fault as it stands
-       is simulated and fails ``model_fs_ratio`` in ``signoff run``.
+     - Built for the mirror: ``ref_stacks`` patches ``spice/ref_mirror.spice``
+       and ``layout/ref_mirror.tcl`` together and is built with
+       ``make layout``, so LVS still matches and the extraction carries 31
+       always-on units. ``signoff run`` on ``signoff/puflin.toml`` with the
+       mirror drawn reports it caught by ``model_fs_ratio`` (README section
+       2.1). ``bias_replica`` still patches the schematic alone, which is
+       simulated as long as the bias generator is not drawn.
    * - R14
      - The budgets did not add up: a function bench with six range changes,
        the model bench over three ranges and the 200 mV range over the
@@ -196,11 +203,10 @@ which.
      - The 200 mV range stays out of the mismatch run and gets a linearity
        bench of its own. The function bench visits each range once, and the
        range changes are measured on the core alone.
-     - For the two ranges built: the function bench visits each range once,
-       the ``range_change`` bench measures both changes, and README section
-       2.1 gives the CPU minutes of a clean-clone CI run with each run's
-       share in section 4. The 200 mV range is not built. The budget was
-       rebased on measured costs after R19.
+     - Built: the ``linearity_mid`` bench at the three corners, the function
+       bench with the three ranges once each, and the ``range_change`` bench
+       with the six changes. README section 2.1 gives the CPU minutes of a
+       clean-clone CI run and section 4 each run's share. {CI_R14}
    * - R15
      - A 256-code sweep within 1.5 CPU minutes leaves 23 iterations a code,
        below the floor of about 30, and a cascode drawn under each of 128
@@ -211,10 +217,13 @@ which.
        drawn as one multi-finger device for each group or cell.
      - Linearity bench CPU minutes alone and under the load of CI (README
        section 4), and ``make dc-points`` at tt and ss_cold (failure note
-       1.1). Built. The sweep costs about 2.5 to 3 CPU minutes a range
-       (failure note 1.17), over the 2 minutes of this finding, and the
-       budget of the plan was rebased on that measured cost after R19:
-       5.3, 6.0, 4.9 minutes of analysis a run at tt, ss_cold and ff_hot under CI and 5.6 CPU minutes alone at tt, against 6. The drawn cascodes are not built yet.
+       1.1). The sweep costs about 2.5 to 3 CPU minutes a range (failure
+       note 1.17), over the 2 minutes of this finding, and the budget of the
+       plan was rebased on that measured cost after R19. The drawn mirror
+       has one cascode and one switch a group, drawn with 4, 4 and 8 wide
+       fingers because Magic extracts each finger as a device, so it adds
+       32 finger devices and 52 dummies to the 142 devices of its schematic
+       and costs 6 % more a run (failure note 1.27). {CI_R15}
    * - R16
      - The headroom bench reads Vdsat on ``xref.xon1.xu1`` and on the
        cascode of cell t31, whose names a drawn mirror or steering array
@@ -222,9 +231,13 @@ which.
      - minor
      - A bench reads an internal figure on a replica device of its own,
        biased like the device it stands for.
-     - Not built. The headroom bench still reads the schematic devices, which
-       are simulated as long as the mirror and the steering cells stay
-       schematics.
+     - Built: the headroom bench reads both Vdsat values on replica devices
+       of its own, whose gate, source and drain follow the unit and the
+       cascode of segment 31 through voltage-controlled sources, with the
+       mirror drawn. At tt the replicas read the 0.177 V and 0.122 V that
+       the schematic devices read before. The drain of the cascode still
+       follows the common node of the schematic steering cell, which the
+       drawn steering array will renumber.
 
 3 Findings on the 10-bit mode
 =============================

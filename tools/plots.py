@@ -14,7 +14,7 @@ from tools.waveform import sample, table_end, window_mean
 
 CORNERS      = ("tt", "ss_cold", "ff_hot")
 COLOURS      = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-RANGE_LABELS = {1: "400 mV range", 0: "100 mV range"}
+RANGE_LABELS = {1: "400 mV range", 2: "200 mV range", 0: "100 mV range"}
 STEP_EDGE    = 450e-9
 STEP_WINDOW  = 200e-9
 DPI          = 80
@@ -48,15 +48,19 @@ def _save(figure, path):
 # ----------------------------------------------------------------------------
 
 def plot_linearity(pyplot, run_dir, out):
-    figure, axes = pyplot.subplots(2, 2, figsize=(9, 5.5), sharex=True)
+    figure, axes = pyplot.subplots(2, 3, figsize=(12, 5.5), sharex=True)
     codes = np.arange(linearity.CODES)
+    columns = (sweep.HIGH, sweep.MID, sweep.LOW)
     for corner in CORNERS:
         levels = sweep.held_levels(_bench_file(run_dir, "linearity", corner, "linearity.txt"))
-        for column, bit in enumerate((1, 0)):
+        mid = sweep.held_levels(_bench_file(run_dir, "linearity_mid", corner, "linearity_mid.txt"),
+                                sweep.SWEEPS["mid"])
+        levels[sweep.MID] = mid[sweep.MID]
+        for column, bit in enumerate(columns):
             inl, dnl, _ = linearity.curves(levels[bit])
             axes[0][column].plot(codes[1:], dnl, color=COLOURS[corner], lw=0.8, label=corner)
             axes[1][column].plot(codes, inl, color=COLOURS[corner], lw=0.8, label=corner)
-    for column, bit in enumerate((1, 0)):
+    for column, bit in enumerate(columns):
         axes[0][column].set_title(RANGE_LABELS[bit])
         axes[0][column].set_ylabel("DNL (LSB)")
         axes[1][column].set_ylabel("INL (LSB)")
@@ -102,12 +106,14 @@ def plot_step(pyplot, run_dir, out):
 
 def plot_range_change(pyplot, run_dir, out):
     plan = schedule.get("range_change")
-    figure, axes = pyplot.subplots(1, 2, figsize=(9, 3.5), sharey=True)
+    changes = schedule.range_changes(plan)
+    figure, grid = pyplot.subplots(2, 3, figsize=(12, 6), sharey=True)
+    axes = grid.ravel()
     for corner in CORNERS:
         table = read_table(_bench_file(run_dir, "range_change", corner, "range_change.txt"),
                            columns=3)
         time, dump = table.column(0), table.column(2)
-        for axis, change in zip(axes, schedule.range_changes(plan)):
+        for axis, change in zip(axes, changes):
             start = schedule.update_time(change)
             end = table_end(time, schedule.update_time(change + schedule.HOLD_PERIODS))
             final = window_mean(time, dump, end - 5e-9, end)
@@ -115,17 +121,19 @@ def plot_range_change(pyplot, run_dir, out):
             keep = (time >= start - 100e-9) & (time <= end)
             axis.plot((time[keep] - start) * 1e6, (dump[keep] - final) / lsb,
                       color=COLOURS[corner], lw=0.8, label=corner)
-    names = {schedule.HIGH: "400 mV", schedule.LOW: "100 mV"}
-    for axis, change in zip(axes, schedule.range_changes(plan)):
+    names = {schedule.HIGH: "400 mV", schedule.MID: "200 mV", schedule.LOW: "100 mV"}
+    for axis, change in zip(axes, changes):
         old, new = names[plan[change - 1][1]], names[plan[change][1]]
-        axis.set_title(f"{old} to {new} range, code 0")
-        axis.set_xlabel("time from the update edge (us)")
+        axis.set_title(f"{old} to {new} range, code 0", fontsize=10)
         axis.set_ylim(-3, 3)
         axis.axvline(1.5, color="black", lw=0.6, ls=":")
         for limit in (-0.5, 0.5):
             axis.axhline(limit, color="black", lw=0.6, ls="--")
         axis.grid(alpha=0.3)
-    axes[0].set_ylabel("dump against its final level (LSB)")
+    for axis in grid[1]:
+        axis.set_xlabel("time from the update edge (us)")
+    for axis in grid[:, 0]:
+        axis.set_ylabel("dump against final (LSB)")
     axes[0].legend(fontsize=8)
     _save(figure, out / "plot_range_change.png")
 
@@ -154,10 +162,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(
         prog="python3 -m tools.plots",
         description="Datasheet plots. RUN is a signoff output folder holding "
-                    "spec/BENCH/CORNER of the linearity and step benches at tt, "
-                    "ss_cold and ff_hot; RANGE_RUN is one holding the range_change "
-                    "bench at the same corners (make range-change); RECORD is the "
-                    "output folder of the model's mismatch record.")
+                    "spec/BENCH/CORNER of the linearity, linearity_mid and step "
+                    "benches at tt, ss_cold and ff_hot; RANGE_RUN is one holding the "
+                    "range_change bench at the same corners (a CI run, or make "
+                    "range-change); RECORD is the output folder of the model's "
+                    "mismatch record.")
     parser.add_argument("--run", required=True)
     parser.add_argument("--range-run", required=True)
     parser.add_argument("--record", required=True)
