@@ -136,7 +136,7 @@ The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist hol
 
 The saturation column and the vsh column are from the headroom bench with out forced to 0.5 V, and the 200 mV columns from the linearity_mid bench. At ss MOS with bcs passives, vsh sits 19 mV below the common node of the MSB cell at out = 0.5 V, so the off switch sees 19 mV of forward Vsg, the same thin margin as at ss_cold. The slowest settling is the ff MOS with wcs passives case (78.2 ns), whose 2.22 kOhm load is the hot wcs case of finding R10 of the design review. Each run took 0.6 to 0.8 CPU minutes for the headroom bench, 4.9 to 6.7 for the linearity bench, 2.8 to 3.8 for the linearity_mid bench and 1.2 to 1.6 for the step bench (user and system time of `signoff sim`), with four crossing runs and up to three other simulations side by side.
 
-`make function-split` runs the function bench once at the two split supplies of finding R6 of the design review, with the options of CI. On the sources of commit 3689b84 it read a worst level error of 0.0446 LSB with vdda at 1.32 V and vddd at 1.08 V, and 0.0425 LSB with vdda at 1.08 V and vddd at 1.32 V, both at code 1 of the 100 mV range, with 6.6 and 7.7 CPU minutes. The second supply stopped with "timestep too small" on an earlier circuit (section 1.21 of the failure notes). 
+`make function-split` runs the function bench once at the two split supplies of finding R6 of the design review, with the options of CI. On the sources of commit b3d7c02, with the three ranges and the drawn mirror, it read a worst level error of 0.0445 LSB with vdda at 1.32 V and vddd at 1.08 V, and 0.0424 LSB with vdda at 1.08 V and vddd at 1.32 V, both at code 1 of the 100 mV range, with 9.9 and 11.8 CPU minutes. The split supplies once stopped with "timestep too small" on an earlier circuit (section 1.21 of the failure notes).
 
 ### 2.4 Power-up
 
