@@ -936,3 +936,87 @@ with the same 13,810 transient iterations and 4,118 time points, so the
 drawn mirror costs 6 % more a run, almost all of it in device evaluation
 (matrix load 177.7 against 188.7 seconds). The 52 dummies are 52 of the 78
 devices added.
+
+1.28 CI cost of the third range and the drawn mirror
+----------------------------------------------------
+
+The CI run of commit c1136e0 on a clean clone ended in SIGNOFF PASS for the
+three configurations, after 34.2 minutes on 8 cores and 220.6 CPU minutes of
+all its processes, against the 30 minutes and 200 CPU minutes of section 4.6
+of the architecture. The CI run of commit 8d93b24, before the third range,
+took 23.2 minutes and 153.0 CPU minutes. The table below gives the runs that
+grew, in minutes of ngspice analysis in each CI run, which is CPU time there
+because signoff runs one simulation a core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - budget a run
+     - commit 8d93b24
+     - commit c1136e0
+     - what changed
+   * - function
+     - 8
+     - 6.8, 6.2, 7.1
+     - 12.1, 10.8, 12.4
+     - three ranges once each, 72 periods against 47
+   * - range_change
+     - 3
+     - 1.6, 1.8, 1.9
+     - 5.0, 4.8, 5.2
+     - six changes of 16 periods against two of 20
+   * - model, two seeds
+     - 9
+     - 6.1, 6.1
+     - 12.2, 12.4
+     - sweep and characterisation of three ranges
+   * - linearity_mid
+     - 3
+     - (none)
+     - 3.4, 3.8, 3.2
+     - new bench of the 200 mV range
+   * - mismatch, 30 seeds
+     - 2.8
+     - 2.3 to 2.9, 76.9 in all
+     - 2.5 to 3.2, 88.3 in all
+     - drawn mirror
+   * - linearity
+     - 6
+     - 5.3, 6.0, 4.9
+     - 6.1, 7.0, 5.8
+     - drawn mirror
+   * - model_blocks, 31 runs
+     - 0.2
+     - 0.03 to 0.39, 2.5 in all
+     - at most 0.07, 0.7 in all
+     - DC points started from nodesets
+
+The drawn mirror adds 78 devices to every core (section 1.27), which is 6 %
+of a run, and the runs that it does not explain grew by about 9 % more,
+within the scatter of 15 % that section 4.6 of the architecture reports
+between CI runs of one commit. Three ways to cut the cost were tried, and
+none was kept:
+
+1. The mirror's group devices were first drawn with one finger a unit. Magic
+   extracts every finger as a device, so that drawing would have cost about
+   a quarter more a run. They were redrawn with 4, 4 and 8 wide fingers
+   (section 1.27), which is what CI runs.
+2. A 5 ns maximum step in place of 2 ns cut the function run at tt from 11.8
+   to 9.6 CPU minutes alone, but moved ``fall_error_low_lsb`` from 0.0435 to
+   0.0322 LSB, so the 2 ns step stays.
+3. Slower driver-input edges in the static sweep, run by hand on the decks
+   of the CI run with ``rusage all``. On the 400 mV sweep at seed 1, 2 ns
+   edges in place of 0.5 ns took 9 % fewer Newton iterations at tt (11,928
+   against 13,101) with levels within 0.0001 LSB, 3 ns edges left levels
+   0.021 LSB off, and 2 ns edges with codes held 40 ns read 0.002 LSB off.
+   On the 200 mV sweep at ss_cold, 2 ns edges took 26,606 iterations against
+   15,738, and 2 ns edges with 40 ns holds stopped with "timestep too small"
+   on en_mid at 1.76 us. The sweep keeps its 0.5 ns edges and 60 ns holds.
+
+The levers left are those of the architecture: the decoder is a third of the
+devices of a whole-circuit transient, and every driver and every dummy of
+the drawn blocks is a device that each core run evaluates at every Newton
+iteration. The overrun stays listed in ``signoff/pending``. At 220.6 CPU
+minutes CI would take about 110 minutes on a machine with two cores, within
+the two hours that the budget protects, but with no margin for the scatter.

@@ -103,7 +103,10 @@ Range settling stays within the 1.5 us that the design allows for it at every co
 
 The figures of section 2 come from `bash .ci/run` on a clean clone of commit 8d93b24, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, and the run exited 0 after 23.2 minutes on 8 cores and 153.0 CPU minutes of all its processes (user and system time from `/usr/bin/time`), against the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 143.9 minutes over the 81 runs that report it, of which the 30 mismatch runs took 76.9. Section 4 gives each run's share. The faults check caught all three planted faults.
 
-### 2.2 Drawn unit array
+### 2.2 Drawn blocks
+
+The unit array and the reference mirror are drawn, and every bench simulates their extractions. The other blocks are still schematics.
+
 
 `layout/unit_array.tcl` draws the array in Magic from the kit's `sg13_lv_pmos` generator (w = 2.2 um, l = 4.2 um, one finger), and `make layout` writes `build/layout/unit_array.gds`. The 256 units sit in a 16 by 16 grid inside a ring of 68 dummies. Each segment's 8 units take rows p and 15 - p and columns j, j + 4, 11 - j and 15 - j, two in each quadrant with the centroid at the centre. The binary cells sit next to the centre (bit 2 one unit in each quadrant, bit 1 two opposite units, bit 0 one unit beside the centre), and the spare, wired as a dummy, sits among them. The segments switch on in an order chosen by the script against a quadratic gradient. Each row has its n-well tap strip above it and a channel of Metal2 drain tracks below it, and every drain line ends on its own Metal3 trunk at the right edge, where the 34 lines, vbp and vdda are labelled ports.
 
@@ -120,6 +123,19 @@ The script checks the order on three error surfaces of the unit current, and the
 The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist holds 324 sg13_lv_pmos devices, each its own instance with no `m` or `nf`: 255 units (8 on each of the 31 segment lines, 4, 2 and 1 on the binary lines), the spare and the 68 dummies, whose four terminals are all on vdda. Every unit therefore draws its own mismatch. One dummy carries all of the vdda diffusion as its source area (about 1,380 um2), which Magic lumps together. It has no bias across it, so it changes no figure. The picture below was made by `make layout-png`.
 
 ![unit array](doc/unit_array_layout.png)
+
+`layout/ref_mirror.tcl` draws the reference mirror in Magic from the same generator and the same unit, and `make layout` writes `build/layout/ref_mirror.gds` after the array. The 128 unit stacks sit in an 8 by 16 grid at the array's pitch inside a ring of 52 dummies. The low group takes every position whose row and column add up to an even number, and the always-on and middle groups alternate in pairs of columns along each row, with the phase flipped between the upper and lower halves. The map is point-symmetric about the centre, so each group's centroid is the centre, and `make layout` prints a centroid offset of 0.000 um for all three and a ratio error of 0.0000 % for a linear gradient in x or y and for a bowl. Each group's cascode and range switch is one generator device below the grid, drawn with 4, 4 and 8 fingers of 20.8 um (cascodes) and of 8 um (switches), in one row with the cascode of each group strapped straight to its switch. The two range buffers sit at the bottom edge, where the eight ports are labelled on Metal3.
+
+`signoff/ref_mirror.toml` signs the mirror off as a block of kind analog at the three corners. In the CI run of section 2.1 it had zero errors in the kit's KLayout DRC deck, an LVS match by netgen (142 devices and 8 ports), capacitance-only extraction with 820.6 fF of wiring, and its two rows met. The rows read the mirror alone, one copy a range, each with its own bias generator and 25 uA, and the current of a replica segment of eight units and its cascode into 0.3 V, so the ratios compare the three groups against each other on the extracted mirror. The table below gives them.
+
+| ratio of segment currents | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 400 mV over 200 mV range (`mirror_ratio_high_mid`) | 1.98 to 2.02 | 2.0017 | 2.0023 | 1.9992 |
+| 200 mV over 100 mV range (`mirror_ratio_mid_low`) | 1.98 to 2.02 | 2.0003 | 2.0007 | 1.9950 |
+
+The fault `mirror_group` (`tests/faults/mirror_group.patch`) draws one unit of the middle group onto the drain node of the low group, and LVS fails on it. The mirror measures 114.05 um by 114.86 um, 13,100 um2. Its extracted netlist holds 220 devices with no `m`: the 128 units, each its own instance (32 with their drain on the always-on group's node, 32 on the middle group's and 64 on the low group's), the 52 dummies with all four terminals on vdda, 16 cascode fingers, 16 switch fingers and the 8 buffer devices. Magic extracts every finger as a device of its own, so the group devices have few wide fingers (section 1.27 of the failure notes). The picture below was made by `make layout-png`.
+
+![reference mirror](doc/ref_mirror_layout.png)
 
 ### 2.3 Crossings
 
