@@ -36,48 +36,57 @@ The decoder registers the code and the two range enables on the rising clock edg
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and its figure at each corner, followed by the rows that the project holds itself. The unit array is drawn and extracted, and every bench simulates its extracted netlist (capacitance only). The other blocks are transistor schematics with estimated wire loads, and the decoder is synthesised onto the kit's standard cells. The figures were made by the CI run of section 2.1. The mismatch rows take the worst of 30 fixed seeds at tt, on transistors for `inl_mismatch_high` (400 mV range alone) and on the model with the extracted blocks characterised at DC for `dnl_low_mismatch` (section 2.6).
+The table below gives every row of the specification with its limit and its figure at each corner, followed by the rows that the project holds itself. The unit array and the reference mirror are drawn and extracted, and every bench simulates their extracted netlists (capacitance only). The other blocks are transistor schematics with estimated wire loads, and the decoder is synthesised onto the kit's standard cells. The figures were made by the CI run of section 2.1. The mismatch rows take the worst of 30 fixed seeds at tt, on transistors for `inl_mismatch_high` (400 mV range alone) and on the model with the extracted blocks characterised at DC for `dnl_low_mismatch` (section 2.6). The specification's rows read the 400 mV and the 100 mV ranges, and the project holds the 200 mV range to the same DNL and INL limits and its full scale to half and twice those of the other two within 1 %.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt | at most 1.5 LSB | 0.0435 |  |  | met |
-| function | at most 1.5 LSB | 0.0435 | 0.0780 | 0.0316 | met |
-| dnl_high | at most 0.5 LSB | 0.00225 | 0.002782 | 0.004274 | met |
-| dnl_low | at most 0.5 LSB | 0.001907 | 0.001878 | 0.002865 | met |
-| inl_high | at most 1.0 LSB | 0.002848 | 0.00331 | 0.005097 | met |
-| inl_low | at most 1.0 LSB | 0.003724 | 0.003555 | 0.00483 | met |
-| inl_mismatch_high | at most 1.5 LSB | 0.2025 (worst of 30 seeds) |  |  | met |
-| fs_ratio | 3.92 to 4.08 | 3.996 | 3.998 | 3.977 | met |
-| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008465 | 0.008233 | 0.01274 | met |
-| settling | at most 100 ns | 65.76 | 72.69 | 60.43 | met |
-| power | at most 0.6 mW | 0.3153 |  |  | met |
-| model_agreement | at most 0.25 LSB | 0.0055 (worst of seeds 1 and 2) |  |  | met |
+| function_tt | at most 1.5 LSB | 0.04349 |  |  | met |
+| function | at most 1.5 LSB | 0.04349 | 0.07804 | 0.03613 | met |
+| dnl_high | at most 0.5 LSB | 0.001874 | 0.002295 | 0.003332 | met |
+| dnl_low | at most 0.5 LSB | 0.001852 | 0.001882 | 0.002759 | met |
+| inl_high | at most 1.0 LSB | 0.002391 | 0.002788 | 0.004122 | met |
+| inl_low | at most 1.0 LSB | 0.003682 | 0.003537 | 0.004788 | met |
+| inl_mismatch_high | at most 1.5 LSB | 0.1655 (worst of 30 seeds) |  |  | met |
+| fs_ratio | 3.92 to 4.08 | 4.0016 | 4.0036 | 3.9853 | met |
+| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008467 | 0.008252 | 0.01294 | met |
+| settling | at most 100 ns | 65.74 | 72.69 | 60.45 | met |
+| power | at most 0.6 mW | 0.3163 |  |  | met |
+| model_agreement | at most 0.25 LSB | 0.0049 (worst of seeds 1 and 2) |  |  | met |
 | decoder_bench | at most 0 | 0 |  |  | met |
 | decoder_reset | at most 0 | 0 |  |  | met |
-| flow_setup | at least 0 ns | 8.916 |  |  | met |
-| flow_hold | at least 0 ns | 0.102 |  |  | met |
+| flow_setup | at least 0 ns | 8.863 |  |  | met |
+| flow_hold | at least 0 ns | 0.0879 |  |  | met |
 | flow_route | at most 0 | 0 |  |  | met |
-| dnl_low_mismatch | at most 0.25 LSB | 0.1588 (worst of 30 seeds, model) |  |  | stretch, met |
-| glitch | at most 5 pV s | 0.8041 | 1.497 | 0.5401 | stretch, met |
-| range_settle (project) | at most 1500 ns | 1250.43 | 1205.77 | 1400.21 | met |
-| fall_tail (project) | at most 0.09 LSB | 0.0435 | 0.0780 | 0.0316 | met |
-| cout (project) | at most 0.75 pF | 0.338 | 0.325 | 0.464 | met |
-| model_dnl_high (project) | at most 0.5 LSB | 1.1e-05 |  |  | met |
-| model_dnl_low (project) | at most 0.5 LSB | 9.7e-07 |  |  | met |
-| model_inl_high (project) | at most 1.0 LSB | 0.00071 |  |  | met |
-| model_inl_low (project) | at most 1.0 LSB | 6.2e-05 |  |  | met |
-| model_fs_ratio (project) | 3.96 to 4.04 | 3.9964 |  |  | met |
+| dnl_low_mismatch | at most 0.25 LSB | 0.1321 (worst of 30 seeds, model) |  |  | stretch, met |
+| glitch | at most 5 pV s | 0.7811 | 1.618 | 0.5547 | stretch, met |
+| dnl_mid (project) | at most 0.5 LSB | 0.0009545 | 0.0009184 | 0.001458 | met |
+| inl_mid (project) | at most 1.0 LSB | 0.001829 | 0.001783 | 0.002396 | met |
+| ratio_high_mid (project) | 1.98 to 2.02 | 2.0012 | 2.0018 | 1.9986 | met |
+| ratio_mid_low (project) | 1.98 to 2.02 | 1.9999 | 2.0002 | 1.9946 | met |
+| range_settle (project) | at most 1500 ns | 1200.5 | 1200.9 | 1252.9 | met |
+| fall_tail (project) | at most 0.09 LSB | 0.04349 | 0.07804 | 0.03166 | met |
+| cout (project) | at most 0.75 pF | 0.3386 | 0.3252 | 0.4669 | met |
+| model_dnl_high (project) | at most 0.5 LSB | 7.889e-06 |  |  | met |
+| model_dnl_mid (project) | at most 0.5 LSB | 3.184e-06 |  |  | met |
+| model_dnl_low (project) | at most 0.5 LSB | 8.326e-07 |  |  | met |
+| model_inl_high (project) | at most 1.0 LSB | 0.0005048 |  |  | met |
+| model_inl_mid (project) | at most 1.0 LSB | 0.0002037 |  |  | met |
+| model_inl_low (project) | at most 1.0 LSB | 5.316e-05 |  |  | met |
+| model_fs_ratio (project) | 3.96 to 4.04 | 4.0017 |  |  | met |
+| model_ratio_high_mid (project) | 1.98 to 2.02 | 2.0010 |  |  | met |
+| model_ratio_mid_low (project) | 1.98 to 2.02 | 1.9998 |  |  | met |
 
-signoff words every row as "met on the schematic", because the blocks other than the array stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes). The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level and the same level of the 400 mV range at each corner, from the CI run of section 2.1 and from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
+signoff words every row as "met on the schematic", because the blocks other than the array and the mirror stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array and mirror. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes). The 200 mV range has a sweep of its own (`linearity_mid`), which then holds codes 255 and 0 of the 400 mV and the 100 mV ranges, so that one run holds the three full scales of its two ratios. The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level on each range at each corner, from the CI run of section 2.1, and on the 400 mV and the 100 mV ranges from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
 
 | code 1 after the fall from 255 (LSB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 400 mV range, 25 uA vsh branch | 0.0262 | 0.0567 | 0.0140 |
-| 100 mV range, 25 uA vsh branch | 0.0435 | 0.0780 | 0.0316 |
+| 200 mV range, 25 uA vsh branch | 0.0320 | 0.0636 | 0.0199 |
+| 100 mV range, 25 uA vsh branch | 0.0435 | 0.0780 | 0.0317 |
 | 400 mV range, 3.1 uA vsh branch (a779054) | 0.0491 | 0.0737 | 0.0438 |
 | 100 mV range, 3.1 uA vsh branch (a779054) | 0.1260 | 0.1347 | 0.1407 |
 
-The row `cout` holds the capacitance on out under the 0.75 pF that the planned 10-bit mode needs (sections 4.3 and 10.3 of the architecture). Sections 1.1, 1.20 and 1.22 of the failure notes compare the rows with those of earlier runs.
+The row `cout` holds the capacitance on out under the 0.75 pF that the planned 10-bit mode needs (sections 4.3 and 10.3 of the architecture). Sections 1.1, 1.20 and 1.22 of the failure notes compare the rows with those of earlier runs. The mismatch draws of this run differ from those of earlier CI runs, because the drawn mirror changed the netlist ahead of the array (section 1.22 of the failure notes).
 
 The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet gives these results with the timing, power, noise, area, model and crossing runs, and its plots, and names every run that comes from older sources than the CI run.
 
@@ -85,23 +94,28 @@ The benches also print figures that no row bounds. The table below gives those o
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| range change, high to low, to 0.5 LSB (ns) | 950.3 | 700.3 | 1400.2 | range_change |
-| range change, low to high, to 0.5 LSB (ns) | 1250.4 | 1205.8 | 1150.5 | range_change |
-| range change, high to low, whole circuit (ns) | 950.3 | 700.3 | 1450.1 | function |
+| range change, 400 mV to 200 mV, to 0.5 LSB (ns) | 470.4 | 439.6 | 900.0 | range_change |
+| range change, 200 mV to 100 mV (ns) | 714.6 | 600.3 | 1122.4 | range_change |
+| range change, 100 mV to 400 mV (ns) | 1200.5 | 1200.9 | 1150.4 | range_change |
+| range change, 400 mV to 100 mV (ns) | 850.2 | 700.2 | 1252.9 | range_change |
+| range change, 100 mV to 200 mV (ns) | 700.9 | 711.5 | 850.5 | range_change |
+| range change, 200 mV to 400 mV (ns) | 720.4 | 656.4 | 821.0 | range_change |
+| range change, 400 mV to 200 mV, whole circuit (ns) | 471.0 | 440.2 | 900.1 | function |
+| range change, 200 mV to 100 mV, whole circuit (ns) | 713.9 | 600.3 | 1121.4 | function |
 | vsh at out = 0.5 V, 1.08 V, 0 C (V) | 0.624 | 0.580 | 0.671 | headroom |
 | MSB cell common node, same point (V) | 0.548 | 0.599 | 0.522 | headroom |
-| unit source Vds / Vdsat of a reference unit, same point (V) | 0.275 / 0.177 | 0.273 / 0.179 | 0.275 / 0.176 | headroom |
-| cascode Vds / Vdsat, same point (V) | 0.256 / 0.122 | 0.208 / 0.122 | 0.283 / 0.121 | headroom |
+| unit source Vds / Vdsat of its replica, same point (V) | 0.275 / 0.177 | 0.273 / 0.179 | 0.275 / 0.176 | headroom |
+| cascode Vds / Vdsat of its replica, same point (V) | 0.256 / 0.122 | 0.208 / 0.122 | 0.283 / 0.121 | headroom |
 | on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
-| 400 mV range full scale (V) | 0.399 | 0.437 | 0.364 | step |
+| 400 mV range full scale (V) | 0.400 | 0.438 | 0.364 | step |
 | switch gate crossing, fraction of vsh, `make driver` | 0.12 | 0.00 | 0.26 | driver |
 | switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.05 | 10.6 | 0.40 | driver |
 
-Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds it there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The whole circuit's change from the 400 mV to the 100 mV range at ff_hot ends one clock edge later than on the core alone (1450.1 against 1400.2 ns), because the decoder adds its share of the clock feedthrough on dump (sections 1.19 and 1.25 of the failure notes). The Vdsat of the unit is read on a unit of the reference mirror, which shares the array unit's gate and current and stays a schematic device. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
+Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds the slowest of the six changes there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The slowest change is 100 mV to 400 mV at tt and ss_cold and 400 mV to 100 mV at ff_hot. The function bench visits the ranges from the coarsest, and its two changes read within 1 ns of the core alone. The Vdsat of the unit and of the cascode are read on replica devices of the headroom bench, because the devices of a drawn block are renumbered, and each replica's gate, source and drain follow the device that it stands for. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
 
 ### 2.1 Run
 
-The figures of section 2 come from `bash .ci/run` on a clean clone of commit 8d93b24, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml` and `signoff/puflin.toml` both ended in `SIGNOFF PASS`, and the run exited 0 after 23.2 minutes on 8 cores and 153.0 CPU minutes of all its processes (user and system time from `/usr/bin/time`), against the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 143.9 minutes over the 81 runs that report it, of which the 30 mismatch runs took 76.9. Section 4 gives each run's share. The faults check caught all three planted faults.
+The figures of section 2 come from `bash .ci/run` on a clean clone of commit c1136e0, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml`, `signoff/ref_mirror.toml` and `signoff/puflin.toml` all ended in `SIGNOFF PASS`, and the run exited 0 after 34.2 minutes on 8 cores and 220.6 CPU minutes of all its processes (user and system time from `/usr/bin/time`). That is over the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture), and the overrun is listed in `signoff/pending` with each bench's figure (section 1.28 of the failure notes). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 207.0 minutes over the 87 runs that report it, of which the 30 mismatch runs took 88.3. Section 4 gives each run's share. The faults check of `signoff/puflin.toml` caught all three of its planted faults, and each drawn block's configuration caught its LVS fault. The runs outside CI in sections 2.4 to 2.8 were made on earlier sources, which each names, and were not made again on the three-range circuit with the drawn mirror.
 
 ### 2.2 Drawn blocks
 
@@ -199,7 +213,7 @@ Flicker noise of the unit sources dominates, and the kT/C noise of 5 pF alone is
 
 ### 2.8 Latch timing and the decoder's constraints
 
-The decoder's registers launch on the rising edge, and the switch driver latches open on the falling edge and close on the rising edge, so the decoder's outputs must settle a setup time before the falling edge and hold a hold time past the rising edge at the latches. `make latch-timing` measures both on one latch in its driver, with the other 34 latches on the 25 fF clk wire, d fed through 200 Ohm with 0.5 ns edges and 20 fF, and a bisection of the offset of d from each edge down to 3 ps. Setup is the latest change of d for which the switch still moves within 10 % of its delay, and hold the earliest change of d that leaves q within 10 % of vddd. The table below is from one run on the sources of commit 7f95552, whose circuit is that of 3689b84, with 3.6 and 3.8 CPU minutes.
+The decoder's registers launch on the rising edge, and the switch driver latches open on the falling edge and close on the rising edge, so the decoder's outputs must settle a setup time before the falling edge and hold a hold time past the rising edge at the latches. `make latch-timing` measures both on one latch in its driver, with the other latches on the 25 fF clk wire, d fed through 200 Ohm with 0.5 ns edges and 20 fF, and a bisection of the offset of d from each edge down to 3 ps. Setup is the latest change of d for which the switch still moves within 10 % of its delay, and hold the earliest change of d that leaves q within 10 % of vddd. The table below is from one run on the sources of commit 7f95552, whose circuit is that of 3689b84 with one range latch, with 3.6 and 3.8 CPU minutes. The bench now carries the two range latches of the three-range core on the clk wire, one more latch gate than in that run, and was not run again.
 
 | figure (ns) | ss_cold | ff_hot |
 |---|---|---|
@@ -208,7 +222,7 @@ The decoder's registers launch on the rising edge, and the switch driver latches
 | clk wire delay | 0.020 | 0.028 |
 | falling edge to switch on, d rising / falling | 0.332 / 0.445 | 0.148 / 0.212 |
 
-`flow/constraint.sdc` sets the output delays from the worse corner of each, with the wire delay added and counted from the clock port, because the latches take clk from the pin and not from the decoder's clock tree: 0.26 ns before the falling edge and -0.27 ns against the rising edge. The flow meets them with 8.916 ns of setup slack and 0.102 ns of hold slack in the CI run of section 2.1, after its own repair inserted hold delay cells (137 cells, 1,634.8 um2 of cells). The 0.5 ns edges are slower than the decoder's own outputs, so the figures lie on the safe side. The transistor-level decoder of the benches has neither the clock tree nor those hold cells.
+`flow/constraint.sdc` sets the output delays from the worse corner of each, with the wire delay added and counted from the clock port, because the latches take clk from the pin and not from the decoder's clock tree: 0.26 ns before the falling edge and -0.27 ns against the rising edge. The flow meets them with 8.863 ns of setup slack and 0.0879 ns of hold slack in the CI run of section 2.1, after its own repair inserted hold delay cells (140 cells, 1,725.5 um2 of cells in a 9,435.2 um2 die). The decoder registers the code and the two range enables, ten flip-flops in all, and the worst setup path is still the asynchronous reset. The 0.5 ns edges are slower than the decoder's own outputs, so the figures lie on the safe side. The transistor-level decoder of the benches has neither the clock tree nor those hold cells.
 
 ## 3 Use
 
@@ -217,22 +231,22 @@ Two commands cover normal work:
 | command | what it does |
 |---|---|
 | `make sim` | builds the decoder netlist, the stimulus files and the layout, then runs each bench once at tt, one worker a bench, and prints the wall and CPU minutes of each |
-| `make test` | what CI runs: pytest on the measurement code, then `signoff run` on `signoff/unit_array.toml` and `signoff/puflin.toml` |
+| `make test` | what CI runs: pytest on the measurement code, then `signoff run` on `signoff/unit_array.toml`, `signoff/ref_mirror.toml` and `signoff/puflin.toml` |
 
 The runs below are made by hand, outside CI. Their figures are given in section 2, in the datasheet or in the failure notes.
 
 | command | what it does |
 |---|---|
-| `make layout`, `make layout-png` | draws the unit array, and its picture in `doc/` |
-| `make crossings` | headroom, linearity and step benches at the six crossings |
+| `make layout`, `make layout-png` | draws the unit array and the reference mirror, and their pictures in `doc/` |
+| `make crossings` | headroom, linearity, linearity_mid and step benches at the six crossings |
 | `make function-split` | the function bench at the two split supplies |
 | `make mismatch-low` | the static sweep of the 100 mV range over the 30 mismatch seeds of CI, beside the model on the blocks characterised at DC at the same seeds |
 | `make latch-timing` | setup and hold of the clocked latch in its driver, and the delay of the clk wire, at ss_cold and ff_hot, for the decoder's output delays |
 | `make power-up` | the power-up run at tt, ss_cold and ff_hot |
-| `make dc-points` | held levels of the linearity bench against DC operating points at tt (`DCPOINTS_CORNER=ss_cold` for ss_cold) |
+| `make dc-points` | held levels of the linearity bench against DC operating points of the 400 mV and the 100 mV ranges at tt (`DCPOINTS_CORNER=ss_cold` for ss_cold) |
 | `make cout`, `make driver`, `make step-late` | capacitance on out at the three corners as CI runs it, one driver's edges, the step 1 us later |
-| `make range-change` | both range changes on the core alone at the three corners, as CI runs them |
-| `make noise` | output noise of the core from `.noise` at codes 128 and 255 of each range |
+| `make range-change` | the six range changes on the core alone at the three corners, as CI runs them |
+| `make noise` | output noise of the core from `.noise` at codes 128 and 255 of the 400 mV and the 100 mV ranges |
 | `make model-record` | the model over 300 mismatch seeds, each with the blocks characterised at DC |
 | `make decoder-bench`, `make flow` | the decoder's Icarus benches and its OpenROAD flow, as CI runs them |
 | `make plots` | the datasheet's plots, from a `signoff run` folder (`PLOT_RUN`) and the model record |
@@ -253,45 +267,47 @@ Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `
 
 Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF, except in the static sweep, where the threshold net sets no level. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The whole-circuit transients and the range change run gear integration with `reltol=3e-4`, `cshunt=1e-17` and KLU (sections 1.8 and 1.21 of the failure notes). The measurement code is the Python package in `tools/`, with its tests in `tests/`.
 
-The table below gives each bench of CI with its budget from section 4.6 of the architecture and its CPU minutes a run. The CI column is ngspice's analysis time in the CI run of section 2.1, which ran one simulation a core, given for tt, ss_cold and ff_hot in that order where a bench runs at all three. The alone column is the user and system time of `signoff sim` for one bench at one corner, with its post script, on the circuit of commit 3689b84, with up to eight runs side by side on the 8-core machine. The flow and the decoder count their own tools.
+The table below gives each bench of CI with its budget from section 4.6 of the architecture and its CPU minutes a run. The CI column is ngspice's analysis time in the CI run of section 2.1, which ran one simulation a core, given for tt, ss_cold and ff_hot in that order where a bench runs at all three. The flow counts its own tools.
 
-| bench | what it does | figures | budget (CPU minutes) | CI | alone |
-|---|---|---|---|---|---|
-| linearity | `.tran` of the core only at static points, clk low, each code held 60 ns in a reflected Gray order on each range, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 6 | 5.3, 6.0, 4.9 | 5.6 (tt) |
-| mismatch | the same on the 400 mV range alone, seeds 1 to 30 at tt | dnl_high_lsb, inl_high_lsb, fs_high_v | 2.8 each | 2.3 to 2.9 each, 76.9 for all 30 | 2.6 (seeds 1 and 2) |
-| headroom | `.dc` of out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | | 0.5, 0.4, 0.4 | 0.7 (tt) |
-| cout | `.ac` of the core at code 255 with a test current into out and no threshold net | cout_pf | | seconds | 0.2 (ff_hot) |
-| step | `.tran` of the whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.0, 1.0, 1.0 | 1.3 (ss_cold) |
-| function | `.tran` of the whole circuit, 13 codes on the 400 mV range, the change to the 100 mV range with 20 periods at code 0, 13 codes on the 100 mV range | worst_error_lsb, fall_error_high_lsb, fall_error_low_lsb, range_settle_high_to_low_ns | 8 | 6.8, 6.2, 7.1 | 6.5 (ss_cold) |
-| range_change | `.tran` of the core alone at 10 MHz, code 0, both range changes with 20 periods each | range_settle_high_to_low_ns, range_settle_low_to_high_ns, range_settle_ns | 3 | 1.6, 1.8, 1.9 | 1.9 (ss_cold) |
-| glitch | `.tran` of the whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.3 | 2.2, 2.1, 2.1 | 2.5 (tt) |
-| array_spread | `.op` of the extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | | seconds at each corner | |
-| model, seeds 1 and 2 | one `.tran`, then Icarus: the linearity sweep of the core, then its cells characterised in the same circuit, the model over both ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and fs_ratio | 9 | 6.1 and 6.1 (tt) | 6.9 each |
-| model_blocks | `.dc`, then Icarus: the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model, at tt and at seeds 1 to 30 | the model's DNL, INL and fs_ratio | 0.2 | 0.03 to 0.39 each (31 runs), over 0.2 only at seed 20 | 0.2 (tt), 0.37 (seed 20) |
-| decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds | 0.04 |
-| flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | | 1.6 |
+| bench | what it does | figures | budget (CPU minutes) | CI |
+|---|---|---|---|---|
+| linearity | `.tran` of the core only at static points, clk low, each code held 60 ns in a reflected Gray order on the 400 mV and the 100 mV ranges, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 6 | 6.1, 7.0, 5.8 |
+| linearity_mid | the same on the 200 mV range, then codes 255 and 0 of the 400 mV and the 100 mV ranges | dnl_mid_lsb, inl_mid_lsb, ratio_high_mid, ratio_mid_low | 3 | 3.4, 3.8, 3.2 |
+| mismatch | the same on the 400 mV range alone, seeds 1 to 30 at tt | dnl_high_lsb, inl_high_lsb, fs_high_v | 2.8 each | 2.5 to 3.2 each, 88.3 for all 30 |
+| headroom | `.dc` of out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range, with replica devices for the Vdsat readings | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | | 0.4, 0.4, 0.5 |
+| cout | `.ac` of the core at code 255 with a test current into out and no threshold net | cout_pf | | seconds |
+| step | `.tran` of the whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.1, 1.1, 1.2 |
+| function | `.tran` of the whole circuit, 13 codes on the 400 mV range, then 16 periods at code 0 and 13 codes on the 200 mV range, then the same on the 100 mV range | worst_error_lsb, fall_error_high_lsb, fall_error_mid_lsb, fall_error_low_lsb, range_settle_high_to_mid_ns, range_settle_mid_to_low_ns | 8 | 12.1, 10.8, 12.4 |
+| range_change | `.tran` of the core alone at 10 MHz, code 0, the six range changes with 16 periods each | range_settle_OLD_to_NEW_ns of each, range_settle_ns | 3 | 5.0, 4.8, 5.2 |
+| glitch | `.tran` of the whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.3 | 2.9, 2.7, 3.0 |
+| array_spread | `.op` of the extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | | seconds at each corner |
+| mirror_ratio | `.op` of three extracted mirrors, one a range, each with its own bias generator and a replica segment into 0.3 V (`signoff/ref_mirror.toml`) | ratio_high_mid, ratio_mid_low | | seconds at each corner |
+| model, seeds 1 and 2 | one `.tran`, then Icarus: the linearity sweep of the core on the three ranges, then its cells characterised in the same circuit, the model over the three ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and ratios | 9 | 12.2 and 12.4 (tt) |
+| model_blocks | `.dc`, then Icarus: the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model, at tt and at seeds 1 to 30 | the model's DNL, INL and ratios | 0.2 | at most 0.07 each, 0.7 for all 31 |
+| decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds |
+| flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | 4.9 (296 s of CPU) |
 
-The glitch run met its 2.3 minutes under CI but took 2.5 CPU minutes alone at tt, so it stays listed in `signoff/pending`. It runs with `cshunt=1e-16`, with which it finishes at every corner, and a 2 ns maximum step would cut its cost but move the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points` on the sources of commit c475001). A code costs about 14 time points and 50 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
+Seven of the runs are over their budgets, and CI as a whole is over its 200 CPU minutes, which `signoff/pending` lists with these figures. The function, range_change and model runs grew most, with the third range (section 1.28 of the failure notes). The glitch run needs `cshunt=1e-16` to finish at every corner, and a 2 ns maximum step would cut its cost but move the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points` on the sources of commit c475001). A code costs about 15 time points and 51 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
 
 The benches below are run by make targets outside CI and read by no row.
 
 | bench | analysis | what it does | figures |
 |---|---|---|---|
-| dc_points | .op | core at codes 0, 1, 127, 128, 254 and 255 of both ranges | out_high_CODE_v, out_low_CODE_v |
-| power_up | .tran | whole circuit from 0 V supplies, then three codes on each range | level and settling time of each step |
+| dc_points | .op | core at codes 0, 1, 127, 128, 254 and 255 of the 400 mV and the 100 mV ranges | out_high_CODE_v, out_low_CODE_v |
+| power_up | .tran | whole circuit from 0 V supplies, then three codes on the 400 mV and the 100 mV ranges | level and settling time of each step |
 | driver | .tran | one switch driver with 30 fF loads on the vsh of its own bias generator | crossing_frac, crossing_ns, rise_ns, fall_ns |
-| latch_timing | .tran | the clocked latch in its driver, with the other 34 latches on the clk wire, bisecting the offset of d from each clk edge (`make latch-timing`) | setup_ns, hold_ns, clk_wire_ns, delay_rise_ns, delay_fall_ns |
+| latch_timing | .tran | the clocked latch in its driver, with the other 35 latches on the clk wire, bisecting the offset of d from each clk edge (`make latch-timing`) | setup_ns, hold_ns, clk_wire_ns, delay_rise_ns, delay_fall_ns |
 | mismatch_low | .tran | the linearity sweep of the 100 mV range alone over the 30 mismatch seeds (`make mismatch-low`, `mk/mismatch_low.toml`) | dnl_low_lsb, inl_low_lsb, fs_low_v |
 | step_late | .tran | the step bench with the step 1 us later | settle_ns |
-| noise | .noise | core at codes 128 and 255 of each range, clk low, 1 Hz to 1 GHz (`make noise`) | noise_RANGE_CODE_uv, spot_RANGE_CODE_nv |
-| model_blocks, 300 seeds | as above | the model's mismatch record (`make model-record`) | the model's DNL, INL and fs_ratio of each seed |
+| noise | .noise | core at codes 128 and 255 of the 400 mV and the 100 mV ranges, clk low, 1 Hz to 1 GHz (`make noise`) | noise_RANGE_CODE_uv, spot_RANGE_CODE_nv |
+| model_blocks, 300 seeds | as above | the model's mismatch record (`make model-record`) | the model's DNL, INL and ratios of each seed |
 
 ## 5 Repository
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, clocked_latch (used by the drivers and the range latch), switch_driver, load, puflin_core, puflin |
-| `layout/` | the Magic script of the unit array |
+| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, clocked_latch (used by the drivers and the two range-enable latches), switch_driver, load, puflin_core, puflin |
+| `layout/` | the Magic scripts of the unit array and the reference mirror |
 | `rtl/` | the thermometer decoder with registered inputs in SystemVerilog |
 | `model/` | the real-number model of the whole DAC in SystemVerilog |
 | `tb/` | the decoder's self-checking testbench and reset test, the model's code sweep, and the script that runs the decoder benches |
@@ -301,4 +317,4 @@ The benches below are run by make targets outside CI and read by no row.
 | `tests/` | pytest tests of `tools/`, inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations, the locked limits and the pending list |
 | `mk/` | make fragments: decoder, logic benches, flow, layout, DC points, model record, plots, runs outside CI and the crossing corners |
-| `doc/` | datasheet with its plots, design review table, design failure notes and the layout picture |
+| `doc/` | datasheet with its plots, design review table, design failure notes and the layout pictures |
