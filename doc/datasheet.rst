@@ -153,12 +153,15 @@ table combine them as given.
 
 The table below gives every row of the specification and of the project with
 its limit and its figure at each corner, with the netlist that the figure
-comes from. The unit array is drawn, and every transistor bench simulates its
-extracted netlist (capacitance only). The other analog blocks are transistor
-schematics with junction areas and estimated wire loads, and the decoder is
-synthesised onto the kit's standard cells. Mismatch rows take the worst of
-their 30 fixed seeds at tt. Every figure and status comes from the CI run of
-section 3.1.
+comes from. The unit array and the reference mirror are drawn, and every
+transistor bench simulates their extracted netlists (capacitance only). The
+other analog blocks are transistor schematics with junction areas and
+estimated wire loads, and the decoder is synthesised onto the kit's standard
+cells. Mismatch rows take the worst of their 30 fixed seeds at tt. The
+specification's rows read the 400 mV and the 100 mV ranges, and the project
+holds the 200 mV range to the same DNL and INL limits and each of its two
+full-scale ratios to 2.00 within 1 %. Every figure and status comes from the
+CI run of section 3.1.
 
 .. list-table::
    :header-rows: 1
@@ -173,87 +176,87 @@ section 3.1.
      - status
    * - function_tt
      - at most 1.5 LSB
-     - 0.0435
+     - 0.04349
      - 
      - 
-     - extracted array
+     - extracted array and mirror
      - met
    * - function
      - at most 1.5 LSB
-     - 0.0435
-     - 0.0780
-     - 0.0316
-     - extracted array
+     - 0.04349
+     - 0.07804
+     - 0.03613
+     - extracted array and mirror
      - met
    * - dnl_high
      - at most 0.5 LSB
-     - 0.00225
-     - 0.002782
-     - 0.004274
-     - extracted array
+     - 0.001874
+     - 0.002295
+     - 0.003332
+     - extracted array and mirror
      - met
    * - dnl_low
      - at most 0.5 LSB
-     - 0.001907
-     - 0.001878
-     - 0.002865
-     - extracted array
+     - 0.001852
+     - 0.001882
+     - 0.002759
+     - extracted array and mirror
      - met
    * - inl_high
      - at most 1.0 LSB
-     - 0.002848
-     - 0.00331
-     - 0.005097
-     - extracted array
+     - 0.002391
+     - 0.002788
+     - 0.004122
+     - extracted array and mirror
      - met
    * - inl_low
      - at most 1.0 LSB
-     - 0.003724
-     - 0.003555
-     - 0.00483
-     - extracted array
+     - 0.003682
+     - 0.003537
+     - 0.004788
+     - extracted array and mirror
      - met
    * - inl_mismatch_high
      - at most 1.5 LSB
-     - 0.2025 (worst of 30 seeds)
+     - 0.1655 (worst of 30 seeds)
      - 
      - 
-     - extracted array, 400 mV range alone
+     - extracted array and mirror, 400 mV range alone
      - met
    * - fs_ratio
      - 3.92 to 4.08
-     - 3.996
-     - 3.998
-     - 3.977
-     - extracted array
+     - 4.0016
+     - 4.0036
+     - 3.9853
+     - extracted array and mirror
      - met
    * - saturation (1.08 V, 0 C)
      - at most 0.25 LSB
-     - 0.008465
-     - 0.008233
-     - 0.01274
-     - extracted array
+     - 0.008467
+     - 0.008252
+     - 0.01294
+     - extracted array and mirror
      - met
    * - settling
      - at most 100 ns
-     - 65.76
+     - 65.74
      - 72.69
-     - 60.43
-     - extracted array
+     - 60.45
+     - extracted array and mirror
      - met
    * - power
      - at most 0.6 mW
-     - 0.3153
+     - 0.3163
      - 
      - 
-     - extracted array
+     - extracted array and mirror
      - met
    * - model_agreement
      - at most 0.25 LSB
-     - 0.0055 (worst of seeds 1 and 2)
+     - 0.0049 (worst of seeds 1 and 2)
      - 
      - 
-     - model and extracted array
+     - model and extracted array and mirror
      - met
    * - decoder_bench
      - at most 0
@@ -271,14 +274,14 @@ section 3.1.
      - met
    * - flow_setup
      - at least 0 ns
-     - 8.916
+     - 8.863
      - 
      - 
      - routed decoder, slow library
      - met
    * - flow_hold
      - at least 0 ns
-     - 0.102
+     - 0.0879
      - 
      - 
      - routed decoder, fast library
@@ -292,97 +295,158 @@ section 3.1.
      - met
    * - dnl_low_mismatch
      - at most 0.25 LSB
-     - 0.1588 (worst of 30 seeds)
+     - 0.1321 (worst of 30 seeds, model)
      - 
      - 
      - model, extracted blocks at DC
      - stretch, met
    * - glitch
      - at most 5 pV s
-     - 0.8041
-     - 1.497
-     - 0.5401
-     - extracted array
+     - 0.7811
+     - 1.618
+     - 0.5547
+     - extracted array and mirror
      - stretch, met
+   * - dnl_mid (project)
+     - at most 0.5 LSB
+     - 0.0009545
+     - 0.0009184
+     - 0.001458
+     - extracted array and mirror
+     - met
+   * - inl_mid (project)
+     - at most 1.0 LSB
+     - 0.001829
+     - 0.001783
+     - 0.002396
+     - extracted array and mirror
+     - met
+   * - ratio_high_mid (project)
+     - 1.98 to 2.02
+     - 2.0012
+     - 2.0018
+     - 1.9986
+     - extracted array and mirror
+     - met
+   * - ratio_mid_low (project)
+     - 1.98 to 2.02
+     - 1.9999
+     - 2.0002
+     - 1.9946
+     - extracted array and mirror
+     - met
    * - range_settle (project)
      - at most 1500 ns
-     - 1250.43
-     - 1205.77
-     - 1400.21
-     - extracted array, core alone
+     - 1200.5
+     - 1200.9
+     - 1252.9
+     - extracted array and mirror, core alone
      - met
    * - fall_tail (project)
      - at most 0.09 LSB
-     - 0.0435
-     - 0.0780
-     - 0.0316
-     - extracted array
+     - 0.04349
+     - 0.07804
+     - 0.03166
+     - extracted array and mirror
      - met
    * - cout (project)
      - at most 0.75 pF
-     - 0.338
-     - 0.325
-     - 0.464
-     - extracted array, core alone
+     - 0.3386
+     - 0.3252
+     - 0.4669
+     - extracted array and mirror, core alone
      - met
    * - model_dnl_high (project)
      - at most 0.5 LSB
-     - 1.1e-05
+     - 7.889e-06
+     - 
+     - 
+     - model, blocks at DC
+     - met
+   * - model_dnl_mid (project)
+     - at most 0.5 LSB
+     - 3.184e-06
      - 
      - 
      - model, blocks at DC
      - met
    * - model_dnl_low (project)
      - at most 0.5 LSB
-     - 9.7e-07
+     - 8.326e-07
      - 
      - 
      - model, blocks at DC
      - met
    * - model_inl_high (project)
      - at most 1.0 LSB
-     - 0.00071
+     - 0.0005048
+     - 
+     - 
+     - model, blocks at DC
+     - met
+   * - model_inl_mid (project)
+     - at most 1.0 LSB
+     - 0.0002037
      - 
      - 
      - model, blocks at DC
      - met
    * - model_inl_low (project)
      - at most 1.0 LSB
-     - 6.2e-05
+     - 5.316e-05
      - 
      - 
      - model, blocks at DC
      - met
    * - model_fs_ratio (project)
      - 3.96 to 4.04
-     - 3.9964
+     - 4.0017
+     - 
+     - 
+     - model, blocks at DC
+     - met
+   * - model_ratio_high_mid (project)
+     - 1.98 to 2.02
+     - 2.0010
+     - 
+     - 
+     - model, blocks at DC
+     - met
+   * - model_ratio_mid_low (project)
+     - 1.98 to 2.02
+     - 1.9998
      - 
      - 
      - model, blocks at DC
      - met
 
-"Extracted array" means that the unit array is its extracted netlist and the
-other analog blocks are transistor schematics, which signoff words as "met on
-the schematic". The decoder runs as its synthesised standard-cell netlist in
-every whole-circuit transient. The switch driver is a schematic that every
-deck includes rather than a listed cell, because signoff writes a listed
-parent's listed children again with it. Its clocked latch, which the range
-latch of the core uses too, is listed as a cell of its own, so it is defined
-once in every run.
+"Extracted array and mirror" means that the unit array and the reference
+mirror are their extracted netlists and the other analog blocks are
+transistor schematics, which signoff words as "met on the schematic". The
+decoder runs as its synthesised standard-cell netlist in every whole-circuit
+transient. The switch driver is a schematic that every deck includes rather
+than a listed cell, because signoff writes a listed parent's listed children
+again with it. Its clocked latch, which the two range-enable latches of the
+core use too, is listed as a cell of its own, so it is defined once in every
+run.
 
-The static rows read the linearity bench, which sweeps both ranges at the
-three corners and holds each code 60 ns without the threshold net (section
-4). The row ``inl_mismatch_high`` reads the ``mismatch`` bench, which sweeps
-the 400 mV range alone with the same rules at each of the 30 seeds. The
-stretch row ``dnl_low_mismatch`` reads the real-number model on the extracted
-blocks characterised at DC at each of the same 30 seeds (``model_blocks``,
-section 8.1), and the transistor sweep of the 100 mV range over those seeds
-is run outside CI (section 4). The row ``fall_tail`` reads the level error of
-code 1 of the 100 mV range 98 ns after the update edge of the fall from code
-255 in the function bench (``fall_error_low_lsb``). The row ``cout`` reads
-the capacitance of the IP on out at code 255 from the ``cout`` bench, because
-the planned 10-bit mode settles in 100 ns only while C_out stays under
-0.75 pF.
+The static rows read the linearity bench, which sweeps the 400 mV and the
+100 mV ranges at the three corners and holds each code 60 ns without the
+threshold net (section 4). The 200 mV rows read the ``linearity_mid`` bench,
+which sweeps that range with the same rules and then holds codes 255 and 0 of
+the other two ranges, so that one run holds the three full scales of its
+ratios. The row ``inl_mismatch_high`` reads the ``mismatch`` bench, which
+sweeps the 400 mV range alone with the same rules at each of the 30 seeds.
+The stretch row ``dnl_low_mismatch`` reads the real-number model on the
+extracted blocks characterised at DC at each of the same 30 seeds
+(``model_blocks``, section 8.1), and the transistor sweep of the 100 mV range
+over those seeds is run outside CI (section 4). The row ``fall_tail`` reads
+the level error of code 1 of the 100 mV range 98 ns after the update edge of
+the fall from code 255 in the function bench (``fall_error_low_lsb``). The
+row ``range_settle`` reads the slowest of the six range changes of the
+``range_change`` bench. The row ``cout`` reads the capacitance of the IP on
+out at code 255 from the ``cout`` bench, because the planned 10-bit mode
+settles in 100 ns only while C_out stays under 0.75 pF.
 
 The stretch rows are printed and gate nothing. The rows marked as the
 project's are held by ``signoff/puflin.toml`` itself and are not part of the
@@ -394,15 +458,18 @@ parts per million, so its DNL and INL are near zero.
 -------
 
 The figures of sections 3 to 8 that name no other run come from
-``bash .ci/run`` on a clean clone of commit 8d93b24 with an empty HOME.
-It builds the decoder netlist, the stimulus files and the layout of the unit
-array, runs the pytest tests of the measurement code, and runs ``signoff
-run`` on ``signoff/unit_array.toml`` and ``signoff/puflin.toml``. The first
-ended in SIGNOFF PASS, with 0 DRC errors and an LVS
-result of match. The second ended in SIGNOFF PASS, and
-all three of its planted faults were caught. The whole run took
-23.2 minutes on 8 cores and 153.0 CPU minutes, the
-user and system time of all its processes taken by ``/usr/bin/time``.
+``bash .ci/run`` on a clean clone of commit c1136e0 with an empty HOME.
+It builds the decoder netlist, the stimulus files and the layouts of the unit
+array and the reference mirror, runs the pytest tests of the measurement
+code, and runs ``signoff run`` on ``signoff/unit_array.toml``,
+``signoff/ref_mirror.toml`` and ``signoff/puflin.toml``. The first two ended
+in SIGNOFF PASS, each with 0 DRC errors, an LVS result of match and its LVS
+fault caught. The third ended in SIGNOFF PASS, and all three of its planted
+faults were caught. The whole run took 34.2 minutes on 8 cores and 220.6 CPU
+minutes, the user and system time of all its processes taken by
+``/usr/bin/time``, which is over the 30 minutes and 200 CPU minutes that CI
+must meet. The overrun is listed in ``signoff/pending`` (design failures,
+note 1.28).
 
 The table below gives the time of each bench in that run against its budget.
 For the simulations it is the "Total analysis time" that ngspice 45 prints,
@@ -417,49 +484,55 @@ runs than cores share the machine.
      - corners and seeds
      - budget a run (minutes)
      - run of section 3.1, each run (minutes)
-   * - linearity, both ranges
+   * - linearity, 400 mV and 100 mV ranges
      - tt, ss_cold, ff_hot
      - 6
-     - 5.3, 6.0, 4.9
+     - 6.1, 7.0, 5.8
+   * - linearity_mid, 200 mV range and full-scale ends
+     - tt, ss_cold, ff_hot
+     - 3
+     - 3.4, 3.8, 3.2
    * - mismatch, 400 mV range
      - 30 seeds at tt
      - 2.8
-     - 2.3 to 2.9 each, 76.9 for all 30
-   * - model, with its transistor sweep
+     - 2.5 to 3.2 each, 88.3 for all 30
+   * - model, with its transistor sweep of the three ranges
      - seeds 1 and 2 at tt
      - 9
-     - 6.1 and 6.1 (tt)
+     - 12.2 and 12.4 (tt)
    * - model_blocks
      - tt, and 30 seeds at tt
      - 0.2
-     - 0.03 to 0.39 each (31 runs), over 0.2 only at seed 20
+     - at most 0.07 each, 0.7 for all 31
    * - function
      - tt, ss_cold, ff_hot
      - 8
-     - 6.8, 6.2, 7.1
+     - 12.1, 10.8, 12.4
    * - range_change
      - tt, ss_cold, ff_hot
      - 3
-     - 1.6, 1.8, 1.9
+     - 5.0, 4.8, 5.2
    * - step
      - tt, ss_cold, ff_hot
      - 2
-     - 1.0, 1.0, 1.0
+     - 1.1, 1.1, 1.2
    * - glitch
      - tt, ss_cold, ff_hot
      - 2.3
-     - 2.2, 2.1, 2.1
+     - 2.9, 2.7, 3.0
    * - whole run, elapsed
      - 
      - 30
-     - 23.2
+     - 34.2
    * - whole run, CPU minutes of all processes
      - 
      - 200
-     - 153.0
+     - 220.6
 
-Runs that CI does not make are named where their figures are given. Several
-of them were made on the circuit before its vsh branch was widened, when
+Runs that CI does not make are named where their figures are given. Unless
+this datasheet says so, none of them was made again on the circuit with the
+three ranges and the drawn mirror. Several of them were made on the circuit
+before its vsh branch was widened, when
 every branch of the bias generator carried 3.1 uA. That circuit is the one of
 commits c475001 to 5fb354e, whose ``spice`` folders are the same, and those
 runs were not made again on the present circuit unless this datasheet says
@@ -475,46 +548,93 @@ the 34 driver inputs of the core for 60 ns with the clock low, in a reflected
 Gray order so that each step moves one driver, and samples out 1 ns before
 the next code. It runs backward Euler without the threshold net, which sets
 no static level. INL is taken against the endpoint line, in LSB of each
-range's own full scale. CI runs it on both ranges at the three corners.
+range's own full scale. CI runs it on the 400 mV and the 100 mV ranges at the
+three corners, and the ``linearity_mid`` bench runs the 200 mV range with the
+same rules, then holds codes 255 and 0 of the other two ranges for 300 ns
+each after a 2 us range change, so that its run gives both ratios of the
+200 mV range.
 
-On the circuit with the 3.1 uA vsh branch the held levels lay 0.000 to
-0.006 LSB above DC operating points, within 0.0061 LSB at tt and 0.0050 LSB at
-ss_cold (``make dc-points`` on the sources of commit c475001). That offset
-came from the dip of vsh at every code change (design failures, note 1.18),
-which the 25 uA branch changes, and ``make dc-points`` was not run again on
-the present circuit.
+{DCPOINTS}
 
-The plot below shows DNL and INL of both ranges on the extracted array at the
-three corners. It was made from the CI run of commit 11e3e3e, on the circuit
-with the 3.1 uA vsh branch, and was not made again on the present circuit.
+The plot below shows DNL and INL of the three ranges on the extracted array
+and mirror at the three corners, from the CI run of section 3.1 (``make
+plots``).
 
 .. image:: plot_linearity.png
 
+The table below gives the full scale of each range and the ratios between
+them at each corner, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - full scale, 400 mV range (V)
+     - 0.4004
+     - 0.4379
+     - 0.3645
+   * - full scale, 200 mV range (V)
+     - 0.2001
+     - 0.2188
+     - 0.1824
+   * - full scale, 100 mV range (V)
+     - 0.1001
+     - 0.1094
+     - 0.0915
+   * - 400 mV over 100 mV range
+     - 4.0016
+     - 4.0036
+     - 3.9853
+   * - 400 mV over 200 mV range
+     - 2.0012
+     - 2.0018
+     - 1.9986
+   * - 200 mV over 100 mV range
+     - 1.9999
+     - 2.0002
+     - 1.9946
+
+The off stacks of the mirror leak into vbp through their range switches.
+``make mirror-leak`` reads the switch currents on the mirror's schematic at
+the three corners. At ff_hot they are 0.050 % of iref on the 400 mV range,
+where the middle and low groups are off, and 0.034 % on the 200 mV range,
+where the low group is off, against the 0.1 % that the design allows (one run outside
+CI on the circuit of commit c1136e0). At tt and ss_cold they
+are under 0.001 %. The ratios fall by up to 0.4 % at ff_hot, so most of that
+fall is not leakage, and the bench gives no breakdown of the rest.
+
 The ``mismatch`` bench sweeps the 400 mV range alone with the rules of the
 linearity bench at each of the 30 seeds at tt. Over those seeds the worst INL
-of the 400 mV range is 0.2025 LSB against a limit of
-1.5 LSB. The worst DNL of the 100 mV range over the same 30 seeds, read on the
-model with the extracted blocks characterised at DC, is 0.1588
-LSB against the 0.25 LSB stretch row.
+of the 400 mV range is 0.1655 LSB against a limit of 1.5 LSB. The worst DNL
+of the 100 mV range over the same 30 seeds, read on the model with the
+extracted blocks characterised at DC, is 0.1321 LSB against the 0.25 LSB
+stretch row. No row reads the 200 mV range over mismatch, and CI does not
+sweep it at the 30 seeds. The model bench sweeps it on transistors at seeds 1
+and 2 (section 8). The drawn mirror changed the netlist ahead of the array,
+so these seeds draw other mismatch than those of earlier runs (design
+failures, note 1.22).
 
 ``make mismatch-low`` sweeps the 100 mV range alone on transistors at the
-same 30 seeds, outside CI. On the sources of commit 3689b84
-its worst DNL was 0.1920 LSB. A seed draws the mismatch of
-the separate blocks of ``model_blocks`` apart from that of the core (section
-8.1), so the two figures are compared as the worst of two samples of 30 and
-not seed by seed.
+same 30 seeds, outside CI. On the sources of commit 3689b84, before the third
+range and the drawn mirror, its worst DNL was 0.1920 LSB. A seed draws the
+mismatch of the separate blocks of ``model_blocks`` apart from that of the
+core (section 8.1), so the two figures are compared as the worst of two
+samples of 30 and not seed by seed.
 
 5 Timing
 ========
 
-The code and the range bit are sampled on the rising edge of clk, and the
+The code and the range pins are sampled on the rising edge of clk, and the
 switches move on the next falling edge, the update edge, 50 ns later at
 10 MHz. Settling is counted from the update edge. The table below gives the
-dynamic figures. Settling, range change, glitch, the level after a full-scale
-fall and the capacitance on out come from the run of section 3.1. The
-switch-gate edges come from one driver loaded with 30 fF on the vsh of its
-own bias generator (``make driver``) on the sources of commit 54a4972, whose
-circuit is that of commit 3689b84.
+dynamic figures. Settling, range changes, glitch, the level after a
+full-scale fall and the capacitance on out come from the run of section 3.1.
+The switch-gate edges come from one driver loaded with 30 fF on the vsh of
+its own bias generator (``make driver``) on the sources of commit 54a4972,
+whose circuit is that of commit 3689b84.
 
 .. list-table::
    :header-rows: 1
@@ -530,19 +650,39 @@ circuit is that of commit 3689b84.
      - 50
      - half a clock period
    * - settling, code 0 to 255 to 0.5 LSB (ns)
-     - 65.76
+     - 65.74
      - 72.69
-     - 60.43
+     - 60.45
      - step bench
-   * - range change, 400 mV to 100 mV, to 0.5 LSB (ns)
-     - 950.3
-     - 700.3
-     - 1400.2
+   * - range change, 400 mV to 200 mV, to 0.5 LSB (ns)
+     - 470.4
+     - 439.6
+     - 900.0
+     - range_change bench
+   * - range change, 200 mV to 100 mV, to 0.5 LSB (ns)
+     - 714.6
+     - 600.3
+     - 1122.4
      - range_change bench
    * - range change, 100 mV to 400 mV, to 0.5 LSB (ns)
-     - 1250.4
-     - 1205.8
-     - 1150.5
+     - 1200.5
+     - 1200.9
+     - 1150.4
+     - range_change bench
+   * - range change, 400 mV to 100 mV, to 0.5 LSB (ns)
+     - 850.2
+     - 700.2
+     - 1252.9
+     - range_change bench
+   * - range change, 100 mV to 200 mV, to 0.5 LSB (ns)
+     - 700.9
+     - 711.5
+     - 850.5
+     - range_change bench
+   * - range change, 200 mV to 400 mV, to 0.5 LSB (ns)
+     - 720.4
+     - 656.4
+     - 821.0
      - range_change bench
    * - level error of code 1, 98 ns after the fall from code 255, 400 mV
        range (LSB)
@@ -550,15 +690,20 @@ circuit is that of commit 3689b84.
      - 0.0567
      - 0.0140
      - function bench
+   * - the same, 200 mV range (LSB)
+     - 0.0320
+     - 0.0636
+     - 0.0199
+     - function bench
    * - the same, 100 mV range (LSB)
      - 0.0435
      - 0.0780
-     - 0.0316
+     - 0.0317
      - function bench
    * - mid-scale glitch area (pV s)
-     - 0.8041
-     - 1.497
-     - 0.5401
+     - 0.7811
+     - 1.618
+     - 0.5547
      - glitch bench
    * - switch-off gate rise, 10 % to 90 % (ns)
      - 1.05
@@ -571,9 +716,9 @@ circuit is that of commit 3689b84.
      - 0.26
      - make driver
    * - capacitance of the IP on out at code 255 (pF)
-     - 0.338
+     - 0.339
      - 0.325
-     - 0.464
+     - 0.467
      - cout bench
 
 The capacitance on out is taken from the pole of the out impedance at code
@@ -585,9 +730,7 @@ against 6.23 for the 8-bit step, and it fits in 100 ns only below that
 capacitance.
 
 A code 0 to 255 step on the 400 mV range is shown below at the three corners,
-with the 0.5 LSB band and the 100 ns limit. The plot was made from the CI run
-of commit 11e3e3e, on the circuit with the 3.1 uA vsh branch, and was not
-made again on the present circuit.
+with the 0.5 LSB band and the 100 ns limit, from the CI run of section 3.1.
 
 .. image:: plot_step.png
 
@@ -624,21 +767,27 @@ the 100 mV range there. The project's row ``fall_tail`` holds the 100 mV
 figure at 0.09 LSB at every corner.
 
 A range change moves vbp, which carries the gates of the 255 array units,
-the spare and the 128 reference units, so it is much slower than a code step.
-The range_change bench drives the core alone at 10 MHz, holds code 0 for 20
-periods after each change and measures the change on the dump net, where the
-whole array current flows at code 0. The plot below shows dump against its
-final level after each change, from the CI run of commit 11e3e3e with the
-3.1 uA vsh branch.
+the spare and the 128 reference units, so it is much slower than a code
+step. The range_change bench drives the core alone at 10 MHz, holds code 0
+for 16 periods after each of the six changes between the three ranges, and
+measures each change on the dump net, where the whole array current flows at
+code 0. The plot below shows dump against its final level after each change,
+from the CI run of section 3.1.
 
 .. image:: plot_range_change.png
 
 The figure is the time of the last clock edge whose feedthrough on dump
-leaves the 0.5 LSB band, so it moves in steps of 50 ns. The bias copy grows
-from four units to sixteen with the range, so the vbc branch carries 3.1 uA
-and the vsh branch 25 uA on both ranges, and vsh and vbc stay where they are
-across a change. The project's row ``range_settle`` holds either change
-within the 1.5 us that the design allows.
+leaves the 0.5 LSB band, so it moves in steps of 50 ns. The bias copy
+switches with the mirror's groups, four units on the 400 mV range, eight on
+the 200 mV range and sixteen on the 100 mV range, so the vbc branch carries
+3.1 uA and the vsh branch 25 uA on every range, and vsh and vbc stay where
+they are across a change. The project's row ``range_settle`` holds the
+slowest of the six changes within the 1.5 us that the design allows. The
+change to the coarser 400 mV range is the slowest at tt and ss_cold, where
+vbp rises past its final level before it settles, and the change from the
+400 mV to the 100 mV range at ff_hot. The function bench makes the changes
+from the 400 mV to the 200 mV range and from the 200 mV to the 100 mV range
+in the whole circuit, and reads them within 1 ns of the core alone.
 
 5.1 Latch timing
 ----------------
@@ -651,7 +800,7 @@ edge, when they close, both counted at the latch pins. The latch_timing bench
 ss_cold and ff_hot. It measures the latch inside its switch driver, with
 30 fF on each switch gate and vsh from its own reference mirror and bias
 generator. The latch sits on the clk wire estimate of the core with the other
-34 latches, which switch at the same time.
+latches, which switch at the same time.
 
 Setup is the latest change of the latch input before the falling edge for
 which the delay to the output that turns the switch on stays within 10 % of
@@ -696,26 +845,27 @@ which they are set now.
      - 0.332 / 0.445
      - 0.148 / 0.212
 
-The runs on the present circuit were made on the sources of commit
-7f95552. The bench drives the latch input with 0.5 ns edges, which
+The runs were made on the sources of commit 7f95552, whose core had one
+range latch on the clk wire, and were not made again with the two range-enable
+latches of the three-range core, which add one latch gate to that wire. The bench drives the latch input with 0.5 ns edges, which
 are slower than the decoder's outputs in the flow's timing (at most 0.16 ns
 from 20 % to 80 % at the slow library), so its figures are on the safe side.
 A copy of the deck with 0.1 ns edges, run once at each corner, read a setup
 of 0.032 ns at ff_hot and a hold of 0.098 ns at ss_cold.
 
 ``flow/constraint.sdc`` sets the decoder's output delays from the clock port
-with the figures of the present circuit, the worse corner of each plus the
+with the figures of commit 7f95552, the worse corner of each plus the
 clk wire, rounded up. The outputs must be valid 0.26 ns before the falling
 edge (``-clock_fall -max 0.26``) and must not change until 0.27 ns after the
 rising edge (``-min -0.27``). The runs of the 3.1 uA circuit had set 0.24 ns,
-which the present circuit's setup of 0.228 ns plus 0.028 ns of wire exceeds.
+which the setup of 0.228 ns plus 0.028 ns of wire of commit 7f95552 exceeds.
 
 6 Power and noise
 =================
 
 Power is taken from every supply of the IP, including the 25 uA of the
 reference, in the step bench at 10 MHz on the 400 mV range. In the run of
-section 3.1 it is 0.3153 mW at tt, against a limit of 0.6 mW. The
+section 3.1 it is 0.3163 mW at tt, against a limit of 0.6 mW. The
 25 uA vsh branch draws 21.7 uA more from vdda than the 3.1 uA branch that it
 replaced, about 26 uW at 1.2 V.
 
@@ -727,7 +877,8 @@ integrated from 1 Hz to 1 GHz, far past the 16 MHz pole of the load and the
 threshold net. The table below gives it in uV rms, in LSB of its range and in
 LSB10, a quarter of that LSB, which is the step of the planned 10-bit mode.
 The LSB of each corner is that of the power-up run of section 9. The runs were
-made on the sources of commit 3689b84, the present circuit.
+made on the sources of commit 3689b84, before the third range and the drawn
+mirror, and were not made again.
 
 .. list-table::
    :header-rows: 1
@@ -765,8 +916,9 @@ DAC's own rms noise, and one LSB10 of the 400 mV range 4.0 to 4.5 times.
 7 Area
 ======
 
-The table below gives the area of the two drawn parts. The analog blocks
-other than the unit array are not drawn, and area is reported only.
+The table below gives the area of the drawn parts, from the CI run of
+section 3.1. The analog blocks other than the unit array and the reference
+mirror are not drawn, and area is reported only.
 
 .. list-table::
    :header-rows: 1
@@ -777,50 +929,62 @@ other than the unit array are not drawn, and area is reported only.
      - source
    * - unit array, 255 units, a spare and 68 dummies
      - 135.15 x 152.70 um
-     - 20,640 um2
-     - make layout
+     - 20,637 um2
+     - ``signoff/unit_array.toml``
+   * - reference mirror, 128 units, 52 dummies, 3 cascodes, 3 range switches,
+       2 range buffers
+     - 114.05 x 114.86 um
+     - 13,100 um2
+     - ``signoff/ref_mirror.toml``
    * - decoder, routed die with its power ring margin
      - 
-     - 9,162.3 um2
+     - 9,435.2 um2
      - flow bench
-   * - decoder, standard cells (137, fill excluded)
+   * - decoder, standard cells (140, fill excluded)
      - 
-     - 1,634.8 um2
+     - 1,725.5 um2
      - flow bench
 
-The decoder registers its nine inputs and decodes after the registers, so
-its thermometer lines may glitch just after the rising edge, while the driver
-latches hold. The routed decoder is timed at the slow library (1.08 V,
-125 C) and at the fast library (1.32 V, -40 C), with a 5 % derate on cell and
-net delays and the wiring capacitance scaled by 1.12 and 0.88. Its output
-delays are those of section 5.1, counted from the clock port, because the
-driver latches take clk from the pin. In the run of section 3.1 it meets
-setup with 8.916 ns of slack at the slow library and hold with
-0.102 ns at the fast library, and the detailed router leaves
-0 violations.
+The decoder registers its eight code bits and the two range enables, ten
+flip-flops, and decodes after the registers, so its thermometer lines may
+glitch just after the rising edge, while the driver latches hold. The
+routed decoder is timed at the slow library (1.08 V, 125 C) and at the fast
+library (1.32 V, -40 C), with a 5 % derate on cell and net delays and the
+wiring capacitance scaled by 1.12 and 0.88. Its output delays are those of
+section 5.1, counted from the clock port, because the driver latches take
+clk from the pin. In the run of section 3.1 it meets setup with 8.863 ns of
+slack at the slow library and hold with 0.0879 ns at the fast library, and
+the detailed router leaves 0 violations.
 
 The hold check against the rising edge is met by delay cells that the flow's
-own timing repair inserts. One ``signoff sim`` run of the flow bench outside
-CI, on the sources of commit d974718, whose decoder, constraints and flow are
-those of the present sources, inserted 25 hold buffers and met setup with
-8.916 ns of slack and hold with 0.102 ns, with 137 standard cells of
-1,634.8 um2 on a die of 9,162 um2. With the earlier output delays, a margin
-of 10 ns before the falling edge and none after the rising edge, the CI run of
-commit 49cb2a4 routed 121 cells of 1,374 um2. The core is placed at 25 %
-utilisation, because the kit's power grid needs a core 53.6 um wide (design
-failures, note 1.16).
+own timing repair inserts. With the one-bit range input, on the sources of
+commit d974718, the flow routed 137 standard cells of 1,634.8 um2 on a die of
+9,162 um2, with 8.916 ns of setup slack and 0.102 ns of hold slack. The
+second range input and the second enable register add three cells, among
+them one more hold buffer on range[1]. With the earlier output delays, a
+margin of 10 ns before the falling edge and none after the rising edge, the
+CI run of commit 49cb2a4 routed 121 cells of 1,374 um2. The core is placed at
+25 % utilisation, because the kit's power grid needs a core 53.6 um wide
+(design failures, note 1.16).
 
-The picture below shows the unit array, made by ``make layout-png``.
+The pictures below show the unit array and the reference mirror, made by
+``make layout-png``. The mirror's 128 units sit in an 8 by 16 grid inside its
+ring of dummies, with the low group on every position whose row and column
+add up to an even number and the always-on and middle groups alternating in
+pairs of columns, so the centroid of each group is the centre of the grid.
+Its group devices and the two range buffers sit below the grid.
 
 .. image:: unit_array_layout.png
+
+.. image:: ref_mirror_layout.png
 
 8 Model
 =======
 
 ``model/puflin_dac.sv`` is a real-number model of the whole DAC with the top
-cell's ports and out as a real. It registers the code and the range bit on
-the rising edge of clk, passes them through a latch that is open while clk is
-low, as the switch drivers do, and sets
+cell's ports and out as a real. It registers the code and the two range
+enables on the rising edge of clk, passes them through a latch that is open
+while clk is low, as the switch drivers do, and sets
 
 .. code-block:: text
 
@@ -828,68 +992,77 @@ low, as the switch drivers do, and sets
 
 where I_i is the current of cell i at 0 V on the range, g_i its output
 conductance and G_load the conductance of the load, with the leakage of the
-off cells where the characterisation sees them. The 34 cells of each range
-and the load are read from a table at time zero.
+off cells where the characterisation sees them. The 34 cells and the load of
+each of the three ranges are read from a table at time zero.
 
 The table is characterised in ngspice. For the agreement row, the model bench
 (``python3 -m tools.model``) runs one transient of the core with the extracted
-array. Its first part is the linearity sweep of section 4, and its second part
-holds out near 0 V and near full scale of each range with a bench current
-source, turns the cells on one at a time, and takes each cell's current and
-conductance from the step that it adds. Both parts are one circuit in one
-process, so the model carries the mismatch draw of the transistors that it is
-compared with. The model then runs over all 256 codes of both ranges in
-Icarus, and ``inl_error_lsb`` is the largest difference between the two INL
-curves over every code of both ranges. The table below gives its figures.
+array and mirror. Its first part is the linearity sweep of section 4 over the
+three ranges, and its second part holds out near 0 V and near full scale of
+each range with a bench current source, turns the cells on one at a time, and
+takes each cell's current and conductance from the step that it adds. Both
+parts are one circuit in one process, so the model carries the mismatch draw
+of the transistors that it is compared with. The model then runs over all
+256 codes of the three ranges in Icarus, and ``inl_error_lsb`` is the largest
+difference between the two INL curves over every code of the three ranges.
+The table below gives its figures from the run of section 3.1.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
-     - nominal tt, 3.1 uA vsh
      - seed 1
      - seed 2
    * - inl_error_lsb (worst code)
-     - 0.0056 (400 mV, code 7)
-     - 0.0055 (400 mV range, code 40)
-     - 0.004833 (400 mV range, code 40)
+     - 0.0049 (100 mV range, code 232)
+     - 0.0047 (100 mV range, code 6)
    * - INL 400 mV, model / transistors (LSB)
-     - 0.0062 / 0.0028
-     - 0.1179 / 0.1182
-     - 0.1131 / 0.114
+     - 0.1512 / 0.1520
+     - 0.0540 / 0.0537
+   * - INL 200 mV, model / transistors (LSB)
+     - 0.2010 / 0.2002
+     - 0.0726 / 0.0717
    * - INL 100 mV, model / transistors (LSB)
-     - 0.0067 / 0.0054
-     - 0.2063 / 0.208
-     - 0.2002 / 0.1995
+     - 0.2578 / 0.2559
+     - 0.0947 / 0.0931
    * - DNL 400 mV, model / transistors (LSB)
-     - 0.0029 / 0.0026
-     - 0.06377 / 0.06417
-     - 0.05815 / 0.05886
+     - 0.0635 / 0.0626
+     - 0.0448 / 0.0456
+   * - DNL 200 mV, model / transistors (LSB)
+     - 0.0851 / 0.0838
+     - 0.0561 / 0.0567
    * - DNL 100 mV, model / transistors (LSB)
-     - 0.0044 / 0.0019
-     - 0.1065 / 0.1072
-     - 0.09166 / 0.09438
+     - 0.1104 / 0.1078
+     - 0.0748 / 0.0718
    * - fs_ratio, model / transistors
-     - 3.9963 / 3.9964
-     - 3.9981 / 3.9981
-     - 3.9878 / 3.9877
+     - 4.0036 / 4.0036
+     - 4.0025 / 4.0024
+   * - 400 mV over 200 mV, model / transistors
+     - 2.0022 / 2.0022
+     - 2.0030 / 2.0030
+   * - 200 mV over 100 mV, model / transistors
+     - 1.9996 / 1.9996
+     - 1.9983 / 1.9983
 
-The seed columns come from the run of section 3.1. The nominal column comes
-from one run of the bench outside CI on the sources of commit c475001, with
-the vsh branch at 3.1 uA, and was not run again on the present circuit. A
-seed draws the same mismatch only while the netlist ahead of the array is
-unchanged (design failures, note 1.22), so the seeds of the run of section 3.1
-are not compared one by one with those of earlier runs.
+A seed draws the same mismatch only while the netlist ahead of the array is
+unchanged (design failures, note 1.22), so the seeds of the run of section
+3.1 are not compared one by one with those of earlier runs. Each model run
+took 12.2 and 12.4 minutes of analysis, against the 9 minutes of its budget,
+because it sweeps and characterises three ranges (design failures, note
+1.28).
 
 The planted fault ``ref_stacks`` (``tests/faults/ref_stacks.patch``) puts
-one always-on reference unit on the range stacks, so the 400 mV range is set
-by 31 stacks and the 100 mV range by 128. It is aimed at the model with the
-blocks characterised at DC (``model_blocks``), the shortest bench that
-carries the model's full-scale ratio, whose project row holds 4.00 within
-1 %. There it reads 4.125 in the run of section 3.1. In the
-CI run of commit 3f079da the fault was aimed at the model bench, and both the
-model and the transistor sweep of that run read 4.125, outside the 2 % of
-fs_ratio too.
+one always-on reference unit on the drain node of the low group, in the
+mirror's schematic and in its layout script together, and is built with
+``make layout``, so LVS still matches and the extraction carries 31
+always-on units. The 400 mV range is then set by 31 stacks and the 100 mV
+range by 128. It is aimed at the model with the blocks characterised at DC
+(``model_blocks``), the shortest bench that carries the model's full-scale
+ratio, whose project row holds 4.00 within 1 %. There it reads 4.130 in the
+run of section 3.1, whose faults check reported it caught. In the CI run of commit 3f079da
+the fault, then a patch of the schematic alone, was aimed at the model bench,
+and both the model and the transistor sweep of that run read 4.125, outside
+the 2 % of fs_ratio too.
 
 8.1 Blocks characterised at DC and the mismatch record
 ------------------------------------------------------
@@ -968,81 +1141,88 @@ The histograms below show the same record.
 ``make crossings`` runs the shortest bench of each block once at the
 crossings of process, supply, temperature and passives that the corners of
 CI leave out, with the supply and temperature given explicitly. The table
-below is from one run of ``make -j 8 crossings`` on the sources of commit
-54a4972, whose circuit is that of commit 3689b84, with the extracted array.
-Every row was met at every crossing.
+below is from one run of ``make -j 4 crossings`` on the sources of commit
+b4e86b1, with the three ranges and the extracted array and mirror. Every row
+was met at every crossing. DNL and INL are given for the 400 mV, 200 mV and
+100 mV ranges, and the ratios are those of the 400 mV to the 200 mV range and
+of the 200 mV to the 100 mV range.
 
 .. list-table::
    :header-rows: 1
 
    * - crossing
      - saturation (LSB)
-     - DNL high / low (LSB)
-     - INL high / low (LSB)
+     - DNL (LSB)
+     - INL (LSB)
      - fs_ratio
+     - ratios of the 200 mV range
      - settling (ns)
    * - ss, 1.08 V, 85 C, wcs passives
      - 0.0098
-     - 0.0046 / 0.0017
-     - 0.0052 / 0.0036
-     - 3.995
+     - 0.0040 / 0.0008 / 0.0016
+     - 0.0045 / 0.0018 / 0.0035
+     - 4.001
+     - 2.001, 1.999
      - 74.0
    * - ff, 1.08 V, 85 C, bcs passives
-     - 0.0189
-     - 0.0073 / 0.0023
-     - 0.0082 / 0.0041
-     - 3.980
-     - 61.5
+     - 0.0188
+     - 0.0062 / 0.0012 / 0.0023
+     - 0.0068 / 0.0020 / 0.0040
+     - 3.989
+     - 1.999, 1.995
+     - 61.6
    * - ss MOS, bcs passives, 1.08 V, 0 C
-     - 0.0082
-     - 0.0019 / 0.0020
-     - 0.0024 / 0.0035
-     - 3.998
+     - 0.0083
+     - 0.0015 / 0.0010 / 0.0020
+     - 0.0020 / 0.0017 / 0.0035
+     - 4.004
+     - 2.002, 2.000
      - 59.2
    * - ff MOS, wcs passives, 1.32 V, 85 C
      - 0.0079
-     - 0.0163 / 0.0030
-     - 0.0169 / 0.0053
-     - 3.977
-     - 78.1
+     - 0.0135 / 0.0016 / 0.0028
+     - 0.0138 / 0.0027 / 0.0048
+     - 3.985
+     - 1.999, 1.995
+     - 78.2
    * - vdda 1.32 V, vddd 1.08 V, tt, 27 C
      - 0.0036
-     - 0.0019 / 0.0021
-     - 0.0026 / 0.0041
-     - 3.996
+     - 0.0015 / 0.0010 / 0.0021
+     - 0.0021 / 0.0020 / 0.0041
+     - 4.001
+     - 2.001, 2.000
      - 65.7
    * - vdda 1.08 V, vddd 1.32 V, tt, 27 C
      - 0.0092
-     - 0.0029 / 0.0017
-     - 0.0035 / 0.0033
-     - 3.997
+     - 0.0025 / 0.0008 / 0.0016
+     - 0.0029 / 0.0016 / 0.0033
+     - 4.002
+     - 2.001, 2.000
      - 65.9
 
 In that run, at ss MOS with bcs passives, vsh sat 19 mV below the common
 node of the MSB cell with out forced to 0.5 V, so the off switch saw 19 mV of
-forward Vsg. That is the thinnest margin of the design, and ss_cold gave the
-same margin in the CI run of commit 49cb2a4. The 25 uA branch keeps vsh at
-the level of the 3.1 uA branch, because its diode is eight times as wide. In
-the run of section 3.1 the headroom bench at ss_cold reads vsh at
-0.580 V and the MSB common node at 0.599 V.
+forward Vsg. That is the thinnest margin of the design, and ss_cold gives
+the same margin: in the run of section 3.1 the headroom bench at ss_cold
+reads vsh at 0.580 V and the MSB common node at 0.599 V.
 
 ``make function-split`` runs the function bench once at each split supply,
-with the options of CI. On the sources of commit 3689b84, the present
-circuit, it finished at both and read a worst level error of 0.0446 LSB with
-vdda at 1.32 V and vddd at 1.08 V, and 0.0425 LSB with vdda at 1.08 V and
-vddd at 1.32 V, both at code 1 of the 100 mV range. On the circuit with the
-3.1 uA vsh branch the second supply stopped with "timestep too small" on clk
-with the options of CI (design failures, note 1.21). The cause of that stop
-was not found, so the split supplies are run again whenever the circuit
-changes.
+with the options of CI. On the sources of commit b3d7c02, with the three
+ranges and the drawn mirror, it finished at both and read a worst level
+error of 0.0445 LSB with vdda at 1.32 V and vddd at 1.08 V, and 0.0424 LSB
+with vdda at 1.08 V and vddd at 1.32 V, both at code 1 of the 100 mV range.
+On the circuit with the 3.1 uA vsh branch the second supply stopped with
+"timestep too small" on clk with the options of CI (design failures, note
+1.21). The cause of that stop was not found, so the split supplies are run
+again whenever the circuit changes.
 
 ``make power-up`` ramps vdda and vddd from 0 V over 5 us through their 1 Ohm
 feeds, with iref scaled by the same ramp, holds rst_n low until 75 ns after
 the ramp, and then sets codes 0, 255 and 128 on the 400 mV range and on the
 100 mV range. Each code is held 4 periods and the range change 16 periods.
 The table below gives the level reached and the time from the update edge to
-within 0.5 LSB of it, from runs on the sources of commit 3689b84, the present
-circuit.
+within 0.5 LSB of it, from runs on the sources of commit 3689b84, before the
+third range and the drawn mirror, which were not made again.
 
 .. list-table::
    :header-rows: 1
@@ -1117,7 +1297,8 @@ or run that covers it. The table below gives them in short.
      - headroom bench and its pytest case
    * - R5
      - a fault in the drawn array is never simulated
-     - circuit faults in blocks that stay schematic
+     - circuit faults in blocks that stay schematic, or patched into the
+       schematic and layout script together (R13)
      - faults bias_replica and ref_stacks in CI
    * - R6
      - vddd logic on vdda range switches at split supplies
@@ -1142,30 +1323,37 @@ or run that covers it. The table below gives them in short.
      - step bench at every corner, cout bench and row cout
    * - R11
      - vsh and vbc followed the range, and set the range change
-     - bias copy of 4 units on the 400 mV range and 16 on the 100 mV range
-     - range_change bench, row range_settle
+     - bias copy of 4, 8 and 16 units on the 400, 200 and 100 mV ranges
+     - range_change bench with the six changes, row range_settle
    * - R12
      - the clocked latch had no file of its own for a drawn driver
-     - ``spice/clocked_latch.spice``, a leaf of its own, and the schematic
-       driver included by the decks rather than listed, so the latch is
-       defined once in every run
+     - ``spice/clocked_latch.spice``, a leaf of its own used by the drivers
+       and the two range-enable latches, and the schematic driver included by
+       the decks rather than listed, so the latch is defined once in every
+       run
      - every bench of CI (the drawn driver is not built yet)
    * - R13
      - a fault in a drawn mirror would not be simulated
      - faults patch schematic and layout script together
-     - not built, the mirror is still a schematic
+     - ref_stacks built with make layout and caught by model_fs_ratio with
+       the mirror drawn
    * - R14
      - the budgets of the third range did not add up
-     - function bench visits each range once, range changes on the core
-     - range_change bench, CI run time in section 3.1
+     - function bench visits each range once, six range changes on the core,
+       a linearity bench of its own for the 200 mV range
+     - function, range_change and linearity_mid benches, CI run time in
+       section 3.1, over its budget
    * - R15
      - a sweep under its iteration floor, cascodes drawn per unit
-     - sweep budget rebased on its measured cost, DC agreement shown again
-     - linearity run time, make dc-points at tt and ss_cold
+     - sweep budget rebased on its measured cost, DC agreement shown again,
+       one cascode and one switch a group in the drawn mirror
+     - linearity run time, make dc-points at tt and ss_cold, the mirror's
+       extracted device count
    * - R16
      - internal readings lost in drawn blocks
      - replica devices in the bench
-     - not built, the mirror and steering cells are still schematics
+     - headroom bench reads both Vdsat values on replicas with the mirror
+       drawn
    * - R17
      - vsh recovered from a full-scale fall over about 77 ns and left
        0.135 LSB at code 1 of the 100 mV range at ss_cold
@@ -1190,12 +1378,14 @@ or run that covers it. The table below gives them in short.
 The failure notes, puflin design failures, keep every design failure met
 while the design was built, with its cause and fix. The main ones were a DC code sweep that
 needed gmin stepping at every code (the linearity bench holds codes in a
-transient instead), ngspice time-step failures on clk and range_q at code
+transient instead), ngspice time-step failures on clk and the range input at code
 edges, whose cause was not found and which the benches avoid by their
 integration settings, range-switch leakage at ff and 85 C, which long
 switches cured, the tail of vsh after a code change, which four times the
 decoupling reduced, and the tail of vsh after a full-scale fall, which the
-25 uA diode cured (note 1.25). ngspice 45's "Total analysis time" turned out
+25 uA diode cured (note 1.25). Magic extracts each finger of a drawn device
+as a device of its own, so the mirror's group devices have few wide fingers
+(note 1.27). ngspice 45's "Total analysis time" turned out
 to be elapsed time, not CPU time, so runs outside CI are timed with
 ``/usr/bin/time`` (note 1.23). The items still open are printed by CI from
 the pending list of the sign-off configuration and are given in section 11.
@@ -1214,24 +1404,26 @@ or runs that are not yet made on the present circuit.
      - state
    * - run time
      - CI must end within 30 minutes on 8 cores and 200 CPU minutes. The run
-       of section 3.1 took 23.2 minutes and 153.0 CPU
-       minutes, and section 3.1 gives each bench against its budget. The
-       glitch run misses its 2.3 minutes and stays in the pending list with
-       its figure (design failures, note 1.26). The CPU minutes of the same
-       circuits scattered by about 15 % between three clean CI runs of the
-       circuit with the 3.1 uA vsh branch (design failures, note 1.23).
+       of section 3.1 took 34.2 minutes and 220.6 CPU minutes, and section
+       3.1 gives each bench against its budget. The function, range_change,
+       model, linearity, linearity_mid, mismatch and glitch runs miss their
+       budgets and stay in the pending list with their figures (design
+       failures, notes 1.26 and 1.28). The CPU minutes of the same circuits
+       scattered by about 15 % between three clean CI runs of the circuit
+       with the 3.1 uA vsh branch (design failures, note 1.23).
    * - runs outside CI not made again
-     - ``make dc-points``, the model record and the
-       plots were made on the circuit with the 3.1 uA vsh branch and not
-       again on the present circuit.
+     - ``make dc-points`` {DCP_OPEN}, ``make power-up``, ``make noise``,
+       ``make latch-timing``, ``make driver``, ``make step-late`` and ``make
+       mismatch-low`` were made on earlier circuits and not again with the
+       three ranges and the drawn mirror. Each names its run.
    * - latch timing
-     - The decoder's output delays are set from the latch timing of the
-       present circuit (section 5.1). They are set again, and the flow run
-       again, whenever the circuit of the driver, the latch or vsh changes.
+     - The decoder's output delays are set from the latch timing of commit
+       7f95552 (section 5.1). They are set again, and the flow run again,
+       whenever the circuit of the driver, the latch or vsh changes.
    * - drawn blocks
-     - The reference mirror, bias generator, steering cells, drivers and
-       load are schematics, so findings R12, R13 and R16 are not built for
-       them, and C_out will grow by their extraction.
+     - The bias generator, steering cells, drivers and load are schematics,
+       so finding R12 is not built for the driver and C_out will grow by their
+       extraction.
    * - 10-bit mode
      - Not built. The rows ``fall_tail`` and ``cout`` and the noise in LSB10
        prepare for it.
@@ -1241,7 +1433,6 @@ or runs that are not yet made on the present circuit.
 
 The plots of this datasheet are written by ``make plots`` (``tools/plots.py``)
 from the bench output of a ``signoff run`` folder and of ``make
-model-record``. Those committed here were made from the CI run of commit
-11e3e3e, on the circuit with the 3.1 uA vsh branch, and from the record of
-section 8.1, and they were not made again on the present circuit. The layout
-picture is written by ``make layout-png``.
+model-record``. The linearity, step and range-change plots were made from the
+CI run of section 3.1, and the record plot from the record of section 8.1.
+The layout pictures are written by ``make layout-png``.

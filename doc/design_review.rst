@@ -24,20 +24,21 @@ The last column says plainly where that test or run is not built yet.
        for 80 to 160 ns and a code sampled 200 ns later reads 15 to 38 LSB
        low. An unclocked range pin also moved out in mid-period.
      - serious
-     - The range bit is registered with the code (``range_q``), latched on
-       the update edge like the switch inputs, and reaches the mirror through
-       a vdda buffer. The function bench holds code 0 for 20
-       periods after its change to the 100 mV range.
+     - The range is registered with the code, now as the two enables
+       ``en_mid`` and ``en_low``, latched on the update edge like the switch
+       inputs, and reaches the mirror through vdda buffers. The function
+       bench holds code 0 for 16 periods after each of its range changes.
      - ``range_change`` bench, the core alone with the clock running, at
        every corner, read by the project's row ``range_settle`` (at most
-       1.5 us). It prints ``range_settle_high_to_low_ns``,
-       ``range_settle_low_to_high_ns`` and ``range_settle_ns`` from the dump
-       net. Built. In the CI run of README section 2.1 the slower change read
-       1250.43, 1205.77 and 1400.21 ns at tt, ss_cold and ff_hot. The ``function`` bench prints the high-to-low change of the
-       whole circuit, which read 950.3, 700.3 and 1450.1 ns in the same run. The core alone can
-       read one clock edge short of the whole circuit, because it
-       lacks the decoder's share of the clock feedthrough on dump (failure
-       notes 1.19 and 1.20).
+       1.5 us). It prints the settling time of each of the six changes between
+       the three ranges and ``range_settle_ns``, the slowest, from the dump
+       net. Built. In the CI run of README section 2.1 the slowest change
+       read 1200.5, 1200.9 and 1252.9 ns at tt, ss_cold and ff_hot. The
+       ``function`` bench prints its two changes in the whole circuit, 400 mV
+       to 200 mV and 200 mV to 100 mV, which read within 1 ns of the core
+       alone in the same run. The core alone can read one clock edge short of
+       the whole circuit, because it lacks the decoder's share of the clock
+       feedthrough on dump (failure notes 1.19 and 1.20).
    * - R2
      - A unit-sized cascode needs 0.20 V, so at out = 0.5 V and 1.08 V the
        stack asks for 0.60 V of 0.58 V and the saturation row fails.
@@ -47,8 +48,9 @@ The last column says plainly where that test or run is not built yet.
      - ``headroom`` bench at 1.08 V and 0 C at every corner. It prints the
        segment 31 stack voltages at out = 0.5 V (``vds_unit_v``,
        ``vds_cascode_v``, ``vds_switch_v``) and beside them the Vdsat of the
-       cascode and of a reference unit, which shares the array unit's gate
-       and current (``vdsat_cascode_v``, ``vdsat_unit_v``). Built.
+       unit and of the cascode, read on replica devices of the bench whose
+       terminals follow them (``vdsat_unit_v``, ``vdsat_cascode_v``, finding
+       R16). Built.
    * - R3
      - A reduced-swing on level near 0.3 V lifts the switch common node
        above the cascode source at ss_cold, so every cell leaves saturation.
@@ -71,27 +73,33 @@ The last column says plainly where that test or run is not built yet.
        the extracted array replaces its schematic.
      - serious
      - Circuit faults go into blocks that stay schematic: the bias-generator
-       replica and the count of always-on reference stacks.
+       replica and the count of always-on reference stacks. Once the mirror
+       was drawn, its fault patches the schematic and the layout script
+       together (R13).
      - ``[[fault]]`` entries in ``signoff/puflin.toml``, run by ``signoff
        run`` with the array's layout key set. The bias-replica fault fails
        the saturation row. The reference-stack fault
        (``tests/faults/ref_stacks.patch``) sets the 400 mV range with 31
        stacks and fails the project's row ``model_fs_ratio`` (4.13 against
-       4.00 within 1 %). In the CI run of commit 3f079da, which ran it on the
+       4.00 within 1 %), 4.130 in the CI run of README section 2.1 with the
+       mirror drawn. In the CI run of commit 3f079da, which ran it on the
        model bench, the transistor sweep of the same run read 4.125 too,
        outside fs_ratio. Built.
    * - R6
      - With vdda at 1.32 V and vddd at 1.08 V, range switches driven from
        vddd logic leak about 10 % of iref and fs_ratio falls to about 3.6.
      - serious
-     - The range bit enters the vdda domain through two vdda inverters, and
-       the drivers swing from vss to vsh.
+     - Each range enable enters the vdda domain through two vdda inverters,
+       and the drivers swing from vss to vsh.
      - ``make crossings`` with vdda 1.32 V and vddd 1.08 V, and the reverse,
        reading saturation, fs_ratio, INL, DNL and settling (README section
-       2.3). Built. ``make function-split`` ran the function bench once at
-       both split supplies: 0.1375 LSB with vdda high, and with vddd high a
-       stop on "timestep too small" at clk with the options of CI, which read
-       0.1145 LSB with ``cshunt=1e-16`` (failure note 1.21).
+       2.3), now with the 200 mV range and its two ratios. Built. ``make
+       function-split`` ran the function bench once at both split supplies.
+       On the circuit with the 3.1 uA vsh branch it read 0.1375 LSB with vdda
+       high, and with vddd high it stopped on "timestep too small" at clk with
+       the options of CI (failure note 1.21). On the sources of commit
+       b3d7c02, with the three ranges and the drawn mirror, it read 0.0445 and
+       0.0424 LSB (README section 2.3).
    * - R7
      - A transient that starts from zero supplies pulls iref toward -250 V
        and can end in a transient operating point with metastable latches.
@@ -166,7 +174,10 @@ still to come, and the last column says which.
        range.
      - ``range_change`` bench of the core alone at every corner, printing the
        settling time of each of the six changes, and the row
-       ``range_settle``. Built: {CI_R11} in the CI run of README section 2.1.
+       ``range_settle``. Built: the slowest of the six changes read 1200.5,
+       1200.9 and 1252.9 ns at tt, ss_cold and ff_hot in the CI run of README
+       section 2.1, and the bias generator holds 3.1 uA in the vbc branch on
+       every range.
    * - R12
      - ``clocked_latch`` was defined only inside the driver's file, so a drawn
        driver would leave the range latch of the core without a subcircuit.
@@ -206,7 +217,12 @@ still to come, and the last column says which.
      - Built: the ``linearity_mid`` bench at the three corners, the function
        bench with the three ranges once each, and the ``range_change`` bench
        with the six changes. README section 2.1 gives the CPU minutes of a
-       clean-clone CI run and section 4 each run's share. {CI_R14}
+       clean-clone CI run and section 4 each run's share. The sum did not
+       hold: that run took 220.6 CPU minutes and 34.2 minutes against 200
+       and 30, with the function bench at 10.8 to 12.4 minutes against 8, the
+       range changes at 4.8 to 5.2 against 3 and the model bench at 12.2 and
+       12.4 against 9, and the overrun is listed in ``signoff/pending``
+       (failure note 1.28).
    * - R15
      - A 256-code sweep within 1.5 CPU minutes leaves 23 iterations a code,
        below the floor of about 30, and a cascode drawn under each of 128
@@ -223,7 +239,9 @@ still to come, and the last column says which.
        has one cascode and one switch a group, drawn with 4, 4 and 8 wide
        fingers because Magic extracts each finger as a device, so it adds
        32 finger devices and 52 dummies to the 142 devices of its schematic
-       and costs 6 % more a run (failure note 1.27). {CI_R15}
+       and costs 6 % more a run (failure note 1.27). The linearity bench took
+       6.1, 7.0 and 5.8 minutes of analysis under CI in the run of README
+       section 2.1, against 6.
    * - R16
      - The headroom bench reads Vdsat on ``xref.xon1.xu1`` and on the
        cascode of cell t31, whose names a drawn mirror or steering array

@@ -10,7 +10,7 @@ CROSSINGS_OUT    := build/crossings
 CROSSINGS_CONFIG := mk/crossings.toml
 CROSSING_BENCHES := headroom linearity linearity_mid step
 
-.PHONY: power-up crossings function-split noise mismatch-low latch-timing
+.PHONY: power-up crossings function-split noise mismatch-low latch-timing mirror-leak
 
 # ------------------------------------------------------------------------------
 # Power-up
@@ -121,3 +121,13 @@ latch-timing-%:
 	/usr/bin/time -f '%U %S' -o $(LATCH_TIMING_OUT)/$*.cpu \
 	    signoff sim $(CONFIG) latch_timing --corner $* --out $(LATCH_TIMING_OUT)/$* \
 	    > $(LATCH_TIMING_OUT)/$*.log 2>&1 || { tail -n 20 $(LATCH_TIMING_OUT)/$*.log; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Leakage of the mirror's off stacks
+# ------------------------------------------------------------------------------
+# The switch currents are device readings, which the extraction renumbers, so
+# the run takes the mirror's schematic.
+
+mirror-leak: all
+	signoff sim signoff/ref_mirror.toml mirror_leak --corner tt,ss_cold,ff_hot --schematic \
+	    --out build/mirror_leak
