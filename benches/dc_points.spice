@@ -66,11 +66,13 @@ set high = "$&high"
 * printing the value of an earlier point. An op reached by the transient
 * fallback reports success but can lie several hundredths of an LSB off the
 * DC solution. The post check of the bench refuses such a log.
-foreach range high low
-  if $range eq high
+foreach enable 0 1
+  if $enable eq 0
+    set range = high
     alter ven_mid dc = 0
     alter ven_low dc = 0
   else
+    set range = low
     alter ven_mid dc = $high
     alter ven_low dc = $high
   end

@@ -68,11 +68,13 @@ let spectrum_plot = -1
 * Output noise from 1 Hz to 1 GHz, well past the pole of the load and the
 * threshold net near 16 MHz, at two static codes of each range. The clock is
 * held low, so this is the noise of a static level only.
-foreach range high low
-  if $range eq high
+foreach enable 0 1
+  if $enable eq 0
+    set range = high
     alter ven_mid dc = 0
     alter ven_low dc = 0
   else
+    set range = low
     alter ven_mid dc = $high
     alter ven_low dc = $high
   end
