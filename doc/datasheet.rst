@@ -554,7 +554,14 @@ same rules, then holds codes 255 and 0 of the other two ranges for 300 ns
 each after a 2 us range change, so that its run gives both ratios of the
 200 mV range.
 
-{DCPOINTS}
+``make dc-points`` compares the held levels with DC operating points of the
+core at codes 0, 1, 127, 128, 254 and 255 of the 400 mV and the 100 mV
+ranges. With the three ranges and the drawn mirror the held levels lie 0.000
+to 0.004 LSB above DC, within 0.0041 LSB at tt and 0.0040 LSB at ss_cold, on
+the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687. That
+offset comes from the dip of vsh at every code change (design failures, note
+1.18). On the circuit with the 3.1 uA vsh branch it was 0.0061 LSB at tt and
+0.0050 LSB at ss_cold (commit c475001).
 
 The plot below shows DNL and INL of the three ranges on the extracted array
 and mirror at the three corners, from the CI run of section 3.1 (``make
@@ -1095,41 +1102,56 @@ seeds and the yield against the limits of 0.5 LSB of DNL and 1.0 LSB of INL.
      - yield
    * - DNL, 400 mV range
      - 0.5
-     - 0.059
-     - 0.015
-     - 0.097
-     - 0.131 (263)
+     - 0.058
+     - 0.013
+     - 0.092
+     - 0.101 (254)
      - 300 of 300
    * - INL, 400 mV range
      - 1.0
-     - 0.101
-     - 0.032
-     - 0.192
-     - 0.233 (89)
+     - 0.099
+     - 0.029
+     - 0.180
+     - 0.210 (36)
+     - 300 of 300
+   * - DNL, 200 mV range
+     - 0.5
+     - 0.076
+     - 0.017
+     - 0.121
+     - 0.131 (93)
+     - 300 of 300
+   * - INL, 200 mV range
+     - 1.0
+     - 0.129
+     - 0.037
+     - 0.238
+     - 0.274 (36)
      - 300 of 300
    * - DNL, 100 mV range
      - 0.5
      - 0.097
-     - 0.025
-     - 0.162
-     - 0.216 (263)
+     - 0.022
+     - 0.155
+     - 0.170 (36)
      - 300 of 300
    * - INL, 100 mV range
      - 1.0
-     - 0.167
-     - 0.052
-     - 0.311
-     - 0.379 (89)
+     - 0.165
+     - 0.047
+     - 0.304
+     - 0.348 (36)
      - 300 of 300
 
 The record was made by ``make model-record`` on the sources of commit
-f7c0237, with the vsh branch at 3.1 uA, with seven runs side by side, and it
-was not made again on the present circuit. Every seed meets both limits on
-both ranges. The worst DNL of the 100 mV range, 0.216 LSB, stays within the
-0.25 LSB of the stretch row, against 0.198 LSB in the record of commit
-9f3caa4. The seeds draw other mismatch than in that record, because devices
-were added ahead of the array in the netlist, so the two records are two
-draws of 300 and not the same seeds twice.
+1a23e14, with the three ranges and the extracted array and mirror, with five
+runs and up to four other simulations side by side, in 23.5 CPU minutes of
+all its processes. Every seed meets both limits on every range. The worst
+DNL of the 100 mV range, 0.170 LSB, stays within the 0.25 LSB of the stretch
+row. The seeds draw other mismatch than in the record of commit f7c0237 on
+the circuit with the 3.1 uA vsh branch, which read 0.216 LSB there, because
+the drawn mirror changed the netlist ahead of the array, so the two records
+are two draws of 300 and not the same seeds twice.
 
 The histograms below show the same record.
 
@@ -1281,7 +1303,7 @@ or run that covers it. The table below gives them in short.
      - test or run
    * - R1
      - slow range change on the 40 pF of vbp, unclocked range pin
-     - range bit registered and latched with the code, 1.5 us allowed
+     - range registered and latched with the code, 1.5 us allowed
      - range_change bench, row range_settle
    * - R2
      - unit-sized cascode leaves the stack in triode at 0.5 V
@@ -1412,7 +1434,7 @@ or runs that are not yet made on the present circuit.
        scattered by about 15 % between three clean CI runs of the circuit
        with the 3.1 uA vsh branch (design failures, note 1.23).
    * - runs outside CI not made again
-     - ``make dc-points`` {DCP_OPEN}, ``make power-up``, ``make noise``,
+     - ``make power-up``, ``make noise``,
        ``make latch-timing``, ``make driver``, ``make step-late`` and ``make
        mismatch-low`` were made on earlier circuits and not again with the
        three ranges and the drawn mirror. Each names its run.

@@ -239,7 +239,9 @@ still to come, and the last column says which.
        has one cascode and one switch a group, drawn with 4, 4 and 8 wide
        fingers because Magic extracts each finger as a device, so it adds
        32 finger devices and 52 dummies to the 142 devices of its schematic
-       and costs 6 % more a run (failure note 1.27). The linearity bench took
+       and costs 6 % more a run (failure note 1.27). ``make dc-points`` with
+       the drawn mirror read the held levels within 0.0041 LSB of DC at tt and
+       0.0040 LSB at ss_cold (README section 4). The linearity bench took
        6.1, 7.0 and 5.8 minutes of analysis under CI in the run of README
        section 2.1, against 6.
    * - R16

@@ -76,7 +76,7 @@ The table below gives every row of the specification with its limit and its figu
 | model_ratio_high_mid (project) | 1.98 to 2.02 | 2.0010 |  |  | met |
 | model_ratio_mid_low (project) | 1.98 to 2.02 | 1.9998 |  |  | met |
 
-signoff words every row as "met on the schematic", because the blocks other than the array and the mirror stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array and mirror. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.006 LSB above DC operating points (`make dc-points` on the sources of commit c475001, section 1.1 of the failure notes). The 200 mV range has a sweep of its own (`linearity_mid`), which then holds codes 255 and 0 of the 400 mV and the 100 mV ranges, so that one run holds the three full scales of its two ratios. The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level on each range at each corner, from the CI run of section 2.1, and on the 400 mV and the 100 mV ranges from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
+signoff words every row as "met on the schematic", because the blocks other than the array and the mirror stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array and mirror. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.004 LSB above DC operating points of the 400 mV and the 100 mV ranges (`make dc-points` on the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687, section 1.1 of the failure notes). The 200 mV range has a sweep of its own (`linearity_mid`), which then holds codes 255 and 0 of the 400 mV and the 100 mV ranges, so that one run holds the three full scales of its two ratios. The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level on each range at each corner, from the CI run of section 2.1, and on the 400 mV and the 100 mV ranges from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
 
 | code 1 after the fall from 255 (LSB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -287,7 +287,7 @@ The table below gives each bench of CI with its budget from section 4.6 of the a
 | decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds |
 | flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | 4.9 (296 s of CPU) |
 
-Seven of the runs are over their budgets, and CI as a whole is over its 200 CPU minutes, which `signoff/pending` lists with these figures. The function, range_change and model runs grew most, with the third range (section 1.28 of the failure notes). The glitch run needs `cshunt=1e-16` to finish at every corner, and a 2 ns maximum step would cut its cost but move the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0061 LSB at tt and 0.0050 LSB at ss_cold (`make dc-points` on the sources of commit c475001). A code costs about 15 time points and 51 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
+Seven of the runs are over their budgets, and CI as a whole is over its 200 CPU minutes, which `signoff/pending` lists with these figures. The function, range_change and model runs grew most, with the third range (section 1.28 of the failure notes). The glitch run needs `cshunt=1e-16` to finish at every corner, and a 2 ns maximum step would cut its cost but move the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0041 LSB at tt and 0.0040 LSB at ss_cold (`make dc-points` on the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687). A code costs about 15 time points and 51 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
 
 The benches below are run by make targets outside CI and read by no row.
 
