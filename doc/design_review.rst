@@ -128,11 +128,13 @@ The last column says plainly where that test or run is not built yet.
      - Units are 2.2/4.2 um (9.24 um2).
      - The stretch row ``dnl_low_mismatch`` reads the model on the
        extracted blocks characterised at DC at each of the 30 seeds
-       (``model_blocks``), 0.1588 LSB at worst in the CI run of README section 2.1, and
+       (``model_blocks``), 0.1321 LSB at worst in the CI run of README
+       section 2.1, and
        ``make mismatch-low`` sweeps the 100 mV range on transistors at the
        same seeds (README section 2.6). Built. The model over 300 seeds
        (``make model-record``, datasheet section 8.1) put the worst
-       low-range DNL at 0.216 LSB on the sources of commit b7dcca9.
+       low-range DNL at 0.170 LSB on the sources of commit 1a23e14, with the
+       three ranges and the drawn mirror.
    * - R10
      - C_out left out the common nodes of the on cells, which follow out.
      - minor
@@ -315,8 +317,12 @@ come, and the last column says which.
        transistor sweep of the 100 mV range over those seeds is ``make
        mismatch-low``.
      - ``.ci/run`` on a clean clone, with each run's CPU minutes in README
-       section 4: 23.2 minutes and 153.0 CPU minutes. Built. ``make mismatch-low`` is recorded in
-       README section 2.6 beside the model's figure. Built.
+       section 4. Built. The run of commit 8d93b24 took 23.2 minutes and
+       153.0 CPU minutes. With the third range and the drawn mirror the run
+       of README section 2.1 took 34.2 minutes and 220.6 CPU minutes, over the
+       budget, which ``signoff/pending`` lists (failure note 1.28). ``make
+       mismatch-low`` is recorded in README section 2.6 beside the model's
+       figure. Built.
    * - R20
      - The plan compared LSB10 with the kT/C noise (28 uV), while ``.noise``
        reads 55 uV rms at code 255 of the 100 mV range at tt, so LSB10 there

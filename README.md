@@ -196,7 +196,7 @@ CI sweeps the 400 mV range alone over the 30 mismatch seeds, because the one bin
 | transistors with the extracted array (`mismatch_low`) | 0.1920 LSB | 11 | 0.0516 LSB |
 | model on the extracted blocks characterised at DC (`model_blocks`) | 0.1588 LSB | 25 | 0.0634 LSB |
 
-Both meet the stretch limit of 0.25 LSB. The model characterises the blocks alone, whose netlist draws its mismatch apart from that of the core, so a seed of the model and the same seed of the transistor sweep are two different samples, and the two columns compare as the worst of two sets of 30, not seed by seed (section 8.1 of the datasheet). The transistor sweep took 2.92 minutes a seed on average and 3.62 at most, from ngspice's analysis time, which is elapsed time and ran with up to nine runs on the 8-core machine.
+Both meet the stretch limit of 0.25 LSB. The run was not made again with the third range and the drawn mirror, with which the model read 0.1321 LSB at worst over the same seed numbers in the CI run of section 2.1, from other draws because the netlist ahead of the array changed (section 1.22 of the failure notes). The model characterises the blocks alone, whose netlist draws its mismatch apart from that of the core, so a seed of the model and the same seed of the transistor sweep are two different samples, and the two columns compare as the worst of two sets of 30, not seed by seed (section 8.1 of the datasheet). The transistor sweep took 2.92 minutes a seed on average and 3.62 at most, from ngspice's analysis time, which is elapsed time and ran with up to nine runs on the 8-core machine.
 
 ### 2.7 Noise
 
