@@ -469,7 +469,9 @@ faults were caught. The whole run took 34.2 minutes on 8 cores and 220.6 CPU
 minutes, the user and system time of all its processes taken by
 ``/usr/bin/time``, which is over the 30 minutes and 200 CPU minutes that CI
 must meet. The overrun is listed in ``signoff/pending`` (design failures,
-note 1.28).
+note 1.28). A second clean-clone run of commit 5311ce5, with the same
+circuit and benches, gave the same figures to every printed digit and took
+32.2 minutes and 213.9 CPU minutes.
 
 The table below gives the time of each bench in that run against its budget.
 For the simulations it is the "Total analysis time" that ngspice 45 prints,

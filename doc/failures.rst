@@ -1014,6 +1014,9 @@ none was kept:
    15,738, and 2 ns edges with 40 ns holds stopped with "timestep too small"
    on en_mid at 1.76 us. The sweep keeps its 0.5 ns edges and 60 ns holds.
 
+A second clean-clone CI run, of commit 5311ce5 with the same circuit and
+benches, gave the same figures and took 32.2 minutes and 213.9 CPU minutes.
+
 The levers left are those of the architecture: the decoder is a third of the
 devices of a whole-circuit transient, and every driver and every dummy of
 the drawn blocks is a device that each core run evaluates at every Newton

@@ -115,7 +115,7 @@ Range settling stays within the 1.5 us that the design allows for it at every co
 
 ### 2.1 Run
 
-The figures of section 2 come from `bash .ci/run` on a clean clone of commit c1136e0, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml`, `signoff/ref_mirror.toml` and `signoff/puflin.toml` all ended in `SIGNOFF PASS`, and the run exited 0 after 34.2 minutes on 8 cores and 220.6 CPU minutes of all its processes (user and system time from `/usr/bin/time`). That is over the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture), and the overrun is listed in `signoff/pending` with each bench's figure (section 1.28 of the failure notes). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 207.0 minutes over the 87 runs that report it, of which the 30 mismatch runs took 88.3. Section 4 gives each run's share. The faults check of `signoff/puflin.toml` caught all three of its planted faults, and each drawn block's configuration caught its LVS fault. The runs outside CI in sections 2.4 to 2.8 were made on earlier sources, which each names, and were not made again on the three-range circuit with the drawn mirror.
+The figures of section 2 come from `bash .ci/run` on a clean clone of commit c1136e0, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml`, `signoff/ref_mirror.toml` and `signoff/puflin.toml` all ended in `SIGNOFF PASS`, and the run exited 0 after 34.2 minutes on 8 cores and 220.6 CPU minutes of all its processes (user and system time from `/usr/bin/time`). That is over the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture), and the overrun is listed in `signoff/pending` with each bench's figure (section 1.28 of the failure notes). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 207.0 minutes over the 87 runs that report it, of which the 30 mismatch runs took 88.3. Section 4 gives each run's share. The faults check of `signoff/puflin.toml` caught all three of its planted faults, and each drawn block's configuration caught its LVS fault. A second clean-clone run of commit 5311ce5, whose circuit, benches and configurations are those of c1136e0 with the dc_points and noise decks mended and a leakage bench added outside CI, gave the same value of every row to every printed digit, ended in `SIGNOFF PASS` for the three configurations, and took 32.2 minutes and 213.9 CPU minutes, so the overrun holds in both runs. The runs outside CI in sections 2.4 to 2.8 were made on earlier sources, which each names, and were not made again on the three-range circuit with the drawn mirror.
 
 ### 2.2 Drawn blocks
 
