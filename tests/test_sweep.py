@@ -15,17 +15,21 @@ from tools.table import ToolError
 ROOT = Path(__file__).resolve().parents[1]
 
 
-def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0, ranges=sweep.RANGES):
-    """Settled levels in every slot, with an optional {(range, code): LSB} error."""
+def staircase(path, lsb_high, lsb_low, error=None, tail_ns=0.0, ranges=sweep.RANGES,
+              lsb_mid=None, with_ends=True):
+    """Settled levels in every slot, with an optional {(range, code): LSB} error,
+    and the full-scale ends of a sweep that has them."""
     error = error or {}
+    lsbs = {sweep.HIGH: lsb_high, sweep.MID: lsb_mid or lsb_low, sweep.LOW: lsb_low}
+    slots = [(sweep.slot_start(index, code), sweep.CODE_NS, bit, code)
+             for index, bit in enumerate(ranges) for code in range(sweep.CODES)]
+    if with_ends:
+        slots += [(start, hold, bit, code) for bit, code, start, hold in sweep.end_points(ranges)]
     rows = []
-    for index, bit in enumerate(ranges):
-        lsb = lsb_high if bit == 1 else lsb_low
-        for code in range(sweep.CODES):
-            start = sweep.slot_start(index, code) * 1e-9
-            level = (code + error.get((bit, code), 0.0)) * lsb
-            for offset in (0.6e-9, (sweep.CODE_NS - 0.2) * 1e-9):
-                rows.append((start + offset, level))
+    for start, hold, bit, code in slots:
+        level = (code + error.get((bit, code), 0.0)) * lsbs[bit]
+        for offset in (0.6, hold - 0.2):
+            rows.append(((start + offset) * 1e-9, level))
     rows.sort()
     stop = sweep.stop_time(ranges) + tail_ns * 1e-9
     rows.append((stop, rows[-1][1]))
@@ -109,32 +113,11 @@ def test_enables_of_each_range(range_value, mid, low):
     assert sweep.enable("en_low", range_value) == low
 
 
-def ends_table(path, lsbs, error=None):
-    """Staircase of the 200 mV sweep and its full-scale ends, {range: LSB in V}."""
-    error = error or {}
-    ranges = sweep.SWEEPS["mid"]
-    rows = []
-    for code in range(sweep.CODES):
-        start = sweep.slot_start(0, code) * 1e-9
-        level = (code + error.get(code, 0.0)) * lsbs[2]
-        for offset in (0.6e-9, (sweep.CODE_NS - 0.2) * 1e-9):
-            rows.append((start + offset, level))
-    for bit, code, start, hold in sweep.end_points(ranges):
-        for offset in (0.6, hold - 0.2):
-            rows.append(((start + offset) * 1e-9, code * lsbs[bit]))
-    rows.sort()
-    rows.append((sweep.stop_time(ranges), rows[-1][1]))
-    with open(path, "w") as handle:
-        handle.write("time v(out)\n")
-        for time, level in rows:
-            handle.write(f"{time:.16e} {level:.16e}\n")
-    return path
-
-
 def test_mid_sweep_reads_both_ratios(tmp_path):
     lsbs = {1: 0.4 / 255, 2: 0.19 / 255, 0: 0.1 / 255}
     # a step in the level from code 60 on
-    path = ends_table(tmp_path / "sweep.txt", lsbs, {code: 0.35 for code in range(60, 256)})
+    error = {(2, code): 0.35 for code in range(60, 256)}
+    path = staircase(tmp_path / "sweep.txt", lsbs[1], lsbs[0], error, ranges=(2,), lsb_mid=lsbs[2])
     figures = sweep.measure(path, "mid")
     assert figures["dnl_mid_lsb"] == pytest.approx(0.35, rel=0.02)
     assert figures["dnl_mid_code"] == 60
@@ -146,13 +129,15 @@ def test_mid_sweep_reads_both_ratios(tmp_path):
 
 def test_mid_sweep_with_swapped_ends_reads_swapped_ratios(tmp_path):
     lsbs = {1: 0.1 / 255, 2: 0.2 / 255, 0: 0.4 / 255}
-    figures = sweep.measure(ends_table(tmp_path / "sweep.txt", lsbs), "mid")
+    path = staircase(tmp_path / "sweep.txt", lsbs[1], lsbs[0], ranges=(2,), lsb_mid=lsbs[2])
+    figures = sweep.measure(path, "mid")
     assert figures["ratio_high_mid"] == pytest.approx(0.5, rel=1e-6)
     assert figures["ratio_mid_low"] == pytest.approx(0.5, rel=1e-6)
 
 
 def test_mid_sweep_without_its_ends_fails(tmp_path):
-    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.2 / 255, ranges=(2,))
+    path = staircase(tmp_path / "sweep.txt", 0.4 / 255, 0.1 / 255, ranges=(2,), lsb_mid=0.2 / 255,
+                     with_ends=False)
     with pytest.raises(ToolError):
         sweep.measure(path, "mid")
 

@@ -6,7 +6,7 @@ import argparse
 from pathlib import Path
 
 from tools.cli import emit, run
-from tools.stimulus import nanoseconds, source_lines
+from tools.stimulus import RANGE_NODES, nanoseconds, source_lines
 from tools.table import ToolError, read_table
 from tools.waveform import last_outside, table_end, window_mean
 
@@ -25,7 +25,6 @@ FINAL_WINDOW  = 5e-9
 SETTLED_TAIL  = 50e-9
 
 CODE_NODES     = [f"code{bit}" for bit in range(7, -1, -1)]
-RANGE_NODES    = ["range1", "range0"]
 
 HIGH = 1
 LOW  = 0

@@ -34,8 +34,7 @@ BINARY       = {"d_b2": 4, "d_b1": 2, "d_b0": 1}
 ENABLES      = ["en_mid", "en_low"]
 GRAY         = (0, 1, 3, 2, 6, 7, 5, 4)
 
-# Ranges are named by the value of the range[1:0] pins
-HIGH, MID, LOW = 1, 2, 0
+HIGH, MID, LOW = schedule.HIGH, schedule.MID, schedule.LOW
 RANGES       = (HIGH, LOW)
 LABELS       = {HIGH: "high", MID: "mid", LOW: "low"}
 
