@@ -110,17 +110,17 @@ vsense   out_full force_full 0
 
 * stack voltages of segment 31 and the off level at out = 0.5 V
 .meas dc vsh_v          find v(xfull.vsh) at=0.5
-.meas dc com_msb_v      find v(xfull.xarray.xcell_t31.com) at=0.5
+.meas dc com_msb_v      find v(xfull.xarray.xsteer.com_t31) at=0.5
 .meas dc vds_unit_v     find par('v(vdda)-v(xfull.xarray.src_t31)') at=0.5
-.meas dc vds_cascode_v  find par('v(xfull.xarray.src_t31)-v(xfull.xarray.xcell_t31.com)') at=0.5
-.meas dc vds_switch_v   find par('v(xfull.xarray.xcell_t31.com)-v(out_full)') at=0.5
+.meas dc vds_cascode_v  find par('v(xfull.xarray.src_t31)-v(xfull.xarray.xsteer.com_t31)') at=0.5
+.meas dc vds_switch_v   find par('v(xfull.xarray.xsteer.com_t31)-v(out_full)') at=0.5
 
 * saturation voltages beside them
 * Devices of a drawn block are renumbered, so each Vdsat is read on a
 * replica of the bench's own, at the gate, source and drain voltages of the
 * device that it stands for: a unit of segment 31 and the segment's cascode.
 erep_src  rep_src  0 xfull.xarray.src_t31 0 1
-erep_com  rep_com  0 xfull.xarray.xcell_t31.com 0 1
+erep_com  rep_com  0 xfull.xarray.xsteer.com_t31 0 1
 erep_vbc  rep_vbc  0 xfull.vbc 0 1
 xrep_unit rep_src  iref_full vdda    vdda sg13_lv_pmos w=2.2u l=4.2u
 xrep_cas  rep_com  rep_vbc   rep_src vdda sg13_lv_pmos w=2.6u l=1u m=8

@@ -345,8 +345,11 @@ def test_block_fit_dead_cell_fails(value, cell, name):
 def test_block_deck_has_an_ammeter_a_cell_and_three_ranges():
     deck = model.render_block_deck("header.spice", "cells.spice")
     assert len(re.findall(r"^vam_(?:t\d+|b\d) ", deck, re.M)) == 34
-    assert re.search(r"^xcell_b0 .* steer_cell n=1$", deck, re.M)
-    assert re.search(r"^xcell_t31 .* steer_cell n=8$", deck, re.M)
+    assert re.search(r"^vam_t31 unit_t31 src_t31 0$", deck, re.M)
+    assert re.search(r"^vam_b0 unit_b0 src_b0 0$", deck, re.M)
+    steer = re.search(r"^xsteer vdda vbc out dump (.*) steer_array$", deck, re.M)
+    assert steer and steer.group(1).split() == (
+        [f"src_{cell[2:]}" for cell in model.CELLS] + ["0"] * 34 + ["vsh"] * 34)
     assert re.search(r"^xref .* mid_n low_n sw_mid sw_low ref_mirror$", deck, re.M)
     assert re.search(r"^xbias .* sw_mid sw_low bias_gen$", deck, re.M)
     sweeps = [deck.index(f"dc vout 0 {volts} {volts}") for volts in (0.4, 0.2, 0.1)]

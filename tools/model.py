@@ -329,12 +329,13 @@ def write_cells(path, table):
 # ----------------------------------------------------------------------------
 # For the mismatch record no transistor sweep is compared, so the cells need
 # not share the core's draw. The reference, bias, array, steering cells and
-# load are then wired without the drivers, each cell with its own ammeter
-# into a forced out, and two DC points of each range give every cell at once.
+# load are then wired without the drivers, each cell with its own ammeter in
+# the drain line that feeds it, out is forced, and two DC points of each range
+# give every cell at once.
 
 BLOCK_DECK     = "blocks.spice"
 BLOCK_TABLE    = "blocks_{label}.txt"
-BLOCK_CELLS    = ["ref_mirror", "bias_gen", "unit_array", "steer_cell", "load"]
+BLOCK_CELLS    = ["ref_mirror", "bias_gen", "unit_array", "steer_array", "load"]
 ENABLE_SOURCES = {"en_mid": "vmid_src", "en_low": "vlow_src"}
 
 
@@ -358,16 +359,17 @@ def render_block_deck(header, netlist):
         "xref  vdda 0 iref vbc mid_n low_n sw_mid sw_low ref_mirror",
         "xbias vdda 0 iref vbc vsh sw_mid sw_low bias_gen",
         "",
-        "* unit sources",
-        "xunits vdda iref " + " ".join(f"src_{cell[2:]}" for cell in CELLS) + " unit_array",
+        "* unit sources, each drain line through its own ammeter",
+        "xunits vdda iref " + " ".join(f"unit_{cell[2:]}" for cell in CELLS) + " unit_array",
+    ]
+    lines += [f"vam_{cell[2:]} unit_{cell[2:]} src_{cell[2:]} 0" for cell in CELLS]
+    lines += [
         "",
         "* cells switched on, gates at the driver's static levels, vss on and vsh off",
-    ]
-    for cell, units in zip(CELLS, CELL_UNITS):
-        name = cell[2:]
-        lines.append(f"xcell_{name} vdda src_{name} vbc 0 vsh out_{name} dump steer_cell n={units}")
-        lines.append(f"vam_{name} out_{name} out 0")
-    lines += [
+        "xsteer vdda vbc out dump "
+        + " ".join(f"src_{cell[2:]}" for cell in CELLS) + " "
+        + " ".join("0" for _ in CELLS) + " "
+        + " ".join("vsh" for _ in CELLS) + " steer_array",
         "",
         "* load, out forced",
         "vam_load out load_out 0",
