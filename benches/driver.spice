@@ -1,7 +1,5 @@
 puflin driver : one switch driver on the vsh of the bias generator
 
-.include ../spice/switch_driver.spice
-
 .param vddd = 1.2
 
 * supplies and reference
