@@ -6,7 +6,7 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIG  := signoff/puflin.toml
-CONFIGS := signoff/unit_array.toml signoff/ref_mirror.toml $(CONFIG)
+CONFIGS := signoff/load.toml signoff/switch_driver.toml signoff/steer_array.toml signoff/unit_array.toml signoff/ref_mirror.toml $(CONFIG)
 BENCHES := headroom cout linearity linearity_mid step function glitch range_change
 SIM_OUT := build/sim
 
@@ -71,11 +71,28 @@ cout: all
 pytest:
 	python3 -m pytest -q tests
 
-# Every configuration runs, and any that fails fails the target.
+# Every configuration runs, and any that fails fails the target. The drawn
+# blocks' configurations run on one core each beside the core's, so that
+# their few minutes add nothing to the wall time, and each prints its whole
+# output after the core's.
+BLOCK_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
+SIGNOFF_OUT   := build/signoff-logs
+
 signoff: all
+	@mkdir -p $(SIGNOFF_OUT)
 	@status=0; \
-	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( signoff run $$config -j 1 > $(SIGNOFF_OUT)/$$name.log 2>&1; \
+	      echo $$? > $(SIGNOFF_OUT)/$$name.status ) & \
+	done; \
+	signoff run $(CONFIG) || status=1; \
+	wait; \
+	for config in $(BLOCK_CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    echo; echo "== $$config =="; \
+	    cat $(SIGNOFF_OUT)/$$name.log; \
+	    test "$$(cat $(SIGNOFF_OUT)/$$name.status 2>/dev/null)" = 0 || status=1; \
 	done; \
 	exit $$status
 

@@ -1,7 +1,6 @@
 puflin cout : capacitance of the IP on out at code 255
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 
 .param vddd = 1.2

@@ -1,7 +1,6 @@
 puflin dc_points : operating points of the core at six codes
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 
 .param vddd = 1.2

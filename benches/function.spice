@@ -1,7 +1,6 @@
 puflin function : whole circuit at 10 MHz, both ranges
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include ../spice/puflin.spice
 .include stimulus_function.spice

@@ -1,7 +1,6 @@
 puflin glitch : mid-scale transition against the full-scale step
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include ../spice/puflin.spice
 .include stimulus_glitch.spice

@@ -1,7 +1,6 @@
 puflin headroom : full-scale current against a forced output
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 
 .param vddd = 1.2
@@ -123,7 +122,7 @@ erep_src  rep_src  0 xfull.xarray.src_t31 0 1
 erep_com  rep_com  0 xfull.xarray.xsteer.com_t31 0 1
 erep_vbc  rep_vbc  0 xfull.vbc 0 1
 xrep_unit rep_src  iref_full vdda    vdda sg13_lv_pmos w=2.2u l=4.2u
-xrep_cas  rep_com  rep_vbc   rep_src vdda sg13_lv_pmos w=2.6u l=1u m=8
+xrep_cas  rep_com  rep_vbc   rep_src vdda sg13_lv_pmos w=20.8u l=1u ng=2
 .save all @n.xrep_unit.nsg13_lv_pmos[vdss] @n.xrep_cas.nsg13_lv_pmos[vdss]
 .meas dc vdsat_unit_v    find @n.xrep_unit.nsg13_lv_pmos[vdss] at=0.5
 .meas dc vdsat_cascode_v find @n.xrep_cas.nsg13_lv_pmos[vdss] at=0.5

@@ -57,7 +57,6 @@ puflin latch_timing : setup and hold of the clocked latch in its switch driver
 * gave the same pass or fail in every test and moved every figure by under
 * 1 ps.
 
-.include ../spice/switch_driver.spice
 
 .param vddd = 1.2
 

@@ -1,7 +1,6 @@
 puflin linearity : static code sweep of the core, both ranges
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include stimulus_linearity.spice
 

@@ -1,7 +1,6 @@
 puflin linearity_mid : static code sweep of the core, 200 mV range, full-scale ends
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include stimulus_linearity_mid.spice
 

@@ -1,7 +1,6 @@
 puflin mismatch : static code sweep of the core, 400 mV range alone
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include stimulus_mismatch.spice
 

@@ -1,7 +1,6 @@
 puflin mismatch_low : static code sweep of the core, 100 mV range alone
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include stimulus_mismatch_low.spice
 

@@ -1,7 +1,6 @@
 puflin noise : output noise of the core at static codes
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 
 .param vddd = 1.2

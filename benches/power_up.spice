@@ -1,7 +1,6 @@
 puflin power_up : supplies ramped from 0 V, then codes 0, 255 and 128 on each range
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include ../spice/puflin.spice
 .include stimulus_power_up.spice

@@ -1,7 +1,6 @@
 puflin range_change : range changes of the core at 10 MHz, code 0
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include stimulus_range_change.spice
 

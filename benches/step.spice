@@ -1,7 +1,6 @@
 puflin step : code 0 to 255 at 10 MHz, settling and power
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include ../spice/puflin.spice
 .include stimulus_step.spice

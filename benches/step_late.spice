@@ -1,7 +1,6 @@
 puflin step_late : the step of the step bench, 1 us later
 
 .include ../spice/cell_array.spice
-.include ../spice/switch_driver.spice
 .include ../spice/puflin_core.spice
 .include ../spice/puflin.spice
 .include stimulus_step_late.spice

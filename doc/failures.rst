@@ -1023,3 +1023,31 @@ the drawn blocks is a device that each core run evaluates at every Newton
 iteration. The overrun stays listed in ``signoff/pending``. At 220.6 CPU
 minutes CI would take about 110 minutes on a machine with two cores, within
 the two hours that the budget protects, but with no margin for the scatter.
+
+1.29 Wide cascode fingers shifted the binary cells
+--------------------------------------------------
+
+The steering cells were first drawn with every cascode and switch as one
+device of one finger, so the segment cascodes were 20.8 um fingers and the
+binary ones 10.4, 5.2 and 2.6 um. With that extraction in every bench, the
+run of ``signoff sim`` of the nominal benches at the three corners on the
+sources of commit d1157f0 met every row, but DNL and INL of the 400 mV range
+rose from 0.0019 and 0.0024 LSB in the CI run of commit 1411565 to 0.0175
+and 0.0166 LSB at tt, at codes 240 and 7, and the unit source of segment 31
+had 0.248 V of Vds at 1.08 V against 0.275 V before. Single devices at the
+cascode's bias (vdda 1.2 V, vbc 0.44 V, 0.78125 uA a unit, tt) showed the
+cause. In the kit's model a finger wider than about 12 um needs a larger Vsg
+for the same current per width: the source of a 20.8 um finger sat at
+0.9285 V, of a 10.4 um finger at 0.9045 V, of 5.2 um at 0.9029 V and of
+2.6 um at 0.9005 V. The segments' units therefore saw about 25 mV less Vds
+than those of the binary cells, which carried about 0.24 % more current a
+unit. The schematic cells had been eight copies of a 2.6 um device, so they
+never showed it.
+
+Every cascode is now built from fingers of at most 10.4 um: the segments'
+from two, so each extracted segment cascode is two devices and the steering
+array 133 devices in place of 102 (about 3 % more devices in a core run).
+An instance of w = 20.8 um with two fingers gives exactly the source voltage
+of the 10.4 um finger. The mirror's cascodes keep their 20.8 um fingers,
+because all three groups share them and the range ratios compare the groups
+with each other.

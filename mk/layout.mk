@@ -29,6 +29,9 @@ layout:
 	@mkdir -p $(LAYOUT_BUILD)
 	$(call draw_block,unit_array)
 	$(call draw_block,ref_mirror)
+	$(call draw_block,steer_array)
+	$(call draw_block,load)
+	$(call draw_block,switch_driver)
 
 # ------------------------------------------------------------------------------
 # Pictures
@@ -50,3 +53,6 @@ endef
 layout-png: layout
 	$(call picture,$(LAYOUT_BUILD)/unit_array.gds,doc/unit_array_layout.png,900,1000)
 	$(call picture,$(LAYOUT_BUILD)/ref_mirror.gds,doc/ref_mirror_layout.png,900,840)
+	$(call picture,$(LAYOUT_BUILD)/steer_array.gds,doc/steer_array_layout.png,1200,320)
+	$(call picture,$(LAYOUT_BUILD)/load.gds,doc/load_layout.png,440,600)
+	$(call picture,$(LAYOUT_BUILD)/switch_driver.gds,doc/switch_driver_layout.png,900,480)

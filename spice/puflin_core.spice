@@ -66,17 +66,19 @@ xdecap_vddd vddd vss cap_cmim w=30u l=30u
 xdecap_vdda vdda vss cap_cmim w=30u l=30u
 
 * wire-load estimates
-* Lengths follow the drawn unit array (135 um by 153 um) with the steering
-* cells in a column along its drain trunks at the right edge, the drivers in
-* a column beside them, and the mirror and bias generator at the left edge.
-* Metal2 and Metal3 at 1 um width take about 90 aF/um to ground in the
-* kit's Magic extraction rules. The wiring of the array and of the mirror,
-* vbp included, is in their extractions.
-xwire_out  out  vss  cparasitic c=30f    $ 2 um Metal3 bus, 160 um along the cells and 60 um to the load
-xwire_dump dump vss  cparasitic c=30f    $ the same bus on the dump side
-xwire_vbc  vbc  vss  cparasitic c=30f    $ 160 um along the cascodes and 150 um round the array
-xwire_vsh  vsh  vss  cparasitic c=30f    $ 160 um along the drivers and 150 um round the array
-xwire_clk  clk  vss  cparasitic c=25f    $ 160 um along the latches and 100 um to the decoder
+* Lengths follow the drawn unit array (135 um by 153 um), the drawn steering
+* row (119 um by 27 um) below it, the 34 drawn drivers (12.4 um by 6.8 um,
+* which may not abut) in rows below that, and the mirror and bias generator
+* at the left edge. Metal2 and Metal3 at 1 um
+* width take about 90 aF/um to ground in the kit's Magic extraction rules.
+* The wiring inside the drawn blocks is in their extractions, and only the
+* wires between blocks are estimated here.
+xwire_out  out  vss  cparasitic c=8f     $ 2 um Metal3, 60 um from the steering row to the load
+xwire_dump dump vss  cparasitic c=8f     $ the same on the dump side
+xwire_vbc  vbc  vss  cparasitic c=14f    $ 150 um from the bias generator round the array
+xwire_vsh  vsh  vss  cparasitic c=30f    $ 160 um between the drivers and 150 um round the array
+xwire_clk  clk  vss  cparasitic c=25f    $ 160 um between the latches and 100 um to the decoder
+* driver outputs, 40 um from each driver to its cell
 xwire_go_t1   go_t1   vss cparasitic c=4f
 xwire_gd_t1   gd_t1   vss cparasitic c=4f
 xwire_go_t2   go_t2   vss cparasitic c=4f

@@ -205,7 +205,6 @@ def render_deck(header, netlist, with_sweep):
         f'.include "{header}"',
         f'.include "{netlist}"',
         f'.include "{ROOT / "spice" / "cell_array.spice"}"',
-        f'.include "{ROOT / "spice" / "switch_driver.spice"}"',
         f'.include "{ROOT / "spice" / "puflin_core.spice"}"',
         f".include {STIMULUS}",
         "",
