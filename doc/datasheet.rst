@@ -49,12 +49,13 @@ The signal path is shown below.
       |   32 more for 200 mV, 64 more for 100 mV            |        |  unit_array (drawn): 255 unit|
       +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
       | bias_gen    cascode bias vbc, switch off level vsh, |------->|   a ring of 68 dummies       |
-      |   copy of 4, 8 or 16 units, vbc 3.1 uA, vsh 25 uA   |  vsh   |  34 steer_cell: cascode and  |
-      +-----------------------------------------------------+ |      |   switch pair, weights 8,4,2,1|
+      |   copy of 4, 8 or 16 units, vbc 3.1 uA, vsh 25 uA   |  vsh   |  steer_array (drawn): 34     |
+      +-----------------------------------------------------+ |      |   cascodes and switch pairs, |
+                                                              |      |   weights 8, 4, 2, 1         |
                                                               |      +------+---------------+-------+
      code[7:0], range[1:0] -> thermo_decoder -> 34 lines -> switch_driver x34 | out         | dump
-     clk, rst_n          (registered inputs,           (latch open while    |               |
-                          rising edge)                  clk is low)   load: 2 kOhm rppd  2 kOhm rppd
+     clk, rst_n          (registered inputs,        (drawn, latch open while  |               |
+                          rising edge)                  clk is low)   load (drawn): 2 kOhm rppd each
                                                                             |
                                                                   5 pF threshold net (outside)
 
@@ -926,8 +927,8 @@ DAC's own rms noise, and one LSB10 of the 400 mV range 4.0 to 4.5 times.
 ======
 
 The table below gives the area of the drawn parts, from the CI run of
-section 3.1. The analog blocks other than the unit array and the reference
-mirror are not drawn, and area is reported only.
+section 3.1. The bias generator is not drawn yet, the drawn blocks are not
+yet joined by a drawn core, and area is reported only.
 
 .. list-table::
    :header-rows: 1
@@ -945,6 +946,19 @@ mirror are not drawn, and area is reported only.
      - 114.05 x 114.86 um
      - 13,100 um2
      - ``signoff/ref_mirror.toml``
+   * - steering array, 34 cascodes (two fingers each in the segments) and
+       34 switch pairs, out and dump buses
+     - 119.40 x 27.10 um
+     - 3,236 um2
+     - ``signoff/steer_array.toml``
+   * - switch driver, one of 34, with its clocked latch
+     - 12.40 x 6.80 um
+     - 84.7 um2 (2,880 um2 for 34)
+     - ``signoff/switch_driver.toml``
+   * - load, two rppd resistors and two dummies
+     - 13.10 x 18.46 um
+     - 244 um2
+     - ``signoff/load.toml``
    * - decoder, routed die with its power ring margin
      - 
      - 9,435.2 um2
@@ -976,16 +990,27 @@ CI run of commit 49cb2a4 routed 121 cells of 1,374 um2. The core is placed at
 25 % utilisation, because the kit's power grid needs a core 53.6 um wide
 (design failures, note 1.16).
 
-The pictures below show the unit array and the reference mirror, made by
-``make layout-png``. The mirror's 128 units sit in an 8 by 16 grid inside its
-ring of dummies, with the low group on every position whose row and column
-add up to an even number and the always-on and middle groups alternating in
-pairs of columns, so the centroid of each group is the centre of the grid.
-Its group devices and the two range buffers sit below the grid.
+The pictures below show the five drawn blocks, made by ``make layout-png``.
+The mirror's 128 units sit in an 8 by 16 grid inside its ring of dummies,
+with the low group on every position whose row and column add up to an even
+number and the always-on and middle groups alternating in pairs of columns,
+so the centroid of each group is the centre of the grid. Its group devices
+and the two range buffers sit below the grid. The steering array is one row
+of 34 cells in the order of the unit array's drain trunks, each with its
+cascode above its switch pair, and the out and dump buses run the whole row
+between them. The switch driver holds its latch in a vddd well and its
+output stage in a well on vsh. The load has its two resistors between two
+dummies inside a substrate ring.
 
 .. image:: unit_array_layout.png
 
 .. image:: ref_mirror_layout.png
+
+.. image:: steer_array_layout.png
+
+.. image:: switch_driver_layout.png
+
+.. image:: load_layout.png
 
 8 Model
 =======
@@ -1351,11 +1376,10 @@ or run that covers it. The table below gives them in short.
      - range_change bench with the six changes, row range_settle
    * - R12
      - the clocked latch had no file of its own for a drawn driver
-     - ``spice/clocked_latch.spice``, a leaf of its own used by the drivers
-       and the two range-enable latches, and the schematic driver included by
-       the decks rather than listed, so the latch is defined once in every
-       run
-     - every bench of CI (the drawn driver is not built yet)
+     - ``spice/clocked_latch.spice``, a leaf of its own used by the driver's
+       schematic and by the two range-enable latches, while the benches
+       simulate the drawn driver's flat extraction
+     - every bench of CI at every corner with the driver drawn
    * - R13
      - a fault in a drawn mirror would not be simulated
      - faults patch schematic and layout script together
@@ -1370,14 +1394,15 @@ or run that covers it. The table below gives them in short.
    * - R15
      - a sweep under its iteration floor, cascodes drawn per unit
      - sweep budget rebased on its measured cost, DC agreement shown again,
-       one cascode and one switch a group in the drawn mirror
-     - linearity run time, make dc-points at tt and ss_cold, the mirror's
-       extracted device count
+       one cascode and one switch a group in the drawn mirror and a cell in
+       the drawn steering array
+     - linearity run time, make dc-points at tt and ss_cold, the extracted
+       device counts of the mirror and the steering array
    * - R16
      - internal readings lost in drawn blocks
      - replica devices in the bench
-     - headroom bench reads both Vdsat values on replicas with the mirror
-       drawn
+     - headroom bench reads both Vdsat values on replicas with the mirror,
+       the steering array and the drivers drawn
    * - R17
      - vsh recovered from a full-scale fall over about 77 ns and left
        0.135 LSB at code 1 of the 100 mV range at ss_cold
@@ -1409,7 +1434,10 @@ switches cured, the tail of vsh after a code change, which four times the
 decoupling reduced, and the tail of vsh after a full-scale fall, which the
 25 uA diode cured (note 1.25). Magic extracts each finger of a drawn device
 as a device of its own, so the mirror's group devices have few wide fingers
-(note 1.27). ngspice 45's "Total analysis time" turned out
+(note 1.27). A steering cascode of one 20.8 um finger needed 25 mV more Vsg
+in the kit's model than the narrower binary cascodes, which raised DNL and
+INL tenfold, so every cascode is built from fingers of at most 10.4 um
+(note 1.29). ngspice 45's "Total analysis time" turned out
 to be elapsed time, not CPU time, so runs outside CI are timed with
 ``/usr/bin/time`` (note 1.23). The items still open are printed by CI from
 the pending list of the sign-off configuration and are given in section 11.

@@ -191,10 +191,13 @@ still to come, and the last column says which.
        rather than listed, because signoff writes a listed parent's listed
        children again with it, and the latch was then defined twice in every
        run.
-     - Built for the schematic driver: every bench of CI calls the latch
-       through its own leaf at every corner (README section 2.1). Every bench
-       at every corner with the driver drawn is not run yet, because the
-       driver is not drawn.
+     - Built with the driver drawn. ``signoff/puflin.toml`` lists the driver
+       with its layout, so every bench of the core simulates its flat
+       extraction 34 times, and the two range-enable latches call
+       ``spice/clocked_latch.spice``, which is listed on its own. Every bench
+       of CI ran so at every corner in the CI run of README section 2.1. The
+       driver's own configuration, ``signoff/switch_driver.toml``, matches
+       the driver's schematic with the listed latch against its flat layout.
    * - R13
      - ``ref_stacks`` patches only the mirror's schematic. Once the mirror is
        drawn its extraction is simulated and the fault is no longer caught.
@@ -256,10 +259,11 @@ still to come, and the last column says which.
      - Built: the headroom bench reads both Vdsat values on replica devices
        of its own, whose gate, source and drain follow the unit and the
        cascode of segment 31 through voltage-controlled sources, with the
-       mirror drawn. At tt the replicas read the 0.177 V and 0.122 V that
-       the schematic devices read before. The drain of the cascode still
-       follows the common node of the schematic steering cell, which the
-       drawn steering array will renumber.
+       mirror, the steering array and the drivers drawn. The replica cascode
+       has the two 10.4 um fingers of the drawn one, and its drain follows
+       ``com_t31``, which the extraction keeps under the schematic's net name.
+       The headroom bench printed both values at every corner in the CI run
+       of README section 2.1.
 
 3 Findings on the 10-bit mode
 =============================

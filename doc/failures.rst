@@ -1051,3 +1051,7 @@ An instance of w = 20.8 um with two fingers gives exactly the source voltage
 of the 10.4 um finger. The mirror's cascodes keep their 20.8 um fingers,
 because all three groups share them and the range ratios compare the groups
 with each other.
+
+With the two fingers, the CI run of commit a95e80b read DNL and INL of the
+400 mV range at 0.0025 and 0.0018 LSB at tt, and the unit source of segment
+31 had 0.271 V of Vds at 1.08 V.

@@ -14,12 +14,13 @@ The blocks and the signals between them are shown below.
   |   32 more for 200 mV, 64 more for 100 mV            |        |  unit_array (drawn): 255 unit|
   +-----------------------------------------------------+  vbc   |   PMOS sources, a spare and  |
   | bias_gen    cascode bias vbc, switch off level vsh, |------->|   a ring of 68 dummies       |
-  |   copy of 4, 8 or 16 units, vbc 3.1 uA, vsh 25 uA   |  vsh   |  34 steer_cell: cascode and  |
-  +-----------------------------------------------------+ |      |   switch pair, weights 8,4,2,1|
+  |   copy of 4, 8 or 16 units, vbc 3.1 uA, vsh 25 uA   |  vsh   |  steer_array (drawn): 34     |
+  +-----------------------------------------------------+ |      |   cascodes and switch pairs, |
+                                                          |      |   weights 8, 4, 2, 1         |
                                                           |      +------+---------------+-------+
  code[7:0], range[1:0] -> thermo_decoder -> 34 lines -> switch_driver x34 | out         | dump
- clk, rst_n          (registered inputs,           (latch open while    |               |
-                      rising edge)                  clk is low)   load: 2 kOhm rppd  2 kOhm rppd
+ clk, rst_n          (registered inputs,        (drawn, latch open while  |               |
+                      rising edge)                  clk is low)   load (drawn): 2 kOhm rppd each
                                                                         |
                                                               5 pF threshold net (outside)
 ```
@@ -40,40 +41,40 @@ The table below gives every row of the specification with its limit and its figu
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| function_tt | at most 1.5 LSB | 0.04349 |  |  | met |
-| function | at most 1.5 LSB | 0.04349 | 0.07804 | 0.03613 | met |
-| dnl_high | at most 0.5 LSB | 0.001874 | 0.002295 | 0.003332 | met |
-| dnl_low | at most 0.5 LSB | 0.001852 | 0.001882 | 0.002759 | met |
-| inl_high | at most 1.0 LSB | 0.002391 | 0.002788 | 0.004122 | met |
-| inl_low | at most 1.0 LSB | 0.003682 | 0.003537 | 0.004788 | met |
-| inl_mismatch_high | at most 1.5 LSB | 0.1655 (worst of 30 seeds) |  |  | met |
-| fs_ratio | 3.92 to 4.08 | 4.0016 | 4.0036 | 3.9853 | met |
-| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.008467 | 0.008252 | 0.01294 | met |
-| settling | at most 100 ns | 65.74 | 72.69 | 60.45 | met |
-| power | at most 0.6 mW | 0.3163 |  |  | met |
-| model_agreement | at most 0.25 LSB | 0.0049 (worst of seeds 1 and 2) |  |  | met |
+| function_tt | at most 1.5 LSB | 0.03865 |  |  | met |
+| function | at most 1.5 LSB | 0.03865 | 0.07269 | 0.03964 | met |
+| dnl_high | at most 0.5 LSB | 0.002536 | 0.003004 | 0.003552 | met |
+| dnl_low | at most 0.5 LSB | 0.001996 | 0.001665 | 0.002226 | met |
+| inl_high | at most 1.0 LSB | 0.001804 | 0.002304 | 0.002978 | met |
+| inl_low | at most 1.0 LSB | 0.002775 | 0.002507 | 0.003426 | met |
+| inl_mismatch_high | at most 1.5 LSB | 0.1652 (worst of 30 seeds) |  |  | met |
+| fs_ratio | 3.92 to 4.08 | 4.0010 | 4.0029 | 3.9847 | met |
+| saturation (1.08 V, 0 C) | at most 0.25 LSB | 0.009291 | 0.00893 | 0.01373 | met |
+| settling | at most 100 ns | 65.57 | 72.47 | 60.00 | met |
+| power | at most 0.6 mW | 0.3173 |  |  | met |
+| model_agreement | at most 0.25 LSB | 0.0036 (worst of seeds 1 and 2) |  |  | met |
 | decoder_bench | at most 0 | 0 |  |  | met |
 | decoder_reset | at most 0 | 0 |  |  | met |
 | flow_setup | at least 0 ns | 8.863 |  |  | met |
 | flow_hold | at least 0 ns | 0.0879 |  |  | met |
 | flow_route | at most 0 | 0 |  |  | met |
-| dnl_low_mismatch | at most 0.25 LSB | 0.1321 (worst of 30 seeds, model) |  |  | stretch, met |
-| glitch | at most 5 pV s | 0.7811 | 1.618 | 0.5547 | stretch, met |
-| dnl_mid (project) | at most 0.5 LSB | 0.0009545 | 0.0009184 | 0.001458 | met |
-| inl_mid (project) | at most 1.0 LSB | 0.001829 | 0.001783 | 0.002396 | met |
-| ratio_high_mid (project) | 1.98 to 2.02 | 2.0012 | 2.0018 | 1.9986 | met |
-| ratio_mid_low (project) | 1.98 to 2.02 | 1.9999 | 2.0002 | 1.9946 | met |
-| range_settle (project) | at most 1500 ns | 1200.5 | 1200.9 | 1252.9 | met |
-| fall_tail (project) | at most 0.09 LSB | 0.04349 | 0.07804 | 0.03166 | met |
-| cout (project) | at most 0.75 pF | 0.3386 | 0.3252 | 0.4669 | met |
-| model_dnl_high (project) | at most 0.5 LSB | 7.889e-06 |  |  | met |
-| model_dnl_mid (project) | at most 0.5 LSB | 3.184e-06 |  |  | met |
-| model_dnl_low (project) | at most 0.5 LSB | 8.326e-07 |  |  | met |
-| model_inl_high (project) | at most 1.0 LSB | 0.0005048 |  |  | met |
-| model_inl_mid (project) | at most 1.0 LSB | 0.0002037 |  |  | met |
-| model_inl_low (project) | at most 1.0 LSB | 5.316e-05 |  |  | met |
-| model_fs_ratio (project) | 3.96 to 4.04 | 4.0017 |  |  | met |
-| model_ratio_high_mid (project) | 1.98 to 2.02 | 2.0010 |  |  | met |
+| dnl_low_mismatch | at most 0.25 LSB | 0.1314 (worst of 30 seeds, model) |  |  | stretch, met |
+| glitch | at most 5 pV s | 1.224 | 1.633 | 0.6538 | stretch, met |
+| dnl_mid (project) | at most 0.5 LSB | 0.001127 | 0.0009533 | 0.001413 | met |
+| inl_mid (project) | at most 1.0 LSB | 0.001463 | 0.001277 | 0.001743 | met |
+| ratio_high_mid (project) | 1.98 to 2.02 | 2.0009 | 2.0015 | 1.9984 | met |
+| ratio_mid_low (project) | 1.98 to 2.02 | 1.9998 | 2.0001 | 1.9945 | met |
+| range_settle (project) | at most 1500 ns | 1200.4 | 1200.7 | 1250.5 | met |
+| fall_tail (project) | at most 0.09 LSB | 0.03865 | 0.07269 | 0.02605 | met |
+| cout (project) | at most 0.75 pF | 0.2874 | 0.2791 | 0.3809 | met |
+| model_dnl_high (project) | at most 0.5 LSB | 0.0006064 |  |  | met |
+| model_dnl_mid (project) | at most 0.5 LSB | 0.00039 |  |  | met |
+| model_dnl_low (project) | at most 0.5 LSB | 0.0003088 |  |  | met |
+| model_inl_high (project) | at most 1.0 LSB | 0.000913 |  |  | met |
+| model_inl_mid (project) | at most 1.0 LSB | 0.0004381 |  |  | met |
+| model_inl_low (project) | at most 1.0 LSB | 0.0003066 |  |  | met |
+| model_fs_ratio (project) | 3.96 to 4.04 | 4.0010 |  |  | met |
+| model_ratio_high_mid (project) | 1.98 to 2.02 | 2.0007 |  |  | met |
 | model_ratio_mid_low (project) | 1.98 to 2.02 | 1.9998 |  |  | met |
 
 signoff words every row as "met on the schematic", because the blocks other than the array and the mirror stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array and mirror. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.004 LSB above DC operating points of the 400 mV and the 100 mV ranges (`make dc-points` on the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687, section 1.1 of the failure notes). The 200 mV range has a sweep of its own (`linearity_mid`), which then holds codes 255 and 0 of the 400 mV and the 100 mV ranges, so that one run holds the three full scales of its two ratios. The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level on each range at each corner, from the CI run of section 2.1, and on the 400 mV and the 100 mV ranges from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
@@ -115,11 +116,11 @@ Range settling stays within the 1.5 us that the design allows for it at every co
 
 ### 2.1 Run
 
-The figures of section 2 come from `bash .ci/run` on a clean clone of commit c1136e0, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml`, `signoff/ref_mirror.toml` and `signoff/puflin.toml` all ended in `SIGNOFF PASS`, and the run exited 0 after 34.2 minutes on 8 cores and 220.6 CPU minutes of all its processes (user and system time from `/usr/bin/time`). That is over the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture), and the overrun is listed in `signoff/pending` with each bench's figure (section 1.28 of the failure notes). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 207.0 minutes over the 87 runs that report it, of which the 30 mismatch runs took 88.3. Section 4 gives each run's share. The faults check of `signoff/puflin.toml` caught all three of its planted faults, and each drawn block's configuration caught its LVS fault. A second clean-clone run of commit 5311ce5, whose circuit, benches and configurations are those of c1136e0 with the dc_points and noise decks mended and a leakage bench added outside CI, gave the same value of every row to every printed digit, ended in `SIGNOFF PASS` for the three configurations, and took 32.2 minutes and 213.9 CPU minutes, so the overrun holds in both runs. The runs outside CI in sections 2.4 to 2.8 were made on earlier sources, which each names, and were not made again on the three-range circuit with the drawn mirror.
+The figures of sections 2 and 2.2 that name the CI run come from `bash .ci/run` on a clean clone of commit a95e80b, with the steering array, the drivers and the load drawn. All six configurations ended in `SIGNOFF PASS`, and the run exited 0 after 32.3 minutes on 8 cores and 208.0 CPU minutes of all its processes, still over the 200 CPU minutes and 30 minutes of section 4.6 of the architecture, so the overrun stays in `signoff/pending`. ngspice's analysis time summed to 197.1 minutes over 87 runs, 85.1 of them the 30 mismatch runs. With the steering drawn, against the CI run of commit 1411565 with it schematic, settling read 65.57, 72.47 and 60.00 ns at tt, ss_cold and ff_hot (65.74, 72.69 and 60.45), the glitch area 1.224, 1.633 and 0.654 pV s (0.781, 1.618 and 0.555), and the function error 0.0387, 0.0727 and 0.0396 LSB (0.0435, 0.0780 and 0.0361). `make dc-points` on commit a95e80b read the held levels within 0.0030 LSB of DC at tt and 0.0028 LSB at ss_cold. The text below, written for the CI run of commit c1136e0, is kept for the earlier circuit. The figures of section 2 came from `bash .ci/run` on a clean clone of commit c1136e0, with an empty HOME and the locked limits beside it, and with nothing else running on the machine. `signoff/unit_array.toml`, `signoff/ref_mirror.toml` and `signoff/puflin.toml` all ended in `SIGNOFF PASS`, and the run exited 0 after 34.2 minutes on 8 cores and 220.6 CPU minutes of all its processes (user and system time from `/usr/bin/time`). That is over the 30 minutes and 200 CPU minutes that CI must meet (section 4.6 of the architecture), and the overrun is listed in `signoff/pending` with each bench's figure (section 1.28 of the failure notes). ngspice's own analysis time, which is elapsed time (section 1.23 of the failure notes), summed to 207.0 minutes over the 87 runs that report it, of which the 30 mismatch runs took 88.3. Section 4 gives each run's share. The faults check of `signoff/puflin.toml` caught all three of its planted faults, and each drawn block's configuration caught its LVS fault. A second clean-clone run of commit 5311ce5, whose circuit, benches and configurations are those of c1136e0 with the dc_points and noise decks mended and a leakage bench added outside CI, gave the same value of every row to every printed digit, ended in `SIGNOFF PASS` for the three configurations, and took 32.2 minutes and 213.9 CPU minutes, so the overrun holds in both runs. The runs outside CI in sections 2.4 to 2.8 were made on earlier sources, which each names, and were not made again on the three-range circuit with the drawn mirror.
 
 ### 2.2 Drawn blocks
 
-The unit array and the reference mirror are drawn, and every bench simulates their extractions. The other blocks are still schematics.
+The unit array, the reference mirror, the steering array, the switch driver and the load are drawn, and every bench simulates their extractions. The bias generator is still a schematic, and the wiring between the blocks is estimated in `spice/puflin_core.spice` until a drawn core joins them. The steering cells were first made one leaf, `steer_array`, with the devices of the schematic cells unchanged (commit 0f8cb03). One `signoff sim` of every bench of CI at tt on that commit, seeds included, gave every figure of the CI run of commit 1411565 to every printed digit, except those of `model_blocks`, which moved by at most 0.0001 LSB, because its block deck now takes each cell's current from the cell's drain line. The cells were drawn after that.
 
 
 `layout/unit_array.tcl` draws the array in Magic from the kit's `sg13_lv_pmos` generator (w = 2.2 um, l = 4.2 um, one finger), and `make layout` writes `build/layout/unit_array.gds`. The 256 units sit in a 16 by 16 grid inside a ring of 68 dummies. Each segment's 8 units take rows p and 15 - p and columns j, j + 4, 11 - j and 15 - j, two in each quadrant with the centroid at the centre. The binary cells sit next to the centre (bit 2 one unit in each quadrant, bit 1 two opposite units, bit 0 one unit beside the centre), and the spare, wired as a dummy, sits among them. The segments switch on in an order chosen by the script against a quadratic gradient. Each row has its n-well tap strip above it and a channel of Metal2 drain tracks below it, and every drain line ends on its own Metal3 trunk at the right edge, where the 34 lines, vbp and vdda are labelled ports.
@@ -150,6 +151,39 @@ The array measures 135.15 um by 152.70 um, 20,640 um2. The extracted netlist hol
 The fault `mirror_group` (`tests/faults/mirror_group.patch`) draws one unit of the middle group onto the drain node of the low group, and LVS fails on it. The mirror measures 114.05 um by 114.86 um, 13,100 um2. Its extracted netlist holds 220 devices with no `m`: the 128 units, each its own instance (32 with their drain on the always-on group's node, 32 on the middle group's and 64 on the low group's), the 52 dummies with all four terminals on vdda, 16 cascode fingers, 16 switch fingers and the 8 buffer devices. Magic extracts every finger as a device of its own, so the group devices have few wide fingers (section 1.27 of the failure notes). The picture below was made by `make layout-png`.
 
 ![reference mirror](doc/ref_mirror_layout.png)
+
+`layout/steer_array.tcl` draws the 34 cascodes and switch pairs in one row, in the order of the unit array's drain trunks (t1 to t31, then b2, b1 and b0), at a pitch of 3.3 um. Each cell has its cascode above and its switch pair below, with the out switch left and the dump switch right of the common node, mirror images of each other. Each cascode and each switch is one generator device for its cell. The switches have one finger of n um for a cell of n units and the cascodes 2.6n um, where the segments' cascodes are two fingers of 10.4 um, because the kit's model gives a finger wider than about 12 um a larger Vsg, and one finger of 20.8 um left the binary cells' units 25 mV more Vds than the segments' (section 1.29 of the failure notes). Out and dump are two Metal2 buses 0.5 um wide along the whole row. Each switch's drain strap crosses both buses and has its via on its own, so both sides of a pair see the same wiring. vbc is a Metal1 rail over the cascode gates, and n-well tap strips above and below the row join vdda trunks at both ends. The src ports are Metal3 on the top edge, facing the array's trunks, and go and gd are Metal2 on the bottom edge.
+
+`signoff/steer_array.toml` signs the steering array off as a block of kind analog at the three corners. In the CI run of section 2.1 it had zero errors in the kit's KLayout DRC deck, an LVS match by netgen (102 devices and 106 ports, once the two fingers of each segment cascode are merged), capacitance-only extraction with 404.6 fF of wiring, and its row met. The row `steer_cout` reads the capacitance that the block adds on out at code 255, on the extraction alone: each drain line is fed with its cell's current on the 400 mV range, vbc and vsh sit 0.76 V and 0.44 V below vdda, dump and out are held at 0.4 V, and the figure is the imaginary part of the out current at 1 MHz over 2 pi f (10 MHz gives the same within 0.01 %). Its limit is the 0.75 pF that section 4.3 of the architecture allows the whole IP on out, less the load and the wiring between blocks. The table below gives it.
+
+| capacitance added on out at code 255 (`steer_cout`) | limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| extracted steering array (pF) | at most 0.60 | 0.2729 | 0.2580 | 0.4703 |
+
+The fault `steer_swap` (`tests/faults/steer_swap.patch`) draws the switch pair of cell t7 with out and dump exchanged, and LVS fails on it. The steering array measures 119.40 um by 27.10 um, 3,236 um2. Its extracted netlist holds 133 devices with no `m`: the 102 of the schematic, with each segment cascode as its two finger devices. The picture below was made by `make layout-png`.
+
+![steering array](doc/steer_array_layout.png)
+
+`layout/switch_driver.tcl` draws one switch driver with its clocked latch inside it, flat, in six columns of a PMOS above its NMOS. The latch's four columns share the vddd n-well, and the output stage's two stand in an n-well on vsh of their own, 1.8 um away. Every device has one finger at its schematic size. Metal3 tracks between the two rows carry the latch's nodes and the outputs. Both wells reach the cell's side edges, so neighbouring drivers must not abut. The core calls the extracted driver 34 times, and the two range-enable latches keep calling the clocked latch's own file (finding R12 of the design review).
+
+`signoff/switch_driver.toml` lists the driver with its layout and the clocked latch with its schematic, so LVS builds the driver's schematic from both files and matches it against the flat layout (12 devices and 7 ports). In the CI run of section 2.1 it had zero DRC errors, 11.7 fF of wiring, and its row met. The row `driver_crossing` drives the extracted driver with 30 fF on each output from the vsh of the schematic mirror and bias generator, and bounds the crossing of go and gd at 0.40 of vsh, so that the switch that turns on conducts before the other turns off. The table below gives the bench's four figures on the extraction in that run, beside those of the schematic driver from `signoff sim signoff/switch_driver.toml driver --schematic` on the same sources.
+
+| driver figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| gate crossing, fraction of vsh (`driver_crossing`, at most 0.40), drawn / schematic | 0.131 / 0.120 | 0.008 / 0.002 | 0.269 / 0.257 |
+| crossing after the clock edge (ns), drawn / schematic | 0.481 / 0.363 | 0.925 / 0.765 | 0.327 / 0.248 |
+| switch-off gate rise, 10 % to 90 % (ns), drawn / schematic | 1.08 / 1.05 | 10.93 / 10.64 | 0.41 / 0.40 |
+| switch-on gate fall, 90 % to 10 % (ns), drawn / schematic | 0.162 / 0.154 | 0.213 / 0.201 | 0.148 / 0.142 |
+
+The extraction delays the crossing by about 0.1 ns and the switch-off edge by about 3 %. The fault `driver_wells` (`tests/faults/driver_wells.patch`) joins the two n-wells, and LVS fails on it with vddd and vsh shorted. The driver measures 12.40 um by 6.80 um, 84.7 um2. The picture below was made by `make layout-png`.
+
+![switch driver](doc/switch_driver_layout.png)
+
+`layout/load.tcl` draws the two load resistors from the kit's rppd generator (w = 2 um, l = 15.2 um) side by side, between a dummy of the same size at each end, at a pitch of 2.9 um inside a substrate tap ring on vss. The dummies' heads and every bottom head are strapped to the ring, and out and dump leave on equal Metal2 stubs, mirror images about the centre. Magic writes no EXTBlock layer over an rppd, so the script adds it to the GDS.
+
+`signoff/load.toml` signs the load off at the three corners. In the CI run of section 2.1 it had zero DRC errors, an LVS match of 2 devices and 3 ports (signoff drops the dummies, whose terminals are all on vss), 18.3 fF of wiring, most of it on the floating resistor bodies that Magic extracts, and its row met. The row `load_match` drives 200 uA into out and dump and bounds the difference of the two resistances at 0.1 % of their mean. The extraction holds capacitance only, so the row reads the drawn w and l, and it read 0 at every corner, with each resistor at 1999.2, 2187.3 and 1820.7 Ohm at tt, ss_cold and ff_hot. The kit's mismatch libraries vary rppd, and 30 seeds spread the match from 0.004 % to 1.05 %, so the row holds the drawn geometry and takes no samples. The fault `load_short_dump` (`tests/faults/load_short_dump.patch`) draws the dump resistor 0.1 um short, which LVS passes within its 1 % and the row reads as 0.65 %. The load measures 13.10 um by 18.46 um, 244 um2, and its extracted netlist holds the two resistors and the two dummies. The picture below was made by `make layout-png`.
+
+![load](doc/load_layout.png)
 
 ### 2.3 Crossings
 
@@ -231,13 +265,13 @@ Two commands cover normal work:
 | command | what it does |
 |---|---|
 | `make sim` | builds the decoder netlist, the stimulus files and the layout, then runs each bench once at tt, one worker a bench, and prints the wall and CPU minutes of each |
-| `make test` | what CI runs: pytest on the measurement code, then `signoff run` on `signoff/unit_array.toml`, `signoff/ref_mirror.toml` and `signoff/puflin.toml` |
+| `make test` | what CI runs: pytest on the measurement code, then `signoff run` on `signoff/puflin.toml`, with the five drawn blocks' configurations (`signoff/load.toml`, `signoff/switch_driver.toml`, `signoff/steer_array.toml`, `signoff/unit_array.toml` and `signoff/ref_mirror.toml`) on one core each beside it |
 
 The runs below are made by hand, outside CI. Their figures are given in section 2, in the datasheet or in the failure notes.
 
 | command | what it does |
 |---|---|
-| `make layout`, `make layout-png` | draws the unit array and the reference mirror, and their pictures in `doc/` |
+| `make layout`, `make layout-png` | draws the five drawn blocks, and their pictures in `doc/` |
 | `make crossings` | headroom, linearity, linearity_mid and step benches at the six crossings |
 | `make function-split` | the function bench at the two split supplies |
 | `make mismatch-low` | the static sweep of the 100 mV range over the 30 mismatch seeds of CI, beside the model on the blocks characterised at DC at the same seeds |
@@ -283,7 +317,7 @@ The table below gives each bench of CI with its budget from section 4.6 of the a
 | array_spread | `.op` of the extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | | seconds at each corner |
 | mirror_ratio | `.op` of three extracted mirrors, one a range, each with its own bias generator and a replica segment into 0.3 V (`signoff/ref_mirror.toml`) | ratio_high_mid, ratio_mid_low | | seconds at each corner |
 | model, seeds 1 and 2 | one `.tran`, then Icarus: the linearity sweep of the core on the three ranges, then its cells characterised in the same circuit, the model over the three ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and ratios | 9 | 12.2 and 12.4 (tt) |
-| model_blocks | `.dc`, then Icarus: the blocks alone with every cell on its own ammeter into a forced out, two DC points of each range, and the model, at tt and at seeds 1 to 30 | the model's DNL, INL and ratios | 0.2 | at most 0.07 each, 0.7 for all 31 |
+| model_blocks | `.dc`, then Icarus: the blocks alone with every cell's drain line through its own ammeter and out forced, two DC points of each range, and the model, at tt and at seeds 1 to 30 | the model's DNL, INL and ratios | 0.2 | at most 0.07 each, 0.7 for all 31 |
 | decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds |
 | flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | 4.9 (296 s of CPU) |
 
@@ -306,8 +340,8 @@ The benches below are run by make targets outside CI and read by no row.
 
 | folder | contents |
 |---|---|
-| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_cell, cell_array, clocked_latch (used by the drivers and the two range-enable latches), switch_driver, load, puflin_core, puflin |
-| `layout/` | the Magic scripts of the unit array and the reference mirror |
+| `spice/` | one block a file: ref_mirror, bias_gen, unit_array (written by `make_unit_array.tcl`), steer_array, cell_array, clocked_latch (used by the drivers and the two range-enable latches), switch_driver, load, puflin_core, puflin |
+| `layout/` | the Magic scripts of the unit array, the reference mirror, the steering array, the switch driver and the load |
 | `rtl/` | the thermometer decoder with registered inputs in SystemVerilog |
 | `model/` | the real-number model of the whole DAC in SystemVerilog |
 | `tb/` | the decoder's self-checking testbench and reset test, the model's code sweep, and the script that runs the decoder benches |
