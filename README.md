@@ -37,7 +37,7 @@ The decoder registers the code and the two range enables on the rising clock edg
 
 ## 2 Results
 
-The table below gives every row of the specification with its limit and its figure at each corner, followed by the rows that the project holds itself. The unit array and the reference mirror are drawn and extracted, and every bench simulates their extracted netlists (capacitance only). The other blocks are transistor schematics with estimated wire loads, and the decoder is synthesised onto the kit's standard cells. The figures were made by the CI run of section 2.1. The mismatch rows take the worst of 30 fixed seeds at tt, on transistors for `inl_mismatch_high` (400 mV range alone) and on the model with the extracted blocks characterised at DC for `dnl_low_mismatch` (section 2.6). The specification's rows read the 400 mV and the 100 mV ranges, and the project holds the 200 mV range to the same DNL and INL limits and its full scale to half and twice those of the other two within 1 %.
+The table below gives every row of the specification with its limit and its figure at each corner, followed by the rows that the project holds itself. The unit array, the reference mirror, the steering array, the switch driver and the load are drawn and extracted, and every bench simulates their extracted netlists (capacitance only). The bias generator and the clocked latch of the two range enables are transistor schematics, the wiring between blocks is estimated, and the decoder is synthesised onto the kit's standard cells. The figures were made by the CI run of section 2.1. The mismatch rows take the worst of 30 fixed seeds at tt, on transistors for `inl_mismatch_high` (400 mV range alone) and on the model with the extracted blocks characterised at DC for `dnl_low_mismatch` (section 2.6). The specification's rows read the 400 mV and the 100 mV ranges, and the project holds the 200 mV range to the same DNL and INL limits and its full scale to half and twice those of the other two within 1 %.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -77,13 +77,13 @@ The table below gives every row of the specification with its limit and its figu
 | model_ratio_high_mid (project) | 1.98 to 2.02 | 2.0007 |  |  | met |
 | model_ratio_mid_low (project) | 1.98 to 2.02 | 1.9998 |  |  | met |
 
-signoff words every row as "met on the schematic", because the blocks other than the array and the mirror stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the extracted array and mirror. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.004 LSB above DC operating points of the 400 mV and the 100 mV ranges (`make dc-points` on the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687, section 1.1 of the failure notes). The 200 mV range has a sweep of its own (`linearity_mid`), which then holds codes 255 and 0 of the 400 mV and the 100 mV ranges, so that one run holds the three full scales of its two ratios. The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level on each range at each corner, from the CI run of section 2.1, and on the 400 mV and the 100 mV ranges from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
+signoff words every row as "met on the schematic", because the bias generator and the latch stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the five drawn blocks extracted. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.004 LSB above DC operating points of the 400 mV and the 100 mV ranges (`make dc-points` on the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687, section 1.1 of the failure notes). The 200 mV range has a sweep of its own (`linearity_mid`), which then holds codes 255 and 0 of the 400 mV and the 100 mV ranges, so that one run holds the three full scales of its two ratios. The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level on each range at each corner, from the CI run of section 2.1, and on the 400 mV and the 100 mV ranges from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
 
 | code 1 after the fall from 255 (LSB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 400 mV range, 25 uA vsh branch | 0.0262 | 0.0567 | 0.0140 |
-| 200 mV range, 25 uA vsh branch | 0.0320 | 0.0636 | 0.0199 |
-| 100 mV range, 25 uA vsh branch | 0.0435 | 0.0780 | 0.0317 |
+| 400 mV range, 25 uA vsh branch | 0.0258 | 0.0570 | 0.0129 |
+| 200 mV range, 25 uA vsh branch | 0.0300 | 0.0620 | 0.0173 |
+| 100 mV range, 25 uA vsh branch | 0.0387 | 0.0727 | 0.0261 |
 | 400 mV range, 3.1 uA vsh branch (a779054) | 0.0491 | 0.0737 | 0.0438 |
 | 100 mV range, 3.1 uA vsh branch (a779054) | 0.1260 | 0.1347 | 0.1407 |
 
@@ -91,26 +91,26 @@ The row `cout` holds the capacitance on out under the 0.75 pF that the planned 1
 
 The model rows marked as the project's are held by `signoff/puflin.toml` itself, on the model with its blocks characterised at DC. The decoder rows judge the RTL in Icarus and the routed decoder at the slow and fast libraries. The stretch rows are printed and gate nothing. The datasheet gives these results with the timing, power, noise, area, model and crossing runs, and its plots, and names every run that comes from older sources than the CI run.
 
-The benches also print figures that no row bounds. The table below gives those of the same run, except the driver edges, which `make driver` made once outside CI on the sources of commit 54a4972, whose circuit is that of commit 3689b84.
+The benches also print figures that no row bounds. The table below gives those of the same run, the driver's from `signoff/switch_driver.toml` in that run.
 
 | figure | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|
-| range change, 400 mV to 200 mV, to 0.5 LSB (ns) | 470.4 | 439.6 | 900.0 | range_change |
-| range change, 200 mV to 100 mV (ns) | 714.6 | 600.3 | 1122.4 | range_change |
-| range change, 100 mV to 400 mV (ns) | 1200.5 | 1200.9 | 1150.4 | range_change |
-| range change, 400 mV to 100 mV (ns) | 850.2 | 700.2 | 1252.9 | range_change |
-| range change, 100 mV to 200 mV (ns) | 700.9 | 711.5 | 850.5 | range_change |
-| range change, 200 mV to 400 mV (ns) | 720.4 | 656.4 | 821.0 | range_change |
-| range change, 400 mV to 200 mV, whole circuit (ns) | 471.0 | 440.2 | 900.1 | function |
-| range change, 200 mV to 100 mV, whole circuit (ns) | 713.9 | 600.3 | 1121.4 | function |
+| range change, 400 mV to 200 mV, to 0.5 LSB (ns) | 468.8 | 650.4 | 950.2 | range_change |
+| range change, 200 mV to 100 mV (ns) | 750.4 | 750.5 | 1150.4 | range_change |
+| range change, 100 mV to 400 mV (ns) | 1200.4 | 1200.7 | 1130.1 | range_change |
+| range change, 400 mV to 100 mV (ns) | 850.4 | 850.4 | 1250.5 | range_change |
+| range change, 100 mV to 200 mV (ns) | 751.4 | 800.6 | 900.2 | range_change |
+| range change, 200 mV to 400 mV (ns) | 721.9 | 657.9 | 822.7 | range_change |
+| range change, 400 mV to 200 mV, whole circuit (ns) | 469.5 | 750.4 | 950.1 | function |
+| range change, 200 mV to 100 mV, whole circuit (ns) | 750.4 | 750.5 | 1150.4 | function |
 | vsh at out = 0.5 V, 1.08 V, 0 C (V) | 0.624 | 0.580 | 0.671 | headroom |
-| MSB cell common node, same point (V) | 0.548 | 0.599 | 0.522 | headroom |
-| unit source Vds / Vdsat of its replica, same point (V) | 0.275 / 0.177 | 0.273 / 0.179 | 0.275 / 0.176 | headroom |
-| cascode Vds / Vdsat of its replica, same point (V) | 0.256 / 0.122 | 0.208 / 0.122 | 0.283 / 0.121 | headroom |
-| on switch Vds, same point (V) | 0.048 | 0.099 | 0.022 | headroom |
+| MSB cell common node, same point (V) | 0.547 | 0.596 | 0.522 | headroom |
+| unit source Vds / Vdsat of its replica, same point (V) | 0.271 / 0.177 | 0.270 / 0.179 | 0.270 / 0.176 | headroom |
+| cascode Vds / Vdsat of its replica, same point (V) | 0.261 / 0.123 | 0.214 / 0.123 | 0.287 / 0.122 | headroom |
+| on switch Vds, same point (V) | 0.047 | 0.096 | 0.022 | headroom |
 | 400 mV range full scale (V) | 0.400 | 0.438 | 0.364 | step |
-| switch gate crossing, fraction of vsh, `make driver` | 0.12 | 0.00 | 0.26 | driver |
-| switch-off gate rise, 10 % to 90 % (ns), `make driver` | 1.05 | 10.6 | 0.40 | driver |
+| switch gate crossing, fraction of vsh | 0.13 | 0.01 | 0.27 | driver |
+| switch-off gate rise, 10 % to 90 % (ns) | 1.08 | 10.9 | 0.41 | driver |
 
 Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds the slowest of the six changes there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The slowest change is 100 mV to 400 mV at tt and ss_cold and 400 mV to 100 mV at ff_hot. The function bench visits the ranges from the coarsest, and its two changes read within 1 ns of the core alone. The Vdsat of the unit and of the cascode are read on replica devices of the headroom bench, because the devices of a drawn block are renumbered, and each replica's gate, source and drain follow the device that it stands for. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
 
@@ -301,22 +301,22 @@ Other tools: ngspice 45 with the IHP SG13G2 kit under `$PDK_ROOT`, Yosys (with `
 
 Each bench is a plain ngspice deck in `benches/`. Inputs are fed through 200 Ohm with 0.5 ns edges, iref comes from a 25 uA source with 10 MOhm and 2 pF in parallel, each supply is fed through 1 Ohm, and out is loaded with 5 pF, except in the static sweep, where the threshold net sets no level. Transient benches start from a converged operating point with rst_n and clk low, and their post scripts refuse a run whose operating point came from ngspice's transient fallback. The whole-circuit transients and the range change run gear integration with `reltol=3e-4`, `cshunt=1e-17` and KLU (sections 1.8 and 1.21 of the failure notes). The measurement code is the Python package in `tools/`, with its tests in `tests/`.
 
-The table below gives each bench of CI with its budget from section 4.6 of the architecture and its CPU minutes a run. The CI column is ngspice's analysis time in the CI run of section 2.1, which ran one simulation a core, given for tt, ss_cold and ff_hot in that order where a bench runs at all three. The flow counts its own tools.
+The table below gives each bench of CI with its budget from section 4.6 of the architecture and its CPU minutes a run. The CI column is ngspice's analysis time in the CI run of commit a95e80b (section 2.1), which ran one simulation a core, except the headroom, cout, model_blocks and flow entries, which are from the CI run of commit c1136e0, given for tt, ss_cold and ff_hot in that order where a bench runs at all three. The flow counts its own tools.
 
 | bench | what it does | figures | budget (CPU minutes) | CI |
 |---|---|---|---|---|
-| linearity | `.tran` of the core only at static points, clk low, each code held 60 ns in a reflected Gray order on the 400 mV and the 100 mV ranges, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 6 | 6.1, 7.0, 5.8 |
-| linearity_mid | the same on the 200 mV range, then codes 255 and 0 of the 400 mV and the 100 mV ranges | dnl_mid_lsb, inl_mid_lsb, ratio_high_mid, ratio_mid_low | 3 | 3.4, 3.8, 3.2 |
-| mismatch | the same on the 400 mV range alone, seeds 1 to 30 at tt | dnl_high_lsb, inl_high_lsb, fs_high_v | 2.8 each | 2.5 to 3.2 each, 88.3 for all 30 |
+| linearity | `.tran` of the core only at static points, clk low, each code held 60 ns in a reflected Gray order on the 400 mV and the 100 mV ranges, backward Euler, no threshold net | dnl_high_lsb, inl_high_lsb, dnl_low_lsb, inl_low_lsb, fs_ratio | 6 | 6.6, 7.1, 6.3 |
+| linearity_mid | the same on the 200 mV range, then codes 255 and 0 of the 400 mV and the 100 mV ranges | dnl_mid_lsb, inl_mid_lsb, ratio_high_mid, ratio_mid_low | 3 | 3.0, 3.3, 2.6 |
+| mismatch | the same on the 400 mV range alone, seeds 1 to 30 at tt | dnl_high_lsb, inl_high_lsb, fs_high_v | 2.8 each | 2.2 to 3.4 each, 85.1 for all 30 |
 | headroom | `.dc` of out forced 0 to 0.5 V on two cores at codes 0 and 255, 400 mV range, with replica devices for the Vdsat readings | droop_lsb, vsh_v, com_msb_v, stack Vds and Vdsat | | 0.4, 0.4, 0.5 |
 | cout | `.ac` of the core at code 255 with a test current into out and no threshold net | cout_pf | | seconds |
-| step | `.tran` of the whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.1, 1.1, 1.2 |
-| function | `.tran` of the whole circuit, 13 codes on the 400 mV range, then 16 periods at code 0 and 13 codes on the 200 mV range, then the same on the 100 mV range | worst_error_lsb, fall_error_high_lsb, fall_error_mid_lsb, fall_error_low_lsb, range_settle_high_to_mid_ns, range_settle_mid_to_low_ns | 8 | 12.1, 10.8, 12.4 |
-| range_change | `.tran` of the core alone at 10 MHz, code 0, the six range changes with 16 periods each | range_settle_OLD_to_NEW_ns of each, range_settle_ns | 3 | 5.0, 4.8, 5.2 |
-| glitch | `.tran` of the whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.3 | 2.9, 2.7, 3.0 |
+| step | `.tran` of the whole circuit, code 0 to 255 at 10 MHz | settle_ns, power_mw | 2 | 1.0, 1.0, 1.1 |
+| function | `.tran` of the whole circuit, 13 codes on the 400 mV range, then 16 periods at code 0 and 13 codes on the 200 mV range, then the same on the 100 mV range | worst_error_lsb, fall_error_high_lsb, fall_error_mid_lsb, fall_error_low_lsb, range_settle_high_to_mid_ns, range_settle_mid_to_low_ns | 8 | 11.1, 10.3, 11.8 |
+| range_change | `.tran` of the core alone at 10 MHz, code 0, the six range changes with 16 periods each | range_settle_OLD_to_NEW_ns of each, range_settle_ns | 3 | 4.2, 4.7, 4.7 |
+| glitch | `.tran` of the whole circuit, 0 to 255, then 127 to 128 and back | area_pvs | 2.3 | 2.4, 2.3, 2.7 |
 | array_spread | `.op` of the extracted array alone, every drain line held 0.3 V below vdda (`signoff/unit_array.toml`) | max_spread_pct, unit_ua | | seconds at each corner |
 | mirror_ratio | `.op` of three extracted mirrors, one a range, each with its own bias generator and a replica segment into 0.3 V (`signoff/ref_mirror.toml`) | ratio_high_mid, ratio_mid_low | | seconds at each corner |
-| model, seeds 1 and 2 | one `.tran`, then Icarus: the linearity sweep of the core on the three ranges, then its cells characterised in the same circuit, the model over the three ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and ratios | 9 | 12.2 and 12.4 (tt) |
+| model, seeds 1 and 2 | one `.tran`, then Icarus: the linearity sweep of the core on the three ranges, then its cells characterised in the same circuit, the model over the three ranges, and the two INL curves compared | inl_error_lsb, the model's and the transistors' DNL, INL and ratios | 9 | 11.0 and 10.8 (tt) |
 | model_blocks | `.dc`, then Icarus: the blocks alone with every cell's drain line through its own ammeter and out forced, two DC points of each range, and the model, at tt and at seeds 1 to 30 | the model's DNL, INL and ratios | 0.2 | at most 0.07 each, 0.7 for all 31 |
 | decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds |
 | flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | 4.9 (296 s of CPU) |
