@@ -154,15 +154,16 @@ table combine them as given.
 
 The table below gives every row of the specification and of the project with
 its limit and its figure at each corner, with the netlist that the figure
-comes from. The unit array and the reference mirror are drawn, and every
-transistor bench simulates their extracted netlists (capacitance only). The
-other analog blocks are transistor schematics with junction areas and
-estimated wire loads, and the decoder is synthesised onto the kit's standard
-cells. Mismatch rows take the worst of their 30 fixed seeds at tt. The
-specification's rows read the 400 mV and the 100 mV ranges, and the project
-holds the 200 mV range to the same DNL and INL limits and each of its two
-full-scale ratios to 2.00 within 1 %. Every figure and status comes from the
-CI run of section 3.1.
+comes from. The unit array, the reference mirror, the steering array, the
+switch driver and the load are drawn, and every transistor bench simulates
+their extracted netlists (capacitance only). The bias generator and the
+clocked latch of the two range enables are transistor schematics with junction
+areas, the wiring between the blocks is estimated, and the decoder is
+synthesised onto the kit's standard cells. Mismatch rows take the worst of
+their 30 fixed seeds at tt. The specification's rows read the 400 mV and the
+100 mV ranges, and the project holds the 200 mV range to the same DNL and INL
+limits and each of its two full-scale ratios to 2.00 within 1 %. Every figure
+and status comes from the CI run of section 3.1.
 
 .. list-table::
    :header-rows: 1
@@ -177,87 +178,87 @@ CI run of section 3.1.
      - status
    * - function_tt
      - at most 1.5 LSB
-     - 0.04349
+     - 0.03865
      - 
      - 
-     - extracted array and mirror
+     - five drawn blocks extracted
      - met
    * - function
      - at most 1.5 LSB
-     - 0.04349
-     - 0.07804
-     - 0.03613
-     - extracted array and mirror
+     - 0.03865
+     - 0.07269
+     - 0.03964
+     - five drawn blocks extracted
      - met
    * - dnl_high
      - at most 0.5 LSB
-     - 0.001874
-     - 0.002295
-     - 0.003332
-     - extracted array and mirror
+     - 0.002536
+     - 0.003004
+     - 0.003552
+     - five drawn blocks extracted
      - met
    * - dnl_low
      - at most 0.5 LSB
-     - 0.001852
-     - 0.001882
-     - 0.002759
-     - extracted array and mirror
+     - 0.001996
+     - 0.001665
+     - 0.002226
+     - five drawn blocks extracted
      - met
    * - inl_high
      - at most 1.0 LSB
-     - 0.002391
-     - 0.002788
-     - 0.004122
-     - extracted array and mirror
+     - 0.001804
+     - 0.002304
+     - 0.002978
+     - five drawn blocks extracted
      - met
    * - inl_low
      - at most 1.0 LSB
-     - 0.003682
-     - 0.003537
-     - 0.004788
-     - extracted array and mirror
+     - 0.002775
+     - 0.002507
+     - 0.003426
+     - five drawn blocks extracted
      - met
    * - inl_mismatch_high
      - at most 1.5 LSB
-     - 0.1655 (worst of 30 seeds)
+     - 0.1652 (worst of 30 seeds)
      - 
      - 
-     - extracted array and mirror, 400 mV range alone
+     - five drawn blocks extracted, 400 mV range alone
      - met
    * - fs_ratio
      - 3.92 to 4.08
-     - 4.0016
-     - 4.0036
-     - 3.9853
-     - extracted array and mirror
+     - 4.0010
+     - 4.0029
+     - 3.9847
+     - five drawn blocks extracted
      - met
    * - saturation (1.08 V, 0 C)
      - at most 0.25 LSB
-     - 0.008467
-     - 0.008252
-     - 0.01294
-     - extracted array and mirror
+     - 0.009291
+     - 0.00893
+     - 0.01373
+     - five drawn blocks extracted
      - met
    * - settling
      - at most 100 ns
-     - 65.74
-     - 72.69
-     - 60.45
-     - extracted array and mirror
+     - 65.57
+     - 72.47
+     - 60.00
+     - five drawn blocks extracted
      - met
    * - power
      - at most 0.6 mW
-     - 0.3163
+     - 0.3173
      - 
      - 
-     - extracted array and mirror
+     - five drawn blocks extracted
      - met
    * - model_agreement
      - at most 0.25 LSB
-     - 0.0049 (worst of seeds 1 and 2)
+     - 0.0036 (worst of seeds 1 and 2)
      - 
      - 
-     - model and extracted array and mirror
+     - model and five drawn blocks extracted
      - met
    * - decoder_bench
      - at most 0
@@ -296,119 +297,119 @@ CI run of section 3.1.
      - met
    * - dnl_low_mismatch
      - at most 0.25 LSB
-     - 0.1321 (worst of 30 seeds, model)
+     - 0.1314 (worst of 30 seeds, model)
      - 
      - 
      - model, extracted blocks at DC
      - stretch, met
    * - glitch
      - at most 5 pV s
-     - 0.7811
-     - 1.618
-     - 0.5547
-     - extracted array and mirror
+     - 1.224
+     - 1.633
+     - 0.6538
+     - five drawn blocks extracted
      - stretch, met
    * - dnl_mid (project)
      - at most 0.5 LSB
-     - 0.0009545
-     - 0.0009184
-     - 0.001458
-     - extracted array and mirror
+     - 0.001127
+     - 0.0009533
+     - 0.001413
+     - five drawn blocks extracted
      - met
    * - inl_mid (project)
      - at most 1.0 LSB
-     - 0.001829
-     - 0.001783
-     - 0.002396
-     - extracted array and mirror
+     - 0.001463
+     - 0.001277
+     - 0.001743
+     - five drawn blocks extracted
      - met
    * - ratio_high_mid (project)
      - 1.98 to 2.02
-     - 2.0012
-     - 2.0018
-     - 1.9986
-     - extracted array and mirror
+     - 2.0009
+     - 2.0015
+     - 1.9984
+     - five drawn blocks extracted
      - met
    * - ratio_mid_low (project)
      - 1.98 to 2.02
-     - 1.9999
-     - 2.0002
-     - 1.9946
-     - extracted array and mirror
+     - 1.9998
+     - 2.0001
+     - 1.9945
+     - five drawn blocks extracted
      - met
    * - range_settle (project)
      - at most 1500 ns
-     - 1200.5
-     - 1200.9
-     - 1252.9
-     - extracted array and mirror, core alone
+     - 1200.4
+     - 1200.7
+     - 1250.5
+     - five drawn blocks extracted, core alone
      - met
    * - fall_tail (project)
      - at most 0.09 LSB
-     - 0.04349
-     - 0.07804
-     - 0.03166
-     - extracted array and mirror
+     - 0.03865
+     - 0.07269
+     - 0.02605
+     - five drawn blocks extracted
      - met
    * - cout (project)
      - at most 0.75 pF
-     - 0.3386
-     - 0.3252
-     - 0.4669
-     - extracted array and mirror, core alone
+     - 0.2874
+     - 0.2791
+     - 0.3809
+     - five drawn blocks extracted, core alone
      - met
    * - model_dnl_high (project)
      - at most 0.5 LSB
-     - 7.889e-06
+     - 0.0006064
      - 
      - 
      - model, blocks at DC
      - met
    * - model_dnl_mid (project)
      - at most 0.5 LSB
-     - 3.184e-06
+     - 0.00039
      - 
      - 
      - model, blocks at DC
      - met
    * - model_dnl_low (project)
      - at most 0.5 LSB
-     - 8.326e-07
+     - 0.0003088
      - 
      - 
      - model, blocks at DC
      - met
    * - model_inl_high (project)
      - at most 1.0 LSB
-     - 0.0005048
+     - 0.000913
      - 
      - 
      - model, blocks at DC
      - met
    * - model_inl_mid (project)
      - at most 1.0 LSB
-     - 0.0002037
+     - 0.0004381
      - 
      - 
      - model, blocks at DC
      - met
    * - model_inl_low (project)
      - at most 1.0 LSB
-     - 5.316e-05
+     - 0.0003066
      - 
      - 
      - model, blocks at DC
      - met
    * - model_fs_ratio (project)
      - 3.96 to 4.04
-     - 4.0017
+     - 4.0010
      - 
      - 
      - model, blocks at DC
      - met
    * - model_ratio_high_mid (project)
      - 1.98 to 2.02
-     - 2.0010
+     - 2.0007
      - 
      - 
      - model, blocks at DC
@@ -421,15 +422,15 @@ CI run of section 3.1.
      - model, blocks at DC
      - met
 
-"Extracted array and mirror" means that the unit array and the reference
-mirror are their extracted netlists and the other analog blocks are
+"Five drawn blocks extracted" means that the unit array, the reference
+mirror, the steering array, the switch driver and the load are their
+extracted netlists and the bias generator and the range-enable latches are
 transistor schematics, which signoff words as "met on the schematic". The
 decoder runs as its synthesised standard-cell netlist in every whole-circuit
-transient. The switch driver is a schematic that every deck includes rather
-than a listed cell, because signoff writes a listed parent's listed children
-again with it. Its clocked latch, which the two range-enable latches of the
-core use too, is listed as a cell of its own, so it is defined once in every
-run.
+transient. Each drawn block reaches the benches as its flat extraction, so
+the drawn switch driver carries its own clocked latch, and the two
+range-enable latches of the core call the clocked latch's schematic, which
+is listed as a cell of its own.
 
 The static rows read the linearity bench, which sweeps the 400 mV and the
 100 mV ranges at the three corners and holds each code 60 ns without the
@@ -452,33 +453,35 @@ settles in 100 ns only while C_out stays under 0.75 pF.
 The stretch rows are printed and gate nothing. The rows marked as the
 project's are held by ``signoff/puflin.toml`` itself and are not part of the
 locked limits. The model rows among them judge the model with its blocks
-characterised at DC (section 8.1), whose nominal cells are equal to a few
-parts per million, so its DNL and INL are near zero.
+characterised at DC (section 8.1), whose nominal cells carry no mismatch,
+so its DNL and INL stay under 0.001 LSB.
 
 3.1 Run
 -------
 
 The figures of sections 3 to 8 that name no other run come from
-``bash .ci/run`` on a clean clone of commit c1136e0 with an empty HOME.
-It builds the decoder netlist, the stimulus files and the layouts of the unit
-array and the reference mirror, runs the pytest tests of the measurement
-code, and runs ``signoff run`` on ``signoff/unit_array.toml``,
-``signoff/ref_mirror.toml`` and ``signoff/puflin.toml``. The first two ended
-in SIGNOFF PASS, each with 0 DRC errors, an LVS result of match and its LVS
-fault caught. The third ended in SIGNOFF PASS, and all three of its planted
-faults were caught. The whole run took 34.2 minutes on 8 cores and 220.6 CPU
-minutes, the user and system time of all its processes taken by
-``/usr/bin/time``, which is over the 30 minutes and 200 CPU minutes that CI
-must meet. The overrun is listed in ``signoff/pending`` (design failures,
-note 1.28). A second clean-clone run of commit 5311ce5, with the same
-circuit and benches, gave the same figures to every printed digit and took
-32.2 minutes and 213.9 CPU minutes.
+``bash .ci/run`` on a clean clone of commit a95e80b with an empty HOME.
+It builds the decoder netlist, the stimulus files and the layouts of the five
+drawn blocks, runs the pytest tests of the measurement code, and runs
+``signoff run`` on ``signoff/puflin.toml``, with the configurations of the
+drawn blocks, ``signoff/load.toml``, ``signoff/switch_driver.toml``,
+``signoff/steer_array.toml``, ``signoff/unit_array.toml`` and
+``signoff/ref_mirror.toml``, beside it. All six ended in SIGNOFF PASS. Each
+drawn block had 0 DRC errors, an LVS result of match and its planted fault
+caught, and all three planted faults of ``signoff/puflin.toml`` were caught.
+The whole run took 32.3 minutes on 8 cores and 208.0 CPU minutes, the user
+and system time of all its processes taken by ``/usr/bin/time``, which is
+over the 30 minutes and 200 CPU minutes that CI must meet. The overrun is
+listed in ``signoff/pending`` (design failures, note 1.28).
 
 The table below gives the time of each bench in that run against its budget.
 For the simulations it is the "Total analysis time" that ngspice 45 prints,
 which is elapsed time, not CPU time (design failures, note 1.23). It stands
 for CPU time in CI only, where signoff runs one simulation a core, so no more
-runs than cores share the machine.
+runs than cores share the machine. The analysis times of the run sum to
+197.1 minutes over 87 runs, 85.1 of them in the 30 mismatch runs. The
+model_blocks entry is from the CI run of commit c1136e0, before the steering
+array, the switch drivers and the load were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -490,52 +493,52 @@ runs than cores share the machine.
    * - linearity, 400 mV and 100 mV ranges
      - tt, ss_cold, ff_hot
      - 6
-     - 6.1, 7.0, 5.8
+     - 6.6, 7.1, 6.3
    * - linearity_mid, 200 mV range and full-scale ends
      - tt, ss_cold, ff_hot
      - 3
-     - 3.4, 3.8, 3.2
+     - 3.0, 3.3, 2.6
    * - mismatch, 400 mV range
      - 30 seeds at tt
      - 2.8
-     - 2.5 to 3.2 each, 88.3 for all 30
+     - 2.2 to 3.4 each, 85.1 for all 30
    * - model, with its transistor sweep of the three ranges
      - seeds 1 and 2 at tt
      - 9
-     - 12.2 and 12.4 (tt)
+     - 11.0 and 10.8 (tt)
    * - model_blocks
      - tt, and 30 seeds at tt
      - 0.2
-     - at most 0.07 each, 0.7 for all 31
+     - at most 0.07 each, 0.7 for all 31 (CI run of commit c1136e0)
    * - function
      - tt, ss_cold, ff_hot
      - 8
-     - 12.1, 10.8, 12.4
+     - 11.1, 10.3, 11.8
    * - range_change
      - tt, ss_cold, ff_hot
      - 3
-     - 5.0, 4.8, 5.2
+     - 4.2, 4.7, 4.7
    * - step
      - tt, ss_cold, ff_hot
      - 2
-     - 1.1, 1.1, 1.2
+     - 1.0, 1.0, 1.1
    * - glitch
      - tt, ss_cold, ff_hot
      - 2.3
-     - 2.9, 2.7, 3.0
+     - 2.4, 2.3, 2.7
    * - whole run, elapsed
      - 
      - 30
-     - 34.2
+     - 32.3
    * - whole run, CPU minutes of all processes
      - 
      - 200
-     - 220.6
+     - 208.0
 
 Runs that CI does not make are named where their figures are given. Unless
-this datasheet says so, none of them was made again on the circuit with the
-three ranges and the drawn mirror. Several of them were made on the circuit
-before its vsh branch was widened, when
+this datasheet says so, none of them was made again on the present circuit,
+whose steering array, switch drivers and load are drawn. Several of them
+were made on the circuit before its vsh branch was widened, when
 every branch of the bias generator carried 3.1 uA. That circuit is the one of
 commits c475001 to 5fb354e, whose ``spice`` folders are the same, and those
 runs were not made again on the present circuit unless this datasheet says
@@ -559,21 +562,23 @@ each after a 2 us range change, so that its run gives both ratios of the
 
 ``make dc-points`` compares the held levels with DC operating points of the
 core at codes 0, 1, 127, 128, 254 and 255 of the 400 mV and the 100 mV
-ranges. With the three ranges and the drawn mirror the held levels lie 0.000
-to 0.004 LSB above DC, within 0.0041 LSB at tt and 0.0040 LSB at ss_cold, on
-the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687. That
+ranges. With the five drawn blocks the held levels lie within 0.0030 LSB of
+DC at tt and 0.0028 LSB at ss_cold, on the circuit of commit a95e80b. That
 offset comes from the dip of vsh at every code change (design failures, note
 1.18). On the circuit with the 3.1 uA vsh branch it was 0.0061 LSB at tt and
 0.0050 LSB at ss_cold (commit c475001).
 
-The plot below shows DNL and INL of the three ranges on the extracted array
-and mirror at the three corners, from the CI run of section 3.1 (``make
-plots``).
+The plot below shows DNL and INL of the three ranges at the three corners,
+from the CI run of commit c1136e0, when the unit array and the mirror were
+drawn and the steering array, the switch drivers and the load were still
+schematics (``make plots``). It was not made again from the run of section
+3.1, whose DNL and INL section 3 gives.
 
 .. image:: plot_linearity.png
 
 The table below gives the full scale of each range and the ratios between
-them at each corner, from the same run.
+them at each corner, from the same run of commit c1136e0. The ratios of the
+run of section 3.1, in section 3, lie within 0.0007 of those below.
 
 .. list-table::
    :header-rows: 1
@@ -618,9 +623,9 @@ fall is not leakage, and the bench gives no breakdown of the rest.
 
 The ``mismatch`` bench sweeps the 400 mV range alone with the rules of the
 linearity bench at each of the 30 seeds at tt. Over those seeds the worst INL
-of the 400 mV range is 0.1655 LSB against a limit of 1.5 LSB. The worst DNL
+of the 400 mV range is 0.1652 LSB against a limit of 1.5 LSB. The worst DNL
 of the 100 mV range over the same 30 seeds, read on the model with the
-extracted blocks characterised at DC, is 0.1321 LSB against the 0.25 LSB
+extracted blocks characterised at DC, is 0.1314 LSB against the 0.25 LSB
 stretch row. No row reads the 200 mV range over mismatch, and CI does not
 sweep it at the 30 seeds. The model bench sweeps it on transistors at seeds 1
 and 2 (section 8). The drawn mirror changed the netlist ahead of the array,
@@ -660,60 +665,60 @@ whose circuit is that of commit 3689b84.
      - 50
      - half a clock period
    * - settling, code 0 to 255 to 0.5 LSB (ns)
-     - 65.74
-     - 72.69
-     - 60.45
+     - 65.57
+     - 72.47
+     - 60.00
      - step bench
    * - range change, 400 mV to 200 mV, to 0.5 LSB (ns)
-     - 470.4
-     - 439.6
-     - 900.0
+     - 468.8
+     - 650.4
+     - 950.2
      - range_change bench
    * - range change, 200 mV to 100 mV, to 0.5 LSB (ns)
-     - 714.6
-     - 600.3
-     - 1122.4
-     - range_change bench
-   * - range change, 100 mV to 400 mV, to 0.5 LSB (ns)
-     - 1200.5
-     - 1200.9
+     - 750.4
+     - 750.5
      - 1150.4
      - range_change bench
+   * - range change, 100 mV to 400 mV, to 0.5 LSB (ns)
+     - 1200.4
+     - 1200.7
+     - 1130.1
+     - range_change bench
    * - range change, 400 mV to 100 mV, to 0.5 LSB (ns)
-     - 850.2
-     - 700.2
-     - 1252.9
+     - 850.4
+     - 850.4
+     - 1250.5
      - range_change bench
    * - range change, 100 mV to 200 mV, to 0.5 LSB (ns)
-     - 700.9
-     - 711.5
-     - 850.5
+     - 751.4
+     - 800.6
+     - 900.2
      - range_change bench
    * - range change, 200 mV to 400 mV, to 0.5 LSB (ns)
-     - 720.4
-     - 656.4
-     - 821.0
+     - 721.9
+     - 657.9
+     - 822.7
      - range_change bench
    * - level error of code 1, 98 ns after the fall from code 255, 400 mV
        range (LSB)
-     - 0.0262
-     - 0.0567
-     - 0.0140
+     - 0.0258
+     - 0.0570
+     - 0.0129
      - function bench
    * - the same, 200 mV range (LSB)
-     - 0.0320
-     - 0.0636
-     - 0.0199
+     - 0.0300
+     - 0.0620
+     - 0.0173
      - function bench
    * - the same, 100 mV range (LSB)
-     - 0.0435
-     - 0.0780
-     - 0.0317
+     - 0.0387
+     - 0.0727
+     - 0.0261
      - function bench
    * - mid-scale glitch area (pV s)
-     - 0.7811
-     - 1.618
-     - 0.5547
+     - 1.224
+     - 1.633
+     - 0.6538
      - glitch bench
    * - switch-off gate rise, 10 % to 90 % (ns)
      - 1.05
@@ -726,10 +731,16 @@ whose circuit is that of commit 3689b84.
      - 0.26
      - make driver
    * - capacitance of the IP on out at code 255 (pF)
-     - 0.339
-     - 0.325
-     - 0.467
+     - 0.2874
+     - 0.2791
+     - 0.3809
      - cout bench
+
+The glitch area is the net area of out, into the 5 pF net, against the 0 to
+255 step of the same run scaled to the size of the transition and aligned to
+its update edge, so the switching latency is not counted. The row takes
+the larger in magnitude of the 127 to 128 and the 128 to 127 transitions,
+each integrated over 200 ns from its update edge.
 
 The capacitance on out is taken from the pole of the out impedance at code
 255 of the core with no threshold net, and it includes the common nodes of
@@ -740,7 +751,9 @@ against 6.23 for the 8-bit step, and it fits in 100 ns only below that
 capacitance.
 
 A code 0 to 255 step on the 400 mV range is shown below at the three corners,
-with the 0.5 LSB band and the 100 ns limit, from the CI run of section 3.1.
+with the 0.5 LSB band and the 100 ns limit, from the CI run of commit
+c1136e0, when the steering array, the switch drivers and the load were still
+schematics. In that run it settled in 65.74, 72.69 and 60.45 ns.
 
 .. image:: plot_step.png
 
@@ -782,7 +795,8 @@ step. The range_change bench drives the core alone at 10 MHz, holds code 0
 for 16 periods after each of the six changes between the three ranges, and
 measures each change on the dump net, where the whole array current flows at
 code 0. The plot below shows dump against its final level after each change,
-from the CI run of section 3.1.
+from the CI run of commit c1136e0, when the steering array, the switch
+drivers and the load were still schematics.
 
 .. image:: plot_range_change.png
 
@@ -797,7 +811,9 @@ change to the coarser 400 mV range is the slowest at tt and ss_cold, where
 vbp rises past its final level before it settles, and the change from the
 400 mV to the 100 mV range at ff_hot. The function bench makes the changes
 from the 400 mV to the 200 mV range and from the 200 mV to the 100 mV range
-in the whole circuit, and reads them within 1 ns of the core alone.
+in the whole circuit, and reads them within 1 ns of the core alone, except
+the change from the 400 mV to the 200 mV range at ss_cold, which it reads at
+750.4 ns against 650.4 ns, two clock edges later.
 
 5.1 Latch timing
 ----------------
@@ -823,8 +839,8 @@ from the falling edge with the input settled about 38 ns before it.
 
 The table below gives the figures of one run at each corner on the circuit
 of commit 5fb354e, with the vsh branch at 3.1 uA, from which the decoder's
-constraints were first set, and of the run on the present circuit, from
-which they are set now.
+constraints were first set, and of the run of commit 7f95552, from which
+they are set now.
 
 .. list-table::
    :header-rows: 1
@@ -832,8 +848,8 @@ which they are set now.
    * - figure
      - ss_cold, 3.1 uA vsh
      - ff_hot, 3.1 uA vsh
-     - ss_cold, present circuit
-     - ff_hot, present circuit
+     - ss_cold, commit 7f95552
+     - ff_hot, commit 7f95552
    * - setup to the falling edge (ns)
      - -0.010
      - 0.203
@@ -870,12 +886,20 @@ edge (``-clock_fall -max 0.26``) and must not change until 0.27 ns after the
 rising edge (``-min -0.27``). The runs of the 3.1 uA circuit had set 0.24 ns,
 which the setup of 0.228 ns plus 0.028 ns of wire of commit 7f95552 exceeds.
 
+``make latch-timing`` on the drawn driver of commit a95e80b read a setup of
+0.023 ns and a hold of 0.274 ns at ss_cold, and a setup of 0.198 ns and a
+hold of 0.253 ns at ff_hot. The hold at ss_cold alone is longer than the
+0.27 ns after the rising edge that the constraint holds the outputs to,
+before the clk wire is added. The output delays and the flow were not set
+again from these figures, and the item stays in ``signoff/pending``
+(section 11).
+
 6 Power and noise
 =================
 
 Power is taken from every supply of the IP, including the 25 uA of the
 reference, in the step bench at 10 MHz on the 400 mV range. In the run of
-section 3.1 it is 0.3163 mW at tt, against a limit of 0.6 mW. The
+section 3.1 it is 0.3173 mW at tt, against a limit of 0.6 mW. The
 25 uA vsh branch draws 21.7 uA more from vdda than the 3.1 uA branch that it
 replaced, about 26 uW at 1.2 V.
 
@@ -1030,16 +1054,20 @@ off cells where the characterisation sees them. The 34 cells and the load of
 each of the three ranges are read from a table at time zero.
 
 The table is characterised in ngspice. For the agreement row, the model bench
-(``python3 -m tools.model``) runs one transient of the core with the extracted
-array and mirror. Its first part is the linearity sweep of section 4 over the
-three ranges, and its second part holds out near 0 V and near full scale of
-each range with a bench current source, turns the cells on one at a time, and
-takes each cell's current and conductance from the step that it adds. Both
-parts are one circuit in one process, so the model carries the mismatch draw
-of the transistors that it is compared with. The model then runs over all
-256 codes of the three ranges in Icarus, and ``inl_error_lsb`` is the largest
-difference between the two INL curves over every code of the three ranges.
-The table below gives its figures from the run of section 3.1.
+(``python3 -m tools.model``) runs one transient of the core with the five
+drawn blocks extracted. Its first part is the linearity sweep of section 4
+over the three ranges, and its second part holds out near 0 V and near full
+scale of each range with a bench current source, turns the cells on one at a
+time, and takes each cell's current and conductance from the step that it
+adds. Both parts are one circuit in one process, so the model carries the
+mismatch draw of the transistors that it is compared with. The model then runs
+over all 256 codes of the three ranges in Icarus, and ``inl_error_lsb`` is the
+largest difference between the two INL curves over every code of the three
+ranges. The table below gives its figures from the CI run of commit c1136e0,
+when the steering array, the switch drivers and the load were still
+schematics. In the run of section 3.1 the worse of the two seeds read 0.0036
+LSB (section 3). The other figures of that run's model bench are not given
+here.
 
 .. list-table::
    :header-rows: 1
@@ -1081,7 +1109,7 @@ The table below gives its figures from the run of section 3.1.
 A seed draws the same mismatch only while the netlist ahead of the array is
 unchanged (design failures, note 1.22), so the seeds of the run of section
 3.1 are not compared one by one with those of earlier runs. Each model run
-took 12.2 and 12.4 minutes of analysis, against the 9 minutes of its budget,
+took 11.0 and 10.8 minutes of analysis, against the 9 minutes of its budget,
 because it sweeps and characterises three ranges (design failures, note
 1.28).
 
@@ -1092,8 +1120,9 @@ mirror's schematic and in its layout script together, and is built with
 always-on units. The 400 mV range is then set by 31 stacks and the 100 mV
 range by 128. It is aimed at the model with the blocks characterised at DC
 (``model_blocks``), the shortest bench that carries the model's full-scale
-ratio, whose project row holds 4.00 within 1 %. There it reads 4.130 in the
-run of section 3.1, whose faults check reported it caught. In the CI run of commit 3f079da
+ratio, whose project row holds 4.00 within 1 %. There it read 4.130 in the
+CI run of commit c1136e0, and the faults check of the run of section 3.1
+reported it caught again. In the CI run of commit 3f079da
 the fault, then a patch of the schematic alone, was aimed at the model bench,
 and both the model and the transistor sweep of that run read 4.125, outside
 the 2 % of fs_ratio too.
@@ -1252,8 +1281,9 @@ of the 200 mV to the 100 mV range.
 In that run, at ss MOS with bcs passives, vsh sat 19 mV below the common
 node of the MSB cell with out forced to 0.5 V, so the off switch saw 19 mV of
 forward Vsg. That is the thinnest margin of the design, and ss_cold gives
-the same margin: in the run of section 3.1 the headroom bench at ss_cold
-reads vsh at 0.580 V and the MSB common node at 0.599 V.
+nearly the same: in the run of section 3.1 the headroom bench at ss_cold
+reads vsh at 0.580 V and the MSB common node at 0.596 V, 16 mV of forward
+Vsg.
 
 ``make function-split`` runs the function bench once at each split supply,
 with the options of CI. On the sources of commit b3d7c02, with the three
@@ -1456,7 +1486,7 @@ or runs that are not yet made on the present circuit.
      - state
    * - run time
      - CI must end within 30 minutes on 8 cores and 200 CPU minutes. The run
-       of section 3.1 took 34.2 minutes and 220.6 CPU minutes, and section
+       of section 3.1 took 32.3 minutes and 208.0 CPU minutes, and section
        3.1 gives each bench against its budget. The function, range_change,
        model, linearity, linearity_mid, mismatch and glitch runs miss their
        budgets and stay in the pending list with their figures (design
@@ -1464,18 +1494,23 @@ or runs that are not yet made on the present circuit.
        scattered by about 15 % between three clean CI runs of the circuit
        with the 3.1 uA vsh branch (design failures, note 1.23).
    * - runs outside CI not made again
-     - ``make power-up``, ``make noise``,
-       ``make latch-timing``, ``make driver``, ``make step-late`` and ``make
-       mismatch-low`` were made on earlier circuits and not again with the
-       three ranges and the drawn mirror. Each names its run.
+     - Of the runs outside CI, only ``make dc-points`` and ``make
+       latch-timing`` were made on the present circuit, commit a95e80b.
+       ``make crossings``, ``make function-split``, ``make mirror-leak`` and
+       ``make model-record`` were made with the three ranges and the drawn
+       mirror, before the steering array, the drivers and the load were
+       drawn, and ``make power-up``, ``make noise``, ``make driver``, ``make
+       step-late`` and ``make mismatch-low`` on earlier circuits. Each names
+       its run where its figures are given.
    * - latch timing
      - The decoder's output delays are set from the latch timing of commit
-       7f95552 (section 5.1). They are set again, and the flow run again,
-       whenever the circuit of the driver, the latch or vsh changes.
+       7f95552 (section 5.1). ``make latch-timing`` on the drawn driver of
+       commit a95e80b gave other figures, and the output delays and the flow
+       are not yet set again from them.
    * - drawn blocks
-     - The bias generator, steering cells, drivers and load are schematics,
-       so finding R12 is not built for the driver and C_out will grow by their
-       extraction.
+     - The bias generator is a schematic, and the five drawn blocks are not
+       yet joined by a drawn core, so the wiring between them is an
+       estimate.
    * - 10-bit mode
      - Not built. The rows ``fall_tail`` and ``cout`` and the noise in LSB10
        prepare for it.
@@ -1486,5 +1521,7 @@ or runs that are not yet made on the present circuit.
 The plots of this datasheet are written by ``make plots`` (``tools/plots.py``)
 from the bench output of a ``signoff run`` folder and of ``make
 model-record``. The linearity, step and range-change plots were made from the
-CI run of section 3.1, and the record plot from the record of section 8.1.
+CI run of commit c1136e0, when the steering array, the switch drivers and the
+load were still schematics, and not again from the run of section 3.1. The
+record plot is from the record of section 8.1.
 The layout pictures are written by ``make layout-png``.
