@@ -454,7 +454,7 @@ The stretch rows are printed and gate nothing. The rows marked as the
 project's are held by ``signoff/puflin.toml`` itself and are not part of the
 locked limits. The model rows among them judge the model with its blocks
 characterised at DC (section 8.1), whose nominal cells carry no mismatch,
-so its DNL and INL stay under 0.001 LSB.
+and its DNL and INL stay under 0.001 LSB.
 
 3.1 Run
 -------
@@ -569,10 +569,7 @@ offset comes from the dip of vsh at every code change (design failures, note
 0.0050 LSB at ss_cold (commit c475001).
 
 The plot below shows DNL and INL of the three ranges at the three corners,
-from the CI run of commit c1136e0, when the unit array and the mirror were
-drawn and the steering array, the switch drivers and the load were still
-schematics (``make plots``). It was not made again from the run of section
-3.1, whose DNL and INL section 3 gives.
+from the CI run of commit c1136e0 (section 12).
 
 .. image:: plot_linearity.png
 
@@ -752,8 +749,7 @@ capacitance.
 
 A code 0 to 255 step on the 400 mV range is shown below at the three corners,
 with the 0.5 LSB band and the 100 ns limit, from the CI run of commit
-c1136e0, when the steering array, the switch drivers and the load were still
-schematics. In that run it settled in 65.74, 72.69 and 60.45 ns.
+c1136e0 (section 12).
 
 .. image:: plot_step.png
 
@@ -795,8 +791,7 @@ step. The range_change bench drives the core alone at 10 MHz, holds code 0
 for 16 periods after each of the six changes between the three ranges, and
 measures each change on the dump net, where the whole array current flows at
 code 0. The plot below shows dump against its final level after each change,
-from the CI run of commit c1136e0, when the steering array, the switch
-drivers and the load were still schematics.
+from the CI run of commit c1136e0 (section 12).
 
 .. image:: plot_range_change.png
 
