@@ -33,10 +33,11 @@ The last column says plainly where that test or run is not built yet.
        1.5 us). It prints the settling time of each of the six changes between
        the three ranges and ``range_settle_ns``, the slowest, from the dump
        net. Built. In the CI run of README section 2.1 the slowest change
-       read 1200.5, 1200.9 and 1252.9 ns at tt, ss_cold and ff_hot. The
+       read 1200.4, 1200.7 and 1250.5 ns at tt, ss_cold and ff_hot. The
        ``function`` bench prints its two changes in the whole circuit, 400 mV
        to 200 mV and 200 mV to 100 mV, which read within 1 ns of the core
-       alone in the same run. The core alone can read one clock edge short of
+       alone in the same run, except 400 mV to 200 mV at ss_cold, 750.4
+       against 650.4 ns. The core alone can read one clock edge short of
        the whole circuit, because it lacks the decoder's share of the clock
        feedthrough on dump (failure notes 1.19 and 1.20).
    * - R2
@@ -81,7 +82,7 @@ The last column says plainly where that test or run is not built yet.
        the saturation row. The reference-stack fault
        (``tests/faults/ref_stacks.patch``) sets the 400 mV range with 31
        stacks and fails the project's row ``model_fs_ratio`` (4.13 against
-       4.00 within 1 %), 4.130 in the CI run of README section 2.1 with the
+       4.00 within 1 %), 4.130 in the CI run of commit c1136e0 with the
        mirror drawn. In the CI run of commit 3f079da, which ran it on the
        model bench, the transistor sweep of the same run read 4.125 too,
        outside fs_ratio. Built.
@@ -128,7 +129,7 @@ The last column says plainly where that test or run is not built yet.
      - Units are 2.2/4.2 um (9.24 um2).
      - The stretch row ``dnl_low_mismatch`` reads the model on the
        extracted blocks characterised at DC at each of the 30 seeds
-       (``model_blocks``), 0.1321 LSB at worst in the CI run of README
+       (``model_blocks``), 0.1314 LSB at worst in the CI run of README
        section 2.1, and
        ``make mismatch-low`` sweeps the 100 mV range on transistors at the
        same seeds (README section 2.6). Built. The model over 300 seeds
@@ -176,8 +177,8 @@ still to come, and the last column says which.
        range.
      - ``range_change`` bench of the core alone at every corner, printing the
        settling time of each of the six changes, and the row
-       ``range_settle``. Built: the slowest of the six changes read 1200.5,
-       1200.9 and 1252.9 ns at tt, ss_cold and ff_hot in the CI run of README
+       ``range_settle``. Built: the slowest of the six changes read 1200.4,
+       1200.7 and 1250.5 ns at tt, ss_cold and ff_hot in the CI run of README
        section 2.1, and the bias generator holds 3.1 uA in the vbc branch on
        every range.
    * - R12
@@ -223,10 +224,10 @@ still to come, and the last column says which.
        bench with the three ranges once each, and the ``range_change`` bench
        with the six changes. README section 2.1 gives the CPU minutes of a
        clean-clone CI run and section 4 each run's share. The sum did not
-       hold: that run took 220.6 CPU minutes and 34.2 minutes against 200
-       and 30, with the function bench at 10.8 to 12.4 minutes against 8, the
-       range changes at 4.8 to 5.2 against 3 and the model bench at 12.2 and
-       12.4 against 9, and the overrun is listed in ``signoff/pending``
+       hold: that run took 208.0 CPU minutes and 32.3 minutes against 200
+       and 30, with the function bench at 10.3 to 11.8 minutes against 8, the
+       range changes at 4.2 to 4.7 against 3 and the model bench at 11.0 and
+       10.8 against 9, and the overrun is listed in ``signoff/pending``
        (failure note 1.28).
    * - R15
      - A 256-code sweep within 1.5 CPU minutes leaves 23 iterations a code,
@@ -244,10 +245,10 @@ still to come, and the last column says which.
        has one cascode and one switch a group, drawn with 4, 4 and 8 wide
        fingers because Magic extracts each finger as a device, so it adds
        32 finger devices and 52 dummies to the 142 devices of its schematic
-       and costs 6 % more a run (failure note 1.27). ``make dc-points`` with
-       the drawn mirror read the held levels within 0.0041 LSB of DC at tt and
-       0.0040 LSB at ss_cold (README section 4). The linearity bench took
-       6.1, 7.0 and 5.8 minutes of analysis under CI in the run of README
+       and costs 6 % more a run (failure note 1.27). ``make dc-points`` on
+       commit a95e80b read the held levels within 0.0030 LSB of DC at tt and
+       0.0028 LSB at ss_cold (README section 4). The linearity bench took
+       6.6, 7.1 and 6.3 minutes of analysis under CI in the run of README
        section 2.1, against 6.
    * - R16
      - The headroom bench reads Vdsat on ``xref.xon1.xu1`` and on the
@@ -293,7 +294,7 @@ come, and the last column says which.
      - The vsh diode carries 25 uA, eight times the copy's current, so vsh
        recovers within about 50 ns (failure note 1.25).
      - ``function`` bench at every corner, read by the project's row
-       ``fall_tail`` (at most 0.09 LSB on the 100 mV range): 0.0435, 0.0780 and 0.0316 LSB at tt, ss_cold and ff_hot
+       ``fall_tail`` (at most 0.09 LSB on the 100 mV range): 0.0387, 0.0727 and 0.0261 LSB at tt, ss_cold and ff_hot
        in the CI run of README section 2.1. Built. The step bench with
        rises and falls on both ranges against 0.5 LSB10 is part of the 10-bit
        mode and is not built.
@@ -305,10 +306,10 @@ come, and the last column says which.
      - serious
      - C_out is limited to 0.75 pF at every corner and crossing.
      - ``cout`` bench at every corner, read by the project's row ``cout``
-       (at most 0.75 pF): 0.338, 0.325 and 0.464 pF at tt, ss_cold and ff_hot in the CI run of README section 2.1,
-       with the unit array extracted. Built. The 10-bit step at the ff MOS,
-       wcs passives crossing is part of the 10-bit mode and is not built, and
-       the other drawn blocks will add their extraction when they are drawn.
+       (at most 0.75 pF): 0.287, 0.279 and 0.381 pF at tt, ss_cold and ff_hot in the CI run of README section 2.1,
+       with the five drawn blocks extracted. Built. The 10-bit step at the ff
+       MOS, wcs passives crossing is part of the 10-bit mode and is not
+       built.
    * - R19
      - The budget table summed to exactly 200 CPU minutes with every budget
        met, while the measured costs gave about 255 to 275 before the 10-bit
@@ -322,8 +323,8 @@ come, and the last column says which.
        mismatch-low``.
      - ``.ci/run`` on a clean clone, with each run's CPU minutes in README
        section 4. Built. The run of commit 8d93b24 took 23.2 minutes and
-       153.0 CPU minutes. With the third range and the drawn mirror the run
-       of README section 2.1 took 34.2 minutes and 220.6 CPU minutes, over the
+       153.0 CPU minutes. With the third range and the five drawn blocks the run
+       of README section 2.1 took 32.3 minutes and 208.0 CPU minutes, over the
        budget, which ``signoff/pending`` lists (failure note 1.28). ``make
        mismatch-low`` is recorded in README section 2.6 beside the model's
        figure. Built.

@@ -77,7 +77,7 @@ The table below gives every row of the specification with its limit and its figu
 | model_ratio_high_mid (project) | 1.98 to 2.02 | 2.0007 |  |  | met |
 | model_ratio_mid_low (project) | 1.98 to 2.02 | 1.9998 |  |  | met |
 
-signoff words every row as "met on the schematic", because the bias generator and the latch stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the five drawn blocks extracted. The static sweep holds each code 60 ns without the threshold net, and its held levels lie 0.000 to 0.004 LSB above DC operating points of the 400 mV and the 100 mV ranges (`make dc-points` on the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687, section 1.1 of the failure notes). The 200 mV range has a sweep of its own (`linearity_mid`), which then holds codes 255 and 0 of the 400 mV and the 100 mV ranges, so that one run holds the three full scales of its two ratios. The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level on each range at each corner, from the CI run of section 2.1, and on the 400 mV and the 100 mV ranges from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
+signoff words every row as "met on the schematic", because the bias generator and the latch stay schematics. Every linearity, ratio, settling, glitch and function figure above was simulated with the five drawn blocks extracted. The static sweep holds each code 60 ns without the threshold net, and its held levels lie within 0.0030 LSB of DC operating points of the 400 mV and the 100 mV ranges at tt and within 0.0028 LSB at ss_cold (`make dc-points` on commit a95e80b, section 1.1 of the failure notes). The 200 mV range has a sweep of its own (`linearity_mid`), which then holds codes 255 and 0 of the 400 mV and the 100 mV ranges, so that one run holds the three full scales of its two ratios. The row `fall_tail` reads code 1 of the 100 mV range 98 ns after the fall from code 255, where the 5 pF net's own pole leaves up to 0.054 LSB at ss_cold and the rest is the recovery of vsh (section 1.25 of the failure notes). The table below gives that level on each range at each corner, from the CI run of section 2.1, and on the 400 mV and the 100 mV ranges from `signoff sim` of the function bench on the sources of commit a779054, before the vsh branch was widened from 3.1 uA to 25 uA.
 
 | code 1 after the fall from 255 (LSB) | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -112,7 +112,7 @@ The benches also print figures that no row bounds. The table below gives those o
 | switch gate crossing, fraction of vsh | 0.13 | 0.01 | 0.27 | driver |
 | switch-off gate rise, 10 % to 90 % (ns) | 1.08 | 10.9 | 0.41 | driver |
 
-Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds the slowest of the six changes there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The slowest change is 100 mV to 400 mV at tt and ss_cold and 400 mV to 100 mV at ff_hot. The function bench visits the ranges from the coarsest, and its two changes read within 1 ns of the core alone. The Vdsat of the unit and of the cascode are read on replica devices of the headroom bench, because the devices of a drawn block are renumbered, and each replica's gate, source and drain follow the device that it stands for. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
+Range settling stays within the 1.5 us that the design allows for it at every corner, and the project's row `range_settle` holds the slowest of the six changes there. It is measured on the dump net of the core alone, because out holds code 0 during the range change. It is the time of the last clock edge whose feedthrough leaves the 0.5 LSB band, so it moves in steps of 50 ns (sections 1.8, 1.19 and 1.20 of the failure notes). The slowest change is 100 mV to 400 mV at tt and ss_cold and 400 mV to 100 mV at ff_hot. The function bench visits the ranges from the coarsest, and its two changes read within 1 ns of the core alone, except the change from the 400 mV to the 200 mV range at ss_cold, which it reads at 750.4 ns against 650.4 ns, two clock edges later. The Vdsat of the unit and of the cascode are read on replica devices of the headroom bench, because the devices of a drawn block are renumbered, and each replica's gate, source and drain follow the device that it stands for. The switch-off edge misses the 1 ns that the first plan gave it at tt and ss_cold. That aim was withdrawn, because the settling and glitch rows that it served are met at every corner (section 1.3 of the failure notes).
 
 ### 2.1 Run
 
@@ -219,7 +219,7 @@ The runs were made on the sources of commit 3689b84, the present circuit, by `ma
 
 ### 2.5 Step started late
 
-`make step-late` runs the step of the step bench 1 us later. On the sources of commit 2a033a7 it settled in 65.764, 72.691 and 60.429 ns at tt, ss_cold and ff_hot, against 65.763, 72.690 and 60.429 ns from the step bench in the CI run of section 2.1, whose circuit is the same. The settling time therefore does not depend on how long the circuit had run (section 1.24 of the failure notes).
+`make step-late` runs the step of the step bench 1 us later. On the sources of commit 2a033a7 it settled in 65.764, 72.691 and 60.429 ns at tt, ss_cold and ff_hot, against 65.763, 72.690 and 60.429 ns from the step bench in the CI run of commit 8d93b24, whose circuit is the same. The settling time therefore does not depend on how long the circuit had run (section 1.24 of the failure notes).
 
 ### 2.6 100 mV range over the mismatch run
 
@@ -230,7 +230,7 @@ CI sweeps the 400 mV range alone over the 30 mismatch seeds, because the one bin
 | transistors with the extracted array (`mismatch_low`) | 0.1920 LSB | 11 | 0.0516 LSB |
 | model on the extracted blocks characterised at DC (`model_blocks`) | 0.1588 LSB | 25 | 0.0634 LSB |
 
-Both meet the stretch limit of 0.25 LSB. The run was not made again with the third range and the drawn mirror, with which the model read 0.1321 LSB at worst over the same seed numbers in the CI run of section 2.1, from other draws because the netlist ahead of the array changed (section 1.22 of the failure notes). The model characterises the blocks alone, whose netlist draws its mismatch apart from that of the core, so a seed of the model and the same seed of the transistor sweep are two different samples, and the two columns compare as the worst of two sets of 30, not seed by seed (section 8.1 of the datasheet). The transistor sweep took 2.92 minutes a seed on average and 3.62 at most, from ngspice's analysis time, which is elapsed time and ran with up to nine runs on the 8-core machine.
+Both meet the stretch limit of 0.25 LSB. The run was not made again with the third range and the drawn blocks, with which the model read 0.1314 LSB at worst over the same seed numbers in the CI run of section 2.1, from other draws because the netlist ahead of the array changed (section 1.22 of the failure notes). The model characterises the blocks alone, whose netlist draws its mismatch apart from that of the core, so a seed of the model and the same seed of the transistor sweep are two different samples, and the two columns compare as the worst of two sets of 30, not seed by seed (section 8.1 of the datasheet). The transistor sweep took 2.92 minutes a seed on average and 3.62 at most, from ngspice's analysis time, which is elapsed time and ran with up to nine runs on the 8-core machine.
 
 ### 2.7 Noise
 
@@ -247,7 +247,7 @@ Flicker noise of the unit sources dominates, and the kT/C noise of 5 pF alone is
 
 ### 2.8 Latch timing and the decoder's constraints
 
-The decoder's registers launch on the rising edge, and the switch driver latches open on the falling edge and close on the rising edge, so the decoder's outputs must settle a setup time before the falling edge and hold a hold time past the rising edge at the latches. `make latch-timing` measures both on one latch in its driver, with the other latches on the 25 fF clk wire, d fed through 200 Ohm with 0.5 ns edges and 20 fF, and a bisection of the offset of d from each edge down to 3 ps. Setup is the latest change of d for which the switch still moves within 10 % of its delay, and hold the earliest change of d that leaves q within 10 % of vddd. The table below is from one run on the sources of commit 7f95552, whose circuit is that of 3689b84 with one range latch, with 3.6 and 3.8 CPU minutes. The bench now carries the two range latches of the three-range core on the clk wire, one more latch gate than in that run, and was not run again.
+The decoder's registers launch on the rising edge, and the switch driver latches open on the falling edge and close on the rising edge, so the decoder's outputs must settle a setup time before the falling edge and hold a hold time past the rising edge at the latches. `make latch-timing` measures both on one latch in its driver, with the other latches on the 25 fF clk wire, d fed through 200 Ohm with 0.5 ns edges and 20 fF, and a bisection of the offset of d from each edge down to 3 ps. Setup is the latest change of d for which the switch still moves within 10 % of its delay, and hold the earliest change of d that leaves q within 10 % of vddd. The table below is from one run on the sources of commit 7f95552, whose circuit is that of 3689b84 with one range latch, with 3.6 and 3.8 CPU minutes. `make latch-timing` on the drawn driver of commit a95e80b, with the two range latches of the three-range core on the clk wire, read a setup of 0.023 ns and a hold of 0.274 ns at ss_cold and a setup of 0.198 ns and a hold of 0.253 ns at ff_hot. The output delays below were not set again from these figures, and `signoff/pending` lists the item.
 
 | figure (ns) | ss_cold | ff_hot |
 |---|---|---|
@@ -321,7 +321,7 @@ The table below gives each bench of CI with its budget from section 4.6 of the a
 | decoder | Icarus: self-checking testbench and reset test of the RTL (`tb/run_decoder.tcl`) | failures, unknown_outputs | | seconds |
 | flow | the decoder through the kit's stock OpenROAD flow, then slack at the slow and fast libraries with a 5 % derate (`flow/run_flow.tcl`) | setup_slack_ns, hold_slack_ns, route_violations, area_um2 | | 4.9 (296 s of CPU) |
 
-Seven of the runs are over their budgets, and CI as a whole is over its 200 CPU minutes, which `signoff/pending` lists with these figures. The function, range_change and model runs grew most, with the third range (section 1.28 of the failure notes). The glitch run needs `cshunt=1e-16` to finish at every corner, and a 2 ns maximum step would cut its cost but move the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0041 LSB at tt and 0.0040 LSB at ss_cold (`make dc-points` on the circuit of commit c1136e0 with the dc_points deck of commit 2cf6687). A code costs about 15 time points and 51 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
+Seven of the runs are over their budgets, and CI as a whole is over its 200 CPU minutes, which `signoff/pending` lists with these figures. The function, range_change and model runs grew most, with the third range (section 1.28 of the failure notes). The glitch run needs `cshunt=1e-16` to finish at every corner, and a 2 ns maximum step would cut its cost but move the glitch area by 7.5 % at ss_cold (section 1.26 of the failure notes). The linearity bench is a transient rather than a `.dc` sweep, because a `.dc` sweep through the switch drivers needed gmin stepping at every code (section 1.1 of the failure notes). It holds the codes of each range in a reflected Gray order, so each step moves one driver, with backward Euler and no threshold net. Its held levels agree with DC operating points within 0.0030 LSB at tt and 0.0028 LSB at ss_cold (`make dc-points` on commit a95e80b). A code costs about 15 time points and 51 Newton iterations, half of them the switching of the steering cells (sections 1.17 and 1.18 of the failure notes).
 
 The benches below are run by make targets outside CI and read by no row.
 
