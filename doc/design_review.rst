@@ -37,7 +37,8 @@ The last column says plainly where that test or run is not built yet.
        ``function`` bench prints its two changes in the whole circuit, 400 mV
        to 200 mV and 200 mV to 100 mV, which read within 1 ns of the core
        alone in the same run, except 400 mV to 200 mV at ss_cold, 750.4
-       against 650.4 ns. The core alone can read one clock edge short of
+       against 650.4 ns, two clock edges later, which was not broken down.
+       The core alone can read one clock edge short of
        the whole circuit, because it lacks the decoder's share of the clock
        feedthrough on dump (failure notes 1.19 and 1.20).
    * - R2
